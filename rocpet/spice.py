@@ -91,7 +91,9 @@ def deck_head(title, extra_includes=()):
     lines = [f"* {title}",
              f".include {_env('SIGNOFF_HEADER')}",
              f".include {_env('SIGNOFF_NETLIST')}",
-             f".param sigvt={SIGVT}"]
+             f".param sigvt={SIGVT}",
+             # the kit cells' extracted netlists leave capacitor-only nodes that stall the operating point
+             ".option rshunt=1e9"]
     for path in extra_includes:
         lines.append(f".include {Path(path).resolve()}")
     return "\n".join(lines) + "\n"
