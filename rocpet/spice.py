@@ -86,14 +86,18 @@ def osdi_path():
     return path
 
 
-def deck_head(title, extra_includes=()):
-    """Title, corner header, cells and the mismatch sigma, in that order."""
+def deck_head(title, extra_includes=(), netlist=None):
+    """Title, corner header, cells and the mismatch sigma, in that order.
+
+    NETLIST replaces signoff's cell list only for bring-up runs with bench models.
+    """
     lines = [f"* {title}",
              f".include {_env('SIGNOFF_HEADER')}",
-             f".include {_env('SIGNOFF_NETLIST')}",
+             f".include {netlist or _env('SIGNOFF_NETLIST')}",
              f".param sigvt={SIGVT}",
-             # the kit cells' extracted netlists leave capacitor-only nodes that stall the operating point
-             ".option rshunt=1e9"]
+             # the kit cells' extracted netlists leave capacitor-only nodes that stall the operating
+             # point, and at the default abstol their tiny currents cost ten Newton steps a time point
+             ".option rshunt=1e9 abstol=1e-9"]
     for path in extra_includes:
         lines.append(f".include {Path(path).resolve()}")
     return "\n".join(lines) + "\n"
