@@ -137,8 +137,8 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
     lines = [spice.deck_head(f"ROCPET lane, {name}", levels, netlist).rstrip("\n")]
 
     lines.append("* SUPPLIES")
-    for name in ["tx", "clk", "rx", "agg", "bench"]:
-        lines.append(f"V{name} vdd_{name} 0 {{vdd}}")
+    for domain in ["tx", "clk", "rx", "agg", "bench"]:
+        lines.append(f"V{domain} vdd_{domain} 0 {{vdd}}")
 
     lines.append("* BENCH PHASES")
     for k in range(8):
@@ -160,8 +160,8 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
 
     lines.append("* CHANNEL AND AGGRESSORS")
     lines.append("Xch agga_near tx_pad_d aggb_near tx_pad_ck agga_far rx_pad_d aggb_far rx_pad_ck 0 channel")
-    for name, bits, first in zip(["agga", "aggb"], aggressor_bits, aggressor_edges):
-        lines += aggressor(name, bits, first, vdd, codes)
+    for label, bits, first in zip(["agga", "aggb"], aggressor_bits, aggressor_edges):
+        lines += aggressor(label, bits, first, vdd, codes)
 
     lines.append(".control")
     lines.append(f"tran 0.5p {stop * 1e12:.1f}p 0 1p")
@@ -287,7 +287,7 @@ def main(argv=None):
         codes.zpu, codes.zpd = impedance_codes()
 
     # SHORT RUN
-    t, waves, launches = pre_run(codes, vdd, netlist, 12, behavioural)
+    t, waves, launches = pre_run(codes, vdd, netlist, 16, behavioural)
     tx_grid, _ = pad_grid(t, vector(waves, "v(tx_pad_d)") - vdd / 2, START)
     aggressor_edges = []
     for name in ["v(agga_near)", "v(aggb_near)"]:
@@ -321,8 +321,31 @@ def main(argv=None):
     report(waves, words, sent, launches, vdd)
 
 
+def pad_edges(t, difference, grid, crossings):
+    """Crossing offsets from their UI boundaries, with the tap inputs of each edge."""
+    first = grid + UI * np.ceil((crossings[0] - grid) / UI)
+    count = int((t[-1] - first) / UI) - 1
+    bits = measure.sample(t, difference, first + (np.arange(count) + 0.5) * UI, 0.0).astype(int).tolist()
+    offsets, features = [], []
+    for crossing in crossings:
+        index = int(round((crossing - first) / UI))
+        if index < 4 or index >= count or bits[index] == bits[index - 1]:
+            continue
+        offsets.append(crossing - (first + index * UI))
+        features.append(lanecalc.edge_features(bits, index))
+    return np.array(offsets), np.array(features)
+
+
 def emphasis_codes(t, difference, grid, crossings):
-    raise lanecalc.LaneError("emphasis code choice needs the ser2_pe shift table")
+    """Tap codes whose measured edge shifts cancel the pad's data-dependent jitter at code 0."""
+    offsets, features = pad_edges(t, difference, grid, crossings)
+    _, taps = lanecalc.ddj_fit(offsets, features)
+    shifts = emphasis_shifts()
+    codes = []
+    for tap, (early, table) in enumerate(zip(taps, shifts), start=1):
+        print(f"ddj_tap{tap}_ps = {early * 1e12:.3f}")
+        codes.append(lanecalc.choose_tap_code(-early, table))
+    return codes
 
 
 def report(waves, words, sent, launches, vdd):

@@ -15,5 +15,5 @@ Xd2 rck4 rck2 rck2b vdd vss div2
 Xde dec_e rck4q e1 e0 vdd vss des_1to2
 Xdo dec_o rck4 o1 o0 vdd vss des_1to2
 Xwe e1 e0 rck2 rd6 rd4 rd2 rd0 vdd vss des_2to4
-Xwo o1 o0 rck2 rd7 rd5 rd3 rd1 vdd vss des_2to4
+Xwo o0 o1 rck2 rd7 rd5 rd3 rd1 vdd vss des_2to4
 .ends

@@ -2,7 +2,7 @@
 .subckt tx_predrv d zpu5 zpu4 zpu3 zpu2 zpu1 zpu0 zpd5 zpd4 zpd3 zpd2 zpd1 zpd0 gpb gp5 gp4 gp3 gp2 gp1 gp0 gnb gn5 gn4 gn3 gn2 gn1 gn0 vdd vss
 Ain [d] [dd] beh_in
 Ainv dd db beh_inv
-Aout [db dd] [gpb gnb] beh_out
+Aout [db db] [gpb gnb] beh_out
 Rgp5 gpb gp5 1
 Rgp4 gpb gp4 1
 Rgp3 gpb gp3 1
