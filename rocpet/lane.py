@@ -12,7 +12,9 @@ HALF_WORD = 8
 WORD_PERIOD = HALF_WORD * UI          # ck2q period
 PHASE_STEP = UI / 4                   # spacing of the eight bench phases
 EDGE = 10e-12                         # bench source edges before the kit buffers
-START = 2.5e-9                        # dividers and ck2q settle before the first launch
+RAMP = 100e-12                        # supply ramp at power-up
+PHASES_ON = 300e-12                   # bench phases start
+START = 1.2e-9                        # dividers and ck2q settle before the first launch
 LATENCY_BOUND = 1.6e-9                # words read before this much after the first launch are start-up
 AGGRESSOR_OFFSETS = (42, 85)          # PRBS7 offsets of the two aggressors
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,15 +113,26 @@ tran 0.5p 1000p
 
 
 def aggressor(name, bits, first_edge, vdd, codes):
+    """An aggressor: tx_driver at the lane's codes, its gates driven by kit inverters, on vdd_agg.
+
+    Kit inverters stand in for tx_predrv here because two more pre-drivers cost a
+    third of the lane's run time, and an aggressor needs only the driver's edges.
+    """
     changes = [(first_edge + n * UI, bit) for n, bit in enumerate(bits)]
-    ties = " ".join(tie(b, "vdd_agg") for b in msb_first(codes.zpu, 6) + msb_first(codes.zpd, 6))
-    gates = " ".join(f"{name}_{g}" for g in
-                     ["gpb", "gp5", "gp4", "gp3", "gp2", "gp1", "gp0", "gnb", "gn5", "gn4", "gn3", "gn2", "gn1", "gn0"])
+    pull_up = ["gpb"] + [f"gp{b}" for b in reversed(range(6))]
+    pull_down = ["gnb"] + [f"gn{b}" for b in reversed(range(6))]
+    up_on = [1] + msb_first(codes.zpu, 6)
+    down_on = [1] + msb_first(codes.zpd, 6)
+    gates = []
+    for gate, on in zip(pull_up, up_on):
+        gates.append(f"{name}_up" if on else "vdd_agg")
+    for gate, on in zip(pull_down, down_on):
+        gates.append(f"{name}_down" if on else "0")
     return [
         f"V{name} {name}_s 0 {pwl(changes, vdd, bits[0])}",
-        f"X{name}b 0 vdd_agg {name}_s {name}_d BUFx2_ASAP7_75t_R",
-        f"X{name}p {name}_d {ties} {gates} vdd_agg 0 tx_predrv",
-        f"X{name}x {gates} {name}_near vdd_agg 0 tx_driver",
+        f"X{name}u 0 vdd_agg {name}_s {name}_up INVx8_ASAP7_75t_R",
+        f"X{name}d 0 vdd_agg {name}_s {name}_down INVx8_ASAP7_75t_R",
+        f"X{name}x {' '.join(gates)} {name}_near vdd_agg 0 tx_driver",
         f"C{name}n {name}_near 0 {{150f*cscale}}",
         f"X{name}t {name}_far {name}_vref vdd_agg 0 rx_term",
         f"C{name}f {name}_far 0 {{150f*cscale}}",
@@ -136,13 +149,15 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
     levels = [ROOT / p for p in LEVELS if Path(p).stem not in behavioural]
     lines = [spice.deck_head(f"ROCPET lane, {name}", levels, netlist).rstrip("\n")]
 
+    # The lane powers up from zero, because a large deck of latches and dynamic
+    # nodes has no operating point that ngspice can find reliably.
     lines.append("* SUPPLIES")
     for domain in ["tx", "clk", "rx", "agg", "bench"]:
-        lines.append(f"V{domain} vdd_{domain} 0 {{vdd}}")
+        lines.append(f"V{domain} vdd_{domain} 0 pwl(0 0 {RAMP * 1e12:.0f}p {{vdd}})")
 
     lines.append("* BENCH PHASES")
     for k in range(8):
-        delay = START / 2 + k * PHASE_STEP
+        delay = PHASES_ON + k * PHASE_STEP
         lines.append(f"Vph{k} phs{k} 0 pulse(0 {{vdd}} {delay * 1e12:.3f}p {EDGE * 1e12:.1f}p "
                      f"{EDGE * 1e12:.1f}p {(UI - EDGE) * 1e12:.3f}p {2 * UI * 1e12:.3f}p)")
         lines.append(f"Xphb{k} 0 vdd_bench phs{k} ph{k} BUFx4_ASAP7_75t_R")
@@ -163,8 +178,10 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
     for label, bits, first in zip(["agga", "aggb"], aggressor_bits, aggressor_edges):
         lines += aggressor(label, bits, first, vdd, codes)
 
+    # The replica reference has a time constant of nanoseconds, so it starts at its own level.
+    lines.append(".ic v(vref)={vdd/2}")
     lines.append(".control")
-    lines.append(f"tran 0.5p {stop * 1e12:.1f}p 0 1p")
+    lines.append(f"tran 0.5p {stop * 1e12:.1f}p 0 1p uic")
     lines.append(f"write {name}.raw " + " ".join(SAVED))
     lines.append(".endc")
     lines.append(".end")
@@ -224,12 +241,19 @@ def pad_grid(t, difference, start):
 
 def impedance_codes():
     from rocpet.benches import driver
-    return driver.lane_codes()
+    chosen = driver.calibrated_codes(driver.impedance_table())
+    print(f"zpu_ohm = {chosen['zpu_ohm']:.3f}")
+    print(f"zpd_ohm = {chosen['zpd_ohm']:.3f}")
+    return chosen["zpu_code"], chosen["zpd_code"]
 
 
 def clock_delays():
+    """Delay added by each phase select and by each fine code, over select 0 and code 0."""
     from rocpet.benches import clkpath
-    return clkpath.lane_delays()
+    table = clkpath.delay_table()
+    selects = np.array(table["select_ps"]) * 1e-12
+    fines = np.array(table["fine_ps"]) * 1e-12
+    return np.mod(selects - selects[0], 2 * UI), fines - fines[0]
 
 
 def emphasis_shifts():
@@ -260,7 +284,7 @@ def pre_run(codes, vdd, netlist, word_count, behavioural):
     times = [START + j * WORD_PERIOD for j in range(word_count)]
     waves = run_lane("lane_short", codes, words, times, stop, vdd, netlist, [START, START], behavioural)
     t = waves["time"]
-    launches = rising(t, vector(waves, "v(ck2q)"), vdd, after=START - WORD_PERIOD)
+    launches = rising(t, vector(waves, "v(ck2q)"), vdd, after=START)
     if launches.size < 4:
         raise lanecalc.LaneError("ck2q did not start in the short run")
     return t, waves, launches
@@ -268,7 +292,7 @@ def pre_run(codes, vdd, netlist, word_count, behavioural):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rocpet.lane")
-    parser.add_argument("--words", type=int, default=40, help="half-words launched in the full run")
+    parser.add_argument("--words", type=int, default=36, help="half-words launched in the full run")
     parser.add_argument("--behavioural", default="", help="blocks swapped for bench models, comma separated")
     parser.add_argument("--codes", default="", help="fixed codes name=value, comma separated, instead of block runs")
     args = parser.parse_args(argv)
@@ -287,7 +311,7 @@ def main(argv=None):
         codes.zpu, codes.zpd = impedance_codes()
 
     # SHORT RUN
-    t, waves, launches = pre_run(codes, vdd, netlist, 16, behavioural)
+    t, waves, launches = pre_run(codes, vdd, netlist, 10, behavioural)
     tx_grid, _ = pad_grid(t, vector(waves, "v(tx_pad_d)") - vdd / 2, START)
     aggressor_edges = []
     for name in ["v(agga_near)", "v(aggb_near)"]:
@@ -350,7 +374,7 @@ def emphasis_codes(t, difference, grid, crossings):
 
 def report(waves, words, sent, launches, vdd):
     t = waves["time"]
-    full_launches = rising(t, vector(waves, "v(ck2q)"), vdd, after=START - WORD_PERIOD)
+    full_launches = rising(t, vector(waves, "v(ck2q)"), vdd, after=START)
     if abs(full_launches[0] - launches[0]) > 2e-12:
         raise lanecalc.LaneError("ck2q started differently in the full run, so the launch data was mistimed")
     first_launch = launches[0]

@@ -1,0 +1,84 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work. Each finding below was worked as a concrete case, and the plan carries its fix. Where the part that a finding concerns is not built yet, the row says so, and signoff/pending lists the part. C1 and C2 come from a second reading of the plan and the specification, after the first lane was under way; each was checked by the shortest run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - Each five-latch stage sends its first bit half a period of its own clock after capture, so a mid-bit capture at every stage costs a whole input bit per stage, and the latency at ss came to 1.16 to 1.22 ns against 1.2 ns.
+     - binding (latency)
+     - The half-word is launched on ck2q, a quarter-period copy of ck2, so the 8:4 stage captures about 125 ps and the 4:2 stage about 70 ps after their inputs settle.
+     - The ``handoff`` bench prints setup slack at ss, hold slack at ff and the ck2q-to-pad delay. The lane prints ``latency_ns``.
+   * - R2
+     - The channel's R and C spread with the corner like every ideal passive, so a channel tuned to 3 dB at tt loses about 2.5 dB at ff and a loss row at every corner fails there.
+     - binding (channel_loss)
+     - The channel holds 3 dB at nominal values and the loss row sits at tt. The ss eye budget uses the ss loss.
+     - The ``channel`` bench prints the loss at every corner and compares the transient pulse with an inverse FFT of the AC S21. The train bench that carries the locked row is not built yet.
+   * - R3
+     - With a comparator offset near one code, a rule that rejects a search pair differing by more than two codes rejects most normal offsets, so calibration times out and the driver stays untrimmed.
+     - binding (zpu, zpd, linkup)
+     - The pair may differ by a register-set offset budget, codes are averaged at half-code resolution and two averages must agree within one code.
+     - Not built yet (calibration logic and its bench).
+   * - R4
+     - A model replica held as a table of voltage against code cannot open the reference and cannot follow the pull-up code during the pull-down search.
+     - binding (rref_open, zpd)
+     - Replicas are modelled as leg current against code at three node voltages.
+     - Not built yet (model and training).
+   * - R5
+     - Tap-2 and tap-3 enables held as levels stay on through the sampling clock's fall, so the two sampling clocks overlap by up to 14 ps at ss.
+     - binding (eye width)
+     - The tap-2 and tap-3 enables are reset by the sampling clock with the tap-1 select.
+     - The ``serpe`` bench at every corner, all taps at full code over all 32 five-bit histories, prints ``min_gap_ps``, ``runts`` and ``fall_move_ps``.
+   * - R6
+     - A clock-to-data offset taken from block decks leaves out the serialiser's clock-to-output, the clock buffer under a real line and the slicer's sampling instant, so a 25 ps error can pass the eye rows and fail PRBS.
+     - binding (prbs)
+     - The phase comes from a short run of the lane deck itself, with the lane's own threshold draws.
+     - The lane prints the left and right margin of each slicer's sampling point. The comparison with the model is not built yet.
+   * - R7
+     - With the early clock taken straight from the spine, code 0 already delays by 12 to 23 ps, and at full code the select reset leaves a runt at ff.
+     - binding (eye width, tap-1 rows)
+     - The early clock passes through a second pe_delay held at code 0.
+     - The ``serpe`` bench prints ``tap1_code0_ps``, the sampling-clock high time and ``runts``.
+   * - R8
+     - One rck4 samples both slicer lines, whose bits are 62.5 ps apart, so the best setting leaves 21 ps to a bit boundary at the worst corner.
+     - margin (prbs)
+     - The odd line's des_1to2 takes rck4q, rck4 retimed by a flop on RCKB.
+     - The ``des`` bench at ss and ff with 20 mV and 250 mV slicer inputs prints each capture point within its bit.
+   * - R9
+     - Aggressor drivers and terminations on the lane's supplies add 7.35 mW, and replicas left on add 2.45 mW, which gives 1.67 to 1.80 pJ/bit.
+     - binding (energy)
+     - Aggressors sit on a bench supply of their own, energy counts vdd_tx, vdd_clk and vdd_rx over the compared bits, and replicas are off after calibration.
+     - The lane prints the energy of each domain and of the aggressor supply. A pytest case checks the energy code on 50 ohm into 100/100 ohm at 0.7 V (3.675 mW).
+   * - R10
+     - Four lane runs and faults rerun at every corner push CI past 30 minutes.
+     - margin (CI time)
+     - Faults are aimed at short benches, and the lane starts from its initial state.
+     - CI prints the wall time of every bench run.
+   * - R11
+     - At ss the fine delay spans about two coarse steps, so a scan in (phsel, fine) order steps back at each phsel and centring lands up to 17.8 ps off.
+     - binding (prbs at ss)
+     - Training works on a delay axis, phsel times n plus fine with fine below n.
+     - Not built yet (training).
+   * - R12
+     - The channel leaves 3 to 4 ps of data-dependent jitter at ss, finer than a fine step, so an emphasis search by eye width in whole steps mostly sees ties.
+     - margin (eye width)
+     - The emphasis search holds the phase at each eye edge and counts errors per code.
+     - Not built yet (training). Until then the lane fits the data-dependent jitter of its short run and picks the tap codes from the ``serpe`` shift table.
+   * - C1
+     - The plan states the emphasis sense two ways. Built from the sentence "every tap delays the edge that follows a run", a detector that is inverted passes every tap-shift row, emphasis then widens the jitter, and training settles near code 0.
+     - binding (eye width)
+     - Each tap delays the edge that follows a recent transition (D[-1] XOR D[-k] = 1), as in the XOR rule. The detector's description gives one example pattern per tap.
+     - The ``serpe`` bench shifts each tap's own example edge and prints ``run_shift_ps`` (about 0) for an edge after a run. The lane prints the fitted data-dependent jitter of its short run at code 0 with its sign.
+   * - C2
+     - The launch flop and the capture of rd[7:0] sit in routed logic, whose clock insertion, buffers and wires at ss come out of the 65 ps left before the 8:4 capture, while no bench or slack row times those boundaries.
+     - binding (latency, prbs)
+     - The launch and capture edges at both boundaries are defined, and the transistor blocks' simulated setup, hold and clock-to-output go into the flow's input and output delays at ss and ff.
+     - The ``handoff`` bench prints the transistor side of the transmit boundary. The flow and its port constraints are not built yet.

@@ -1,0 +1,180 @@
+"""Forwarded-clock phase mux and fine delay: delay against select and fine code."""
+
+import sys
+
+import numpy as np
+
+from rocpet import clocking, impedance, spice
+
+PERIOD = 125e-12
+PHASES = 8
+PHASE_STEP = PERIOD / PHASES
+SOURCE_EDGE = 10e-12
+PHASE_BUFFER = "BUFx4_ASAP7_75t_R"
+FINE_BITS = 3
+FINE_CODES = 2 ** FINE_BITS
+SELECT_BITS = 3
+WINDOW_PERIODS = 4
+SETTLE_PERIODS = 2
+LEAD_WINDOWS = 1
+# Leakage-only branches keep ngspice cutting the time step at the default 1 pA
+# current tolerance, so the decks relax it to 100 pA.
+SOLVER_OPTIONS = ".option abstol=1e-10\n"
+LEG_GATES = ["gpb", "gp5", "gp4", "gp3", "gp2", "gp1", "gp0", "gnb", "gn5", "gn4", "gn3", "gn2", "gn1", "gn0"]
+
+
+def schedule():
+    """(phsel, fine) of each window: start-up, every select at fine 0, every fine code at select 0."""
+    rows = [(0, 0)]
+    rows += [(select, 0) for select in range(PHASES)]
+    rows += [(0, fine) for fine in range(1, FINE_CODES)]
+    return rows
+
+
+def _code_pwl(values, vdd, window):
+    points = [(0.0, vdd * values[0])]
+    for n in range(1, len(values)):
+        if values[n] != values[n - 1]:
+            start = n * window
+            points.append((start, vdd * values[n - 1]))
+            points.append((start + SOURCE_EDGE / 2, vdd * values[n]))
+    if len(points) == 1:
+        points.append((window, vdd * values[0]))
+    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+
+
+def _deck(rows, vdd):
+    window = WINDOW_PERIODS * PERIOD
+    deck = spice.deck_head("forwarded clock phase mux and fine delay") + SOLVER_OPTIONS
+    deck += ("Vdd vdd 0 {vdd}\n"
+             "Vclock vdd_clock 0 {vdd}\n"
+             "Vbench bench 0 {vdd}\n")
+
+    # bench phases
+    for phase in range(PHASES):
+        delay = PERIOD + phase * PHASE_STEP
+        width = PERIOD / 2 - SOURCE_EDGE
+        deck += (f"Vsrc{phase} src{phase} 0 pulse(0 {{vdd}} {delay:.5e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} "
+                 f"{width:.5e} {PERIOD:.5e})\n"
+                 f"Xbuf{phase} 0 bench src{phase} pad{phase} {PHASE_BUFFER}\n"
+                 f"Cpad{phase} pad{phase} 0 {{0.15f*cscale*wscale}}\n"
+                 f"Xrx{phase} pad{phase} ph{phase} vdd 0 tx_clkin\n")
+
+    # codes, one setting a window
+    for bit in range(SELECT_BITS):
+        values = [(select >> bit) & 1 for select, _ in rows]
+        deck += f"Vphsel{bit} phsel{bit} 0 pwl({_code_pwl(values, vdd, window)})\n"
+    for bit in range(FINE_BITS):
+        values = [(fine >> bit) & 1 for _, fine in rows]
+        deck += f"Vfine{bit} fine{bit} 0 pwl({_code_pwl(values, vdd, window)})\n"
+
+    # mux, fine delay and the clock pre-driver as load
+    phases = " ".join(f"ph{phase}" for phase in range(PHASES - 1, -1, -1))
+    deck += (f"Xmux {phases} phsel2 phsel1 phsel0 ck vdd_clock 0 clk_phmux\n"
+             "Xfine ck fine2 fine1 fine0 ckd vdd_clock 0 clk_finedly\n")
+    reset = " ".join("vdd" if bit else "0" for bit in impedance.code_bits(impedance.RESET_CODE))
+    gates = " ".join(f"{leg}_load" for leg in LEG_GATES)
+    deck += f"Xpre ckd {reset} {reset} {gates} vdd 0 tx_predrv\n"
+
+    stop = len(rows) * window
+    deck += (".control\n"
+             f"tran 0.5p {stop:.4e}\n"
+             f"write clkpath.raw {' '.join(f'v(ph{phase})' for phase in range(PHASES))} v(ck) v(ckd) i(Vclock)\n"
+             ".endc\n.end\n")
+    return deck
+
+
+def _window_delay(t, reference, signal, level, start, stop):
+    """Mean delay, modulo the period, from rising edges of REFERENCE to those of SIGNAL."""
+    ref_edges = clocking.crossings(t, reference, level, 1)
+    sig_edges = clocking.crossings(t, signal, level, 1)
+    ref_edges = ref_edges[(ref_edges >= start) & (ref_edges < stop)]
+    sig_edges = sig_edges[(sig_edges >= start) & (sig_edges < stop)]
+    if ref_edges.size < 1 or sig_edges.size < 1:
+        raise spice.SimulationError(f"no clock edge between {start * 1e12:.0f} and {stop * 1e12:.0f} ps")
+    offsets = []
+    for edge in sig_edges:
+        earlier = ref_edges[ref_edges <= edge]
+        base = earlier[-1] if earlier.size else ref_edges[0] - PERIOD
+        offsets.append((edge - base) % PERIOD)
+    offsets = np.asarray(offsets)
+    if np.ptp(offsets) > 0.5e-12:
+        raise spice.SimulationError(f"delay moves by {np.ptp(offsets) * 1e12:.2f} ps within one window")
+    return float(offsets.mean())
+
+
+def delay_table(directory=None):
+    """Delay from ph0 to ck for each select at fine 0, and from ph0 to ckd for each fine code at select 0."""
+    corner = spice.corner()
+    rows = schedule()
+    run = spice.run("clkpath", _deck(rows, corner.vdd), directory)
+    waves = spice.read_raw(run.raw)
+    t = waves["time"]
+    level = corner.vdd / 2
+    window = WINDOW_PERIODS * PERIOD
+    select_ps = [None] * PHASES
+    mux_ps = [None] * PHASES
+    fine_ps = [None] * FINE_CODES
+    duty = []
+    duty_added = []
+    power = []
+    for n, (select, fine) in enumerate(rows):
+        if n < LEAD_WINDOWS:
+            continue
+        start, stop = n * window + SETTLE_PERIODS * PERIOD, (n + 1) * window
+        keep = (t >= start) & (t <= stop)
+        if fine == 0:
+            select_ps[select] = _window_delay(t, waves["v(ph0)"], waves["v(ck)"], level, start, stop) * 1e12
+            mux_ps[select] = _window_delay(t, waves[f"v(ph{select})"], waves["v(ck)"], level, start, stop) * 1e12
+        if select == 0:
+            fine_ps[fine] = _window_delay(t, waves["v(ph0)"], waves["v(ckd)"], level, start, stop) * 1e12
+        duty.append(clocking.duty_error(t[keep], waves["v(ckd)"][keep], level, PERIOD) * 1e12)
+        phase = waves[f"v(ph{select})"][keep]
+        duty_added.append(duty[-1] - clocking.duty_error(t[keep], phase, level, PERIOD) * 1e12)
+        power.append(corner.vdd * -np.trapezoid(waves["i(vclock)"][keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+    return {"select_ps": select_ps, "mux_ps": mux_ps, "fine_ps": fine_ps, "duty_error_ps": duty,
+            "duty_added_ps": duty_added, "power_w": power}
+
+
+def phase_steps(select_ps):
+    """Delay steps between neighbouring selects, the wrap from the last to the first included."""
+    if len(select_ps) != PHASES:
+        raise ValueError(f"{len(select_ps)} select delays, {PHASES} expected")
+    period_ps = PERIOD * 1e12
+    return [(select_ps[(s + 1) % PHASES] - select_ps[s]) % period_ps for s in range(PHASES)]
+
+
+def fine_steps(fine_ps):
+    if len(fine_ps) != FINE_CODES:
+        raise ValueError(f"{len(fine_ps)} fine delays, {FINE_CODES} expected")
+    period_ps = PERIOD * 1e12
+    # Delays relative to code 0, wrapped into half a period either side, so a
+    # delay that passes a period boundary still counts as later.
+    relative = [(delay - fine_ps[0] + period_ps / 2) % period_ps - period_ps / 2 for delay in fine_ps]
+    return [b - a for a, b in zip(relative, relative[1:])], relative[-1]
+
+
+# REPORT
+def main():
+    table = delay_table()
+    steps = phase_steps(table["select_ps"])
+    fine, fine_range = fine_steps(table["fine_ps"])
+    figures = {
+        "phase_step_min_ps": min(steps),
+        "phase_step_max_ps": max(steps),
+        "fine_range_ps": fine_range,
+        "fine_step_min_ps": min(fine),
+        "fine_step_max_ps": max(fine),
+        "fine_monotonic": int(all(step > 0 for step in fine)),
+        "duty_error_ps": max(table["duty_error_ps"], key=abs),
+        "duty_added_ps": max(table["duty_added_ps"], key=abs),
+        "mux_delay_spread_ps": max(table["mux_ps"]) - min(table["mux_ps"]),
+        "mux_fine_power_uw": max(table["power_w"]) * 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
