@@ -84,15 +84,19 @@ def launch_data(words, change_times, vdd):
     return lines
 
 
-def launch_delay(vdd):
-    """Clock-to-output of the kit flop that stands for the RTL launch flop, and the bench buffer's delay.
+def bench_delays(vdd):
+    """Delays of the bench's own kit cells at the corner.
 
-    The lane drives hw from kit buffers at the ck2q edges of its short run plus the
-    flop's clock-to-output, because eight extracted kit flops cost three times the
-    rest of the bench.
+    clock_to_q is the kit flop that stands for the RTL launch flop, and
+    buffer_delay the data buffer, so the lane drives hw from kit buffers at the
+    ck2q edges of its short run plus the flop's clock-to-output. Eight extracted
+    kit flops would cost three times the rest of the bench. phase_skew is how
+    much later the phase buffer passes a falling edge than a rising one; the
+    phase sources are made that much shorter so the phases reach tx_clkin at 50 %.
     """
-    deck = spice.deck_head("launch flop and bench buffer") + f"""
+    deck = spice.deck_head("bench cells", [ROOT / "spice/tx_clkin.sp"]) + f"""
 Vbench vdd_bench 0 {{vdd}}
+Vdd vdd 0 {{vdd}}
 Vck cks 0 pulse(0 {{vdd}} 200p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p 240p 500p)
 Xcb 0 vdd_bench cks ck BUFx4_ASAP7_75t_R
 Vd ds 0 pwl(0 0 450p 0 {450 + EDGE * 1e12:.1f}p {vdd})
@@ -101,15 +105,21 @@ Xflop 0 vdd_bench ck d qn DFFHQNx1_ASAP7_75t_R
 Cq qn 0 {{0.5f*cscale}}
 Xpb 0 vdd_bench ds p BUFx2_ASAP7_75t_R
 Cp p 0 {{0.5f*cscale}}
+Vph phs 0 pulse(0 {{vdd}} 100p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p {(UI - EDGE) * 1e12:.3f}p {2 * UI * 1e12:.3f}p)
+Xphb 0 vdd_bench phs ph BUFx4_ASAP7_75t_R
+Xclkin ph spine vdd 0 tx_clkin
 .meas tran clock_to_q trig v(ck) val='vdd/2' rise=2 targ v(qn) val='vdd/2' fall=1
 .meas tran buffer_delay trig at=450p targ v(p) val='vdd/2' rise=1
+.meas tran phase_rise trig v(phs) val='vdd/2' rise=4 targ v(ph) val='vdd/2' rise=4
+.meas tran phase_fall trig v(phs) val='vdd/2' fall=4 targ v(ph) val='vdd/2' fall=4
 .control
 tran 0.5p 1000p
 .endc
 .end
 """
-    result = spice.run("launch_flop", deck, raw=False)
-    return result.measure("clock_to_q"), result.measure("buffer_delay")
+    result = spice.run("bench_cells", deck, raw=False)
+    return {"clock_to_q": result.measure("clock_to_q"), "buffer_delay": result.measure("buffer_delay"),
+            "phase_skew": result.measure("phase_fall") - result.measure("phase_rise")}
 
 
 def aggressor(name, bits, first_edge, vdd, codes):
@@ -145,7 +155,8 @@ SAVED += [f"v(rd{i})" for i in range(8)]
 SAVED += ["i(vtx)", "i(vclk)", "i(vrx)", "i(vagg)"]
 
 
-def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges, stop, vdd, netlist, behavioural):
+def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges, stop, vdd, netlist, behavioural,
+              phase_skew):
     levels = [ROOT / p for p in LEVELS if Path(p).stem not in behavioural]
     lines = [spice.deck_head(f"ROCPET lane, {name}", levels, netlist).rstrip("\n")]
 
@@ -159,7 +170,7 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
     for k in range(8):
         delay = PHASES_ON + k * PHASE_STEP
         lines.append(f"Vph{k} phs{k} 0 pulse(0 {{vdd}} {delay * 1e12:.3f}p {EDGE * 1e12:.1f}p "
-                     f"{EDGE * 1e12:.1f}p {(UI - EDGE) * 1e12:.3f}p {2 * UI * 1e12:.3f}p)")
+                     f"{EDGE * 1e12:.1f}p {(UI - EDGE - phase_skew) * 1e12:.3f}p {2 * UI * 1e12:.3f}p)")
         lines.append(f"Xphb{k} 0 vdd_bench phs{k} ph{k} BUFx4_ASAP7_75t_R")
 
     lines.append("* HALF-WORD")
@@ -268,21 +279,21 @@ def prbs_words(count, offset=0):
     return [bits[j * HALF_WORD:(j + 1) * HALF_WORD] for j in range(count)], bits
 
 
-def run_lane(name, codes, words, change_times, stop, vdd, netlist, aggressor_edges, behavioural=frozenset()):
+def run_lane(name, codes, words, change_times, stop, vdd, netlist, aggressor_edges, behavioural, phase_skew):
     count = len(words) * HALF_WORD + 64
     aggressor_bits = [measure.prbs7(count + offset)[offset:] for offset in AGGRESSOR_OFFSETS]
     deck = lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
-                     stop, vdd, netlist, behavioural)
+                     stop, vdd, netlist, behavioural, phase_skew)
     result = spice.run(name, deck)
     waves = spice.read_raw(result.raw)
     return waves
 
 
-def pre_run(codes, vdd, netlist, word_count, behavioural):
+def pre_run(codes, vdd, netlist, word_count, behavioural, phase_skew):
     words, _ = prbs_words(word_count)
     stop = START + word_count * WORD_PERIOD + 1.5e-9
     times = [START + j * WORD_PERIOD for j in range(word_count)]
-    waves = run_lane("lane_short", codes, words, times, stop, vdd, netlist, [START, START], behavioural)
+    waves = run_lane("lane_short", codes, words, times, stop, vdd, netlist, [START, START], behavioural, phase_skew)
     t = waves["time"]
     launches = rising(t, vector(waves, "v(ck2q)"), vdd, after=START)
     if launches.size < 4:
@@ -310,8 +321,13 @@ def main(argv=None):
     else:
         codes.zpu, codes.zpd = impedance_codes()
 
+    # BENCH CELLS
+    bench = bench_delays(vdd)
+    print(f"launch_clock_to_q_ps = {bench['clock_to_q'] * 1e12:.2f}")
+    print(f"phase_buffer_skew_ps = {bench['phase_skew'] * 1e12:.2f}")
+
     # SHORT RUN
-    t, waves, launches = pre_run(codes, vdd, netlist, 10, behavioural)
+    t, waves, launches = pre_run(codes, vdd, netlist, 10, behavioural, bench["phase_skew"])
     tx_grid, _ = pad_grid(t, vector(waves, "v(tx_pad_d)") - vdd / 2, START)
     aggressor_edges = []
     for name in ["v(agga_near)", "v(aggb_near)"]:
@@ -332,16 +348,15 @@ def main(argv=None):
         print(f"code_{key} = {value}")
 
     # FULL RUN
-    clock_to_q, buffer_delay = launch_delay(vdd)
-    print(f"launch_clock_to_q_ps = {clock_to_q * 1e12:.2f}")
     words, sent = prbs_words(args.words)
     period = np.diff(launches)
     if np.max(np.abs(period - WORD_PERIOD)) > 1e-12:
         raise lanecalc.LaneError("ck2q is not periodic in the short run")
     launches = launches[0] + WORD_PERIOD * np.arange(args.words)
-    change_times = launches + clock_to_q - buffer_delay
+    change_times = launches + bench["clock_to_q"] - bench["buffer_delay"]
     stop = launches[0] + args.words * WORD_PERIOD + LATENCY_BOUND + WORD_PERIOD
-    waves = run_lane("lane", codes, words, change_times, stop, vdd, netlist, aggressor_edges, behavioural)
+    waves = run_lane("lane", codes, words, change_times, stop, vdd, netlist, aggressor_edges, behavioural,
+                     bench["phase_skew"])
     report(waves, words, sent, launches, vdd)
 
 
