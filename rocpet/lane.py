@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rocpet import lanecalc, measure, spice
+from rocpet import eyeplot, lanecalc, measure, spice
 
 UI = 62.5e-12
 HALF_WORD = 8
@@ -189,8 +189,11 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
     for label, bits, first in zip(["agga", "aggb"], aggressor_bits, aggressor_edges):
         lines += aggressor(label, bits, first, vdd, codes)
 
-    # The replica reference has a time constant of nanoseconds, so it starts at its own level.
+    # The replica reference and the clock buffer's self-biased inputs settle over
+    # nanoseconds from zero, so they start at their own level.
     lines.append(".ic v(vref)={vdd/2}")
+    for node in ["x1", "a1", "x2", "a"]:
+        lines.append(f".ic v(xlane.xrx.xclkbuf.{node})={{vdd/2}}")
     lines.append(".control")
     lines.append(f"tran 0.5p {stop * 1e12:.1f}p 0 1p uic")
     lines.append(f"write {name}.raw " + " ".join(SAVED))
@@ -421,6 +424,8 @@ def report(waves, words, sent, launches, vdd):
     count = min(count, len(sent) - pad_shift)
     bits = sent[pad_shift:pad_shift + count]
     eye = measure.eye(t, difference, 0.0, UI, first, bits)
+    eyeplot.write_eye(spice.workdir() / "eye.png", t, difference, first, UI,
+                      f"RX pad at {spice.corner().name}, {count} UI, transistors", eye)
     print(f"eye_width_ui = {eye['width_ui']:.4f}")
     print(f"eye_height_mv = {eye['height_v'] * 1e3:.2f}")
 

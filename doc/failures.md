@@ -9,3 +9,35 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 - **Cost of the launch flops.** Eight extracted DFFHQNx1_ASAP7_75t_R cells took 35 s of a 47 s, 1.5 ns run of the lane's bench with bench models. The lane now drives hw from kit buffers at the ck2q edges of its short run plus the flop's clock-to-output, which a separate deck measures at the corner (`launch_clock_to_q_ps`). Shown by the same deck run with and without the flops (12 s without).
 - **Fine-delay bench model.** A bench model of clk_finedly built from ideal delay lines of 2.5 ps a code held the whole lane at sub-femtosecond steps. It was replaced by a plain buffer that ignores its code, so the bring-up runs chose the phase by phsel alone.
 - **Raw file names.** Two bring-up runs of the lane lost their waveforms because loop variables in the deck writer shadowed the run's name, so ngspice wrote `aggb.raw` and `bench.raw`. The loops now use their own names. Shown by `lane: lane_short: no waveform file lane_short.raw was written`.
+- **Operating point of the whole lane.** With every block in transistors the lane deck failed its operating point at tt ("Transient op failed, timestep too small" on a bench phase buffer). A deck of latches, dynamic nodes and AC-coupled clock stages has no operating point that ngspice finds reliably. The lane now powers up from zero (`uic`, supplies ramped over 100 ps) and starts the replica reference and the clock buffer's self-biased inputs at vdd/2. The first power-up run also showed vref at 0.13 V after 7 ns, from the reference's long time constant, which the initial condition removed. Shown by the first all-transistor short run at tt (`lane: too few crossings at the pad`).
+- **Bench phase duty.** The BUFx4_ASAP7_75t_R phase buffer passes a falling edge later than a rising one (2.8 ps at tt, 7.6 ps at ss), so the bench phases reached tx_clkin with that much duty error. The lane measures the skew at the corner and shortens the source pulse by it (`phase_buffer_skew_ps`). Shown by the clock-path bench, whose duty error at ckd was 9.2 ps at ss with 7.6 ps of it from the bench buffer.
+
+## Driver and clock path
+
+- **Driver transient stalled.** A 500 ps transient of the driver bench at tt, code 32, ran for over 5 minutes with the time step at 0.05 ps while no node moved. The default abstol of 1 pA on leakage-only branches was the cause. The driver bench sets `abstol=1e-10`, after which the transient took 24 s.
+- **Impedance sweep too slow.** An operating point for each of 64 codes needed gmin stepping every time and took 7 minutes. The sweep is now one transient that steps the code every 100 ps and reads the last 10 ps of each window, with a 0.1 % settle check. A 60 ps window failed that check at code 32 because of the 1-fin enable decode, so the window is 100 ps.
+- **Pre-driver too slow.** A three-stage pre-driver with a final fan-out near 7 gave 23.2 ps at the leg gates at ss against 12 ps. Five stages at fan-out 3, PMOS 1.5 times NMOS, give 9.87 ps. Shown by the driver bench at ss.
+- **Swing read high.** Taking maximum minus minimum counted 10 to 15 mV of gate kicks on the pad (368 mV against 350 mV at tt). The swing is now read from the settled levels either side of mid-swing.
+- **Fine-delay curve.** Banks on four consecutive nodes gave a convex code curve (steps 2.08 to 3.59 ps at ff). Banks on alternate nodes of one polarity straightened it, but then the code moved the duty cycle by up to 6.8 ps at ss, and a two-bank version lost full swing at ss. The final layout puts the banks in pairs on both polarities with an unloaded node after each: steps 2.48 to 2.57 ps at ff, 4.70 to 5.16 ps at ss, duty moved by less than 1 ps.
+- **Phase mux duty.** Branches with equal n and p fins gave ck about 5 ps more duty error than ph0 at tt. Five-fin PMOS branches bring the path's own contribution to -1.1 to -1.8 ps.
+- **Clock-path start-up.** The first window's ckd edges came from start-up and moved 2.4 ps within the window, so the bench stopped. One lead-in window is now left unmeasured.
+
+## Channel
+
+- **Parameter expressions.** ngspice parameter expressions have no `pi`, and the first channel deck stopped on "Undefined parameter [pi]". The branch time constants are written out.
+- **Coupling set.** With neighbour coupling alone ngspice warned about an incomplete set of K couplings in every section. The outer lines are coupled by 0.05, which also models the return current spreading under the victim.
+- **Ground port.** A subcircuit port named `gnd` is joined to node 0 by ngspice whatever net it is wired to. The channel keeps the port, and a comment says it must be wired to node 0.
+- **Phase delay on a coarse grid.** On a 4 GHz grid the phase delay came out wrong without complaint. The routine now needs 20 points up to the frequency and less than a quarter turn of phase a step.
+
+## Receiver
+
+- **Slicer hysteresis.** The slicer threshold was +14.5 mV on a rising input ramp and -8.5 mV on a falling one at tt, because the SR latch's set and reset inputs sat at the top of their stacks and their gate load followed the held state. With the inputs at the bottom of the stacks the two thresholds are +1.5 and +2.5 mV.
+- **Clock-buffer duty error.** One self-biased stage followed by DC-coupled inverters added -1.8 ps of duty error at tt and -3.8 ps at ss, from each stage's bias moving with its inverter's curvature. A second AC-coupled self-biased stage with a 25 fF shunt, sized so its shift cancels the first stage's, brings the block to within 0.8 ps at every corner.
+- **Deserialiser captures.** With the 1:2 pair released on the rising clock edge, the even line's 2:4 capture sat 35 ps from a bit boundary at tt (capture +89.7 ps). The pair is now released on a delayed clock. Before the 1:2 stage had a one-inverter data input, its odd capture sat 11.5 ps late at ss with 250 mV inputs, and a two-inverter input overshot to -16 ps.
+- **Deserialiser clocks.** With the even line's 1:2 stage on rck4 and the odd one on rck4q, the even latch output switched 19 to 28 ps after the rck rise while rck4 came 24 ps after it, so the even capture sat on the bit boundary at tt. The even line now takes rck4q and the odd line the complement of rck4, so each capture follows the other slicer's clock by one slicer-and-latch delay at every corner.
+- **Deserialiser bench operating point.** The des deck failed its operating point at ss, because at DC the AC-coupled clock chain holds rck and rckb at mid-rail. The bench powers up from zero with vref, the pads and the clock buffer's bias nodes at vdd/2.
+
+## Measurement code
+
+- **Eye width of an ideal waveform.** Two test cases expected 0.8 UI and 0.7 UI for an ideal PRBS7 waveform with 20 % UI edges, with and without one edge moved by 0.1 UI. Those figures are the width of the settled top of the eye, while the eye code measures the crossing-free interval at vref, which gives 1.0 and 0.9 UI. The code keeps the crossing definition, which the eye-width budget of the plan uses, and the two cases stay in as listed misses (strict xfail).
+- **Tolerances at picosecond scale.** pytest's default absolute tolerance of 1e-12 let a factor of 2 in picosecond and picojoule results pass. Every exact check now uses a relative tolerance with no absolute floor.
