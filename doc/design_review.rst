@@ -16,7 +16,7 @@ The plan was reviewed before any design work. Each finding below was worked as a
      - Each five-latch stage sends its first bit half a period of its own clock after capture, so a mid-bit capture at every stage costs a whole input bit per stage, and the latency at ss came to 1.16 to 1.22 ns against 1.2 ns.
      - binding (latency)
      - The half-word is launched on ck2q, a quarter-period copy of ck2, so the 8:4 stage captures about 125 ps and the 4:2 stage about 70 ps after their inputs settle.
-     - The ``handoff`` bench prints setup slack at ss, hold slack at ff and the ck2q-to-pad delay. The lane prints ``latency_ns``.
+     - The ``handoff`` bench prints setup slack at ss, hold slack at ff and the half-word-to-pad delay, held by the rows ``handoff_setup_*``, ``handoff_hold_*`` and ``handoff_bit_errors``. On the transistor schematic (``signoff sim signoff/rocpet.toml handoff --corner ss,ff``) the 8:4, 4:2 and 2:1 setup slacks at ss were 48.1, 46.8 and 61.0 ps, the hold slacks at ff 409.6, 163.2 and 26.2 ps, and the half-word-to-pad delay 799 ps at ss. The lane prints ``latency_ns``.
    * - R2
      - The channel's R and C spread with the corner like every ideal passive, so a channel tuned to 3 dB at tt loses about 2.5 dB at ff and a loss row at every corner fails there.
      - binding (channel_loss)
@@ -36,7 +36,7 @@ The plan was reviewed before any design work. Each finding below was worked as a
      - Tap-2 and tap-3 enables held as levels stay on through the sampling clock's fall, so the two sampling clocks overlap by up to 14 ps at ss.
      - binding (eye width)
      - The tap-2 and tap-3 enables are reset by the sampling clock with the tap-1 select.
-     - The ``serpe`` bench at every corner, all taps at full code over all 32 five-bit histories, prints ``min_gap_ps``, ``runts`` and ``fall_move_ps``.
+     - The ``serpe`` bench at every corner, all taps at full code over all 32 five-bit histories, prints ``min_gap_ps``, ``runts`` and ``fall_move_ps``; rows ``pe_min_gap`` and ``pe_runts`` hold them. ``signoff sim signoff/rocpet.toml serpe`` on the transistor schematic gave a smallest gap of 5.48, 3.30 and 5.03 ps at tt, ss and ff and no runt.
    * - R6
      - A clock-to-data offset taken from block decks leaves out the serialiser's clock-to-output, the clock buffer under a real line and the slicer's sampling instant, so a 25 ps error can pass the eye rows and fail PRBS.
      - binding (prbs)
@@ -46,12 +46,12 @@ The plan was reviewed before any design work. Each finding below was worked as a
      - With the early clock taken straight from the spine, code 0 already delays by 12 to 23 ps, and at full code the select reset leaves a runt at ff.
      - binding (eye width, tap-1 rows)
      - The early clock passes through a second pe_delay held at code 0.
-     - The ``serpe`` bench prints ``tap1_code0_ps``, the sampling-clock high time and ``runts``.
+     - The ``serpe`` bench prints ``tap1_code0_ps``, the sampling-clock high time and ``runts``; row ``pe_tap1_code0`` holds the code-0 offset within 0.5 ps. The same runs gave -0.26, -0.53 and -0.13 ps at tt, ss and ff, so the row is still open at ss and stands in signoff/pending.
    * - R8
      - One rck4 samples both slicer lines, whose bits are 62.5 ps apart, so the best setting leaves 21 ps to a bit boundary at the worst corner.
      - margin (prbs)
      - The odd line's des_1to2 takes rck4q, rck4 retimed by a flop on RCKB.
-     - The ``des`` bench at ss and ff with 20 mV and 250 mV slicer inputs prints each capture point within its bit.
+     - The ``des`` bench at ss and ff with 20 mV and 250 mV slicer inputs prints each capture point within its bit; rows ``des_errors_20mv`` and ``des_errors_250mv`` hold its bit errors at 0. On the transistor schematic the 1:2 captures sat within 8.1 ps of mid-bit at every corner, but the 2:4 captures sat 29 to 54 ps from mid-bit (even line) and -11 to -34 ps (odd line) at ff and ss, with no bit error; this is still open and stands in signoff/pending.
    * - R9
      - Aggressor drivers and terminations on the lane's supplies add 7.35 mW, and replicas left on add 2.45 mW, which gives 1.67 to 1.80 pJ/bit.
      - binding (energy)
@@ -76,7 +76,7 @@ The plan was reviewed before any design work. Each finding below was worked as a
      - The plan states the emphasis sense two ways. Built from the sentence "every tap delays the edge that follows a run", a detector that is inverted passes every tap-shift row, emphasis then widens the jitter, and training settles near code 0.
      - binding (eye width)
      - Each tap delays the edge that follows a recent transition (D[-1] XOR D[-k] = 1), as in the XOR rule. The detector's description gives one example pattern per tap.
-     - The ``serpe`` bench shifts each tap's own example edge and prints ``run_shift_ps`` (about 0) for an edge after a run. The lane prints the fitted data-dependent jitter of its short run at code 0 with its sign.
+     - The ``serpe`` bench moves each tap's own example edge (tap 1 after 11010, tap 2 after 10110, tap 3 after 01110, oldest bit first, and their complements) and an edge after a run (11110); row ``pe_run_shift`` holds the edge after a run within 1 ps. On the transistor schematic the tap-1, tap-2 and tap-3 examples moved by at least 7.07, 5.11 and 5.11 ps at tt, and the edge after a run by 0.28, 0.37 and 0.14 ps at tt, ss and ff, so the XOR rule is what is built. The lane prints the fitted data-dependent jitter of its code-0 short run with its sign. The test that trained codes widen the eye against code 0 comes with the training and is not built yet.
    * - C2
      - The launch flop and the capture of rd[7:0] sit in routed logic, whose clock insertion, buffers and wires at ss come out of the 65 ps left before the 8:4 capture, while no bench or slack row times those boundaries.
      - binding (latency, prbs)

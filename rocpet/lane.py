@@ -230,8 +230,10 @@ def read_clocked(t, waves, names, clock_edges, vdd, period):
 
 def serial_decisions(t, waves, vdd):
     """Latch decisions in arrival order, with the sampling edge of each."""
-    even_edges = rising(t, vector(waves, "v(rck)"), vdd)
-    odd_edges = rising(t, vector(waves, "v(rckb)"), vdd)
+    # Edges before START include the clock buffer's start-up, which lies off the clock grid and
+    # would set the quiet phase of the decisions against a wrong reference edge.
+    even_edges = rising(t, vector(waves, "v(rck)"), vdd, after=START)
+    odd_edges = rising(t, vector(waves, "v(rckb)"), vdd, after=START)
     _, even = read_clocked(t, waves, ["v(dec_e)"], even_edges, vdd, 2 * UI)
     _, odd = read_clocked(t, waves, ["v(dec_o)"], odd_edges, vdd, 2 * UI)
     edges = np.concatenate([even_edges[:len(even)], odd_edges[:len(odd)]])
