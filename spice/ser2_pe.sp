@@ -49,7 +49,7 @@ Npt2 do0 dob0 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 
 * gating clock leads ck_early by 5 to 9 ps over the corners.
 Nng1 ck_g1 ck vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}              $ one small gate on the spine
 Npg1 ck_g1 ck vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}              $ matched to n
-Nng2 ck_g2 ck_g1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, sigvt/sqrt(1), 1)}           $ slow stage, sets the lead
+Nng2 ck_g2 ck_g1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, sigvt/sqrt(1), 1)}           $ slow stage, sets the advance
 Npg2 ck_g2 ck_g1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, sigvt/sqrt(1), 1)}           $ matched to n
 Nng3 ck_g3 ck_g2 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}           $ chain stage
 Npg3 ck_g3 ck_g2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}           $ matched to n
@@ -57,7 +57,7 @@ Nng4 ck_gate ck_g3 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0, sigvt/sqrt
 Npg4 ck_gate ck_g3 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0, sigvt/sqrt(4), 1)}         $ matched to n
 Nngb1 ckb_g1 ckb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}           $ one small gate on the spine
 Npgb1 ckb_g1 ckb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}           $ matched to n
-Nngb2 ckb_g2 ckb_g1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, sigvt/sqrt(1), 1)}        $ slow stage, sets the lead
+Nngb2 ckb_g2 ckb_g1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, sigvt/sqrt(1), 1)}        $ slow stage, sets the advance
 Npgb2 ckb_g2 ckb_g1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, sigvt/sqrt(1), 1)}        $ matched to n
 Nngb3 ckb_g3 ckb_g2 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}        $ chain stage
 Npgb3 ckb_g3 ckb_g2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}        $ matched to n

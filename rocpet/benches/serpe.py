@@ -26,7 +26,7 @@ LOW, HIGH = 0.2, 0.8
 # Five-bit examples of taps 1, 2 and 3 on both half-rate paths, the shortest such pattern.
 SWEEP = "0111010011101001"
 HISTORIES = 2 * "000000100011001010011101011011111" + "0000"
-LEAD = "01100101"
+PREAMBLE = "01100101"
 CODE_LAG = 2                # pairs from a block start to its code change
 
 PROBES = ["q", "xdut.ckfin", "xdut.ckbfin"]
@@ -53,8 +53,8 @@ def bench_blocks():
 
 
 def layout(blocks):
-    """Whole bit pattern with the lead bits, and each block's start index in it."""
-    bits = LEAD
+    """Whole bit pattern with the preamble bits, and each block's start index in it."""
+    bits = PREAMBLE
     for block in blocks:
         if len(block.bits) % 2:
             raise ValueError("a block must hold whole bit pairs")
@@ -127,7 +127,7 @@ def deck(name, bits, blocks, vdd):
     lines.append("Cq_load q_load 0 {0.15f*cscale*wscale}\n")
 
     # The run starts from zero on every node instead of an operating point, which the MOS capacitors
-    # with tied source and drain leave near-singular. The lead bits cover the power-up.
+    # with tied source and drain leave near-singular. The preamble bits cover the power-up.
     lines.append(".option klu\n")
     lines.append(".control\n")
     lines.append(f"tran {TIME_STEP:.2e} {stop:.5e} uic\n")
@@ -158,7 +158,7 @@ class Decoded:
 
 def decode(bits, waves, vdd):
     t, q = waves["time"], waves["v(q)"]
-    first = len(LEAD)
+    first = len(PREAMBLE)
     edge_times, _ = pe.edges(t, q, vdd / 2)
     edge_times = edge_times[edge_times > pair_time(first // 2 + 2)]
     centre = pe.centre_phase(edge_times, FIRST_EDGE, UI)
@@ -302,7 +302,7 @@ def bench_figures(bits, blocks, waves, vdd):
     figures["ckfin_high_ps"] = np.concatenate(highs).min()
 
     # RUNTS AND ERRORS
-    begin = np.searchsorted(t, pair_time(len(LEAD) // 2 + 2))
+    begin = np.searchsorted(t, pair_time(len(PREAMBLE) // 2 + 2))
     runts = 0
     for key in ("v(q)", "v(xdut.ckfin)", "v(xdut.ckbfin)"):
         runts += pe.runts(t[begin:], waves[key][begin:], LOW * vdd, HIGH * vdd, MIN_WIDTH)

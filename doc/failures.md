@@ -20,7 +20,7 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 - **Swing read high.** Taking maximum minus minimum counted 10 to 15 mV of gate kicks on the pad (368 mV against 350 mV at tt). The swing is now read from the settled levels either side of mid-swing.
 - **Fine-delay curve.** Banks on four consecutive nodes gave a convex code curve (steps 2.08 to 3.59 ps at ff). Banks on alternate nodes of one polarity straightened it, but then the code moved the duty cycle by up to 6.8 ps at ss, and a two-bank version lost full swing at ss. The final layout puts the banks in pairs on both polarities with an unloaded node after each: steps 2.48 to 2.57 ps at ff, 4.70 to 5.16 ps at ss, duty moved by less than 1 ps.
 - **Phase mux duty.** Branches with equal n and p fins gave ck about 5 ps more duty error than ph0 at tt. Five-fin PMOS branches bring the path's own contribution to -1.1 to -1.8 ps.
-- **Clock-path start-up.** The first window's ckd edges came from start-up and moved 2.4 ps within the window, so the bench stopped. One lead-in window is now left unmeasured.
+- **Clock-path start-up.** The first window's ckd edges came from start-up and moved 2.4 ps within the window, so the bench stopped. The first window is now left unmeasured.
 
 ## Channel
 
