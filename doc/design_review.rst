@@ -21,7 +21,7 @@ The plan was reviewed before any design work. Each finding below was worked as a
      - The channel's R and C spread with the corner like every ideal passive, so a channel tuned to 3 dB at tt loses about 2.5 dB at ff and a loss row at every corner fails there.
      - binding (channel_loss)
      - The channel holds 3 dB at nominal values and the loss row sits at tt. The ss eye budget uses the ss loss.
-     - The ``channel`` bench prints the loss at every corner and compares the transient pulse with an inverse FFT of the AC S21. The train bench that carries the locked row is not built yet.
+     - The ``channel`` bench prints the loss at every corner and compares the transient pulse with an inverse FFT of the AC S21: 3.05 dB at 8 GHz at tt and a pulse error of 0.02 % (``signoff sim signoff/rocpet.toml channel --corner tt``, bench model). The train bench that carries the locked row is not built yet.
    * - R3
      - With a comparator offset near one code, a rule that rejects a search pair differing by more than two codes rejects most normal offsets, so calibration times out and the driver stays untrimmed.
      - binding (zpu, zpd, linkup)
@@ -41,7 +41,7 @@ The plan was reviewed before any design work. Each finding below was worked as a
      - A clock-to-data offset taken from block decks leaves out the serialiser's clock-to-output, the clock buffer under a real line and the slicer's sampling instant, so a 25 ps error can pass the eye rows and fail PRBS.
      - binding (prbs)
      - The phase comes from a short run of the lane deck itself, with the lane's own threshold draws.
-     - The lane prints the left and right margin of each slicer's sampling point. The comparison with the model is not built yet.
+     - The lane prints the left and right margin of each slicer's sampling point: 27.2 and 33.3 ps for the even slicer at tt, 27.0 and 30.9 ps at ss (``signoff sim signoff/rocpet.toml lane``, transistors). The comparison with the model is not built yet.
    * - R7
      - With the early clock taken straight from the spine, code 0 already delays by 12 to 23 ps, and at full code the select reset leaves a runt at ff.
      - binding (eye width, tap-1 rows)
@@ -56,12 +56,12 @@ The plan was reviewed before any design work. Each finding below was worked as a
      - Aggressor drivers and terminations on the lane's supplies add 7.35 mW, and replicas left on add 2.45 mW, which gives 1.67 to 1.80 pJ/bit.
      - binding (energy)
      - Aggressors sit on a bench supply of their own, energy counts vdd_tx, vdd_clk and vdd_rx over the compared bits, and replicas are off after calibration.
-     - The lane prints the energy of each domain and of the aggressor supply. A pytest case checks the energy code on 50 ohm into 100/100 ohm at 0.7 V (3.675 mW).
+     - The lane prints the energy of each domain and of the aggressor supply: at tt 0.109, 0.133 and 0.329 pJ/bit on vdd_tx, vdd_clk and vdd_rx, 0.570 pJ/bit in all, and 0.486 pJ/bit on the aggressor supply (``signoff sim signoff/rocpet.toml lane --corner tt``, transistors). A pytest case checks the energy code on 50 ohm into 100/100 ohm at 0.7 V (3.675 mW).
    * - R10
      - Four lane runs and faults rerun at every corner push CI past 30 minutes.
      - margin (CI time)
      - Faults are aimed at short benches, and the lane starts from its initial state.
-     - CI prints the wall time of every bench run.
+     - CI prints the wall time of every bench run. One lane run at tt took 100 min with up to ten ngspice runs sharing the 8 cores, so CI passes 30 minutes; this stays open in signoff/pending.
    * - R11
      - At ss the fine delay spans about two coarse steps, so a scan in (phsel, fine) order steps back at each phsel and centring lands up to 17.8 ps off.
      - binding (prbs at ss)
