@@ -61,7 +61,7 @@ The plan was reviewed before any design work. Each finding below was worked as a
      - Four lane runs and faults rerun at every corner push CI past 30 minutes.
      - margin (CI time)
      - Faults are aimed at short benches, and the lane starts from its initial state.
-     - CI prints the wall time of every bench run. One lane run at tt took 100 min with up to ten ngspice runs sharing the 8 cores, so CI passes 30 minutes; this stays open in signoff/pending.
+     - CI prints the wall time of every bench run. In one run of .ci/run the four lane runs took 119 to 131 min each and the whole sign-off 7880 s, so CI passes 30 minutes; this stays open in signoff/pending.
    * - R11
      - At ss the fine delay spans about two coarse steps, so a scan in (phsel, fine) order steps back at each phsel and centring lands up to 17.8 ps off.
      - binding (prbs at ss)

@@ -38,7 +38,7 @@ Lane, PRBS7 with two aggressors through pads and channel, every block in transis
 | aggressor supply (not counted) | | 0.486 pJ/bit | 0.408 pJ/bit | 0.596 pJ/bit |
 | codes zpu, zpd, pe1, pe2, pe3, phsel, fine | | 32, 32, 2, 0, 0, 2, 3 | 55, 52, 3, 0, 0, 0, 4 | 17, 18, 1, 0, 0, 7, 5 |
 
-The tt figures come from the waveforms of that run read again after a fix to the latch comparison (doc/failures.md); the ss and ff runs printed theirs directly. doc/plots/eye_tt.png is the tt eye, written by rocpet/lane.py.
+The same figures were printed by the lane runs of `signoff run signoff/rocpet.toml` in one run of .ci/run on a clean clone (SIGNOFF OPEN, 20 of 44 items met, 131 min for the slowest lane run). That run also met the stretch row with doubled wire loads at ss: 0 errors in 285 bits, eye 0.921 UI and 243.7 mV (transistors, schematic). doc/plots/eye_tt.png is the tt eye, written by rocpet/lane.py.
 
 Blocks, transistors, schematic. Run: `signoff sim signoff/rocpet.toml BENCH --corner C`.
 
