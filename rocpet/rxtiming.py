@@ -76,30 +76,27 @@ def duty_errors(rises, falls, period):
     """High time minus half the period, for every rise followed by a fall within one period."""
     rises = _edges(rises, "rising edges")
     falls = _edges(falls, "falling edges")
-    period = _period(period)
-    errors = []
-    for rise in rises:
-        later = falls[(falls > rise) & (falls < rise + period)]
-        if later.size:
-            errors.append(later[0] - rise - period / 2)
-    if not errors:
-        raise TimingError("no whole high pulse")
-    return np.array(errors)
+    return _half_period_offsets(rises, falls, _period(period), "no whole high pulse")
 
 
 def complement_skews(true_rises, complement_rises, period):
     """Complement rise minus true rise minus half the period, for each true rise."""
     true_rises = _edges(true_rises, "true rises")
     complement_rises = _edges(complement_rises, "complement rises")
-    period = _period(period)
-    skews = []
-    for rise in true_rises:
-        later = complement_rises[(complement_rises > rise) & (complement_rises < rise + period)]
+    return _half_period_offsets(true_rises, complement_rises, _period(period),
+                                "no complement rise within a period of a true rise")
+
+
+def _half_period_offsets(starts, ends, period, missing):
+    """For each start, the first end within one period after it, minus the start and half the period."""
+    offsets = []
+    for start in starts:
+        later = ends[(ends > start) & (ends < start + period)]
         if later.size:
-            skews.append(later[0] - rise - period / 2)
-    if not skews:
-        raise TimingError("no complement rise within a period of a true rise")
-    return np.array(skews)
+            offsets.append(later[0] - start - period / 2)
+    if not offsets:
+        raise TimingError(missing)
+    return np.array(offsets)
 
 
 # REFERENCE

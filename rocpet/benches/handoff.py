@@ -47,7 +47,10 @@ Xdo vss vdd ckb do qo DFFHQNx1_ASAP7_75t_R
 
 
 def full_chain():
-    return TX_PE.is_file()
+    """The pattern run takes the 2:1 stage and the driver; a missing tx_pe level stops the bench."""
+    if not TX_PE.is_file():
+        raise spice.SimulationError(f"{TX_PE} is missing, so the hand-off cannot reach the pad")
+    return True
 
 
 # DECKS
