@@ -42,3 +42,4 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 - **Eye width of an ideal waveform.** Two test cases expected 0.8 UI and 0.7 UI for an ideal PRBS7 waveform with 20 % UI edges, with and without one edge moved by 0.1 UI. Those figures are the width of the settled top of the eye, while the eye code measures the crossing-free interval at vref, which gives 1.0 and 0.9 UI. The code keeps the crossing definition, which the eye-width budget of the plan uses, and the two cases stay in as listed misses (strict xfail).
 - **Tolerances at picosecond scale.** pytest's default absolute tolerance of 1e-12 let a factor of 2 in picosecond and picojoule results pass. Every exact check now uses a relative tolerance with no absolute floor.
 - **Latch decisions read on a start-up edge.** The full lane run at tt (`signoff sim signoff/rocpet.toml lane --corner tt`, 36 half-words, every block in transistors) printed 0 bit errors over 277 bits at rd, then stopped on the latch comparison: no alignment was better than 24.7 % errors. The latch outputs were read at a quiet phase taken against the first rising edge of rck and rckb, and that edge came from the clock buffer's start-up at 83 ps, 32 ps off the clock grid, so every decision was read 32 ps from its quiet point. The same run at ss passed because its start-up edge fell near the grid. The decisions are now read on clock edges after the lane's start time only, and a pytest case with a start-up pulse on both clocks fails without the fix. Reading the tt waveforms again with the fixed code gave 0 errors over 275 latch decisions.
+- **Hand-off bench time-out.** After the CI run, `signoff sim signoff/rocpet.toml handoff --corner tt` stopped on the bench's 20-minute time-out while in its 2:1 capture sweeps, sharing the cores with one des run. In the CI run itself the handoff bench took 19.3 min at ss and 18.3 min at ff. The bench's run time had been set with no margin. Its time-out is now 45 minutes, and those of serpe and des (14.7 and 12.9 min at most in CI) are 30.
