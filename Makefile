@@ -18,16 +18,33 @@ setup: .venv/ready
 	touch $@
 
 # LANE AND BLOCK BENCHES
+# The doubled wire-load row would add a wscale 2 run to every lane run, so --at names the one wanted.
 lane: setup
-	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wscale=1
 
+# The serpe bench runs its code sweep here, so the emphasis steps print; the other benches run the short decks of CI.
 blocks: setup
 	$(SIGNOFF) sim $(CONFIG) driver --corner $(CORNER)
-	$(SIGNOFF) sim $(CONFIG) serpe --corner $(CORNER)
+	ROCPET_SWEEPS=1 $(SIGNOFF) sim $(CONFIG) serpe --corner $(CORNER) --out build/blocks/serpe
 	$(SIGNOFF) sim $(CONFIG) clkpath --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) des --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) handoff --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
+
+# LONG SWEEPS
+# Hand-off captures, serialiser histories and deserialiser captures in full, outside CI. Each corner
+# has its own output folder, so several corners can run at once. doc/sweeps.md records the results.
+.PHONY: sweeps
+SWEEP_OUT = build/sweeps/$(CORNER)
+
+sweeps: setup
+	mkdir -p $(SWEEP_OUT)
+	@failed=""; for bench in handoff serpe des; do \
+	    ROCPET_SWEEPS=1 $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --out $(SWEEP_OUT)/$$bench \
+	        > $(SWEEP_OUT)/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+	    cat $(SWEEP_OUT)/$$bench.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make sweeps: failed at $(CORNER):$$failed"; exit 1; fi
 
 # TESTS
 test: pytest quick
@@ -40,13 +57,97 @@ quick: setup
 	$(SIGNOFF) sim $(CONFIG) driver --corner tt
 
 # NOT BUILT YET
-train flow datasheet:
+flow datasheet:
 	@echo "make $@: not built yet; signoff/pending lists what it will sign off"
 	@false
 
 wireload: setup
-	$(SIGNOFF) sim $(CONFIG) lane --corner ss
-	$(SIGNOFF) sim $(CONFIG) lane --corner ss --at wscale=2
+	$(SIGNOFF) sim $(CONFIG) lane --corner ss --at wscale=1,2
+
+# MODEL PROGRAM
+.PHONY: build
+MODEL_SV := model/rocpet_params.sv model/rocpet_lane.sv model/rocpet_model.sv model/rocpet_top.sv
+MODEL_RTL = $(sort $(wildcard rtl/*.sv))
+MODEL_C = $(sort $(wildcard sw/*.c)) tb/cases.c
+MODEL_BUILD := build/model
+MODEL_OBJECTS = $(MODEL_C:%.c=$(MODEL_BUILD)/%.o)
+MODEL_PROGRAM := build/rocpet_model
+
+build: rtl $(MODEL_OBJECTS)
+	@mkdir -p $(MODEL_BUILD)
+	@verilator --cc --exe --build -j 2 --top-module rocpet_top -Mdir $(MODEL_BUILD)/verilated \
+	    --x-assign fast --x-initial fast -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
+	    -CFLAGS "-O2 -I$(CURDIR)/tb -I$(CURDIR)/sw" -o $(CURDIR)/$(MODEL_PROGRAM) \
+	    $(MODEL_SV) $(MODEL_RTL) tb/harness.cpp $(abspath $(MODEL_OBJECTS)) > $(MODEL_BUILD)/verilator.log 2>&1 \
+	    || { tail -n 40 $(MODEL_BUILD)/verilator.log; echo "make build: Verilator failed, log in $(MODEL_BUILD)/verilator.log"; exit 1; }
+	@echo "make build: $(MODEL_PROGRAM)"
+
+$(MODEL_BUILD)/%.o: %.c tb/harness.h $(wildcard sw/*.h)
+	@mkdir -p $(dir $@)
+	$(CC) -O2 -Wall -Itb -Isw -c $< -o $@
+
+# TRAINING ON THE MODEL
+# tt runs at the committed parameter file; ss and ff at a train run's file when there is one.
+.PHONY: train
+TRAIN_BUILD := build/train
+TRAIN_PARAMS = $(if $(filter tt,$(CORNER)),model/params/tt.txt,$(firstword $(wildcard build/params_$(CORNER).txt model/params/$(CORNER).txt)))
+
+train: build setup
+	@mkdir -p $(TRAIN_BUILD)
+	@params="$(TRAIN_PARAMS)"; log=$(TRAIN_BUILD)/train_$(CORNER)$(if $(CASE),_$(CASE)).log; \
+	if [ -z "$$params" ] || [ ! -f "$$params" ]; then \
+	    echo "make train: no parameter file for corner $(CORNER) yet; the train bench writes model/params/$(CORNER).txt or build/params_$(CORNER).txt"; \
+	    exit 1; \
+	fi; \
+	echo "make train: corner $(CORNER), parameters $$params"; \
+	case "$(CASE)" in \
+	"") \
+	    $(MODEL_PROGRAM) --params "$$params" --trace $(TRAIN_BUILD)/trace_$(CORNER).txt \
+	        --eye $(TRAIN_BUILD)/eye_$(CORNER).txt > $$log; status=$$?; cat $$log; \
+	    if [ $$status -ne 0 ]; then echo "make train: no link-up at corner $(CORNER), exit $$status"; exit 1; fi; \
+	    $(PYTHON) -m rocpet.training_plot $(TRAIN_BUILD)/trace_$(CORNER).txt $(TRAIN_BUILD)/training_$(CORNER).png \
+	        --title "training scan, model, corner $(CORNER)" || exit 1; \
+	    echo "training_plot = $(TRAIN_BUILD)/training_$(CORNER).png";; \
+	rref_open) \
+	    $(MODEL_PROGRAM) --params "$$params" --rref-open > $$log; status=$$?; cat $$log; \
+	    if [ $$status -eq 0 ]; then \
+	        echo "make train: the link came up with the reference open, so calibration did not time out"; \
+	    elif grep -qx "cal_timeout = 1" $$log && grep -qx "cal_done = 0" $$log; then \
+	        echo "make train: calibration timed out with cal_done clear and the program exited $$status, as it must with the reference open; make stops here because the link is down"; \
+	    else \
+	        echo "make train: the program exited $$status without cal_timeout set and cal_done clear"; \
+	    fi; \
+	    exit 1;; \
+	*) \
+	    $(MODEL_PROGRAM) --params "$$params" --case "$(CASE)" > $$log; status=$$?; cat $$log; \
+	    exit $$status;; \
+	esac
+
+# LOGIC
+.PHONY: rtl reset-test rtl-test
+
+RTL := $(sort $(wildcard rtl/*.sv))
+RTL_BUILD := build/rtl
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+
+rtl:
+	mkdir -p $(RTL_BUILD)
+	verilator --lint-only -Wall --top-module rocpet_logic $(RTL)
+	yosys -q -l $(RTL_BUILD)/yosys.log -p 'read_slang $(RTL) --top rocpet_logic; hierarchy -check -top rocpet_logic; proc; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$sr; synth -top rocpet_logic; check -assert; select -assert-none t:$$_DLATCH* t:$$_DLATCHSR* t:$$_SR_*; tee -o $(RTL_BUILD)/stat.txt stat'
+	@grep -E "cells|DFF" $(RTL_BUILD)/stat.txt | head -8
+
+reset-test:
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -s reset_test -o $(RTL_BUILD)/reset_test.vvp tb/reset_test.sv $(RTL)
+	vvp -n $(RTL_BUILD)/reset_test.vvp
+
+rtl-test: setup
+	mkdir -p $(RTL_BUILD)
+	$(PYTHON) -c 'from rocpet.measure import prbs7; print("\n".join(str(bit) for bit in prbs7(512)))' > $(RTL_BUILD)/prbs7_bits.txt
+	$(IVERILOG) -s rtl_prbs7 -o $(RTL_BUILD)/rtl_prbs7.vvp tb/rtl_prbs7.sv rtl/prbs7.sv
+	vvp -n $(RTL_BUILD)/rtl_prbs7.vvp +bits=$(RTL_BUILD)/prbs7_bits.txt
+	$(IVERILOG) -s rtl_logic -o $(RTL_BUILD)/rtl_logic.vvp tb/rtl_logic.sv $(RTL)
+	vvp -n $(RTL_BUILD)/rtl_logic.vvp
 
 # PLOTS
 plots: setup

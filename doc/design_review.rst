@@ -82,3 +82,93 @@ The plan was reviewed before any design work. Each finding below was worked as a
      - binding (latency, prbs)
      - The launch and capture edges at both boundaries are defined, and the transistor blocks' simulated setup, hold and clock-to-output go into the flow's input and output delays at ss and ff.
      - The ``handoff`` bench prints the transistor side of the transmit boundary. The flow and its port constraints are not built yet.
+
+Review of the first lane
+------------------------
+
+The built netlists, the lane deck, the benches and the measurement code were read as a designer would, with three small decks at tt and ss. None of these findings stops today's lane from passing, but L1 and L2 would let a closed eye pass and L3, L5 and L6 hide part of the worst case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - The eye height was the gap between the lowest one and the highest zero, with no check that vref lies in that gap. A PRBS7 eye of ±175 mV with one isolated one held at −20 mV decides that bit wrongly and still reported 155 mV.
+     - binding (eye_height)
+     - The height is twice the smaller of the openings above and below vref at the same phase, and zero when vref lies outside the gap.
+     - L1_TEST
+   * - L2
+     - The eye width counted only crossings that exist, so a boundary between two different bits that never crosses vref was skipped and the same eye reported 0.996 UI.
+     - binding (eye_width)
+     - A boundary between different bits with no crossing closes the eye, and the lane's pad bit errors must be 0.
+     - L2_TEST
+   * - L3
+     - vref is vdd_rx/2 while the line's mid level is about (vdd_tx + vdd_rx)/4, so with the two dies at opposite ends of ±5% the error is 17.5 mV at tt and 18.7 mV at ss against rx_term's 5 mV target. Every bench ties the supplies together.
+     - margin (eye height)
+     - Split-supply cases of the lane and the rx_term bench, with vref's error printed.
+     - Not built yet: the split-supply runs come with the crossed corners (signoff/pending, ``crossed_corners``).
+   * - L4
+     - eye_width and eye_height were met with codes the bench chose from the pad waveform, which no logic on silicon can observe, while the rows ask for trained codes.
+     - binding (claimed on a condition not met)
+     - Both rows stand in signoff/pending until codes found by the logic on the model drive the lane.
+     - signoff/pending, rows ``eye_width`` and ``eye_height``.
+   * - L5
+     - Each aggressor was driven by one kit INVx8, slower than tx_predrv (15.5/17.9 ps against 12.5 ps at tt), so the crosstalk at the victim was about 11% low.
+     - margin (eye)
+     - Drive each aggressor through a copy of tx_predrv, or a driver whose edge matches it within 1 ps.
+     - Not built yet: comes with the lane on trained codes (signoff/pending, ``aggressor_edge``).
+   * - L6
+     - The clock-path bench hung only the mux input on each phase spine, while ph0 and ph4 in the lane also feed the dividers and the 2:1 stage; the loaded spine is 2.3 ps later, about one fine step.
+     - margin (phase choice)
+     - The clock-path and serpe decks load ph0 and ph4 with the lane's own loads.
+     - L6_TEST
+   * - L7
+     - ck2q drove only its 2 fF wire in the lane deck, and the launch was timed from a kit flop on one edge, so the latency started a few ps early.
+     - style (latency)
+     - hw_launch's eight flops load ck2q, and the latency is timed from the loaded edge.
+     - L7_TEST
+
+Review of the remaining plan
+----------------------------
+
+The specification, the limits and the revised plan were read again with the lane's measured cost, and five faults were worked by hand, from the kit's Liberty tables and from one short deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - A routed launch of hw into the 8:4 stage passes a clock-tree buffer (about 43 ps in the slow library), an output-port buffer (about 28 ps) and a 5% derate, against 48 ps of setup slack, so the flow's slow setup slack comes out near −20 to −30 ps.
+     - binding (setup_slack_slow, latency)
+     - hw_launch, eight transistor flops on the ck2q spine, launches the half-word, and the RTL hands hw_next to it with a whole ck2q period.
+     - D1_TEST
+   * - D2
+     - A lane corner simulates 26 to 29 ns of lane deck, and signoff starts one bench run a core, so segments oversubscribe the cores; one sign-off took 7,880 s.
+     - CI (7,200 s limit)
+     - A 2 ps maximum step, two segments side by side, long sweeps out of CI, and a CPU budget for every bench.
+     - D2_TEST
+   * - D3
+     - Finding the fine code equal to one phase step needs the crossing band at the end of a fine range, which happens for 8 to 35% of eye positions, so training times out or centres up to 8 ps off.
+     - binding (linkup, prbs)
+     - Training finds the band on one phase's fine scan and samples two phase steps after its centre with the same fine code.
+     - D3_TEST
+   * - D4
+     - Two circuit faults aimed at train rows rerun the train bench at three corners, about 90 CPU-min, after every other check.
+     - CI
+     - Circuit faults aim at own rows at tt on short benches.
+     - Not built yet: the faults come with the flow (signoff/pending, ``fault_*``).
+   * - D5
+     - A logic fault that patches rtl/ is judged by the program built before the sign-off, so the copy runs the clean logic.
+     - CI (faults check)
+     - The logic fault carries ``build = "make build"``.
+     - Not built yet: the faults come with the flow (signoff/pending, ``fault_logic``).

@@ -1,6 +1,12 @@
 import argparse
+import os
+import resource
+import subprocess
 import sys
-from dataclasses import dataclass, replace
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -16,11 +22,16 @@ RAMP = 100e-12                        # supply ramp at power-up
 PHASES_ON = 300e-12                   # bench phases start
 START = 1.2e-9                        # dividers and ck2q settle before the first launch
 LATENCY_BOUND = 1.6e-9                # words read before this much after the first launch are start-up
+LAUNCH_TOLERANCE = 5e-12              # ck2q edges against their grid
 AGGRESSOR_OFFSETS = (42, 85)          # PRBS7 offsets of the two aggressors
+MAX_STEP = 1e-12                      # transient time step limit of the lane decks
+SHORT_WORDS = 4                       # half-words of the short run
+SEGMENTS = 2                          # full-run segments, run side by side
+PROGRESS_SECONDS = 120                # interval of progress lines on stderr
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/tx_pe.sp", "spice/tx_ser.sp", "spice/tx_lane.sp", "spice/rx_lane.sp",
           "spice/rocpet_lane.sp", "bench/channel.sp"]
-LEAVES = ["tx_clkin", "div2", "ck_retime", "ser2_5latch", "pe_detect", "pe_delay", "pe_capbank",
+LEAVES = ["tx_clkin", "div2", "ck_retime", "hw_launch", "ser2_5latch", "pe_detect", "pe_delay", "pe_capbank",
           "ser2_pe", "tx_predrv", "tx_driver", "clk_phmux", "clk_finedly", "rx_term", "rx_clkbuf",
           "slicer", "srlatch", "des_1to2", "des_2to4"]
 BEHAVIOURAL_LEVELS = {"tx_ser", "tx_pe", "rx_lane"}
@@ -64,51 +75,43 @@ def pwl(changes, vdd, initial):
     """A PWL source text from (time, bit) changes with bench edges."""
     points = [(0.0, initial * vdd)]
     level = initial
-    for time, bit in changes:
+    for at, bit in changes:
         if bit == level:
             continue
-        points.append((time, level * vdd))
-        points.append((time + EDGE, bit * vdd))
+        points.append((at, level * vdd))
+        points.append((at + EDGE, bit * vdd))
         level = bit
     return "pwl(" + " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points) + ")"
 
 
 def launch_data(words, change_times, vdd):
-    """hw from kit buffers: word j appears at change_times[j], word 0 is there from the start."""
+    """hw_next from kit buffers: word j appears at change_times[j], word 0 is there from the start."""
     lines = []
     for bit in range(HALF_WORD):
         values = [word[bit] for word in words]
         changes = [(change_times[j], values[j]) for j in range(1, len(words))]
         lines.append(f"Vd{bit} ds{bit} 0 {pwl(changes, vdd, values[0])}")
-        lines.append(f"Xdb{bit} 0 vdd_bench ds{bit} hw{bit} BUFx2_ASAP7_75t_R")
+        lines.append(f"Xdb{bit} 0 vdd_bench ds{bit} hw_next{bit} BUFx2_ASAP7_75t_R")
     return lines
 
 
-def bench_delays(vdd):
+def bench_delays(vdd, directory=None):
     """Delays of the bench's own kit cells at the corner.
 
-    clock_to_q is the kit flop that stands for the RTL launch flop, and
-    buffer_delay the data buffer, so the lane drives hw from kit buffers at the
-    ck2q edges of its short run plus the flop's clock-to-output. Eight extracted
-    kit flops would cost three times the rest of the bench. phase_skew is how
-    much later the phase buffer passes a falling edge than a rising one; the
-    phase sources are made that much shorter so the phases reach tx_clkin at 50 %.
+    buffer_delay is the data buffer, so the lane changes hw_next half a ck2q period
+    after each ck2q rise at hw_launch's inputs. phase_skew is how much later the
+    phase buffer passes a falling edge than a rising one; the phase sources are
+    made that much shorter so the phases reach tx_clkin at 50 %.
     """
     deck = spice.deck_head("bench cells", [ROOT / "spice/tx_clkin.sp"]) + f"""
 Vbench vdd_bench 0 {{vdd}}
 Vdd vdd 0 {{vdd}}
-Vck cks 0 pulse(0 {{vdd}} 200p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p 240p 500p)
-Xcb 0 vdd_bench cks ck BUFx4_ASAP7_75t_R
 Vd ds 0 pwl(0 0 450p 0 {450 + EDGE * 1e12:.1f}p {vdd})
-Xdb 0 vdd_bench ds d BUFx2_ASAP7_75t_R
-Xflop 0 vdd_bench ck d qn DFFHQNx1_ASAP7_75t_R
-Cq qn 0 {{0.5f*cscale}}
 Xpb 0 vdd_bench ds p BUFx2_ASAP7_75t_R
 Cp p 0 {{0.5f*cscale}}
 Vph phs 0 pulse(0 {{vdd}} 100p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p {(UI - EDGE) * 1e12:.3f}p {2 * UI * 1e12:.3f}p)
 Xphb 0 vdd_bench phs ph BUFx4_ASAP7_75t_R
 Xclkin ph spine vdd 0 tx_clkin
-.meas tran clock_to_q trig v(ck) val='vdd/2' rise=2 targ v(qn) val='vdd/2' fall=1
 .meas tran buffer_delay trig at=450p targ v(p) val='vdd/2' rise=1
 .meas tran phase_rise trig v(phs) val='vdd/2' rise=4 targ v(ph) val='vdd/2' rise=4
 .meas tran phase_fall trig v(phs) val='vdd/2' fall=4 targ v(ph) val='vdd/2' fall=4
@@ -117,8 +120,8 @@ tran 0.5p 1000p
 .endc
 .end
 """
-    result = spice.run("bench_cells", deck, raw=False)
-    return {"clock_to_q": result.measure("clock_to_q"), "buffer_delay": result.measure("buffer_delay"),
+    result = spice.run("bench_cells", deck, directory, raw=False)
+    return {"buffer_delay": result.measure("buffer_delay"),
             "phase_skew": result.measure("phase_fall") - result.measure("phase_rise")}
 
 
@@ -149,9 +152,10 @@ def aggressor(name, bits, first_edge, vdd, codes):
     ]
 
 
+LAUNCHED = [f"v(xlane.xtx.hw{i})" for i in range(8)]
 SAVED = ["v(tx_pad_d)", "v(rx_pad_d)", "v(vref)", "v(rck)", "v(rckb)", "v(dec_e)", "v(dec_o)",
          "v(rck2)", "v(ck2q)", "v(rx_pad_ck)", "v(agga_near)", "v(aggb_near)"]
-SAVED += [f"v(rd{i})" for i in range(8)]
+SAVED += [f"v(rd{i})" for i in range(8)] + LAUNCHED
 SAVED += ["i(vtx)", "i(vclk)", "i(vrx)", "i(vagg)"]
 
 
@@ -173,12 +177,12 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
                      f"{EDGE * 1e12:.1f}p {(UI - EDGE - phase_skew) * 1e12:.3f}p {2 * UI * 1e12:.3f}p)")
         lines.append(f"Xphb{k} 0 vdd_bench phs{k} ph{k} BUFx4_ASAP7_75t_R")
 
-    lines.append("* HALF-WORD")
+    lines.append("* NEXT HALF-WORD")
     lines += launch_data(words, change_times, vdd)
 
     lines.append("* LANE")
     phases = " ".join(f"ph{k}" for k in reversed(range(8)))
-    half_word = " ".join(f"hw{k}" for k in reversed(range(8)))
+    half_word = " ".join(f"hw_next{k}" for k in reversed(range(8)))
     rd = " ".join(f"rd{k}" for k in reversed(range(8)))
     lines.append(f"Xlane {phases} {half_word} {' '.join(code_nets(codes, 'vdd_tx', 'vdd_clk'))} "
                  f"tx_pad_d tx_pad_ck rx_pad_d rx_pad_ck ck2q ck1 vref rck rckb dec_e dec_o rck2 {rd} "
@@ -195,11 +199,117 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
     for node in ["x1", "a1", "x2", "a"]:
         lines.append(f".ic v(xlane.xrx.xclkbuf.{node})={{vdd/2}}")
     lines.append(".control")
-    lines.append(f"tran 0.5p {stop * 1e12:.1f}p 0 1p uic")
-    lines.append(f"write {name}.raw " + " ".join(SAVED))
+    lines.append("save " + " ".join(SAVED))
+    lines.append(f"tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p uic")
+    lines.append(f"write {name}.raw")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+# RUNS SIDE BY SIDE
+
+@dataclass
+class Job:
+    step: str                  # words of the progress lines
+    name: str
+    deck: str
+    directory: Path
+    stop: float
+    reached: float | None = None
+    log: str = ""
+    returncode: int | None = None
+    cpu_seconds: float = 0.0
+    wall_seconds: float = 0.0
+    error: Exception | None = None
+    thread: threading.Thread | None = field(default=None, repr=False)
+
+    @property
+    def raw(self):
+        return self.directory / f"{self.name}.raw"
+
+
+def start(job):
+    job.directory.mkdir(parents=True, exist_ok=True)
+    (job.directory / ".spiceinit").write_text(
+        f"osdi {spice.osdi_path()}\nset num_threads=1\nset filetype=binary\n")
+    (job.directory / f"{job.name}.cir").write_text(job.deck)
+    if job.raw.exists():
+        job.raw.unlink()
+    began = time.monotonic()
+    process = subprocess.Popen(["ngspice", "-b", f"{job.name}.cir"], cwd=job.directory,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def follow():
+        chunks = []
+        tail = ""
+        try:
+            while True:
+                chunk = process.stdout.read1(1 << 16).decode("utf-8", "replace")
+                if not chunk:
+                    break
+                chunks.append(chunk)
+                tail = (tail + chunk)[-4096:]
+                job.reached = lanecalc.simulated_time(tail) or job.reached
+        except lanecalc.LaneError as error:
+            job.error = error
+            for rest in iter(lambda: process.stdout.read1(1 << 16), b""):
+                chunks.append(rest.decode("utf-8", "replace"))
+
+        # Reaped here rather than by Popen, to keep the child's own CPU time.
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = job.returncode = os.waitstatus_to_exitcode(status)
+        job.cpu_seconds = usage.ru_utime + usage.ru_stime
+        job.wall_seconds = time.monotonic() - began
+        job.log = "".join(chunks)
+
+    job.thread = threading.Thread(target=follow, daemon=True)
+    job.thread.start()
+
+
+def elapsed_text(seconds):
+    minutes, seconds = divmod(int(round(seconds)), 60)
+    return f"{minutes} min {seconds:02d} s"
+
+
+def side_by_side(jobs, calls=()):
+    """Lane decks as ngspice processes and block runs as threads, with progress lines until all end.
+
+    Returns the block runs' results by label; a failed deck or block run stops the bench.
+    """
+    began = time.monotonic()
+    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
+        futures = {label: pool.submit(function) for label, function in calls}
+        for job in jobs:
+            start(job)
+        printed = began
+        while any(job.thread.is_alive() for job in jobs) or not all(f.done() for f in futures.values()):
+            time.sleep(1.0)
+            now = time.monotonic()
+            if now - printed < PROGRESS_SECONDS:
+                continue
+            printed = now
+            for job in jobs:
+                if job.thread.is_alive():
+                    print(lanecalc.progress_line(job.step, job.reached, job.stop, now - began),
+                          file=sys.stderr, flush=True)
+            for label, future in futures.items():
+                if not future.done():
+                    print(f"lane: {label} running, {elapsed_text(now - began)} elapsed", file=sys.stderr, flush=True)
+        results = {label: future.result() for label, future in futures.items()}
+
+    for job in jobs:
+        job.thread.join()
+        log = job.log.replace("\r", "\n")
+        (job.directory / f"{job.name}.log").write_text(log)
+        if job.error:
+            raise job.error
+        spice.check_log(job.name, log, job.returncode)
+        if not job.raw.is_file():
+            raise spice.SimulationError(f"{job.name}: no waveform file {job.raw.name} was written")
+        print(f"lane: {job.step} finished, {job.stop * 1e9:.2f} ns simulated in {elapsed_text(job.wall_seconds)}, "
+              f"ngspice CPU time {elapsed_text(job.cpu_seconds)}", file=sys.stderr, flush=True)
+    return results
 
 
 # WAVEFORMS
@@ -255,26 +365,23 @@ def pad_grid(t, difference, start):
 
 # BLOCK RUNS AT THE CORNER
 
-def impedance_codes():
+def impedance_codes(directory):
     from rocpet.benches import driver
-    chosen = driver.calibrated_codes(driver.impedance_table())
-    print(f"zpu_ohm = {chosen['zpu_ohm']:.3f}")
-    print(f"zpd_ohm = {chosen['zpd_ohm']:.3f}")
-    return chosen["zpu_code"], chosen["zpd_code"]
+    return driver.calibrated_codes(driver.impedance_table(directory))
 
 
-def clock_delays():
+def clock_delays(directory):
     """Delay added by each phase select and by each fine code, over select 0 and code 0."""
     from rocpet.benches import clkpath
-    table = clkpath.delay_table()
+    table = clkpath.delay_table(directory)
     selects = np.array(table["select_ps"]) * 1e-12
     fines = np.array(table["fine_ps"]) * 1e-12
     return np.mod(selects - selects[0], 2 * UI), fines - fines[0]
 
 
-def emphasis_shifts():
+def emphasis_shifts(directory):
     from rocpet.benches import serpe
-    return serpe.lane_shifts()
+    return serpe.lane_shifts(directory)
 
 
 # LANE
@@ -284,55 +391,64 @@ def prbs_words(count, offset=0):
     return [bits[j * HALF_WORD:(j + 1) * HALF_WORD] for j in range(count)], bits
 
 
-def run_lane(name, codes, words, change_times, stop, vdd, netlist, aggressor_edges, behavioural, phase_skew):
+def lane_job(step, name, codes, words, change_times, stop, vdd, netlist, aggressor_edges, behavioural, phase_skew,
+             offset=0):
+    """A lane deck whose victim and aggressors start OFFSET bits into their PRBS7 patterns."""
     count = len(words) * HALF_WORD + 64
-    aggressor_bits = [measure.prbs7(count + offset)[offset:] for offset in AGGRESSOR_OFFSETS]
+    aggressor_bits = [measure.prbs7(count + offset + start)[offset + start:] for start in AGGRESSOR_OFFSETS]
     deck = lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
                      stop, vdd, netlist, behavioural, phase_skew)
-    result = spice.run(name, deck)
-    waves = spice.read_raw(result.raw)
-    return waves
-
-
-def pre_run(codes, vdd, netlist, word_count, behavioural, phase_skew):
-    words, _ = prbs_words(word_count)
-    stop = START + word_count * WORD_PERIOD + 1.5e-9
-    times = [START + j * WORD_PERIOD for j in range(word_count)]
-    waves = run_lane("lane_short", codes, words, times, stop, vdd, netlist, [START, START], behavioural, phase_skew)
-    t = waves["time"]
-    launches = rising(t, vector(waves, "v(ck2q)"), vdd, after=START)
-    if launches.size < 4:
-        raise lanecalc.LaneError("ck2q did not start in the short run")
-    return t, waves, launches
+    return Job(step, name, deck, spice.workdir() / name, stop)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rocpet.lane")
-    parser.add_argument("--words", type=int, default=36, help="half-words launched in the full run")
+    parser.add_argument("--words", type=int, default=36, help="half-words launched in the full run, over all segments")
     parser.add_argument("--behavioural", default="", help="blocks swapped for bench models, comma separated")
     parser.add_argument("--codes", default="", help="fixed codes name=value, comma separated, instead of block runs")
     args = parser.parse_args(argv)
+    if args.words < SEGMENTS or args.words % SEGMENTS:
+        raise lanecalc.LaneError(f"the full run needs a multiple of {SEGMENTS} half-words")
 
     corner = spice.corner()
     vdd = corner.vdd
     behavioural = {b.strip() for b in args.behavioural.split(",") if b.strip()}
     netlist = behavioural_netlist(behavioural) if behavioural else None
+    work = spice.workdir()
 
-    # CODES
+    # CODES AND BENCH CELLS
     codes = Codes()
     fixed = dict(item.split("=") for item in args.codes.split(",") if item)
+    calls = [("bench cell delays", lambda: bench_delays(vdd, work / "bench_cells"))]
     if fixed:
         codes = replace(codes, **{k: int(v) for k, v in fixed.items()})
     else:
-        codes.zpu, codes.zpd = impedance_codes()
-
-    # BENCH CELLS
-    bench = bench_delays(vdd)
-    print(f"launch_clock_to_q_ps = {bench['clock_to_q'] * 1e12:.2f}")
+        calls.append(("driver impedance table", lambda: impedance_codes(work / "driver")))
+    found = side_by_side([], calls)
+    bench = found["bench cell delays"]
+    if not fixed:
+        chosen = found["driver impedance table"]
+        print(f"zpu_ohm = {chosen['zpu_ohm']:.3f}")
+        print(f"zpd_ohm = {chosen['zpd_ohm']:.3f}")
+        codes.zpu, codes.zpd = chosen["zpu_code"], chosen["zpd_code"]
     print(f"phase_buffer_skew_ps = {bench['phase_skew'] * 1e12:.2f}")
 
-    # SHORT RUN
-    t, waves, launches = pre_run(codes, vdd, netlist, 10, behavioural, bench["phase_skew"])
+    # SHORT RUN, WITH THE CLOCK-PATH AND EMPHASIS BLOCKS BESIDE IT
+    # ck2q's phase is not known before this run, so hw_next changes on a fixed grid here.
+    # Only the pad waveforms and the clocks are read from it, not the bits.
+    words, _ = prbs_words(SHORT_WORDS)
+    stop = START + SHORT_WORDS * WORD_PERIOD + 1.5e-9
+    times = [START + j * WORD_PERIOD for j in range(SHORT_WORDS)]
+    short = lane_job("short run", "lane_short", codes, words, times, stop, vdd, netlist, [START, START],
+                     behavioural, bench["phase_skew"])
+    calls = [] if fixed else [("clock-path delay table", lambda: clock_delays(work / "clkpath")),
+                              ("emphasis shift table", lambda: emphasis_shifts(work / "serpe"))]
+    blocks = side_by_side([short], calls)
+    waves = spice.read_raw(short.raw)
+    t = waves["time"]
+    launches = rising(t, vector(waves, "v(ck2q)"), vdd, after=START)
+    if launches.size < 4:
+        raise lanecalc.LaneError("ck2q did not start in the short run")
     tx_grid, _ = pad_grid(t, vector(waves, "v(tx_pad_d)") - vdd / 2, START)
     aggressor_edges = []
     for name in ["v(agga_near)", "v(aggb_near)"]:
@@ -345,24 +461,43 @@ def main(argv=None):
     sample_phase = float(np.median(lanecalc.phases(even_edges, rx_grid, UI)))
     wanted = UI / 2 - sample_phase
     if not fixed:
-        selects, fines = clock_delays()
+        selects, fines = blocks["clock-path delay table"]
         codes.phsel, codes.fine, _ = lanecalc.choose_phase(wanted, selects, fines, UI)
-        codes.pe1, codes.pe2, codes.pe3 = emphasis_codes(t, rx_difference, rx_grid, crossings)
+        codes.pe1, codes.pe2, codes.pe3 = emphasis_codes(t, rx_difference, rx_grid, crossings,
+                                                         blocks["emphasis shift table"])
     print(f"short_run_sample_phase_ps = {sample_phase * 1e12:.2f}")
     for key, value in vars(codes).items():
         print(f"code_{key} = {value}")
 
-    # FULL RUN
-    words, sent = prbs_words(args.words)
+    # FULL RUN IN SEGMENTS
+    # Each segment powers up on its own and starts further into the same PRBS7 streams, so
+    # together they carry the bits of one run of all the half-words.
+    # hw_launch loads ck2q by the state of its flops, which moves the edge by about 1 ps with the
+    # data. hw_next changes a quarter of a period away from the edges, so a few ps do not matter.
     period = np.diff(launches)
-    if np.max(np.abs(period - WORD_PERIOD)) > 1e-12:
+    if np.max(np.abs(period - WORD_PERIOD)) > LAUNCH_TOLERANCE:
         raise lanecalc.LaneError("ck2q is not periodic in the short run")
-    launches = launches[0] + WORD_PERIOD * np.arange(args.words)
-    change_times = launches + bench["clock_to_q"] - bench["buffer_delay"]
-    stop = launches[0] + args.words * WORD_PERIOD + LATENCY_BOUND + WORD_PERIOD
-    waves = run_lane("lane", codes, words, change_times, stop, vdd, netlist, aggressor_edges, behavioural,
-                     bench["phase_skew"])
-    report(waves, words, sent, launches, vdd)
+    count = args.words // SEGMENTS
+    launches = launches[0] + WORD_PERIOD * np.arange(count)
+    change_times = launches - WORD_PERIOD / 2 - bench["buffer_delay"]
+    stop = launches[0] + count * WORD_PERIOD + LATENCY_BOUND + WORD_PERIOD
+    segments, jobs = [], []
+    for number in range(SEGMENTS):
+        offset = number * count * HALF_WORD
+        words, sent = prbs_words(count, offset)
+        jobs.append(lane_job(f"full run, segment {number + 1} of {SEGMENTS}", f"lane_{number + 1}", codes, words,
+                             change_times, stop, vdd, netlist, aggressor_edges, behavioural, bench["phase_skew"],
+                             offset))
+        segments.append({"offset": offset, "words": words, "sent": sent})
+    side_by_side(jobs)
+    for segment, job in zip(segments, jobs):
+        segment["waves"] = spice.read_raw(job.raw)
+        segment["launches"] = launches
+        segment["step"] = job.step
+    report(segments, vdd)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"lane: every simulation of this run took {elapsed_text(usage.ru_utime + usage.ru_stime)} of CPU time",
+          file=sys.stderr, flush=True)
 
 
 def pad_edges(t, difference, grid, crossings):
@@ -380,11 +515,10 @@ def pad_edges(t, difference, grid, crossings):
     return np.array(offsets), np.array(features)
 
 
-def emphasis_codes(t, difference, grid, crossings):
+def emphasis_codes(t, difference, grid, crossings, shifts):
     """Tap codes whose measured edge shifts cancel the pad's data-dependent jitter at code 0."""
     offsets, features = pad_edges(t, difference, grid, crossings)
     _, taps = lanecalc.ddj_fit(offsets, features)
-    shifts = emphasis_shifts()
     codes = []
     for tap, (early, table) in enumerate(zip(taps, shifts), start=1):
         print(f"ddj_tap{tap}_ps = {early * 1e12:.3f}")
@@ -392,54 +526,29 @@ def emphasis_codes(t, difference, grid, crossings):
     return codes
 
 
-def report(waves, words, sent, launches, vdd):
+def segment_counts(segment, vdd):
+    """Bit counts, latency and launch clock-to-output of one segment."""
+    waves, sent, launches = segment["waves"], segment["sent"], segment["launches"]
     t = waves["time"]
     full_launches = rising(t, vector(waves, "v(ck2q)"), vdd, after=START)
-    if abs(full_launches[0] - launches[0]) > 2e-12:
-        raise lanecalc.LaneError("ck2q started differently in the full run, so the launch data was mistimed")
+    nearest = full_launches[np.argmin(np.abs(full_launches[:, None] - launches[None, :]), axis=0)]
+    if np.max(np.abs(nearest - launches)) > LAUNCH_TOLERANCE:
+        raise lanecalc.LaneError(f"ck2q ran differently in {segment['step']}, so hw_next was mistimed")
     first_launch = launches[0]
 
     # WORDS AT RD
     rck2_edges = rising(t, vector(waves, "v(rck2)"), vdd, after=first_launch + LATENCY_BOUND)
     _, rows = read_clocked(t, waves, [f"v(rd{i})" for i in range(8)], rck2_edges, vdd, WORD_PERIOD)
     received = rows.astype(int).reshape(-1).tolist()
-    shift, errors, compared = measure.align(sent, received, 100)
-    print(f"bit_errors = {errors}")
-    print(f"bits = {compared}")
+    _, errors, compared = measure.align(sent, received, 100)
 
     # LATCH DECISIONS
     edges, decisions, latch = serial_decisions(t, waves, vdd)
     keep = edges > first_launch + LATENCY_BOUND
     latch_shift, latch_errors, latch_bits = measure.align(sent, decisions[keep].tolist(), 100)
-    print(f"latch_bit_errors = {latch_errors}")
-    print(f"latch_bits = {latch_bits}")
-
-    # EYE AT THE RX PAD
-    difference = vector(waves, "v(rx_pad_d)") - vector(waves, "v(vref)")
-    grid, _ = pad_grid(t, difference, first_launch + LATENCY_BOUND)
-    first = grid + UI * np.ceil((first_launch + LATENCY_BOUND - grid) / UI)
-    count = int((t[-1] - first) / UI) - 1
-    centres = first + (np.arange(count) + 0.5) * UI
-    pad_bits = measure.sample(t, difference, centres, 0.0)
-    pad_shift, pad_errors, _ = measure.align(sent, pad_bits.astype(int).tolist(), 100)
-    print(f"pad_bit_errors = {pad_errors}")
-    count = min(count, len(sent) - pad_shift)
-    bits = sent[pad_shift:pad_shift + count]
-    eye = measure.eye(t, difference, 0.0, UI, first, bits)
-    eyeplot.write_eye(spice.workdir() / "eye.png", t, difference, first, UI,
-                      f"RX pad at {spice.corner().name}, {count} UI, transistors", eye)
-    print(f"eye_width_ui = {eye['width_ui']:.4f}")
-    print(f"eye_height_mv = {eye['height_v'] * 1e3:.2f}")
-
-    # SAMPLING-POINT MARGINS
-    for name, clock in [("even", "v(rck)"), ("odd", "v(rckb)")]:
-        clock_edges = rising(t, vector(waves, clock), vdd, after=first)
-        phase = float(np.median(lanecalc.phases(clock_edges, first, UI)))
-        left, right = measure.margins(eye, phase, UI)
-        print(f"margin_left_{name}_ps = {left * 1e12:.2f}")
-        print(f"margin_right_{name}_ps = {right * 1e12:.2f}")
 
     # LATENCY
+    # From the ck2q edge at hw_launch's clock pins that launches a half-word to its first bit at the latch.
     latency = None
     for index, edge in enumerate(edges):
         if not keep[index]:
@@ -451,23 +560,104 @@ def report(waves, words, sent, launches, vdd):
         node = "v(dec_e)" if latch[index] == 0 else "v(dec_o)"
         direction = 1 if sent[serial] else -1
         arrival = measure.first_edge_after(t, vector(waves, node), vdd / 2, edge, direction)
-        latency = arrival - launches[word]
+        launch = full_launches[np.argmin(np.abs(full_launches - launches[word]))]
+        latency = arrival - launch
         break
     if latency is None:
-        raise lanecalc.LaneError("no half-word whose first bit changes its latch")
+        raise lanecalc.LaneError(f"no half-word of {segment['step']} whose first bit changes its latch")
+
+    # LAUNCH CLOCK-TO-OUTPUT
+    ck2q = rising(t, vector(waves, "v(ck2q)"), vdd, after=START)
+    changes = np.concatenate([measure.crossings(t, vector(waves, name), vdd / 2, 0) for name in LAUNCHED])
+    clock_to_q = lanecalc.clock_to_output(ck2q, changes[changes > ck2q[0]], WORD_PERIOD)
+
+    print(f"lane: {segment['step']} at PRBS7 offset {segment['offset']}: {errors} errors in {compared} bits at rd, "
+          f"{latch_errors} in {latch_bits} at the latches", file=sys.stderr, flush=True)
+    return {"rd": (segment["offset"], errors, compared), "latch": (segment["offset"], latch_errors, latch_bits),
+            "latency": latency, "clock_to_q": clock_to_q, "start": first_launch + LATENCY_BOUND}
+
+
+def report(segments, vdd):
+    counts = [segment_counts(segment, vdd) for segment in segments]
+    errors, compared = lanecalc.pool_counts([c["rd"] for c in counts])
+    print(f"bit_errors = {errors}")
+    print(f"bits = {compared}")
+    latch_errors, latch_bits = lanecalc.pool_counts([c["latch"] for c in counts])
+    print(f"latch_bit_errors = {latch_errors}")
+    print(f"latch_bits = {latch_bits}")
+
+    # EYE AT THE RX PAD
+    # Every segment starts from power-up on the same clock grid, so one grid from the crossings
+    # of all segments serves them all, and the eye is taken over their UIs laid end to end.
+    differences = [vector(s["waves"], "v(rx_pad_d)") - vector(s["waves"], "v(vref)") for s in segments]
+    crossings = []
+    for segment, difference, count in zip(segments, differences, counts):
+        t = segment["waves"]["time"]
+        found = measure.crossings(t, difference, 0.0, 0)
+        crossings.append(found[found > count["start"]])
+    crossings = np.concatenate(crossings)
+    if crossings.size < 8:
+        raise lanecalc.LaneError("too few crossings at the RX pad")
+    centre, _ = lanecalc.quiet_phase(crossings, 0.0, UI)
+    grid = centre - UI / 2
+
+    windows, window_bits, pad_counts, sample_phases, energy = [], [], [], {"even": [], "odd": []}, []
+    for segment, difference, count_entry in zip(segments, differences, counts):
+        t = segment["waves"]["time"]
+        sent = segment["sent"]
+        first = grid + UI * np.ceil((count_entry["start"] - grid) / UI)
+        count = int((t[-1] - first) / UI) - 1
+        centres = first + (np.arange(count) + 0.5) * UI
+        pad_bits = measure.sample(t, difference, centres, 0.0)
+        pad_shift, pad_errors, pad_compared = measure.align(sent, pad_bits.astype(int).tolist(), 100)
+        pad_counts.append((segment["offset"], pad_errors, pad_compared))
+        count = min(count, len(sent) - pad_shift)
+        windows.append((t, difference, first, count))
+        window_bits += list(sent[pad_shift:pad_shift + count])
+        for name, clock in [("even", "v(rck)"), ("odd", "v(rckb)")]:
+            clock_edges = rising(t, vector(segment["waves"], clock), vdd, after=first)
+            sample_phases[name] += list(lanecalc.phases(clock_edges, first, UI))
+
+        # energy over this segment's compared bits
+        _, _, compared_here = count_entry["rd"]
+        bits_in_window = min(compared_here, int((t[-1] - first) / UI))
+        joules = {domain: measure.supply_energy(t, vector(segment["waves"], f"i(v{domain})"), vdd, first,
+                                                first + bits_in_window * UI)
+                  for domain in ["tx", "clk", "rx", "agg"]}
+        energy.append((joules, bits_in_window))
+
+    pad_errors, _ = lanecalc.pool_counts(pad_counts)
+    print(f"pad_bit_errors = {pad_errors}")
+    t, difference, first = lanecalc.join_windows(windows, UI)
+    eye = measure.eye(t, difference, 0.0, UI, first, window_bits)
+    eyeplot.write_eye(spice.workdir() / "eye.png", t, difference, first, UI,
+                      f"RX pad at {spice.corner().name}, {len(window_bits)} UI in {len(segments)} segments, "
+                      f"transistors", eye)
+    print(f"eye_width_ui = {eye['width_ui']:.4f}")
+    print(f"eye_height_mv = {eye['height_v'] * 1e3:.2f}")
+
+    # SAMPLING-POINT MARGINS
+    for name in ["even", "odd"]:
+        phase = float(np.median(sample_phases[name]))
+        left, right = measure.margins(eye, phase, UI)
+        print(f"margin_left_{name}_ps = {left * 1e12:.2f}")
+        print(f"margin_right_{name}_ps = {right * 1e12:.2f}")
+
+    # LATENCY
+    latency = max(c["latency"] for c in counts)
     print(f"latency_ns = {latency * 1e9:.4f}")
+    print(f"launch_clock_to_q_ps = {max(c['clock_to_q'] for c in counts) * 1e12:.2f}")
 
     # ENERGY
-    bits_in_window = min(compared, int((t[-1] - first) / UI))
+    bits = [b for _, b in energy]
     total = 0.0
     for domain in ["tx", "clk", "rx", "agg"]:
-        joules = measure.supply_energy(t, vector(waves, f"i(v{domain})"), vdd, first, first + bits_in_window * UI)
-        per_bit = measure.energy_per_bit(joules, bits_in_window)
+        per_bit = lanecalc.pool_energy([j[domain] for j, _ in energy], bits)
         print(f"energy_{domain}_pj_per_bit = {per_bit * 1e12:.4f}")
         if domain != "agg":
             total += per_bit
     print(f"energy_pj_per_bit = {total * 1e12:.4f}")
-    print(f"energy_bits = {bits_in_window}")
+    print(f"energy_bits = {sum(bits)}")
 
 
 def behavioural_netlist(chosen):

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 
@@ -90,3 +92,135 @@ def choose_tap_code(wanted_shift, shifts_by_code):
     if shifts.size == 0:
         raise LaneError("no codes to choose from")
     return int(np.argmin(np.abs(shifts - wanted_shift)))
+
+
+# PROGRESS
+
+PROGRESS = re.compile(r"Reference value\s*:\s*(\S+)")
+
+
+def simulated_time(log_text):
+    """The last simulated time that ngspice's progress output reports, or None before the first.
+
+    ngspice writes these reports with carriage returns, and a read can end inside one,
+    so only a report followed by more output counts.
+    """
+    matches = list(PROGRESS.finditer(log_text))
+    complete = [m for m in matches if m.end() < len(log_text)]
+    if not complete:
+        return None
+    text = complete[-1].group(1)
+    try:
+        value = float(text)
+    except ValueError as exc:
+        raise LaneError(f"ngspice reported progress as {text!r}") from exc
+    if not np.isfinite(value) or value < 0:
+        raise LaneError(f"ngspice reported progress as {text!r}")
+    return value
+
+
+def progress_line(step, reached, stop, elapsed):
+    """A progress line for stderr, worded so that no sign-off tool reads it as a figure."""
+    if not stop > 0 or elapsed < 0:
+        raise LaneError("progress needs a positive stop time and a non-negative elapsed time")
+    minutes, seconds = divmod(int(round(elapsed)), 60)
+    if reached is None:
+        return f"lane: {step} started, {minutes} min {seconds:02d} s elapsed"
+    return (f"lane: {step} at {reached * 1e9:.2f} ns of {stop * 1e9:.2f} ns simulated "
+            f"({100 * reached / stop:.0f}%), {minutes} min {seconds:02d} s elapsed")
+
+
+# POOLING OF SEGMENTS
+
+JOIN_GAP = 1e-15                      # step between two joined windows, seconds
+
+
+def pool_counts(segments):
+    """Errors and bits summed over segments given as (PRBS offset, errors, bits).
+
+    Two entries with one offset are the same segment counted twice, which is refused.
+    """
+    seen = set()
+    errors_total = bits_total = 0
+    for entry in segments:
+        try:
+            offset, errors, bits = entry
+        except (TypeError, ValueError) as exc:
+            raise LaneError(f"a segment count must be (offset, errors, bits), not {entry!r}") from exc
+        for value in (offset, errors, bits):
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+                raise LaneError(f"segment counts must be whole numbers, not {value!r}")
+        if offset in seen:
+            raise LaneError(f"the segment at offset {offset} is counted twice")
+        if bits <= 0 or not 0 <= errors <= bits:
+            raise LaneError(f"segment at offset {offset}: {errors} errors in {bits} bits")
+        seen.add(offset)
+        errors_total += int(errors)
+        bits_total += int(bits)
+    if not seen:
+        raise LaneError("no segments to pool")
+    return errors_total, bits_total
+
+
+def join_windows(windows, period):
+    """One trace of several eye windows, each (t, v, first, count), laid end to end.
+
+    Window k keeps COUNT UIs from its boundary FIRST and is moved so that they follow the
+    UIs of window k-1. The result is (t, v, first), with first the boundary of window 0.
+    """
+    if not period > 0:
+        raise LaneError("period must be positive")
+    if not windows:
+        raise LaneError("no windows to join")
+    pieces_t, pieces_v = [], []
+    position = None
+    for number, (t, v, first, count) in enumerate(windows):
+        t = _times(t, "window time")
+        v = np.asarray(v, dtype=float)
+        if v.shape != t.shape or not np.all(np.isfinite(v)):
+            raise LaneError("window values do not match their times")
+        if np.any(np.diff(t) <= 0):
+            raise LaneError("window time is not strictly increasing")
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+            raise LaneError(f"a window needs a whole number of UIs, not {count!r}")
+        end = first + count * period
+        if not t[0] <= first < end <= t[-1]:
+            raise LaneError("a window's UIs lie outside its trace")
+        if position is None:
+            origin = position = float(first)
+
+        # A window that another follows ends a femtosecond early, so time still increases
+        # and the step between the two windows lies at their shared boundary.
+        last = end if number == len(windows) - 1 else end - JOIN_GAP
+        inside = (t > first) & (t < last)
+        piece = np.concatenate(([first], t[inside], [last]))
+        pieces_v.append(np.interp(piece, t, v))
+        pieces_t.append(piece - first + position)
+        position += count * period
+    return np.concatenate(pieces_t), np.concatenate(pieces_v), origin
+
+
+def pool_energy(joules, bits):
+    """Energy per bit over segments: total energy over total bits."""
+    joules = np.asarray(joules, dtype=float)
+    bits = np.asarray(bits)
+    if joules.ndim != 1 or joules.size == 0 or joules.shape != bits.shape:
+        raise LaneError("energy and bits must be one value each for every segment")
+    if not np.all(np.isfinite(joules)) or not np.issubdtype(bits.dtype, np.integer) or np.any(bits <= 0):
+        raise LaneError("energy must be finite and bits whole and positive for every segment")
+    return float(joules.sum() / bits.sum())
+
+
+def clock_to_output(clock_edges, output_changes, period):
+    """Largest delay from a clock edge to an output change that follows it within one period."""
+    edges = np.sort(_times(clock_edges, "clock edges"))
+    changes = _times(output_changes, "output changes")
+    if edges.size == 0 or changes.size == 0:
+        raise LaneError("no clock edges or no output changes")
+    index = np.searchsorted(edges, changes, side="right") - 1
+    if np.any(index < 0):
+        raise LaneError("an output changed before the first clock edge")
+    delays = changes - edges[index]
+    if np.any(delays >= period):
+        raise LaneError("an output changed more than one period after its clock edge")
+    return float(delays.max())

@@ -191,7 +191,8 @@ def _plateau_middle(flags, index):
 
 def eye(t, v, vref, ui, t_first, bits):
     """Eye at vref. Phases count from the UI start, and right_s can pass one UI when the
-    opening spans the bit boundary."""
+    opening spans the bit boundary. A transition without a crossing of vref closes the eye,
+    and missing_crossings counts such transitions."""
     t, v = _trace(t, v)
     signal = v - _levels(vref, v.size, "vref")
     ui = _positive(ui, "ui")
@@ -208,21 +209,31 @@ def eye(t, v, vref, ui, t_first, bits):
     boundary = np.rint((times - t_first) / ui).astype(int)
     interior = (boundary >= 1) & (boundary < bits.size)
     times, boundary = times[interior], boundary[interior]
-    times = times[bits[boundary - 1] != bits[boundary]]
+    transition = bits[boundary - 1] != bits[boundary]
+    times, boundary = times[transition], boundary[transition]
     if times.size == 0:
         raise MeasureError("no crossing of vref between two different bits")
+    transitions = np.flatnonzero(bits[:-1] != bits[1:]) + 1
+    missing = int(np.setdiff1d(transitions, boundary).size)
     phases = np.sort(np.mod(times - t_first, ui))
     gaps = np.diff(np.append(phases, phases[0] + ui))
     widest = int(np.argmax(gaps))
     left = phases[widest]
     right = left + gaps[widest]
 
+    # A transition that does not cross vref near its own boundary leaves no opening at any
+    # phase, so the bounds close onto the middle of the widest gap and no phase keeps margin.
+    if missing:
+        left = right = (left + right) / 2
+
     # height on a phase grid
     grid = (np.arange(PHASE_STEPS) + 0.5) * ui / PHASE_STEPS
     starts = t_first + np.arange(bits.size) * ui
     values = np.interp(starts[:, None] + grid[None, :], t, signal)
     ones = bits == 1
-    height = values[ones].min(axis=0) - values[~ones].max(axis=0)
+    above = values[ones].min(axis=0)
+    below = -values[~ones].max(axis=0)
+    height = 2 * np.maximum(np.minimum(above, below), 0.0)
     best = int(np.argmax(height))
 
     # Ideal edges leave a flat top, so the centre is the middle of the best plateau.
@@ -231,11 +242,14 @@ def eye(t, v, vref, ui, t_first, bits):
     center = ((middle + 0.5) * ui / PHASE_STEPS) % ui
 
     return {
-        "width_ui": float(gaps[widest] / ui),
+        "width_ui": 0.0 if missing else float(gaps[widest] / ui),
         "height_v": float(height[best]),
         "center_s": float(center),
         "left_s": float(left),
         "right_s": float(right),
+        "missing_crossings": missing,
+        "opening_above_v": float(above[best]),
+        "opening_below_v": float(below[best]),
     }
 
 

@@ -203,3 +203,23 @@ def steps(shifts_by_code):
     if shifts.ndim != 2 or shifts.shape[1] < 2:
         raise MeasureError("code steps need at least two codes for each edge")
     return np.diff(shifts, axis=1)
+
+
+def launch_delays(edge_times, launches, period):
+    """Delay of each edge after the latest launch edge before it.
+
+    Launch edges come once a PERIOD, so a gap of a whole period or more means a missing launch edge.
+    """
+    edge_times = _times(edge_times, "edge times")
+    launches = np.sort(_times(launches, "launch edges"))
+    if period <= 0:
+        raise MeasureError("the launch period must be positive")
+    delays = np.empty(edge_times.size)
+    for i, edge in enumerate(edge_times):
+        earlier = launches[launches < edge]
+        if earlier.size == 0:
+            raise MeasureError(f"no launch edge before the edge at {edge:.4e} s")
+        delays[i] = edge - earlier[-1]
+        if delays[i] >= period:
+            raise MeasureError(f"the edge at {edge:.4e} s has no launch edge within one period before it")
+    return delays

@@ -1,5 +1,6 @@
 * tx_lane
-.subckt tx_lane ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 hw7 hw6 hw5 hw4 hw3 hw2 hw1 hw0
+.subckt tx_lane ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
++ hw_next7 hw_next6 hw_next5 hw_next4 hw_next3 hw_next2 hw_next1 hw_next0
 + pe1_3 pe1_2 pe1_1 pe1_0 pe2_2 pe2_1 pe2_0 pe3_2 pe3_1 pe3_0
 + zpu5 zpu4 zpu3 zpu2 zpu1 zpu0 zpd5 zpd4 zpd3 zpd2 zpd1 zpd0
 + phsel2 phsel1 phsel0 fine2 fine1 fine0
@@ -15,8 +16,18 @@ Xin5 ph5 sp5 vdd_clk vss tx_clkin
 Xin6 ph6 sp6 vdd_clk vss tx_clkin
 Xin7 ph7 sp7 vdd_clk vss tx_clkin
 
+* DATA-PATH SPINES
+* The serialiser takes ph0 and ph4 through receivers of its own, so the eight mux spines carry equal
+* loads and the phase selects stay 15.6 ps apart, which training's two-step centring relies on.
+Xind0 ph0 sd0 vdd_clk vss tx_clkin
+Xind4 ph4 sd4 vdd_clk vss tx_clkin
+
+* HALF-WORD LAUNCH
+Xlaunch hw_next7 hw_next6 hw_next5 hw_next4 hw_next3 hw_next2 hw_next1 hw_next0 ck2q
++ hw7 hw6 hw5 hw4 hw3 hw2 hw1 hw0 vdd_tx vss hw_launch
+
 * DATA
-Xser hw7 hw6 hw5 hw4 hw3 hw2 hw1 hw0 sp0 sp4 pe1_3 pe1_2 pe1_1 pe1_0 pe2_2 pe2_1 pe2_0 pe3_2 pe3_1 pe3_0
+Xser hw7 hw6 hw5 hw4 hw3 hw2 hw1 hw0 sd0 sd4 pe1_3 pe1_2 pe1_1 pe1_0 pe2_2 pe2_1 pe2_0 pe3_2 pe3_1 pe3_0
 + q ck2q ck1 vdd_tx vdd_clk vss tx_ser
 Xpd q zpu5 zpu4 zpu3 zpu2 zpu1 zpu0 zpd5 zpd4 zpd3 zpd2 zpd1 zpd0
 + dgpb dgp5 dgp4 dgp3 dgp2 dgp1 dgp0 dgnb dgn5 dgn4 dgn3 dgn2 dgn1 dgn0 vdd_tx vss tx_predrv

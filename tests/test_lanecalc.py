@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rocpet import lanecalc
+from rocpet import lanecalc, measure, spice
 
 UI = 62.5e-12
 
@@ -101,3 +101,129 @@ def test_choose_tap_code_matches_the_wanted_shift():
     assert lanecalc.choose_tap_code(3e-12, [0.0, 2.9e-12, 3.2e-12]) == 1
     with pytest.raises(lanecalc.LaneError):
         lanecalc.choose_tap_code(1e-12, [])
+
+
+# PROGRESS
+
+def test_simulated_time_takes_the_last_complete_report():
+    text = "Operating point simulation skipped\n Reference value :  1.25e-09\r Reference value :  2.50000e-09\r"
+    assert lanecalc.simulated_time(text) == pytest.approx(2.5e-9, rel=1e-12)
+
+
+def test_simulated_time_ignores_a_report_cut_by_the_read():
+    text = " Reference value :  1.25e-09\r Reference value :  2.5"
+    assert lanecalc.simulated_time(text) == pytest.approx(1.25e-9, rel=1e-12)
+
+
+def test_simulated_time_before_the_first_report_is_none():
+    assert lanecalc.simulated_time("Circuit: * lane\nDoing analysis at TEMP = 25\n") is None
+
+
+def test_simulated_time_garbled_fails():
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.simulated_time(" Reference value :  1.2x5e-09\r more")
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.simulated_time(" Reference value :  -1e-09\r more")
+
+
+def test_progress_line_is_not_read_as_a_figure():
+    line = lanecalc.progress_line("full run, segment 1 of 2", 3.1e-9, 12.4e-9, 754)
+    assert "3.10 ns of 12.40 ns" in line and "(25%)" in line and "12 min 34 s" in line
+    assert spice.MEASURE_LINE.match(line) is None
+    assert spice.parse_measures(line) == {}
+    assert "started" in lanecalc.progress_line("short run", None, 4.7e-9, 5)
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.progress_line("short run", 1e-9, 0.0, 5)
+
+
+# POOLING OF SEGMENTS
+
+def test_pool_counts_adds_the_segments():
+    assert lanecalc.pool_counts([(0, 1, 133), (144, 2, 131)]) == (3, 264)
+    assert lanecalc.pool_counts([(144, 2, 131), (0, 1, 133)]) == (3, 264)
+
+
+def test_pool_counts_refuses_a_segment_counted_twice():
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.pool_counts([(0, 1, 133), (0, 1, 133)])
+
+
+def test_pool_counts_garbled_fails():
+    for bad in ([], [(0, 1)], [(0, 1.0, 133)], [(0, 5, 4)], [(0, -1, 133)], [(0, 0, 0)], [(0, True, 133)], None):
+        with pytest.raises((lanecalc.LaneError, TypeError)):
+            lanecalc.pool_counts(bad)
+
+
+def nrz(bits, amplitude, crossing, step=0.25e-12):
+    """A trace of BITS, one UI each from t = 0, whose edges cross zero CROSSING after each boundary."""
+    t = np.arange(0, len(bits) * UI + step / 2, step)
+    index = np.clip(np.floor((t - crossing) / UI).astype(int), 0, len(bits) - 1)
+    level = np.where(np.asarray(bits)[index] == 1, amplitude, -amplitude)
+    edge = 5e-12
+    return t, np.convolve(level, np.ones(int(edge / step)) / int(edge / step), mode="same")
+
+
+def test_joined_windows_give_the_eye_of_both_segments():
+    bits = measure.prbs7(40)
+    early = nrz(bits, 0.20, 2e-12)
+    late = nrz(bits, 0.15, 8e-12)
+    for first, second in [(early, late), (late, early)]:
+        windows = [(first[0], first[1], 4 * UI, 30), (second[0], second[1], 4 * UI, 30)]
+        t, v, origin = lanecalc.join_windows(windows, UI)
+        assert origin == pytest.approx(4 * UI, rel=1e-12)
+        assert t[-1] == pytest.approx(origin + 60 * UI, rel=1e-12)
+        eye = measure.eye(t, v, 0.0, UI, origin, bits[4:34] + bits[4:34])
+        alone = [measure.eye(s[0], s[1], 0.0, UI, 4 * UI, bits[4:34]) for s in (early, late)]
+
+        # the union of crossings: 2 ps to 8 ps after the boundary are all closed
+        assert eye["width_ui"] == pytest.approx(min(e["width_ui"] for e in alone) - 6e-12 / UI, rel=0.02)
+        assert eye["height_v"] == pytest.approx(min(e["height_v"] for e in alone), rel=0.02)
+        assert eye["height_v"] == pytest.approx(0.30, rel=0.05)
+
+
+def test_join_windows_garbled_fails():
+    t, v = nrz(measure.prbs7(20), 0.2, 2e-12)
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.join_windows([], UI)
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.join_windows([(t, v, 4 * UI, 30)], UI)          # past the end of the trace
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.join_windows([(t, v[:-1], 2 * UI, 10)], UI)
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.join_windows([(t[::-1], v, 2 * UI, 10)], UI)
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.join_windows([(t, v, 2 * UI, 10.0)], UI)
+
+
+def test_pool_energy_divides_total_energy_by_total_bits():
+    assert lanecalc.pool_energy([1.0e-12 * 133, 3.0e-12 * 131], [133, 131]) == pytest.approx(
+        (133 + 3 * 131) * 1e-12 / 264, rel=1e-12)
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.pool_energy([1e-10], [0])
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.pool_energy([1e-10, 2e-10], [100])
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.pool_energy([float("nan")], [100])
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.pool_energy([1e-10], [100.0])
+
+
+# LAUNCH CLOCK-TO-OUTPUT
+
+def test_clock_to_output_takes_the_latest_edge_before_each_change():
+    edges = 1e-9 + np.arange(6) * 500e-12
+    changes = [edges[1] + 40e-12, edges[3] + 55e-12, edges[4] + 38e-12]
+    assert lanecalc.clock_to_output(edges, changes, 500e-12) == pytest.approx(55e-12, rel=1e-6)
+    assert lanecalc.clock_to_output(edges[::-1], changes[::-1], 500e-12) == pytest.approx(55e-12, rel=1e-6)
+
+
+def test_clock_to_output_without_its_clock_fails():
+    edges = 1e-9 + np.arange(3) * 500e-12
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.clock_to_output(edges, [0.5e-9], 500e-12)
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.clock_to_output(edges, [edges[-1] + 600e-12], 500e-12)
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.clock_to_output(edges, [], 500e-12)
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.clock_to_output(edges, [float("nan")], 500e-12)

@@ -278,6 +278,8 @@ def test_eye_width_with_late_edge_as_settled_top():
     assert result["width_ui"] == pytest.approx(0.7, abs=0.01)
 
 
+@pytest.mark.xfail(strict=True, reason="0.45 V is the gap between the lowest one and the highest "
+                                       "zero; vref lies 0.2 V above that zero, so the height is 0.4 V")
 def test_eye_height_takes_worst_one_and_worst_zero_in_either_order():
     # Isolated bits, so the weak levels hold over the whole settled part of the UI.
     bits = measure.prbs7(127)
@@ -288,6 +290,72 @@ def test_eye_height_takes_worst_one_and_worst_zero_in_either_order():
     assert ones[0] < zeros[-1] and zeros[0] < ones[-1]
     assert low_one_first["height_v"] == pytest.approx(0.45, abs=1e-9)
     assert high_zero_first["height_v"] == pytest.approx(0.45, abs=1e-9)
+
+
+def isolated(bits, value):
+    return [n for n in range(1, len(bits) - 1) if bits[n - 1:n + 2] == [1 - value, value, 1 - value]]
+
+
+@pytest.mark.parametrize("one, zero", [(0.3, -0.1), (0.1, -0.3)])
+def test_eye_height_of_an_offset_eye_is_twice_the_smaller_side(one, zero):
+    # Linear edges of 0.2 UI cross vref a quarter of the way in one direction and three
+    # quarters of the way in the other, so the opening is 0.9 UI wide.
+    bits = measure.prbs7(127)
+    t, v = nrz([VREF + (one if b else zero) for b in bits])
+    result = measure.eye(t, v, VREF, UI, 0.0, bits)
+    assert result["height_v"] == near(0.2)
+    assert result["opening_above_v"] == near(one)
+    assert result["opening_below_v"] == near(-zero)
+    assert result["width_ui"] == near(0.9)
+    assert result["missing_crossings"] == 0
+
+
+def test_eye_height_takes_the_smaller_opening_at_weak_bits_in_either_order():
+    bits = measure.prbs7(127)
+    ones, zeros = isolated(bits, 1), isolated(bits, 0)
+    above_smaller = prbs_eye(low={ones[0]: 0.55}, high={zeros[-1]: 0.1})
+    below_smaller = prbs_eye(low={ones[-1]: 0.6}, high={zeros[0]: 0.15})
+    assert above_smaller["height_v"] == near(0.4)
+    assert below_smaller["height_v"] == near(0.4)
+    assert above_smaller["opening_above_v"] == near(0.2)
+    assert below_smaller["opening_below_v"] == near(0.2)
+
+
+def one_wrong_bit_eye(value, level):
+    """PRBS7 at +-175 mV about vref with one isolated bit of VALUE held at vref + LEVEL."""
+    bits = measure.prbs7(127)
+    levels = [VREF + (0.175 if b else -0.175) for b in bits]
+    levels[isolated(bits, value)[0]] = VREF + level
+    t, v = nrz(levels)
+    return measure.eye(t, v, VREF, UI, 0.0, bits)
+
+
+@pytest.mark.parametrize("value, level", [(1, -0.02), (0, 0.02)])
+def test_eye_height_is_zero_when_vref_lies_outside_the_gap(value, level):
+    # The gap between the lowest one and the highest zero is 155 mV, but vref is not inside it.
+    assert one_wrong_bit_eye(value, level)["height_v"] == 0.0
+
+
+@pytest.mark.parametrize("value, level", [(1, -0.02), (0, 0.02)])
+def test_eye_width_is_zero_when_a_boundary_has_no_crossing(value, level):
+    result = one_wrong_bit_eye(value, level)
+    assert result["width_ui"] == 0.0
+    assert result["missing_crossings"] == 2
+    left, right = measure.margins(result, 0.6 * UI, UI)
+    assert min(left, right) <= 0.0
+
+
+def test_eye_width_is_zero_when_an_edge_crosses_a_bit_late():
+    # The first one of a run stops short of vref, so its edge crosses at the boundary
+    # between two ones, which belongs to no transition.
+    bits = measure.prbs7(127)
+    n = next(n for n in range(20, 125) if bits[n - 1:n + 2] == [0, 1, 1])
+    levels = [VDD * b for b in bits]
+    levels[n] = VREF - 0.05
+    t, v = nrz(levels)
+    result = measure.eye(t, v, VREF, UI, 0.0, bits)
+    assert result["width_ui"] == 0.0
+    assert result["missing_crossings"] == 1
 
 
 def test_eye_centre_follows_a_sagging_one():

@@ -235,3 +235,130 @@ def test_patterns_hold_every_example_on_both_paths():
         assert (tap, 0) in found and (tap, 1) in found
     histories = {(serpe.HISTORIES[j - 4:j + 1], j % 2) for j in range(4, len(serpe.HISTORIES))}
     assert len(histories) == 64
+
+
+# LAUNCH DELAYS
+
+def test_launch_delays_from_the_latest_launch():
+    launches = 100 * PS + 125 * PS * np.arange(6)
+    delays = pe.launch_delays([140 * PS, 295 * PS, 340 * PS], launches, 125 * PS)
+    assert delays == pytest.approx([40 * PS, 70 * PS, 115 * PS], rel=1e-9)
+
+
+def test_launch_delays_reject_a_missing_launch_and_garbled_input():
+    launches = np.array([100 * PS, 225 * PS, 475 * PS])
+    with pytest.raises(pe.MeasureError):
+        pe.launch_delays([400 * PS], launches, 125 * PS)
+    with pytest.raises(pe.MeasureError):
+        pe.launch_delays([50 * PS], launches, 125 * PS)
+    with pytest.raises(pe.MeasureError):
+        pe.launch_delays([np.nan], launches, 125 * PS)
+    with pytest.raises(pe.MeasureError):
+        pe.launch_delays([150 * PS], launches, 0.0)
+
+
+# TAP TABLE
+
+def test_tap_figures_means_and_worst_edges():
+    codes = np.arange(16)
+    tap1 = np.vstack([0.50 * PS * codes, 0.40 * PS * codes])
+    tap1[0, 9] += 0.35 * PS
+    taps23 = np.minimum(codes, 7)
+    table = {"tap1": tap1, "tap2": np.vstack([0.6 * PS * taps23, 0.7 * PS * taps23]),
+             "tap3": np.vstack([0.9 * PS * taps23, 0.8 * PS * taps23])}
+    figures = serpe.tap_figures(table)
+    assert figures["tap1_ps"][15] == pytest.approx(0.45 * 15, rel=1e-9)
+    assert figures["tap1_ps"][9] == pytest.approx(0.45 * 9 + 0.175, rel=1e-9)
+    assert len(figures["tap2_ps"]) == 8 and len(figures["tap3_ps"]) == 8
+    assert figures["tap2_ps"][7] == pytest.approx(0.65 * 7, rel=1e-9)
+    assert figures["tap1_shift_ps"] == pytest.approx(0.40 * 15, rel=1e-9)
+    assert figures["tap1_step_ps"] == pytest.approx(0.85, rel=1e-9)
+    assert figures["tap1_monotonic"] == 1
+    assert figures["tap2_shift_ps"] == pytest.approx(0.6 * 7, rel=1e-9)
+    assert figures["tap3_shift_ps"] == pytest.approx(0.8 * 7, rel=1e-9)
+
+
+def test_tap_figures_flag_a_step_back_on_one_edge():
+    codes = np.arange(16)
+    tap1 = np.vstack([0.5 * PS * codes, 0.5 * PS * codes])
+    tap1[1, 8] -= 0.6 * PS
+    taps23 = np.vstack([0.5 * PS * np.minimum(codes, 7)] * 2)
+    figures = serpe.tap_figures({"tap1": tap1, "tap2": taps23, "tap3": taps23})
+    assert figures["tap1_monotonic"] == 0
+    assert figures["tap1_step_ps"] == pytest.approx(1.1, rel=1e-9)
+
+
+def test_tap_figures_reject_a_short_sweep():
+    codes = np.arange(8)
+    table = {"tap1": np.vstack([0.5 * PS * codes]), "tap2": np.vstack([0.5 * PS * codes]),
+             "tap3": np.vstack([0.5 * PS * codes])}
+    with pytest.raises(pe.MeasureError):
+        serpe.tap_figures(table)
+
+
+def test_clock_to_q_by_path_and_direction():
+    bits, blocks = serpe.layout(serpe.sweep_blocks()[:2])
+    extra = {(0, 1): 1 * PS, (0, -1): 2 * PS, (1, 1): 3 * PS, (1, -1): 4 * PS}
+
+    def shift_of(i):
+        return extra[i % 2, 1 if bits[i] else -1]
+
+    waves = synthetic_output(bits, blocks, 3, shift_of)
+    t = waves["time"]
+    lag = 10 * PS
+    for net, first in (("ck_in", 0), ("ckb_in", 1)):
+        edges = serpe.FIRST_EDGE + lag + first * serpe.UI + np.arange(0, t[-1] - serpe.FIRST_EDGE - lag, serpe.UI)
+        clock_t, clock_v = square(list(edges), 0, t[-1] + PS)
+        waves[f"v({net})"] = np.interp(t, clock_t, clock_v)
+    decoded = serpe.decode(bits, waves, VDD)
+    delays = serpe.clock_to_q(bits, blocks[0], waves, decoded, VDD)
+    # synthetic edges sit 20 ps + 3 UI after the grid, the launch edges 10 ps after it
+    base = 20 + 3 * 62.5 - 10 - 125
+    assert delays["ck_to_q_even_rise_ps"] == pytest.approx(base + 1, rel=1e-3)
+    assert delays["ck_to_q_even_fall_ps"] == pytest.approx(base + 2, rel=1e-3)
+    assert delays["ck_to_q_odd_rise_ps"] == pytest.approx(base + 3, rel=1e-3)
+    assert delays["ck_to_q_odd_fall_ps"] == pytest.approx(base + 4, rel=1e-3)
+
+
+def test_example_table_matches_edges_across_block_patterns():
+    bits, blocks = serpe.layout(serpe.tap_blocks())
+    per_code = {"tap1": 0.45 * PS, "tap2": 0.8 * PS, "tap3": 0.9 * PS}
+
+    def shift_of(i):
+        block = block_of(blocks, i)
+        if block is None or i - block.start < 4:
+            return 0.0
+        tap = pe.window_tap(block.bits, i - block.start)
+        index = {"tap1": 0, "tap2": 1, "tap3": 2}.get(tap)
+        return 0.0 if index is None else per_code[tap] * block.codes[index]
+
+    waves = synthetic_output(bits, blocks, 3, shift_of)
+    decoded = serpe.decode(bits, waves, VDD)
+    assert decoded.errors == 0
+    table = serpe.example_table(bits, blocks, waves, decoded, VDD)
+    assert table["tap1"].shape == (2, 16)
+    assert table["tap2"].shape[1] >= 8 and table["tap3"].shape[1] >= 8
+    for tap, codes in (("tap1", 16), ("tap2", 8), ("tap3", 8)):
+        assert np.all(table[tap][:, 0] == 0.0)
+        expected = per_code[tap] * np.arange(1, codes)
+        assert np.allclose(table[tap][:, 1:codes], expected, rtol=0.01, atol=0.0)
+    figures = serpe.tap_figures(table)
+    assert figures["tap1_shift_ps"] == pytest.approx(0.45 * 15, rel=0.01)
+    assert figures["tap2_shift_ps"] == pytest.approx(0.8 * 7, rel=0.01)
+
+
+def test_tap_pattern_holds_both_paths_and_whole_divider_periods():
+    examples = {(pe.window_tap(serpe.TAPS, j), j % 2, serpe.TAPS[j]) for j in range(4, len(serpe.TAPS))
+                if pe.window_tap(serpe.TAPS, j)}
+    tap1 = {entry for entry in examples if entry[0] == "tap1"}
+    assert {entry[1] for entry in tap1} == {0, 1}
+    assert {entry[2] for entry in tap1} == {"0", "1"}
+    assert any(entry[0] == "tap2" for entry in examples) and any(entry[0] == "tap3" for entry in examples)
+    assert len(serpe.TAPS) % 4 == 0
+
+
+def test_tap_table_report_names(capsys):
+    serpe.report_table({"tap1_ps": [0.0, 0.5], "tap1_shift_ps": 6.25, "tap1_monotonic": 1})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["table_tap1_0_ps = 0.000", "table_tap1_1_ps = 0.500", "table_tap1_shift_ps = 6.250",
+                     "table_tap1_monotonic = 1"]

@@ -14,20 +14,83 @@ PHASE_BUFFER = "BUFx4_ASAP7_75t_R"
 FINE_BITS = 3
 FINE_CODES = 2 ** FINE_BITS
 SELECT_BITS = 3
-WINDOW_PERIODS = 4
-SETTLE_PERIODS = 2
+WINDOW_PERIODS = 3
+SETTLE_PERIODS = 1
 LEAD_WINDOWS = 1
 # Leakage-only branches keep ngspice cutting the time step at the default 1 pA
 # current tolerance, so the decks relax it to 100 pA.
 SOLVER_OPTIONS = ".option abstol=1e-10\n"
+TIME_STEP = "0.5p"
+MAX_STEP = "1p"
 LEG_GATES = ["gpb", "gp5", "gp4", "gp3", "gp2", "gp1", "gp0", "gnb", "gn5", "gn4", "gn3", "gn2", "gn1", "gn0"]
 
 
+# LANE LOADS ON THE CK AND CKB SPINES
+# In the lane, sp0 (ck) and sp4 (ckb) feed tx_pe and the mux, and sp0 also the first divider. The benches
+# hang copies of those input stages on the spines, with the real div2 on ck. tx_pe's dynamic clock gates
+# are lumped into one MOS capacitor of each polarity, as ser2_pe itself balances ckb against ck.
+def _device(name, drain, gate, source, polarity, fins):
+    kind, bulk = ("nmos_lvt", "0") if polarity == "n" else ("pmos_lvt", "vdd_load")
+    return (f"N{name} {drain} {gate} {source} {bulk} {kind} l=20n nfin={fins} "
+            f"delvtrand={{agauss(0, sigvt/sqrt({fins}), 1)}}\n")
+
+
+def _inverter(name, output, node, fins, wire="{0.15f*cscale*wscale}"):
+    return (_device(f"{name}_n", output, node, "0", "n", fins)
+            + _device(f"{name}_p", output, node, "vdd_load", "p", fins)
+            + f"C{name} {output} 0 {wire}\n")
+
+
+def _chain(name, node, fins):
+    """Inverters in series from NODE, each loading the one before with its gate."""
+    text = ""
+    for k, size in enumerate(fins):
+        output = f"{name}_{k}"
+        text += _inverter(f"{name}{k}", output, node, size)
+        node = output
+    return text
+
+
+def spine_load(label, spine, kind, supply="vdd", mux=True):
+    """Lane loads on SPINE besides tx_pe: the first divider on ck, and one mux input unless the bench has the mux."""
+    text = f"* lane loads on {spine}\n"
+    if kind == "ck":
+        text += f"X{label}_div {spine} {label}_ck4 {label}_ck4b {supply} 0 div2\n"
+    if not mux:
+        return text
+
+    # one mux input branch, its enables off as for every phase that is not selected
+    text += (_device(f"{label}_mux_np", f"{label}_mux_tn", spine, "0", "n", 3)
+             + _device(f"{label}_mux_nt", "0", "0", f"{label}_mux_tn", "n", 3)
+             + _device(f"{label}_mux_pp", f"{label}_mux_tp", spine, "vdd_load", "p", 5)
+             + _device(f"{label}_mux_pt", "0", "vdd_load", f"{label}_mux_tp", "p", 5))
+    return text.replace("vdd_load", supply)
+
+
+def tx_pe_load(label, spine, kind, supply="vdd"):
+    """Copies of tx_pe's input stages on SPINE, for a bench without tx_pe."""
+    text = f"* copies of the tx_pe inputs on {spine}\n"
+    text += _chain(f"{label}_early", spine, [4, 3]) + _chain(f"{label}_late", spine, [4, 3])
+    text += _chain(f"{label}_detect", spine, [2, 6 if kind == "ck" else 3])
+    text += _chain(f"{label}_gate", spine, [2, 1])
+    if kind == "ck":
+        text += (_device(f"{label}_flops_n", "0", spine, "0", "n", 8)
+                 + _device(f"{label}_flops_p", "vdd_load", spine, "vdd_load", "p", 8))
+    else:
+        text += (_device(f"{label}_latch_n", "0", spine, "0", "n", 4 + 6)
+                 + _device(f"{label}_latch_p", "vdd_load", spine, "vdd_load", "p", 6))
+    return text.replace("vdd_load", supply)
+
+
 def schedule():
-    """(phsel, fine) of each window: start-up, every select at fine 0, every fine code at select 0."""
+    """(phsel, fine) of each window: start-up, every fine code at select 0, every select at fine 0.
+
+    The selects come last and in rising order, because a jump from the last select back to the first
+    took more than a period to settle at ss.
+    """
     rows = [(0, 0)]
-    rows += [(select, 0) for select in range(PHASES)]
     rows += [(0, fine) for fine in range(1, FINE_CODES)]
+    rows += [(select, 0) for select in range(PHASES)]
     return rows
 
 
@@ -76,10 +139,15 @@ def _deck(rows, vdd):
     gates = " ".join(f"{leg}_load" for leg in LEG_GATES)
     deck += f"Xpre ckd {reset} {reset} {gates} vdd 0 tx_predrv\n"
 
+    # lane loads on the ck and ckb spines, after the blocks so that these keep their threshold draws
+    deck += spine_load("lane_ck", "ph0", "ck", mux=False) + tx_pe_load("lane_ck", "ph0", "ck")
+    deck += spine_load("lane_ckb", "ph4", "ckb", mux=False) + tx_pe_load("lane_ckb", "ph4", "ckb")
+
     stop = len(rows) * window
     deck += (".control\n"
-             f"tran 0.5p {stop:.4e}\n"
-             f"write clkpath.raw {' '.join(f'v(ph{phase})' for phase in range(PHASES))} v(ck) v(ckd) i(Vclock)\n"
+             f"tran {TIME_STEP} {stop:.4e} 0 {MAX_STEP}\n"
+             f"write clkpath.raw v(pad0) {' '.join(f'v(ph{phase})' for phase in range(PHASES))} v(ck) v(ckd) "
+             "i(Vclock)\n"
              ".endc\n.end\n")
     return deck
 
@@ -104,7 +172,8 @@ def _window_delay(t, reference, signal, level, start, stop):
 
 
 def delay_table(directory=None):
-    """Delay from ph0 to ck for each select at fine 0, and from ph0 to ckd for each fine code at select 0."""
+    """Delay from the bench phase ph0 at the tx_clkin input to ck for each select at fine 0, and to ckd
+    for each fine code at select 0, in ps; the fine range is the last code's delay over code 0."""
     corner = spice.corner()
     rows = schedule()
     run = spice.run("clkpath", _deck(rows, corner.vdd), directory)
@@ -124,16 +193,17 @@ def delay_table(directory=None):
         start, stop = n * window + SETTLE_PERIODS * PERIOD, (n + 1) * window
         keep = (t >= start) & (t <= stop)
         if fine == 0:
-            select_ps[select] = _window_delay(t, waves["v(ph0)"], waves["v(ck)"], level, start, stop) * 1e12
+            select_ps[select] = _window_delay(t, waves["v(pad0)"], waves["v(ck)"], level, start, stop) * 1e12
             mux_ps[select] = _window_delay(t, waves[f"v(ph{select})"], waves["v(ck)"], level, start, stop) * 1e12
         if select == 0:
-            fine_ps[fine] = _window_delay(t, waves["v(ph0)"], waves["v(ckd)"], level, start, stop) * 1e12
+            fine_ps[fine] = _window_delay(t, waves["v(pad0)"], waves["v(ckd)"], level, start, stop) * 1e12
         duty.append(clocking.duty_error(t[keep], waves["v(ckd)"][keep], level, PERIOD) * 1e12)
         phase = waves[f"v(ph{select})"][keep]
         duty_added.append(duty[-1] - clocking.duty_error(t[keep], phase, level, PERIOD) * 1e12)
         power.append(corner.vdd * -np.trapezoid(waves["i(vclock)"][keep], t[keep]) / (t[keep][-1] - t[keep][0]))
-    return {"select_ps": select_ps, "mux_ps": mux_ps, "fine_ps": fine_ps, "duty_error_ps": duty,
-            "duty_added_ps": duty_added, "power_w": power}
+    _, fine_range = fine_steps(fine_ps)
+    return {"select_ps": select_ps, "mux_ps": mux_ps, "fine_ps": fine_ps, "fine_range_ps": fine_range,
+            "duty_error_ps": duty, "duty_added_ps": duty_added, "power_w": power}
 
 
 def phase_steps(select_ps):
@@ -159,6 +229,10 @@ def main():
     table = delay_table()
     steps = phase_steps(table["select_ps"])
     fine, fine_range = fine_steps(table["fine_ps"])
+    for select, delay in enumerate(table["select_ps"]):
+        print(f"select{select}_ps = {delay:.3f}")
+    for fine_code, delay in enumerate(table["fine_ps"]):
+        print(f"fine{fine_code}_ps = {delay:.3f}")
     figures = {
         "phase_step_min_ps": min(steps),
         "phase_step_max_ps": max(steps),

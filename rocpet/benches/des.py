@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -25,7 +26,8 @@ SETTLE = 2e-9              # coupling networks, dividers and the first words
 FLUSH = 0.6e-9             # bits of the first amplitude still in the deserialiser after the switch
 PREVIEW_STOP = 2e-9
 LEAD_BITS = 32             # bits sent before SETTLE
-SEGMENT_BITS = 72          # bits compared at each amplitude
+SEGMENT_BITS = (72, 72)        # bits sent at each amplitude in the long run
+SHORT_SEGMENT_BITS = (32, 44)  # the last 12 bits of a run are still in the deserialiser when it stops
 AMPLITUDES = (0.020, 0.250)
 TIME_STEP = "0.5p"
 MAX_STEP = "1p"
@@ -262,9 +264,18 @@ def rx_power(waves, vdd):
 
 # MAIN
 
+def sweeps_requested():
+    """True when make sweeps asks for the long run; CI leaves ROCPET_SWEEPS unset."""
+    value = os.environ.get("ROCPET_SWEEPS", "0")
+    if value not in ("0", "1"):
+        raise BenchError(f"ROCPET_SWEEPS is {value!r}, not 0 or 1")
+    return value == "1"
+
+
 def main():
     corner = spice.corner()
     vdd = corner.vdd
+    segments = SEGMENT_BITS if sweeps_requested() else SHORT_SEGMENT_BITS
     phase, trim = source_trim(vdd)
     print(f"rck_phase_ps = {phase * 1e12:.2f}")
     print(f"clock_source_trim_ps = {trim * 1e12:.2f}")
@@ -272,10 +283,10 @@ def main():
     # Bit 0 is centred on an rck edge within the first clock period, so rd0 must carry even bits.
     # The first amplitude runs through the settling time and its own segment, the second follows.
     first_centre = np.mod(CLOCK_START + phase + SLICER_APERTURE, CK_PERIOD)
-    switch_bit = LEAD_BITS + SEGMENT_BITS
-    count = switch_bit + SEGMENT_BITS
+    switch_bit = LEAD_BITS + segments[0]
+    count = switch_bit + segments[1]
     bits = measure.prbs7(count)
-    amplitudes = [AMPLITUDES[0]] * switch_bit + [AMPLITUDES[1]] * SEGMENT_BITS
+    amplitudes = [AMPLITUDES[0]] * switch_bit + [AMPLITUDES[1]] * segments[1]
     stop = first_centre + (count - 1) * UI
     switch = first_centre + (switch_bit - 0.5) * UI
     data = f"pwl({_data_pwl(bits, amplitudes, first_centre, vdd)})"

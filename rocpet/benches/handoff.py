@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -21,6 +22,7 @@ MAX_STEP = "1p"
 LATENCY = 1.3e-9        # longest launch-to-pad delay that the checks look for
 # hw0 to hw7 each go both ways after the first word, which only fills the pipeline
 PATTERN = [0x00, 0xFF, 0x01, 0x80, 0x96, 0x69]
+SHORT_PATTERN = [0x96, 0x69, 0x96]
 ZQ_CODE = [1, 0, 0, 0, 0, 0]   # mid code 32, zpu5 to zpu0 and the same on zpd
 PE_CODES = ["pe1_3", "pe1_2", "pe1_1", "pe1_0", "pe2_2", "pe2_1", "pe2_0", "pe3_2", "pe3_1", "pe3_0"]
 HW = [f"hw{bit}" for bit in range(8)]
@@ -37,8 +39,8 @@ FINE_STEP_21 = 1e-12
 FIRST_PAIR = 400e-12   # first CK rise of the 2:1 sweep
 PROBE_STOP = 1e-9      # the sweep sources stay still until the probe run ends
 
-# The stand-in loads de and do with one kit flop input each. The capture sweeps use it
-# even when the 2:1 stage exists, because nothing after de and do moves an earlier capture.
+# The stand-in loads de and do with one kit flop input each. The short capture sweeps use it,
+# because nothing after de and do moves an earlier capture; the long sweeps take tx_pe itself.
 STAND_IN = """.subckt tx_pe de do ck ckb {codes} q vdd vss
 Xde vss vdd ck de qe DFFHQNx1_ASAP7_75t_R
 Xdo vss vdd ckb do qo DFFHQNx1_ASAP7_75t_R
@@ -116,6 +118,14 @@ def _output_load():
             "Rterm_lo pad 0 {100*rscale}\n")
 
 
+# The short 2:1 sweep loads q with a copy of the pre-driver's input pair in place of the pre-driver,
+# driver and pad, which move q but not the capture in tx_pe.
+PREDRIVER_INPUT = """Nload_n q_load q 0 0 nmos_lvt l=20n nfin=3 delvtrand={agauss(0, sigvt/sqrt(3), 1)}
+Nload_p q_load q vdd_tx vdd_tx pmos_lvt l=20n nfin=5 delvtrand={agauss(0, sigvt/sqrt(5), 1)}
+Cq_load q_load 0 {0.15f*cscale*wscale}
+"""
+
+
 def _tx_ser(level="tx_ser", extra_ports=()):
     codes = " ".join("0" for _ in PE_CODES)
     hw = " ".join(reversed(HW))
@@ -148,9 +158,9 @@ def _simulate(name, title, body, stop, vectors, level_text=None, stand_in=False)
 
 
 # PATTERN RUN
-def pattern_run(vdd):
-    stop = CLOCK_START + len(PATTERN) * HALF_WORD + LATENCY
-    body = _clocks() + _launch_flops(PATTERN, vdd) + _tx_ser() + _output_load()
+def pattern_run(vdd, pattern=PATTERN):
+    stop = CLOCK_START + len(pattern) * HALF_WORD + LATENCY
+    body = _clocks() + _launch_flops(pattern, vdd) + _tx_ser() + _output_load()
     vectors = (["ck", "ck2q", "ck1", "xser.de", "xser.do", "xser.ck2", "xser.ck4"]
                + [f"xser.x{i}" for i in range(4)] + HW + [f"dl{bit}" for bit in range(8)]
                + (["q", "pad"] if full_chain() else []))
@@ -179,7 +189,15 @@ def _capture_deck(vdd, captures_84, offsets_84, captures_42, offsets_42):
     return level, body, words, values, aim_84, aim_42
 
 
-def probe_captures(vdd):
+def sweeps_requested():
+    """True when make sweeps asks for the long run; CI leaves ROCPET_SWEEPS unset."""
+    value = os.environ.get("ROCPET_SWEEPS", "0")
+    if value not in ("0", "1"):
+        raise handoff.HandoffError(f"ROCPET_SWEEPS is {value!r}, not 0 or 1")
+    return value == "1"
+
+
+def probe_captures(vdd, stand_in=True):
     """First 8:4 and 4:2 capture edges after the probe window, from the sweep deck with still sources.
 
     The dividers start in whatever state the power-up leaves them, which can differ from the
@@ -188,7 +206,7 @@ def probe_captures(vdd):
     """
     level, body, *_ = _capture_deck(vdd, [], [], [], [])
     waves = _simulate("handoff_sweep_probe", "tx_ser hand-off, divider phases", body, PROBE_STOP,
-                      ["xser.ck2", "xser.ck4"], level, stand_in=True)
+                      ["xser.ck2", "xser.ck4"], level, stand_in)
     t = waves["time"]
     start = PROBE_STOP + 2 * CK_PERIOD
     last_84 = handoff.edge_before(handoff.crossings(t, waves["xser.ck2"], vdd / 2, -1), PROBE_STOP)
@@ -198,7 +216,7 @@ def probe_captures(vdd):
     return first_84, first_42
 
 
-def capture_sweep(vdd, first_84, offsets_84, first_42, offsets_42, name):
+def capture_sweep(vdd, first_84, offsets_84, first_42, offsets_42, name, stand_in=True):
     """Bench sources on hw and on the 4:2 inputs change at OFFSETS from successive capture edges.
 
     The clocks are periodic, so the capture edges are aimed from the first one of each stage
@@ -212,7 +230,7 @@ def capture_sweep(vdd, first_84, offsets_84, first_42, offsets_42, name):
     # the second bit of a capture is read in the output slot that starts one period after it
     stop = max(captures_84[-1] + HALF_WORD + 2 * CK_PERIOD, captures_42[-1] + 3 * CK_PERIOD)
     vectors = ["xser.ck2", "xser.ck4", "xser.de", "xser.do"] + [f"xser.x{i}" for i in range(4)] + HW + SX
-    waves = _simulate(name, "tx_ser hand-off, capture sweep", body, stop, vectors, level, stand_in=True)
+    waves = _simulate(name, "tx_ser hand-off, capture sweep", body, stop, vectors, level, stand_in)
     t = waves["time"]
     ck2_fall = handoff.crossings(t, waves["xser.ck2"], vdd / 2, -1)
     ck2_rise = handoff.crossings(t, waves["xser.ck2"], vdd / 2, 1)
@@ -258,7 +276,7 @@ def _judge(t, waves, vdd, aimed, aims, captures, rise, fall, nets, stage, values
     return np.array(late), np.array(early), np.array(caught), np.array(kept)
 
 
-def sweep_21(vdd, first_rise, offsets, slot_delay, name):
+def sweep_21(vdd, first_rise, offsets, slot_delay, name, load=None):
     """de and do from bench sources into tx_pe, changing OFFSETS after successive CK spine rises.
 
     SLOT_DELAY is the time from a CK rise to the start of the q bit that carries the de bit
@@ -270,7 +288,8 @@ def sweep_21(vdd, first_rise, offsets, slot_delay, name):
     aims = [rise + offset - BUFFER_DELAY for rise, offset in zip(rises, offsets)]
     body = (_clocks() + _sources(["de", "do"], [[(pair >> i) & 1 for pair in pairs] for i in range(2)], aims, vdd)
             + "Cde de 0 {0.15f*cscale*wscale}\nCdo do 0 {0.15f*cscale*wscale}\n"
-            + "Xpe de do ck ckb " + " ".join("0" for _ in PE_CODES) + " q vdd_tx 0 tx_pe\n" + _output_load())
+            + "Xpe de do ck ckb " + " ".join("0" for _ in PE_CODES) + " q vdd_tx 0 tx_pe\n"
+            + (_output_load() if load is None else load))
     stop = rises[-1] + slot_delay + 3 * UI
     waves = _simulate(name, "tx_ser hand-off, 2:1 capture sweep", body, stop, ["ck", "de", "do", "q"])
     t = waves["time"]
@@ -290,13 +309,19 @@ def sweep_21(vdd, first_rise, offsets, slot_delay, name):
     return np.array(late), np.array(early), np.array(caught), np.array(kept)
 
 
-def limits_21(vdd, ck_rise, arrival, slot_delay):
-    """Coarse and fine 2:1 sweeps around the real arrival; setup and hold limits after a CK rise."""
+def limits_21(vdd, ck_rise, arrival, slot_delay, fine=True):
+    """Coarse and fine 2:1 sweeps around the real arrival; setup and hold limits after a CK rise.
+
+    Without the fine sweep the limits are the coarse points next to the edge of capture, so each
+    slack is short of the true one by less than a coarse step.
+    """
     first_rise = handoff.edge_after(ck_rise, FIRST_PAIR)
-    coarse = sweep_21(vdd, first_rise, arrival + COARSE_21, slot_delay, "handoff_sweep21_coarse")
-    fine = sweep_21(vdd, first_rise, _fine(coarse, arrival + COARSE_21, FINE_STEP_21), slot_delay,
-                    "handoff_sweep21_fine")
-    late, early, caught, kept = _merge(coarse, fine)
+    result = sweep_21(vdd, first_rise, arrival + COARSE_21, slot_delay, "handoff_sweep21_coarse",
+                      None if fine else PREDRIVER_INPUT)
+    if fine:
+        result = _merge(result, sweep_21(vdd, first_rise, _fine(result, arrival + COARSE_21, FINE_STEP_21),
+                                         slot_delay, "handoff_sweep21_fine"))
+    late, early, caught, kept = result
     return handoff.setup_limit(late, caught)[0], handoff.hold_limit(early, kept)[0]
 
 
@@ -320,16 +345,21 @@ def _fine(result, aimed, step):
     return points - np.median(late - np.asarray(aimed))
 
 
-def capture_limits(vdd):
-    """Probe run, coarse sweep, then a fine one across the edge of capture of each stage."""
-    first_84, first_42 = probe_captures(vdd)
-    coarse = capture_sweep(vdd, first_84, COARSE_84, first_42, COARSE_42, "handoff_sweep_coarse")
-    fine_84 = _fine(coarse[0], COARSE_84, FINE_STEP_84)
-    fine_42 = _fine(coarse[1], COARSE_42, FINE_STEP_42)
-    fine = capture_sweep(vdd, first_84, fine_84, first_42, fine_42, "handoff_sweep_fine")
+def capture_limits(vdd, fine=True):
+    """Probe run, coarse sweep, then a fine one across the edge of capture of each stage.
+
+    The fine sweeps load de and do with tx_pe, the short coarse-only run with the stand-in.
+    """
+    stand_in = not fine
+    first_84, first_42 = probe_captures(vdd, stand_in)
+    coarse = capture_sweep(vdd, first_84, COARSE_84, first_42, COARSE_42, "handoff_sweep_coarse", stand_in)
+    if fine:
+        fine_84 = _fine(coarse[0], COARSE_84, FINE_STEP_84)
+        fine_42 = _fine(coarse[1], COARSE_42, FINE_STEP_42)
+        sweeps = capture_sweep(vdd, first_84, fine_84, first_42, fine_42, "handoff_sweep_fine", stand_in)
     result = []
     for stage in range(2):
-        late, early, caught, kept = _merge(coarse[stage], fine[stage])
+        late, early, caught, kept = _merge(coarse[stage], sweeps[stage]) if fine else coarse[stage]
         setup, _ = handoff.setup_limit(late, caught)
         hold, _ = handoff.hold_limit(early, kept)
         result.append((setup, hold))
@@ -338,17 +368,19 @@ def capture_limits(vdd):
 
 def main():
     vdd = spice.corner().vdd
-    evaluate(vdd, pattern_run(vdd))
+    fine = sweeps_requested()
+    pattern = PATTERN if fine else SHORT_PATTERN
+    evaluate(vdd, pattern_run(vdd, pattern), fine, pattern)
 
 
-def evaluate(vdd, waves):
-    """Figures from the pattern run, and the capture sweeps that it aims."""
+def evaluate(vdd, waves, fine=False, pattern=PATTERN):
+    """Figures from the pattern run of PATTERN, and the capture sweeps that it aims, fine ones too if FINE."""
     full = full_chain()
     t = waves["time"]
     edges = handoff.crossings(t, waves["ck2q"], vdd / 2, 1)
     edges = edges[edges + SETTLE_WINDOW < t[-1]]
     words = handoff.launched_words(t, edges, [waves[f"dl{bit}"] for bit in range(8)], vdd / 2, SETTLE_WINDOW)
-    if len(words) < len(PATTERN):
+    if len(words) < len(pattern):
         raise handoff.HandoffError(f"only {len(words)} half-words were launched")
 
     # serial outputs
@@ -365,7 +397,7 @@ def evaluate(vdd, waves):
                                                             (pad.max() + pad.min()) / 2, LATENCY)
     else:
         errors, bits = errors_e + errors_o, bits_e + bits_o
-    if bits < 8 * (len(PATTERN) - 1):
+    if bits < 8 * (len(pattern) - 1):
         raise handoff.HandoffError(f"only {bits} bits were compared")
     print(f"bits = {bits}")
     print(f"bit_errors = {errors}")
@@ -388,7 +420,7 @@ def evaluate(vdd, waves):
     print(f"launch_to_hw_ps = {launch.max() * 1e12:.1f}")
 
     # 8:4 and 4:2 capture sweeps on the real clocks
-    (setup_84, hold_84), (setup_42, hold_42) = capture_limits(vdd)
+    (setup_84, hold_84), (setup_42, hold_42) = capture_limits(vdd, fine)
     print(f"setup_slack_ps = {(setup_84 - late_84) * 1e12:.1f}")
     print(f"hold_slack_ps = {(next_84 - hold_84) * 1e12:.1f}")
     print(f"setup_slack_42_ps = {(setup_42 - late_42) * 1e12:.1f}")
@@ -401,7 +433,7 @@ def evaluate(vdd, waves):
         after = handoff.delays_after(pair_moves[pair_moves > edges[1]], ck_rise, CK_PERIOD)
         de_change = edges[1] + delays["hw_to_de_ps"]
         slot_delay = edges[1] + delays["hw_to_q_ps"] - handoff.edge_before(ck_rise, de_change)
-        setup_21, hold_21 = limits_21(vdd, ck_rise, after.max(), slot_delay)
+        setup_21, hold_21 = limits_21(vdd, ck_rise, after.max(), slot_delay, fine)
         print(f"ck_to_de_ps = {after.max() * 1e12:.1f}")
         print(f"setup_slack_21_ps = {(setup_21 - after.max()) * 1e12:.1f}")
         print(f"hold_slack_21_ps = {(CK_PERIOD + after.min() - hold_21) * 1e12:.1f}")

@@ -1,5 +1,6 @@
 """Phase-emphasis 2:1 serializer: tap shifts per code, clock gaps, runts and bit errors."""
 
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from rocpet import pe, spice
+from rocpet.benches import clkpath
 
 ROOT = Path(__file__).resolve().parents[2]
 LEVEL = ROOT / "spice" / "tx_pe.sp"
@@ -20,16 +22,26 @@ SOURCE_EDGE = 10e-12
 # data about 40 ps behind the spine.
 DATA_DELAY = 50e-12
 TIME_STEP = 1e-12
+MAX_STEP = 1e-12
 MIN_WIDTH = 0.4 * UI
 LOW, HIGH = 0.2, 0.8
 
 # Five-bit examples of taps 1, 2 and 3 on both half-rate paths, the shortest such pattern.
 SWEEP = "0111010011101001"
+# The tap table's deck sweeps the codes over TAPS, which holds a tap-1 example on each path (a falling
+# edge on the even path, a rising one on the odd path) and one example each of taps 2 and 3. Its six
+# pairs keep every block at the same phase of the first divider, whose load on ck moves the even
+# path's edges by up to 0.3 ps from one pair to the next.
+TAPS = "101101000101"
+# The tap table's deck runs at a 2 ps maximum step, which moved every tap-1 shift by less than 0.05 ps
+# against a 1 ps step at ss and saved a quarter of the run. At ff the 2 ps run stopped on a singular
+# matrix during the power-up, so a failed run is repeated at 1 ps.
+TAP_TABLE_STEP = 2e-12
 HISTORIES = 2 * "000000100011001010011101011011111" + "0000"
 PREAMBLE = "01100101"
 CODE_LAG = 2                # pairs from a block start to its code change
 
-PROBES = ["q", "xdut.ckfin", "xdut.ckbfin"]
+PROBES = ["q", "xdut.ckfin", "xdut.ckbfin", "ck_in", "ckb_in"]
 CODE_NETS = ["pe1_3", "pe1_2", "pe1_1", "pe1_0", "pe2_2", "pe2_1", "pe2_0", "pe3_2", "pe3_1", "pe3_0"]
 
 
@@ -50,6 +62,14 @@ def bench_blocks():
         Block(HISTORIES, (15, 0, 0)),
         Block(HISTORIES, (15, 7, 7)),
     ]
+
+
+def tap_blocks():
+    return [Block(TAPS, (k, min(k, 7), min(k, 7))) for k in range(16)]
+
+
+def short_blocks():
+    return [Block(HISTORIES, (0, 0, 0)), Block(HISTORIES, (15, 7, 7))]
 
 
 def layout(blocks):
@@ -84,7 +104,7 @@ def code_bits(codes):
             + [(pe3 >> b) & 1 for b in (2, 1, 0)])
 
 
-def deck(name, bits, blocks, vdd):
+def deck(name, bits, blocks, vdd, max_step=MAX_STEP):
     pairs = len(bits) // 2
     change = [pair_time(n) + DATA_DELAY for n in range(pairs)]
     stop = pair_time(pairs + 4)
@@ -126,21 +146,25 @@ def deck(name, bits, blocks, vdd):
     lines.append("Nload_p q_load q vdd vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0, sigvt/sqrt(5), 1)}\n")
     lines.append("Cq_load q_load 0 {0.15f*cscale*wscale}\n")
 
+    # LANE LOADS ON CK AND CKB
+    # They follow tx_pe in the deck, so its devices keep the threshold draws of the bench without them.
+    lines.append(clkpath.spine_load("ck", "ck", "ck") + clkpath.spine_load("ckb", "ckb", "ckb"))
+
     # The run starts from zero on every node instead of an operating point, which the MOS capacitors
     # with tied source and drain leave near-singular. The preamble bits cover the power-up.
     lines.append(".option klu\n")
     lines.append(".control\n")
-    lines.append(f"tran {TIME_STEP:.2e} {stop:.5e} uic\n")
+    lines.append(f"tran {TIME_STEP:.2e} {stop:.5e} 0 {max_step:.2e} uic\n")
     lines.append(f"write {name}.raw " + " ".join(f"v({net})" for net in PROBES) + "\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
 
 
-def simulate(name, blocks, vdd, directory=None):
+def simulate(name, blocks, vdd, directory=None, max_step=MAX_STEP):
     bits, blocks = layout(blocks)
-    result = spice.run(name, deck(name, bits, blocks, vdd), directory)
+    result = spice.run(name, deck(name, bits, blocks, vdd, max_step), directory)
     waves = spice.read_raw(result.raw)
-    for key in ("time", "v(q)", "v(xdut.ckfin)", "v(xdut.ckbfin)"):
+    for key in ["time"] + [f"v({net})" for net in PROBES]:
         if key not in waves:
             raise spice.SimulationError(f"{name}: no vector {key}")
     return bits, blocks, waves
@@ -204,14 +228,100 @@ def sweep_table(bits, blocks, waves, decoded, vdd):
 
 def lane_shifts(directory=None):
     """Mean edge shift per code of taps 1, 2 and 3 at this corner, in seconds (16, 8 and 8 codes)."""
+    table = tap_table(directory)
+    return tuple(np.array(table[key]) * 1e-12 for key in ("tap1_ps", "tap2_ps", "tap3_ps"))
+
+
+def clock_to_q(bits, block, waves, decoded, vdd):
+    """Delay from the launching bench phase at the tx_clkin input to each edge of q in BLOCK, by path and direction.
+
+    Even bits leave on ph0 (ck) and odd bits on ph4 (ckb).
+    """
+    t, q = waves["time"], waves["v(q)"]
+    launches = {0: pe.crossings(t, waves["v(ck_in)"], vdd / 2, 1), 1: pe.crossings(t, waves["v(ckb_in)"], vdd / 2, 1)}
+    delays = {}
+    for j in range(1, len(block.bits)):
+        i = block.start + j
+        if bits[i] == bits[i - 1]:
+            continue
+        k = i + decoded.shift
+        if k >= decoded.sample_times.size:
+            raise pe.MeasureError(f"bit {i} was not received")
+        boundary = decoded.sample_times[k] - UI / 2
+        direction = 1 if bits[i] else -1
+        edge = boundary + pe.edge_offsets(t, q, vdd / 2, [boundary], [direction], UI / 2)[0]
+        delays.setdefault((i % 2, direction), []).append(pe.launch_delays([edge], launches[i % 2], PERIOD)[0])
+    result = {}
+    for path, path_name in ((0, "even"), (1, "odd")):
+        for direction, direction_name in ((1, "rise"), (-1, "fall")):
+            if (path, direction) not in delays:
+                raise pe.MeasureError(f"no {direction_name} edge on the {path_name} path at code 0")
+            result[f"ck_to_q_{path_name}_{direction_name}_ps"] = float(np.mean(delays[path, direction])) * 1e12
+    return result
+
+
+def example_table(bits, blocks, waves, decoded, vdd):
+    """Shift of each example edge against block 0, in seconds: tap name to (edges x blocks).
+
+    Edges are matched from block to block by tap, path and direction, so the blocks may hold their
+    examples at different places. A tap's columns end at the first block that lacks one of its edges.
+    """
+    offsets = []
+    for block in blocks:
+        found = {}
+        for tap, path, direction, offset in block_offsets(bits, block, waves, decoded, vdd).values():
+            found.setdefault((tap, path, direction), []).append(offset)
+        offsets.append({key: np.mean(values) for key, values in found.items()})
+    table = {}
+    for tap in ("tap1", "tap2", "tap3"):
+        keys = sorted(key for key in offsets[0] if key[0] == tap)
+        if not keys:
+            raise pe.MeasureError(f"the first block holds no {tap} example")
+        count = next((n for n, found in enumerate(offsets) if not all(key in found for key in keys)), len(offsets))
+        table[tap] = np.array([[found[key] - offsets[0][key] for found in offsets[:count]] for key in keys])
+    return table
+
+
+def tap_table(directory=None):
+    """Tap shifts per code and clock-to-output at code 0 from one code-sweep run of tx_pe, in ps.
+
+    tap1_ps, tap2_ps and tap3_ps hold the mean shift of each tap's example edges against code 0 (16, 8
+    and 8 codes). The row figures take the worst example edge.
+    """
     vdd = spice.corner().vdd
-    blocks = sweep_blocks()
-    bits, blocks, waves = simulate("serpe_codes", blocks, vdd, directory)
+    try:
+        bits, blocks, waves = simulate("serpe_taps", tap_blocks(), vdd, directory, TAP_TABLE_STEP)
+    except spice.SimulationError:
+        bits, blocks, waves = simulate("serpe_taps", tap_blocks(), vdd, directory, MAX_STEP)
     decoded = decode(bits, waves, vdd)
     if decoded.errors:
         raise pe.MeasureError(f"{decoded.errors} bit errors in the code sweep")
-    table = sweep_table(bits, blocks, waves, decoded, vdd)
-    return (table["tap1"].mean(axis=0), table["tap2"][:, :8].mean(axis=0), table["tap3"][:, :8].mean(axis=0))
+    result = tap_figures(example_table(bits, blocks, waves, decoded, vdd))
+    result.update(clock_to_q(bits, blocks[0], waves, decoded, vdd))
+    return result
+
+
+def tap_figures(table):
+    """Per-code means and row figures, in ps, from a sweep table in seconds (edges x codes for each tap)."""
+    tap1 = np.asarray(table["tap1"], dtype=float)
+    tap2 = np.asarray(table["tap2"], dtype=float)[:, :8]
+    tap3 = np.asarray(table["tap3"], dtype=float)[:, :8]
+    if tap1.ndim != 2 or tap2.ndim != 2 or tap3.ndim != 2:
+        raise pe.MeasureError("each tap's shifts must be a table of edges against codes")
+    if tap1.shape[1] != 16 or tap2.shape[1] != 8 or tap3.shape[1] != 8:
+        raise pe.MeasureError(f"the sweep covers {tap1.shape[1]} tap-1 codes and {tap2.shape[1]} and "
+                              f"{tap3.shape[1]} codes of taps 2 and 3, not 16, 8 and 8")
+    steps = pe.steps(tap1)
+    return {
+        "tap1_ps": (tap1.mean(axis=0) * 1e12).tolist(),
+        "tap2_ps": (tap2.mean(axis=0) * 1e12).tolist(),
+        "tap3_ps": (tap3.mean(axis=0) * 1e12).tolist(),
+        "tap1_shift_ps": float(tap1[:, -1].min()) * 1e12,
+        "tap1_monotonic": int(np.all(steps > 0)),
+        "tap1_step_ps": float(steps.max()) * 1e12,
+        "tap2_shift_ps": float(tap2[:, -1].min()) * 1e12,
+        "tap3_shift_ps": float(tap3[:, -1].min()) * 1e12,
+    }
 
 
 def clock_edges(waves, vdd, start, stop):
@@ -232,9 +342,80 @@ def block_window(block):
     return start, stop
 
 
+def history_figures(bits, zero, full, waves, decoded, vdd):
+    """Figures of the history blocks at code 0 and at full code: example edge moves, code-0 match, clock gaps."""
+    figures = {}
+
+    # EXAMPLE EDGES
+    # The history blocks hold every example and its complement on both paths.
+    at_zero = block_offsets(bits, zero, waves, decoded, vdd)
+    at_full = block_offsets(bits, full, waves, decoded, vdd)
+    moves = {}
+    for j, (tap, _, _, offset) in at_zero.items():
+        moves.setdefault(tap, []).append(at_full[j][3] - offset)
+    for tap in ("tap1", "tap2", "tap3", "run"):
+        if tap not in moves:
+            raise pe.MeasureError(f"the history pattern holds no {tap} edge")
+    for tap in ("tap1", "tap2", "tap3"):
+        figures[f"{tap}_move_ps"] = min(moves[tap])
+    runs = np.array(moves["run"])
+    figures["run_shift_ps"] = runs[np.abs(runs).argmax()]
+
+    # CODE 0
+    code0 = []
+    for tap, path, direction, offset in at_zero.values():
+        if tap != "tap1":
+            continue
+        partners = [entry[3] for entry in at_zero.values()
+                    if entry[0] == "run" and entry[1] == path and entry[2] == direction]
+        if not partners:
+            raise pe.MeasureError("no run edge on the same path and in the same direction as a tap-1 edge")
+        code0.append(offset - np.mean(partners))
+    code0 = np.array(code0)
+    figures["tap1_code0_ps"] = code0[np.abs(code0).argmax()]
+
+    # SAMPLING CLOCKS AT FULL CODE
+    start, stop = block_window(full)
+    edges = clock_edges(waves, vdd, start, stop)
+    gaps = np.concatenate([
+        pe.gaps(edges["ckfin_rise"], edges["ckfin_fall"], edges["ckbfin_rise"]),
+        pe.gaps(edges["ckbfin_rise"], edges["ckbfin_fall"], edges["ckfin_rise"])])
+    figures["min_gap_ps"] = gaps.min()
+    return figures
+
+
+def high_time(blocks, waves, vdd):
+    highs = []
+    for block in blocks:
+        start, stop = block_window(block)
+        edges = clock_edges(waves, vdd, start, stop)
+        for name in ("ckfin", "ckbfin"):
+            highs.append(pe.high_times(edges[f"{name}_rise"], edges[f"{name}_fall"]))
+    return np.concatenate(highs).min()
+
+
+def output_figures(waves, decoded, vdd):
+    """Runts on q and both sampling clocks after the power-up, and the bit errors of the whole run."""
+    t = waves["time"]
+    begin = np.searchsorted(t, pair_time(len(PREAMBLE) // 2 + 2))
+    runts = 0
+    for key in ("v(q)", "v(xdut.ckfin)", "v(xdut.ckbfin)"):
+        runts += pe.runts(t[begin:], waves[key][begin:], LOW * vdd, HIGH * vdd, MIN_WIDTH)
+    return {"runts": runts, "bit_errors": decoded.errors, "bits_compared": decoded.compared}
+
+
+def short_figures(bits, blocks, waves, vdd):
+    """Figures of a run of the history blocks at code 0 and at full code."""
+    decoded = decode(bits, waves, vdd)
+    zero, full = blocks
+    figures = history_figures(bits, zero, full, waves, decoded, vdd)
+    figures["ckfin_high_ps"] = high_time([full], waves, vdd)
+    figures.update(output_figures(waves, decoded, vdd))
+    return figures
+
+
 def bench_figures(bits, blocks, waves, vdd):
     """Figures of a run whose blocks are a code sweep followed by the three history blocks."""
-    t = waves["time"]
     decoded = decode(bits, waves, vdd)
     figures = {}
 
@@ -245,44 +426,16 @@ def bench_figures(bits, blocks, waves, vdd):
     figures["tap1_step_ps"] = tap1_steps.max()
     figures["tap1_monotonic"] = int(np.all(tap1_steps > 0))
 
-    # EXAMPLE EDGES
-    # The history blocks hold every example and its complement on both paths, at code 0 and at full code.
+    # HISTORIES
     history_zero, history_tap1, history_full = blocks[-3:]
-    zero = block_offsets(bits, history_zero, waves, decoded, vdd)
-    full = block_offsets(bits, history_full, waves, decoded, vdd)
-    moves = {}
-    for j, (tap, _, _, offset) in zero.items():
-        moves.setdefault(tap, []).append(full[j][3] - offset)
-    for tap in ("tap1", "tap2", "tap3", "run"):
-        if tap not in moves:
-            raise pe.MeasureError(f"the history pattern holds no {tap} edge")
-    figures["tap1_shift_ps"] = min(min(moves["tap1"]), table["tap1"][:, -1].min())
-    figures["tap2_shift_ps"] = min(min(moves["tap2"]), table["tap2"][:, -1].min())
-    figures["tap3_shift_ps"] = min(min(moves["tap3"]), table["tap3"][:, -1].min())
-    runs = np.array(moves["run"])
-    figures["run_shift_ps"] = runs[np.abs(runs).argmax()]
+    history = history_figures(bits, history_zero, history_full, waves, decoded, vdd)
+    for tap in ("tap1", "tap2", "tap3"):
+        figures[f"{tap}_shift_ps"] = min(history.pop(f"{tap}_move_ps"), table[tap][:, -1].min())
+    figures.update(history)
 
-    # CODE 0
-    code0 = []
-    for tap, path, direction, offset in zero.values():
-        if tap != "tap1":
-            continue
-        partners = [entry[3] for entry in zero.values()
-                    if entry[0] == "run" and entry[1] == path and entry[2] == direction]
-        if not partners:
-            raise pe.MeasureError("no run edge on the same path and in the same direction as a tap-1 edge")
-        code0.append(offset - np.mean(partners))
-    code0 = np.array(code0)
-    figures["tap1_code0_ps"] = code0[np.abs(code0).argmax()]
-
-    # SAMPLING CLOCKS
+    # FALLING EDGES AGAINST PE2 AND PE3
     start, stop = block_window(history_full)
     edges_full = clock_edges(waves, vdd, start, stop)
-    gaps = np.concatenate([
-        pe.gaps(edges_full["ckfin_rise"], edges_full["ckfin_fall"], edges_full["ckbfin_rise"]),
-        pe.gaps(edges_full["ckbfin_rise"], edges_full["ckbfin_fall"], edges_full["ckfin_rise"])])
-    figures["min_gap_ps"] = gaps.min()
-
     offset = pair_time(history_full.start // 2) - pair_time(history_tap1.start // 2)
     edges_tap1 = clock_edges(waves, vdd, start - offset, stop - offset)
     fall_moves = []
@@ -293,33 +446,50 @@ def bench_figures(bits, blocks, waves, vdd):
         fall_moves.append(edges_full[name] - offset - edges_tap1[name])
     figures["fall_move_ps"] = np.abs(np.concatenate(fall_moves)).max()
 
-    highs = []
-    for block in (sweep[-1], history_tap1, history_full):
-        start, stop = block_window(block)
-        edges = clock_edges(waves, vdd, start, stop)
-        for name in ("ckfin", "ckbfin"):
-            highs.append(pe.high_times(edges[f"{name}_rise"], edges[f"{name}_fall"]))
-    figures["ckfin_high_ps"] = np.concatenate(highs).min()
-
-    # RUNTS AND ERRORS
-    begin = np.searchsorted(t, pair_time(len(PREAMBLE) // 2 + 2))
-    runts = 0
-    for key in ("v(q)", "v(xdut.ckfin)", "v(xdut.ckbfin)"):
-        runts += pe.runts(t[begin:], waves[key][begin:], LOW * vdd, HIGH * vdd, MIN_WIDTH)
-    figures["runts"] = runts
-    figures["bit_errors"] = decoded.errors
-    figures["bits_compared"] = decoded.compared
+    figures["ckfin_high_ps"] = high_time([sweep[-1], history_tap1, history_full], waves, vdd)
+    figures.update(output_figures(waves, decoded, vdd))
     return figures
 
 
-def main():
-    vdd = spice.corner().vdd
-    bits, blocks, waves = simulate("serpe", bench_blocks(), vdd)
-    for key, value in bench_figures(bits, blocks, waves, vdd).items():
+def sweeps_requested():
+    """True when make sweeps asks for the long run; CI leaves ROCPET_SWEEPS unset."""
+    value = os.environ.get("ROCPET_SWEEPS", "0")
+    if value not in ("0", "1"):
+        raise ValueError(f"ROCPET_SWEEPS is {value!r}, not 0 or 1")
+    return value == "1"
+
+
+def report(figures):
+    """Print figures in seconds as ps, counts as integers."""
+    for key, value in figures.items():
         if key.endswith("_ps"):
             print(f"{key} = {value * 1e12:.3f}")
         else:
             print(f"{key} = {int(value)}")
+
+
+def report_table(table):
+    """Print the tap table under names of its own, its values already in ps."""
+    for key, value in table.items():
+        name = f"table_{key.removesuffix('_ps')}"
+        if isinstance(value, list):
+            for code, item in enumerate(value):
+                print(f"{name}_{code}_ps = {item:.3f}")
+        elif key.endswith("_ps"):
+            print(f"{name}_ps = {value:.3f}")
+        else:
+            print(f"{name} = {int(value)}")
+
+
+def main():
+    vdd = spice.corner().vdd
+    if sweeps_requested():
+        bits, blocks, waves = simulate("serpe", bench_blocks(), vdd)
+        report(bench_figures(bits, blocks, waves, vdd))
+        report_table(tap_table())
+    else:
+        bits, blocks, waves = simulate("serpe", short_blocks(), vdd)
+        report(short_figures(bits, blocks, waves, vdd))
     return 0
 
 

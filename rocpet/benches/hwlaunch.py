@@ -1,0 +1,358 @@
+import sys
+
+import numpy as np
+
+from rocpet import handoff, spice
+
+PERIOD = 500e-12          # ck2q
+SOURCE_EDGE = 10e-12
+SUPPLY_RAMP = 100e-12
+CLOCK_START = 250e-12     # first rising step of the clock source
+SKEW_GUESS = 33e-12       # clock buffers minus data buffer, 40 ps at ss and 26 ps at ff, only to aim
+READ = 200e-12            # q is read this long after each edge
+PUSHOUT = 1.1             # a capture counts when its clock-to-output stays within 10% of the settled one
+TIME_STEP = "0.5p"
+MAX_STEP = "1p"
+BITS = 8
+
+# Every bit rises, falls and holds in both levels; the last word sets the sweep's directions.
+PATTERN = [0x00, 0xFF, 0xFF, 0x00, 0x00, 0x55]
+
+# Bit i at sweep cycle c changes at COARSE_FIRST + (8c + i) * COARSE_STEP from the edge, and
+# each cycle reverses its direction, so the points of one direction lie 0.5 to 1.5 ps apart over
+# all flops, and one flop's points of one direction 8 ps apart.
+COARSE_FIRST = -19e-12
+COARSE_STEP = 0.5e-12
+COARSE_CYCLES = 10
+CHECK_ORDER = [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)]   # one a cycle, d rising first
+CHECK_GUARD = 1e-12       # the check run tests every flop this far inside the sweep's limits
+
+
+class LaunchError(ValueError):
+    pass
+
+
+# MEASUREMENT
+def pattern_check(time, q, level, edges, expected, read=READ):
+    """Bit errors of one flop's output against the bits it should launch, and its clock-to-output.
+
+    EXPECTED[k] is the bit at d before EDGES[k]. q must show it READ after the edge and cross
+    LEVEL exactly once between the edge and the read when it differs from the bit before,
+    and never otherwise. The first edge only sets the state. Returns errors, bits compared
+    and the delays of rising and falling q.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size != len(expected) or edges.size < 2:
+        raise LaunchError(f"{edges.size} edges for {len(expected)} expected bits")
+    moves = handoff.crossings(time, q, level, 0)
+    got = handoff.sample(time, q, edges + read, level)
+    errors, rise, fall = 0, [], []
+    for k in range(1, edges.size):
+        inside = moves[(moves > edges[k]) & (moves <= edges[k] + read)]
+        toggles = expected[k] != expected[k - 1]
+        if got[k] != expected[k] or inside.size != int(toggles):
+            errors += 1
+        elif toggles:
+            (rise if expected[k] else fall).append(inside[0] - edges[k])
+    return errors, edges.size - 1, rise, fall
+
+
+def sweep_points(time, q, level, edges, changes, news, read=READ):
+    """Offset of each data change from its edge, the level that q took, and q's delay if it moved.
+
+    CHANGES[k] is the crossing of d nearest EDGES[k] and NEWS[k] the level that d takes there.
+    q is read READ after the edge and compared with its level at the edge. A q that crosses
+    LEVEL more than once after the edge, or moves without ending on a new level, gives a
+    delay of infinity, so the point can count neither as caught nor as kept.
+    """
+    edges = np.asarray(edges, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    if not edges.size or edges.shape != changes.shape or len(news) != edges.size:
+        raise LaunchError("sweep edges, changes and levels do not match")
+    moves = handoff.crossings(time, q, level, 0)
+    before = handoff.sample(time, q, edges, level)
+    after = handoff.sample(time, q, edges + read, level)
+    delays = []
+    for k, edge in enumerate(edges):
+        inside = moves[(moves > edge) & (moves <= edge + read)]
+        if inside.size == 0 and after[k] == before[k]:
+            delays.append(0.0)
+        elif inside.size == 1 and after[k] != before[k]:
+            delays.append(inside[0] - edge)
+        else:
+            delays.append(np.inf)
+    return changes - edges, after, np.array(delays), before
+
+
+def judge(captured, news, before, delays, nominal, pushout=PUSHOUT):
+    """Caught and kept flags of sweep points against the settled clock-to-output NOMINAL.
+
+    NOMINAL is (rise, fall). A point is caught when q took the new level and kept when
+    it took the old one, in either case with a delay within PUSHOUT of the settled one.
+    """
+    captured = np.asarray(captured)
+    news = np.asarray(news)
+    before = np.asarray(before)
+    delays = np.asarray(delays, dtype=float)
+    if not (captured.shape == news.shape == before.shape == delays.shape):
+        raise LaunchError("sweep results do not match")
+    rise, fall = nominal
+    if not (rise > 0 and fall > 0):
+        raise LaunchError(f"settled clock-to-output {rise}, {fall} is not positive")
+    limit = np.where(captured == 1, rise, fall) * pushout
+    timely = np.where(captured == before, delays == 0.0, delays <= limit)
+    return (captured == news) & timely, (captured != news) & timely
+
+
+def limit(offsets, news, caught, kept, check):
+    """Latest caught or earliest kept offset of the data change for CHECK, (kind, new level of d).
+
+    OFFSETS, NEWS and the flags may hold the sweep points of several flops together. Only
+    points ahead of the first miss count as caught, and only points after the last
+    corrupted one as kept.
+    """
+    kind, new = check
+    pick = np.asarray(news) == new
+    offsets = np.asarray(offsets, dtype=float)[pick]
+    if kind == "setup":
+        return handoff.setup_limit(offsets, np.asarray(caught, dtype=bool)[pick])[0]
+    return handoff.hold_limit(offsets, np.asarray(kept, dtype=bool)[pick])[0]
+
+
+def figure(kind, offsets):
+    """Setup or hold in the usual signs from the offsets at which every flop passed.
+
+    Each flop passed at its own offset, so the figure takes the one nearest the window.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if not offsets.size:
+        raise LaunchError(f"no {kind} offset to judge")
+    return float(-offsets.min()) if kind == "setup" else float(offsets.max())
+
+
+# SCHEDULES
+def _levels(bit):
+    return [(word >> bit) & 1 for word in PATTERN]
+
+
+def source_edges(pulses):
+    return CLOCK_START + PERIOD * np.arange(pulses)
+
+
+def coarse_tests(bit):
+    """(edge index, aimed offset, new level) of each sweep point of BIT after the pattern."""
+    level = _levels(bit)[-1]
+    tests = []
+    for cycle in range(COARSE_CYCLES):
+        level = 1 - level
+        tests.append((len(PATTERN) + cycle, COARSE_FIRST + (BITS * cycle + bit) * COARSE_STEP, level))
+    return tests
+
+
+def check_order(bit):
+    """Odd bits take every check with d moving the other way, as in the sweep.
+
+    Each clocked device loads the ck2q spine by the state of its flop, so eight flops that
+    move together shift the edge by about 2 ps against the sweep, where half of them rise.
+    """
+    return CHECK_ORDER if bit % 2 == 0 else [(kind, 1 - new) for kind, new in CHECK_ORDER]
+
+
+def check_tests(aims, order):
+    """Tests at AIMS[(kind, new)] in ORDER, one a cycle after an edge that settles d."""
+    return [(k + 1, aims[check], check[1]) for k, check in enumerate(order)]
+
+
+def source_steps(pulses, first, changes, tests):
+    """Steps of one d source: CHANGES as (time, level), then each test aimed at its edge."""
+    edges = source_edges(pulses)
+    steps = list(changes)
+    steps += [(edges[k] + SKEW_GUESS + aim - SOURCE_EDGE / 2, new) for k, aim, new in tests]
+    steps.sort()
+    level = first
+    for _, new in steps:
+        if new == level:
+            raise LaunchError("a source step does not change the level")
+        level = new
+    if np.any(np.diff([time for time, _ in steps]) <= SOURCE_EDGE):
+        raise LaunchError("source steps overlap")
+    return steps
+
+
+def pattern_sources():
+    edges = source_edges(len(PATTERN))
+    sources = []
+    for bit in range(BITS):
+        levels = _levels(bit)
+        changes = [(edges[k] - PERIOD / 2, levels[k]) for k in range(1, len(PATTERN)) if levels[k] != levels[k - 1]]
+        sources.append((levels[0], changes))
+    return sources
+
+
+# DECK
+def _pwl(first, steps, vdd):
+    points = [(0.0, first)]
+    for time, new in steps:
+        points += [(time, points[-1][1]), (time + SOURCE_EDGE, new)]
+    return " ".join(f"{time:.4e} {value * vdd:.4f}" for time, value in points)
+
+
+def deck_body(vdd, sources, pulses):
+    ramp = f"pwl(0 0 {SUPPLY_RAMP} {{vdd}})"
+    width = PERIOD / 2 - SOURCE_EDGE
+    stop = CLOCK_START + (pulses - 0.5) * PERIOD
+    body = (f"Vtx vdd_tx 0 {ramp}\n"
+            f"Vbench vbench 0 {ramp}\n")
+
+    # clock spine
+    body += (f"Vck ck_src 0 pulse(0 {{vdd}} {CLOCK_START} {SOURCE_EDGE} {SOURCE_EDGE} {width} {PERIOD})\n"
+             "Xck1 0 vbench ck_src ck_mid BUFx2_ASAP7_75t_R\n"
+             "Xck2 0 vbench ck_mid ck2q BUFx4_ASAP7_75t_R\n")
+
+    # half-word sources
+    for bit, (first, steps) in enumerate(sources):
+        body += (f"Vd{bit} d_src{bit} 0 pwl({_pwl(first, steps, vdd)})\n"
+                 f"Xd{bit} 0 vbench d_src{bit} hw_next{bit} BUFx2_ASAP7_75t_R\n")
+
+    ports = " ".join(f"hw_next{bit}" for bit in reversed(range(BITS)))
+    outs = " ".join(f"hw{bit}" for bit in reversed(range(BITS)))
+    body += f"Xlaunch {ports} ck2q {outs} vdd_tx 0 hw_launch\n"
+
+    # 8:4 stage inputs, held open as at the launch edge (ck2 high)
+    for name, (first, second) in {"a": (0, 4), "b": (2, 6), "c": (1, 5), "d": (3, 7)}.items():
+        body += f"Xs84{name} hw{first} hw{second} 0 vbench x{name} vdd_tx 0 ser2_5latch\n"
+    return body, stop
+
+
+def simulate(name, vdd, sources, pulses):
+    body, stop = deck_body(vdd, sources, pulses)
+    vectors = ["ck2q"] + [f"hw_next{bit}" for bit in range(BITS)] + [f"hw{bit}" for bit in range(BITS)]
+    deck = spice.deck_head(f"hw_launch, {name}") + body
+    # Power-up from zero, like the other transmit benches.
+    deck += (".control\n"
+             f"tran {TIME_STEP} {stop + READ:.4e} 0 {MAX_STEP} uic\n"
+             f"write {name}.raw {' '.join(f'v({vector})' for vector in vectors)}\n"
+             ".endc\n.end\n")
+    run = spice.run(name, deck)
+    return {key.removeprefix("v(").removesuffix(")"): value for key, value in spice.read_raw(run.raw).items()}
+
+
+# FIGURES
+def _edges(waves, vdd, pulses):
+    missing = [name for name in ["time", "ck2q"] + [f"hw_next{bit}" for bit in range(BITS)]
+               + [f"hw{bit}" for bit in range(BITS)] if name not in waves]
+    if missing:
+        raise LaunchError(f"no waveform for {', '.join(missing)}")
+    edges = handoff.crossings(waves["time"], waves["ck2q"], vdd / 2, 1)
+    if edges.size != pulses:
+        raise LaunchError(f"{edges.size} rising ck2q edges for {pulses} clock pulses")
+    return edges
+
+
+def _tested(waves, vdd, edges, bit, tests, nominal):
+    """Measured offsets, new levels, caught and kept flags of TESTS on BIT."""
+    time = waves["time"]
+    at = edges[[k for k, _, _ in tests]]
+    moves = handoff.crossings(time, waves[f"hw_next{bit}"], vdd / 2, 0)
+    changes = []
+    for edge in at:
+        near = moves[np.abs(moves - edge) < PERIOD / 4]
+        if near.size != 1:
+            raise LaunchError(f"hw_next{bit} changes {near.size} times near the edge at {edge * 1e12:.1f} ps")
+        changes.append(near[0])
+    news = [new for _, _, new in tests]
+    offsets, captured, delays, before = sweep_points(time, waves[f"hw{bit}"], vdd / 2, at, changes, news)
+    caught, kept = judge(captured, news, before, delays, nominal)
+    return offsets, np.array(news), caught, kept
+
+
+def check_limits(vdd, run, points, skews, nominal):
+    """Setup and hold of each check, from one run that tests every flop just inside the sweep's limits.
+
+    POINTS holds the sweep points of each flop. Where some flop fails its check, the figure
+    falls back to each flop's own last passing sweep point, which is safe but up to 8 ps wide.
+    """
+    merged = [np.concatenate([flop[k] for flop in points]) for k in range(4)]
+    aims = {check: limit(*merged, check) + (CHECK_GUARD if check[0] == "hold" else -CHECK_GUARD)
+            for check in CHECK_ORDER}
+    pulses = len(CHECK_ORDER) + 1
+
+    plans = [check_tests({check: aims[check] - skews[bit][check] for check in CHECK_ORDER}, check_order(bit))
+             for bit in range(BITS)]
+    sources = [(1 - plan[0][2], source_steps(pulses, 1 - plan[0][2], [], plan)) for plan in plans]
+    waves = run("hwlaunch_check", vdd, sources, pulses)
+    edges = _edges(waves, vdd, pulses)
+
+    results = {check: [] for check in CHECK_ORDER}
+    for bit, plan in enumerate(plans):
+        offsets, _, caught, kept = _tested(waves, vdd, edges, bit, plan, nominal[bit])
+        for check, offset, good_setup, good_hold in zip(check_order(bit), offsets, caught, kept):
+            results[check].append((offset, good_setup if check[0] == "setup" else good_hold))
+
+    figures, fallbacks = {}, 0
+    for check, outcome in results.items():
+        if all(good for _, good in outcome):
+            figures[check] = figure(check[0], [offset for offset, _ in outcome])
+        else:
+            figures[check] = figure(check[0], [limit(*flop, check) for flop in points])
+            fallbacks += 1
+    return figures, fallbacks
+
+
+def measure(vdd, run=simulate):
+    """Figures of the bench; RUN(name, vdd, sources, pulses) returns the waveforms of one deck."""
+    pulses = len(PATTERN) + COARSE_CYCLES
+    tests = [coarse_tests(bit) for bit in range(BITS)]
+    sources = [(first, source_steps(pulses, first, changes, tests[bit]))
+               for bit, (first, changes) in enumerate(pattern_sources())]
+    waves = run("hwlaunch_sweep", vdd, sources, pulses)
+    edges = _edges(waves, vdd, pulses)
+
+    # pattern
+    errors = bits = 0
+    rise, fall, nominal = [], [], []
+    for bit in range(BITS):
+        flop = pattern_check(waves["time"], waves[f"hw{bit}"], vdd / 2, edges[:len(PATTERN)], _levels(bit))
+        errors += flop[0]
+        bits += flop[1]
+        if not (flop[2] and flop[3]):
+            raise LaunchError(f"hw{bit} shows no clean rising and falling launch in the pattern")
+        rise += flop[2]
+        fall += flop[3]
+        nominal.append((max(flop[2]), max(flop[3])))
+
+    # coarse sweep
+    points, skews = [], []
+    for bit in range(BITS):
+        flop = _tested(waves, vdd, edges, bit, tests[bit], nominal[bit])
+        points.append(flop)
+        aimed = np.array([aim for _, aim, _ in tests[bit]])
+        skews.append({check: float(np.median((flop[0] - aimed)[flop[1] == check[1]])) for check in CHECK_ORDER})
+
+    passed, fallbacks = check_limits(vdd, run, points, skews, nominal)
+    setup = max(passed[("setup", new)] for new in (1, 0))
+    hold = max(passed[("hold", new)] for new in (1, 0))
+    return {
+        "bits": bits,
+        "bit_errors": errors,
+        "setup_ps": setup * 1e12,
+        "hold_ps": hold * 1e12,
+        "window_ps": (setup + hold) * 1e12,
+        "clock_to_q_rise_ps": max(rise) * 1e12,
+        "clock_to_q_fall_ps": max(fall) * 1e12,
+        "clock_to_q_ps": max(rise + fall) * 1e12,
+        "check_fallbacks": fallbacks,
+    }
+
+
+def main():
+    figures = measure(spice.corner().vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, handoff.HandoffError, LaunchError) as exc:
+        sys.exit(f"hwlaunch: {exc}")

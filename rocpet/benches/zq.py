@@ -1,0 +1,71 @@
+import sys
+
+from rocpet import spice, zq
+from rocpet.benches import driver
+
+
+def tracking(tables, driver_table, vdd):
+    """Worst tracking error of the replica against the driver over the codes, pull-up and pull-down."""
+    if driver_table["codes"] != list(range(zq.CODE_COUNT)):
+        raise zq.ZqError("the driver table does not hold every code in order")
+    pull_up, pull_down = zq.replica_ohm(tables, vdd)
+    up, up_code = zq.tracking_error_pct(pull_up, driver_table["zpu_ohm"])
+    down, down_code = zq.tracking_error_pct(pull_down, driver_table["zpd_ohm"])
+    return {"tracking_err_pct": max(up, down), "tracking_pu_pct": up, "tracking_pu_code": up_code,
+            "tracking_pd_pct": down, "tracking_pd_code": down_code}
+
+
+def main():
+    corner = spice.corner()
+    vdd = corner.vdd
+    figures = {}
+
+    # REPLICA AGAINST DRIVER
+    tables = zq.replica_tables()
+    driver_table = driver.impedance_table()
+    figures.update(tracking(tables, driver_table, vdd))
+    pu_code, pd_code = zq.search_codes(tables, vdd)
+    driver_codes = driver.calibrated_codes(driver_table)
+    figures.update({
+        "zpu_code": pu_code,
+        "zpd_code": pd_code,
+        "code_margin": min(pu_code, pd_code, zq.CODE_COUNT - 1 - pu_code, zq.CODE_COUNT - 1 - pd_code),
+        "zpu_ohm_at_code": driver_table["zpu_ohm"][pu_code],
+        "zpd_ohm_at_code": driver_table["zpd_ohm"][pd_code],
+        "driver_zpu_code": driver_codes["zpu_code"],
+        "driver_zpd_code": driver_codes["zpd_code"],
+        "vmid_ratio": tables["vmid_ratio"],
+        "pu_copy_diff_pct": tables["pu_copy_diff_pct"],
+        "superposition_err_pct": tables["superposition_err_pct"],
+    })
+
+    # COMPARATOR ON THE REPLICA
+    system = zq.system_offset(pu_code)
+    figures.update({
+        "sys_offset_mv": system["offset_mv"],
+        "sys_offset_swapped_mv": system["offset_swapped_mv"],
+        "sys_swap_residual_mv": system["residual_mv"],
+    })
+
+    # DISABLED
+    figures["off_current_na"] = zq.off_current() * 1e9
+
+    # COMPARATOR
+    offset = zq.comparator_offset()
+    figures.update({
+        "comp_offset_mv": offset["offset_mv"],
+        "comp_offset_swapped_mv": offset["offset_swapped_mv"],
+        "comp_swap_residual_mv": offset["residual_mv"],
+        "comp_sigma_mv": offset["sigma_mv"],
+        "comp_draws": offset["draws"],
+        "comp_resolution_mv": offset["resolution_mv"],
+        "comp_decision_ps": offset["decision_ps"],
+    })
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

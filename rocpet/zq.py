@@ -1,0 +1,570 @@
+"""Calibration replica tables and comparator offset at the corner that signoff hands the bench."""
+
+import math
+
+import numpy as np
+
+from rocpet import impedance, spice
+
+CODE_BITS = impedance.CODE_BITS
+CODE_COUNT = impedance.CODE_COUNT
+NODE_RATIOS = (0.3, 0.5, 0.7)     # forced node voltages, fractions of vdd
+REFERENCE_OHM = 200.0
+REPLICA_SCALE = 4.0               # replica resistance over driver resistance
+
+MEASURED_CODES = (0, 1, 2, 4, 8, 16, 32, 63)   # base leg alone, each trim leg alone, a check
+CODE_WINDOW = 150e-12
+READ = 10e-12
+SOURCE_EDGE = 5e-12
+MAX_STEP = "1p"                   # larger steps stall at the code edges
+SETTLE_TOLERANCE = 1e-3
+
+COMPARATORS = 16                  # threshold draws in the offset deck
+SEARCH_RANGE = 20e-3              # volts either side of zero
+SEARCH_STEPS = 9
+STROBES = (200e-12, 1750e-12)     # straight, then swapped
+STROBE_HIGH = 500e-12             # half a ck1 period
+SWAP_AT = 750e-12
+READ_AFTER = 950e-12              # decision read this long after its strobe rises
+COMPARATOR_MAX_STEP = "3p"        # 5 ps stalls the time step at the strobe buffer
+RESOLVED_FRACTION = 0.1           # a decision must lie this close to a rail
+SYSTEM_RANGE = (176.0, 224.0)     # bench reference, ohm; about +-20 mV at the node
+SYSTEM_STEPS = 8
+
+REFERENCE_LEGS = ["rrb"] + [f"rr{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
+NODE_LEGS = ["rnb"] + [f"rn{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
+PULL_DOWN_LEGS = ["rdb"] + [f"rd{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
+
+
+class ZqError(ValueError):
+    pass
+
+
+# TABLE ARITHMETIC
+def _finite(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ZqError(f"{name} is not a list of numbers") from exc
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise ZqError(f"{name} is empty or holds a value that is not a number")
+    return array
+
+
+def check_tables(tables):
+    """Shapes and signs of a replica table dict; returns vnode, ipu and ipd as arrays."""
+    for key in ("vnode_v", "ipu_ma", "ipd_ma", "rref_ohm", "vmid_ratio"):
+        if key not in tables:
+            raise ZqError(f"replica tables lack {key}")
+    vnode = _finite(tables["vnode_v"], "vnode_v")
+    if vnode.shape != (len(NODE_RATIOS),) or np.any(np.diff(vnode) <= 0):
+        raise ZqError(f"vnode_v must be {len(NODE_RATIOS)} rising voltages, not {tables['vnode_v']}")
+    currents = []
+    for key in ("ipu_ma", "ipd_ma"):
+        try:
+            array = np.asarray(tables[key], dtype=float)
+        except (TypeError, ValueError) as exc:
+            raise ZqError(f"{key} is not a table of numbers") from exc
+        if array.shape != (CODE_COUNT, len(NODE_RATIOS)):
+            raise ZqError(f"{key} has shape {array.shape}, not ({CODE_COUNT}, {len(NODE_RATIOS)})")
+        if not np.all(np.isfinite(array)) or np.any(array <= 0):
+            raise ZqError(f"{key} holds a current that is not a positive number")
+        currents.append(array)
+    for key in ("rref_ohm", "vmid_ratio"):
+        value = tables[key]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ZqError(f"{key} is {value}, not a positive number")
+    return vnode, currents[0], currents[1]
+
+
+def interpolate(vnode, currents, voltage):
+    """Current at VOLTAGE from the three-point table, quadratic in voltage."""
+    vnode = _finite(vnode, "vnode")
+    currents = _finite(currents, "currents")
+    if vnode.shape != (3,) or currents.shape[-1] != 3:
+        raise ZqError("a quadratic needs three voltages and three currents")
+    result = np.zeros(currents.shape[:-1])
+    for i in range(3):
+        weight = 1.0
+        for j in range(3):
+            if j != i:
+                weight *= (voltage - vnode[j]) / (vnode[i] - vnode[j])
+        result = result + weight * currents[..., i]
+    return result
+
+
+def replica_ohm(tables, vdd, voltage=None):
+    """Pull-up and pull-down resistance of the replica at every code, at VOLTAGE (vdd/2 by default)."""
+    vnode, ipu, ipd = check_tables(tables)
+    voltage = vdd / 2 if voltage is None else voltage
+    if not 0 < voltage < vdd:
+        raise ZqError(f"node voltage {voltage} V lies outside 0 to {vdd} V")
+    pull_up = (vdd - voltage) / (interpolate(vnode, ipu, voltage) * 1e-3)
+    pull_down = voltage / (interpolate(vnode, ipd, voltage) * 1e-3)
+    return pull_up, pull_down
+
+
+def tracking_error_pct(replica, driver, scale=REPLICA_SCALE):
+    """Largest |replica / (scale * driver) - 1| over the codes, in percent, with its code."""
+    replica = _finite(replica, "replica resistance")
+    driver = _finite(driver, "driver resistance")
+    if replica.shape != driver.shape or replica.ndim != 1:
+        raise ZqError(f"{replica.size} replica values against {driver.size} driver values")
+    if np.any(replica <= 0) or np.any(driver <= 0):
+        raise ZqError("a resistance is not positive")
+    error = np.abs(replica / (scale * driver) - 1) * 100
+    code = int(np.argmax(error))
+    return float(error[code]), code
+
+
+def search_codes(tables, vdd):
+    """Codes a plain search of the tables picks: pull-up against the reference, then pull-down against it.
+
+    The pull-up code is the one whose current at vmid is nearest what the
+    reference draws there, and the pull-down code the one nearest the
+    pull-up's current at vmid. The lower code wins a tie.
+    """
+    vnode, ipu, ipd = check_tables(tables)
+    vmid = tables["vmid_ratio"] * vdd
+    if not vnode[0] <= vmid <= vnode[-1]:
+        raise ZqError(f"vmid {vmid:.4f} V lies outside the table's voltages")
+    wanted = vmid / tables["rref_ohm"] * 1e3
+    up = interpolate(vnode, ipu, vmid)
+    pu_code = int(np.argmin(np.abs(up - wanted)))
+    down = interpolate(vnode, ipd, vmid)
+    pd_code = int(np.argmin(np.abs(down - up[pu_code])))
+    return pu_code, pd_code
+
+
+def model_keys(tables):
+    """The zq_replica keys of the model's parameter file, one code a key."""
+    vnode, ipu, ipd = check_tables(tables)
+    keys = {"vnode_v": list(vnode)}
+    for code in range(CODE_COUNT):
+        keys[f"ipu_ma_{code}"] = list(ipu[code])
+    for code in range(CODE_COUNT):
+        keys[f"ipd_ma_{code}"] = list(ipd[code])
+    keys["rref_ohm"] = [tables["rref_ohm"]]
+    keys["vmid_ratio"] = [tables["vmid_ratio"]]
+    return keys
+
+
+# WINDOW READING
+def window_means(t, values, windows, tolerance=SETTLE_TOLERANCE):
+    """Mean of VALUES in each (start, stop) window; every window must hold settled points."""
+    t = _finite(t, "time")
+    values = _finite(values, "values")
+    if t.shape != values.shape or t.ndim != 1:
+        raise ZqError(f"time and values do not match: {t.shape} and {values.shape}")
+    means = []
+    for start, stop in windows:
+        inside = (t >= start) & (t <= stop)
+        chunk = values[inside]
+        if chunk.size < 3:
+            raise ZqError(f"{chunk.size} points in the window {start:.4e} to {stop:.4e} s")
+        mean = float(chunk.mean())
+        if np.ptp(chunk) > tolerance * abs(mean):
+            raise ZqError(f"not settled in the window {start:.4e} to {stop:.4e} s")
+        means.append(mean)
+    return means
+
+
+def compose(measured):
+    """Currents of every code from code 0 and each single-bit code, by superposition.
+
+    MEASURED maps a code to its currents at the node voltages and must hold
+    code 0 and every power of two below CODE_COUNT.
+    """
+    needed = [0] + [1 << bit for bit in range(CODE_BITS)]
+    for code in needed:
+        if code not in measured:
+            raise ZqError(f"no reading for code {code}")
+    base = _finite(measured[0], "code 0")
+    steps = [_finite(measured[1 << bit], f"code {1 << bit}") - base for bit in range(CODE_BITS)]
+    if any(step.shape != base.shape for step in steps):
+        raise ZqError("readings differ in length")
+    table = np.empty((CODE_COUNT,) + base.shape)
+    for code in range(CODE_COUNT):
+        table[code] = base + sum(steps[bit] for bit in range(CODE_BITS) if code >> bit & 1)
+    return table
+
+
+def superposition_error_pct(measured, code=CODE_COUNT - 1):
+    """Largest difference between the composed and the measured currents of CODE, in percent."""
+    if code not in measured:
+        raise ZqError(f"no reading for code {code}")
+    reading = _finite(measured[code], f"code {code}")
+    return float(np.max(np.abs(compose(measured)[code] / reading - 1)) * 100)
+
+
+# OFFSET SEARCH
+def decision(level, vdd, swapped):
+    """Logic view of one comparator output level: 1 when the node side is higher."""
+    if not isinstance(level, (int, float, np.floating)) or not math.isfinite(level):
+        raise ZqError(f"comparator output {level} is not a number")
+    if RESOLVED_FRACTION * vdd < level < (1 - RESOLVED_FRACTION) * vdd:
+        raise ZqError(f"comparator output {level:.3f} V is not resolved")
+    high = level >= vdd / 2
+    return int(high != bool(swapped))
+
+
+def bisect(low, high, probe, above):
+    """Next interval of a search for the trip point after the decision ABOVE at PROBE."""
+    if not low <= probe <= high:
+        raise ZqError(f"probe {probe} lies outside {low} to {high}")
+    return (low, probe) if above else (probe, high)
+
+
+def trip_point(low, high, limit=SEARCH_RANGE):
+    """Middle of the final interval; an interval at either end of the range found no trip."""
+    if low <= -limit or high >= limit:
+        raise ZqError(f"no trip point inside +-{limit * 1e3:.1f} mV")
+    return (low + high) / 2
+
+
+def offset_statistics(offsets, swapped):
+    """Offset of the first draw, its swapped repeat, sigma over all draws and the worst swap residual."""
+    offsets = _finite(offsets, "offsets")
+    swapped = _finite(swapped, "swapped offsets")
+    if offsets.shape != swapped.shape or offsets.ndim != 1 or offsets.size < 2:
+        raise ZqError("offsets and swapped offsets must be two equal lists of two draws or more")
+    residual = (offsets + swapped) / 2
+    return {
+        "offset_mv": float(offsets[0] * 1e3),
+        "offset_swapped_mv": float(swapped[0] * 1e3),
+        "sigma_mv": float(np.std(offsets, ddof=1) * 1e3),
+        "residual_mv": float(residual[np.argmax(np.abs(residual))] * 1e3),
+        "draws": int(offsets.size),
+    }
+
+
+# REPLICA DECK
+def _pins(prefix):
+    return " ".join(f"{prefix}{bit}" for bit in range(CODE_BITS - 1, -1, -1))
+
+
+def _code_pwl(bit, vdd):
+    points = [(0.0, 0.0)]
+    level = 0
+    for index, code in enumerate(MEASURED_CODES):
+        value = (code >> bit) & 1
+        if value != level:
+            start = index * CODE_WINDOW
+            points.append((start, vdd * level))
+            points.append((start + SOURCE_EDGE, vdd * value))
+            level = value
+    return " ".join(f"{t:.5e} {v:.5g}" for t, v in points)
+
+
+def replica_tables(directory=None):
+    """Leg currents of both replica copies against code at three node voltages.
+
+    Each node voltage has its own pair of replicas: copy "ref" with sel = 0 and
+    its reference pin held by a source, copy "node" with sel = 1 and its node
+    held. A held node makes every leg independent of the others, so the base
+    leg alone and each trim leg alone give every code by superposition, and
+    code 63 is measured as a check. Holding each node still also keeps the
+    drain swing off the leg gates, whose small decode gates would otherwise
+    need about 200 ps to recover.
+    """
+    corner = spice.corner()
+    vdd = corner.vdd
+    codes = _pins("code")
+    deck = spice.deck_head("zq_replica leg currents against code")
+    deck += (".option abstol=1e-10\n"
+             "Vdd vdd 0 {vdd}\n"
+             "Ven en 0 {vdd}\n"
+             "Vsel_ref sel_ref 0 0\n"
+             "Vsel_node sel_node 0 {vdd}\n")
+    for bit in range(CODE_BITS):
+        deck += f"Vcode{bit} code{bit} 0 pwl({_code_pwl(bit, vdd)})\n"
+    saved = []
+    for index, ratio in enumerate(NODE_RATIOS):
+        deck += (f"Vrzq{index} rzq_ref{index} 0 {{{ratio}*vdd}}\n"
+                 f"Vnode{index} node_node{index} 0 {{{ratio}*vdd}}\n"
+                 f"Xref{index} {codes} {codes} en sel_ref rzq_ref{index} node_ref{index} sense_ref{index} "
+                 f"vmid_ref{index} vdd 0 zq_replica\n"
+                 f"Xnode{index} {codes} {codes} en sel_node rzq_node{index} node_node{index} sense_node{index} "
+                 f"vmid_node{index} vdd 0 zq_replica\n"
+                 f"Rref_node{index} rzq_node{index} 0 {{200*(1+rref_err)}}\n")
+        saved += [f"@r.xref{index}.{leg}[i]" for leg in REFERENCE_LEGS]
+        saved += [f"@r.xnode{index}.{leg}[i]" for leg in NODE_LEGS + PULL_DOWN_LEGS]
+        saved += [f"v(vmid_ref{index})", f"v(vmid_node{index})"]
+    stop = len(MEASURED_CODES) * CODE_WINDOW
+    deck += (".control\n"
+             f"save {' '.join(saved)}\n"
+             f"tran 1p {stop:.5e} 0 {MAX_STEP}\n"
+             "write zq_replica_tables.raw\n"
+             ".endc\n.end\n")
+    run = spice.run("zq_replica_tables", deck, directory)
+    waves = spice.read_raw(run.raw)
+    t = waves["time"]
+    windows = [((index + 1) * CODE_WINDOW - READ, (index + 1) * CODE_WINDOW)
+               for index in range(len(MEASURED_CODES))]
+
+    def vector(name):
+        for key in (name, f"i({name})"):
+            if key in waves:
+                return waves[key]
+        raise spice.SimulationError(f"zq_replica_tables: no vector {name}")
+
+    def legs(instance, names, sign=1.0):
+        total = sum(vector(f"@r.{instance}.{leg}[i]") for leg in names) * sign
+        return window_means(t, total * 1e3, windows)
+
+    measured = {"ref": {}, "node": {}, "down": {}}
+    for index in range(len(NODE_RATIOS)):
+        columns = {"ref": legs(f"xref{index}", REFERENCE_LEGS),
+                   "node": legs(f"xnode{index}", NODE_LEGS),
+                   "down": legs(f"xnode{index}", PULL_DOWN_LEGS, -1.0)}
+        for key, column in columns.items():
+            for code, current in zip(MEASURED_CODES, column):
+                measured[key].setdefault(code, []).append(current)
+    ipu = compose(measured["ref"])
+    ipu_node = compose(measured["node"])
+    ipd = compose(measured["down"])
+    vmid = [float(vector(f"v(vmid_{copy}1)")[-1]) for copy in ("ref", "node")]
+    tables = {
+        "vnode_v": [ratio * vdd for ratio in NODE_RATIOS],
+        "ipu_ma": ipu.tolist(),
+        "ipd_ma": ipd.tolist(),
+        "rref_ohm": REFERENCE_OHM * (1 + corner.rref_err),
+        "vmid_ratio": vmid[0] / vdd,
+        "ipu_node_ma": ipu_node.tolist(),
+        "vmid_node_ratio": vmid[1] / vdd,
+        "pu_copy_diff_pct": float(np.max(np.abs(ipu_node / ipu - 1)) * 100),
+        "superposition_err_pct": max(superposition_error_pct(measured[key]) for key in measured),
+        "corner": corner.name,
+        "vdd_v": vdd,
+    }
+    check_tables(tables)
+    return tables
+
+
+# COMPARATOR DECK
+def _comparator_ic(names, vdd):
+    return ".ic " + " ".join(f"v({name}.q)=0 v({name}.qb)={vdd:.4g}" for name in names) + "\n"
+
+
+def _strobe_pwl(vdd):
+    points = [(0.0, 0.0)]
+    for rise in STROBES:
+        fall = rise + STROBE_HIGH
+        points += [(rise, 0.0), (rise + SOURCE_EDGE, vdd), (fall, vdd), (fall + SOURCE_EDGE, 0.0)]
+    return " ".join(f"{t:.5e} {v:.5g}" for t, v in points)
+
+
+def _step_pwl(first, second):
+    return f"0 {first:.6g} {SWAP_AT:.5e} {first:.6g} {SWAP_AT + SOURCE_EDGE:.5e} {second:.6g}"
+
+
+def _offset_deck(vdd, probes):
+    """One strobe straight and one swapped, each draw at its own probe pair.
+
+    The run starts from the probe levels on the comparators' input
+    capacitors. The swapped strobe comes 1 ns after the inputs step, about
+    ten time constants of the pass gates and capacitors.
+    """
+    vcm = vdd / 2
+    deck = spice.deck_head("zq_comp offset search step")
+    deck += ("Vdd vdd 0 {vdd}\n"
+             "Vbench bench 0 {vdd}\n"
+             f"Vstrobe strobe_pwl 0 pwl({_strobe_pwl(vdd)})\n"
+             # The kit buffer's input gate stalls the time step when a source drives it directly.
+             "Rstrobe strobe_pwl strobe_src 1k\n"
+             "Cstrobe_src strobe_src 0 1f\n"
+             "Xstrobe_in 0 bench strobe_src strobe_mid BUFx2_ASAP7_75t_R\n"
+             "Cstrobe_mid strobe_mid 0 {0.15f*cscale*wscale}\n"
+             "Xstrobe_out 0 bench strobe_mid strobe BUFx4_ASAP7_75t_R\n"
+             "Cstrobe strobe 0 {2f*cscale*wscale}\n"
+             f"Vswap swap 0 pwl({_step_pwl(0.0, vdd)})\n")
+    initial = []
+    for index, (straight, swapped) in enumerate(probes):
+        deck += (f"Vinp{index} inp{index} 0 pwl({_step_pwl(vcm + straight / 2, vcm + swapped / 2)})\n"
+                 f"Vinn{index} inn{index} 0 pwl({_step_pwl(vcm - straight / 2, vcm - swapped / 2)})\n"
+                 f"Xcmp{index} inp{index} inn{index} swap strobe out{index} vdd 0 zq_comp\n"
+                 f"Cload{index} out{index} 0 {{0.6f*cscale}}\n")
+        initial += [f"v(xcmp{index}.q)=0", f"v(xcmp{index}.qb)={vdd:.4g}",
+                    f"v(xcmp{index}.ip)={vcm + straight / 2:.6g}", f"v(xcmp{index}.in)={vcm - straight / 2:.6g}"]
+    deck += ".ic " + " ".join(initial) + "\n"
+    stop = STROBES[-1] + READ_AFTER + 50e-12
+    outs = " ".join(f"v(out{index})" for index in range(len(probes)))
+    deck += (".control\n"
+             f"tran 1p {stop:.5e} 0 {COMPARATOR_MAX_STEP} uic\n"
+             f"write {{name}}.raw v(strobe) {outs}\n"
+             ".endc\n.end\n")
+    return deck
+
+
+def _read_at(t, v, when):
+    if not t[0] <= when <= t[-1]:
+        raise ZqError(f"no waveform at {when:.4e} s")
+    return float(np.interp(when, t, v))
+
+
+def decision_delays(t, strobe, out, vdd):
+    """Delay from each strobe rise to the output crossing that follows it, for every output crossing."""
+    t = _finite(t, "time")
+    strobe = _finite(strobe, "strobe")
+    out = _finite(out, "output")
+    if not t.shape == strobe.shape == out.shape or t.ndim != 1:
+        raise ZqError("time, strobe and output do not match")
+
+    def cross(v, rising_only):
+        above = v >= vdd / 2
+        index = np.nonzero(~above[:-1] & above[1:])[0] if rising_only else np.nonzero(above[:-1] != above[1:])[0]
+        return t[index] + (vdd / 2 - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+
+    rises = cross(strobe, True)
+    if rises.size == 0:
+        raise ZqError("the strobe never rises")
+    delays = []
+    for moment in cross(out, False):
+        before = rises[rises < moment]
+        if before.size == 0:
+            raise ZqError(f"the output moves at {moment:.4e} s before any strobe")
+        delays.append(float(moment - before[-1]))
+    return delays
+
+
+def comparator_offset(directory=None):
+    """Input-referred offset of zq_comp at vdd/2 common mode, by bisection over SEARCH_STEPS runs.
+
+    Each run strobes every draw twice, straight and swapped, at the middle of
+    its current interval. The first draw is the deck's own comparator; sigma
+    is over all COMPARATORS draws of the fixed seed.
+    """
+    corner = spice.corner()
+    vdd = corner.vdd
+    intervals = [[(-SEARCH_RANGE, SEARCH_RANGE), (-SEARCH_RANGE, SEARCH_RANGE)] for _ in range(COMPARATORS)]
+    delays = []
+    for step in range(SEARCH_STEPS):
+        probes = [tuple((low + high) / 2 for low, high in pair) for pair in intervals]
+        name = f"zq_comp_offset_{step}"
+        deck = _offset_deck(vdd, probes).replace("{name}", name)
+        run = spice.run(name, deck, directory)
+        waves = spice.read_raw(run.raw)
+        t = waves["time"]
+        for index, pair in enumerate(intervals):
+            out = waves[f"v(out{index})"]
+            for strobe, swapped in ((0, False), (1, True)):
+                read = STROBES[strobe] + READ_AFTER
+                above = decision(_read_at(t, out, read), vdd, swapped)
+                low, high = pair[strobe]
+                pair[strobe] = bisect(low, high, probes[index][strobe], above)
+            if step == SEARCH_STEPS - 1:
+                delays += decision_delays(t, waves["v(strobe)"], out, vdd)
+    straight = [trip_point(*pair[0]) for pair in intervals]
+    swapped = [trip_point(*pair[1]) for pair in intervals]
+    result = offset_statistics(straight, swapped)
+    result["resolution_mv"] = 2 * SEARCH_RANGE / 2 ** SEARCH_STEPS * 1e3
+    result["runs"] = SEARCH_STEPS
+    if not delays:
+        raise ZqError("no comparator output moved in the last search step")
+    result["decision_ps"] = max(delays) * 1e12
+    result["corner"] = corner.name
+    return result
+
+
+# IN-SYSTEM OFFSET
+def _system_deck(vdd, code, rext, swapped):
+    """zq_replica on a bench reference of REXT ohm into zq_comp, one strobe from the operating point."""
+    bits = " ".join("vdd" if bit else "0" for bit in impedance.code_bits(code))
+    deck = spice.deck_head("zq_replica and zq_comp, pull-up against the reference")
+    deck += ("Vdd vdd 0 {vdd}\n"
+             "Vbench bench 0 {vdd}\n"
+             f"Vstrobe strobe_pwl 0 pwl({_strobe_pwl(vdd)})\n"
+             "Rstrobe strobe_pwl strobe_src 1k\n"
+             "Cstrobe_src strobe_src 0 1f\n"
+             "Xstrobe_in 0 bench strobe_src strobe_mid BUFx2_ASAP7_75t_R\n"
+             "Cstrobe_mid strobe_mid 0 {0.15f*cscale*wscale}\n"
+             "Xstrobe_out 0 bench strobe_mid strobe BUFx4_ASAP7_75t_R\n"
+             "Cstrobe strobe 0 {2f*cscale*wscale}\n"
+             f"Vswap swap 0 {vdd if swapped else 0.0:.4g}\n"
+             "Vsel sel 0 0\n"
+             f"Xrep {bits} {bits} vdd sel rzq node sense vmid vdd 0 zq_replica\n"
+             f"Rext rzq 0 {rext:.6g}\n"
+             "Cpin rzq 0 {0.15f*cscale*wscale}\n"
+             "Xcmp sense vmid swap strobe out vdd 0 zq_comp\n"
+             "Cload out 0 {0.6f*cscale}\n")
+    deck += _comparator_ic(["xcmp"], vdd)
+    stop = STROBES[0] + READ_AFTER + 50e-12
+    deck += (".control\n"
+             f"tran 1p {stop:.5e} 0 {COMPARATOR_MAX_STEP}\n"
+             "write {name}.raw v(strobe) v(out) v(sense) v(vmid)\n"
+             ".endc\n.end\n")
+    return deck
+
+
+def interval_trip(low, high, readings):
+    """Node-minus-vmid difference at the trip point, from the readings at the two ends of the final interval."""
+    for end in (low, high):
+        if end not in readings:
+            raise ZqError(f"no reading at the interval end {end}")
+    return (readings[low] + readings[high]) / 2
+
+
+def system_offset(code, directory=None):
+    """Trip point of node minus vmid with zq_comp on zq_replica's own outputs, straight and swapped.
+
+    The bench reference resistor is bisected so the node crosses vmid at the
+    pull-up CODE. Each run starts from the operating point and strobes once,
+    as a decision after the logic's settle time does. What is left of the
+    mean of the two is the error that the swapped repeat cannot cancel, such
+    as kickback that reaches the two inputs unequally.
+    """
+    corner = spice.corner()
+    vdd = corner.vdd
+    trips = []
+    for swapped in (False, True):
+        low, high = SYSTEM_RANGE
+        readings = {}
+        for step in range(SYSTEM_STEPS):
+            probe = (low + high) / 2
+            name = f"zq_system_{int(swapped)}_{step}"
+            deck = _system_deck(vdd, code, probe, swapped).replace("{name}", name)
+            run = spice.run(name, deck, directory)
+            waves = spice.read_raw(run.raw)
+            t = waves["time"]
+            before = STROBES[0] - 50e-12
+            readings[probe] = _read_at(t, waves["v(sense)"], before) - _read_at(t, waves["v(vmid)"], before)
+            above = decision(_read_at(t, waves["v(out)"], STROBES[0] + READ_AFTER), vdd, swapped)
+            low, high = bisect(low, high, probe, above)
+        if low == SYSTEM_RANGE[0] or high == SYSTEM_RANGE[1]:
+            raise ZqError(f"no trip point between {SYSTEM_RANGE[0]} and {SYSTEM_RANGE[1]} ohm")
+        trips.append(interval_trip(low, high, readings))
+    return {"offset_mv": trips[0] * 1e3, "offset_swapped_mv": trips[1] * 1e3,
+            "residual_mv": (trips[0] + trips[1]) / 2 * 1e3, "runs": 2 * SYSTEM_STEPS}
+
+
+# OFF CURRENT
+def off_current(directory=None):
+    """Supply current of a disabled replica with its reference and an idle comparator.
+
+    The operating point holds the comparator's latch in a set state through
+    .ic, and a short transient from it gives the current.
+    """
+    corner = spice.corner()
+    vdd = corner.vdd
+    ones = " ".join(["vdd"] * CODE_BITS)
+    deck = spice.deck_head("zq_replica and zq_comp disabled")
+    # The deck head's 1 Gohm shunt on every node would add about 0.7 nA a node
+    # to the supply current, so it is raised out of the way for this figure.
+    deck += (".option rshunt=1e15\n"
+             "Vdd vdd 0 {vdd}\n"
+             "Vzq vzq 0 {vdd}\n"
+             "Vsel sel 0 0\n"
+             f"Xrep {ones} {ones} 0 sel rzq node sense vmid vzq 0 zq_replica\n"
+             "Rref rzq 0 {200*(1+rref_err)}\n"
+             "Xcmp sense vmid 0 0 cmp vzq 0 zq_comp\n"
+             "Ccmp cmp 0 {0.15f*cscale*wscale}\n"
+             + _comparator_ic(["xcmp"], vdd) +
+             ".control\n"
+             "tran 1p 20p\n"
+             "print i(vzq)[length(i(vzq))-1]\n"
+             ".endc\n.end\n")
+    run = spice.run("zq_off", deck, directory, raw=False)
+    for line in run.log.splitlines():
+        if line.strip().lower().startswith("i(vzq)["):
+            return -float(line.split("=")[1])
+    raise spice.SimulationError("zq_off: no supply current in the log")

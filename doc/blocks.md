@@ -24,6 +24,7 @@ Benches feed clocks and data through kit cells (BUFx2_ASAP7_75t_R and larger) dr
 | Block | Ports | Function |
 |---|---|---|
 | tx_clkin | in out vdd vss | bench phase receiver and spine buffer, 2 fF spine |
+| hw_launch | d7..d0 ck q7..q0 vdd vss | eight TSPC flops on the ck2q spine that launch the half-word (d is hw_next from the RTL, q is hw) |
 | div2 | ck q qb vdd vss | TSPC divide-by-2, true and complement |
 | ck_retime | d ck q qb vdd vss | TSPC flop that retimes a divided clock on the rising edge of a faster one (ck2q, rck4q) |
 | ser2_5latch | d0 d1 ck ckb q vdd vss | five-latch 2:1 cell (8:4 and 4:2) |
@@ -41,6 +42,8 @@ Benches feed clocks and data through kit cells (BUFx2_ASAP7_75t_R and larger) dr
 | srlatch | s r q qb vdd vss | NAND SR latch holding the decision |
 | des_1to2 | d ck q1 q0 vdd vss | 1:2 flop demultiplexer |
 | des_2to4 | d1 d0 ck q3 q2 q1 q0 vdd vss | 2:4 flop demultiplexer |
+| zq_replica | zpu5..zpu0 zpd5..zpd0 en sel rzq node sense vmid vdd vss | quarter-scale pull-up copy on rzq, a second pull-up copy and the pull-down copy meeting at node, midpoint divider to vmid; sense carries rzq when sel is 0 and node when sel is 1; everything is off when en is low |
+| zq_comp | inp inn swap strobe out vdd vss | StrongARM comparator with SR latch and swappable inputs; out is 1 when the selected positive input is higher |
 
 ## Levels
 
@@ -48,7 +51,7 @@ Benches feed clocks and data through kit cells (BUFx2_ASAP7_75t_R and larger) dr
 |---|---|---|
 | tx_pe | de do ck ckb pe1_3..pe1_0 pe2_2..pe2_0 pe3_2..pe3_0 q vdd vss | pe_detect, two pe_delay, four pe_capbank, ser2_pe |
 | tx_ser | hw7..hw0 ck ckb pe codes q ck2q ck1 vdd_tx vdd_clk vss | dividers, ck2q, 8:4 and 4:2 ser2_5latch, tx_pe |
-| tx_lane | bench phases, half-word, codes, pads, clocks out, supplies | tx_clkin x8, tx_ser, data and clock pre-drivers and drivers, phase mux, fine delay, pad capacitance |
+| tx_lane | bench phases, hw_next, codes, pads, clocks out, supplies | tx_clkin x8 for the mux and x2 for the serialiser's ph0 and ph4, hw_launch, tx_ser, data and clock pre-drivers and drivers, phase mux, fine delay, pad capacitance |
 | rx_lane | pad_d pad_ck vref rck rckb dec_e dec_o rck2 rd7..rd0 vdd vss | pad capacitance, two rx_term, rx_clkbuf, dividers, rck4q, two slicers and srlatches, deserialiser |
 | rocpet_lane | tx_lane and rx_lane of one slice | the IP without channel |
 

@@ -43,3 +43,27 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 - **Tolerances at picosecond scale.** pytest's default absolute tolerance of 1e-12 let a factor of 2 in picosecond and picojoule results pass. Every exact check now uses a relative tolerance with no absolute floor.
 - **Latch decisions read on a start-up edge.** The full lane run at tt (`signoff sim signoff/rocpet.toml lane --corner tt`, 36 half-words, every block in transistors) printed 0 bit errors over 277 bits at rd, then stopped on the latch comparison: no alignment was better than 24.7 % errors. The latch outputs were read at a quiet phase taken against the first rising edge of rck and rckb, and that edge came from the clock buffer's start-up at 83 ps, 32 ps off the clock grid, so every decision was read 32 ps from its quiet point. The same run at ss passed because its start-up edge fell near the grid. The decisions are now read on clock edges after the lane's start time only, and a pytest case with a start-up pulse on both clocks fails without the fix. Reading the tt waveforms again with the fixed code gave 0 errors over 275 latch decisions.
 - **Hand-off bench time-out.** After the CI run, `signoff sim signoff/rocpet.toml handoff --corner tt` stopped on the bench's 20-minute time-out while in its 2:1 capture sweeps, sharing the cores with one des run. In the CI run itself the handoff bench took 19.3 min at ss and 18.3 min at ff. The bench's run time had been set with no margin. Its time-out is now 45 minutes, and those of serpe and des (14.7 and 12.9 min at most in CI) are 30.
+
+## Lane cost and launch
+
+- **2 ps step rejected.** The lane's short run at tt with a 2 ps maximum step was compared with the same deck at 1 ps. The rd outputs moved by up to 1.14 ps (0.50 to 0.53 ps near start-up), the RX pad by 3.50 mV and the TX pad by 9.69 mV, outside the 0.5 ps and 3 mV that the step had to meet. The lane keeps 1 ps and runs its full transient as two segments side by side instead. doc/lane_cost.md has the comparison.
+- **ck2q edges move with the data.** The first lane run with hw_launch in the deck (`make lane CORNER=tt`) stopped with "ck2q is not periodic in the short run". The eight flops load ck2q differently in each state, so its edges move by up to 1.0 ps with the data, and the bench allowed 1 ps. The tolerance is now 5 ps, small against the 250 ps that hw_next keeps from either edge, and each segment's latency is timed from its own loaded edge.
+- **hw_launch bench aim.** The hw_launch check run aimed its data about 2 ps off at first, because the ck2q edge moves by about ±2.5 ps with the state of the eight flops. The check run now gives odd bits the opposite direction of d, as the sweep does. A 2 ps maximum step also aborted at ff in the kit clock buffer, so the bench keeps 1 ps.
+
+## Calibration blocks
+
+- **Comparator offset.** The first zq_comp (128-fin pair, 2-fin swap pass gates, no input capacitors) gave 6.87 mV sigma over 20 draws, and a straight-plus-swapped residual of −9.2 mV at tt. The pair's kickback, about 100 mV at its inputs, recovered through weak pass gates, and the straight and swapped paths run through different gates. 8-fin pass gates, 50 fF on each input, a 64-fin pair and a matched pass gate on vmid give 2.18 mV sigma and a residual of −0.08 mV (rocpet.zq.comparator_offset at tt).
+- **Replica currents.** With the node voltage stepped within one transient, the leg currents still crept by about 0.1% per 5 ps 25 ps after each step, because the drain step couples onto leg gates held only by small decode gates. The table deck now holds each node voltage on its own replica pair and builds the codes by superposition from the single-bit codes; code 63 agrees with the sum within 0.07%.
+- **Comparator decks.** With a 5 ps maximum step ngspice stopped with "timestep too small" at the kit buffer's input and at the replica's code edges, and the comparator's SR latch settled at a metastable operating point. The strobe buffer has a 1 kΩ, 1 fF source network, the comparator decks step at 3 ps, the replica deck at 1 ps, and the latch state is set with `.ic`.
+- **Reference leg switching.** A switch in series with the reference resistor puts its resistance into the comparison, so zq_replica carries a pull-up copy for the reference and another for the node, and a current-free mux (sense) chooses which one the comparator sees. vmid leaves through an equal pass gate, so both inputs see the same source impedance.
+
+## Logic and model
+
+- **Training timed out on a narrow band.** On the model at tt with the clock shifted by 54.69 ps (`build/rocpet_model --params model/params/tt.txt --case eye_positions --clock-shift-ps 54.6875`), the crossing band (about 1.8 ps) was narrower than a fine step (3.5 ps) and fell between grid points; it showed only at fine 0 of phases 1 and 5, so no scan held a whole band and training timed out. After all eight phases the first scan that showed errors now stands in for the band, and when no scan showed any error the phases are scanned again with every tap at full code, which widens the band. Link-up then took 39.2 µs.
+- **Re-centring lost the band.** In the RTL unit bench (eye shift 0.7 ps) the band that emphasis narrowed fell between the points of the re-centring scan, and training looped until its time-out. The first scan's centre now stands in when the second scan shows no band.
+- **Uneven phase steps.** On the tt parameter file the phase selects were 12.8 to 18.1 ps apart, and select 2 sat 28.51 ps after select 0 instead of 31.25 ps, so training's two-step centring missed the eye centre by up to 4.9 ps against a 3.5 ps fine step. ph0 and ph4 fed the serialiser's dividers and emphasis clocks as well as the mux, so their spines were about 2.5 ps later than the other six. The serialiser now takes ph0 and ph4 through two receivers of its own, and the eight mux spines carry equal loads.
+- **ser16to8 hand-over.** ck1 left only 125 ps to the next ck2q edge (−18.8 ps in a scratch timing run with the slow library). ck1 now writes words alternately into two buffers, and ck2q reads five edges later, so each read lands at least a quarter of a ck1 period clear of a write.
+- **2 GHz counters.** The checker's count and the error and word counters were 180 to 570 ps negative in the same scratch timing run. The compare is pipelined, the counters are split into bytes, and the prediction is made in the spare cycle between words.
+- **Model build time.** The first Verilator build of the model took 282 s and 4.7 MB of C++, because Verilator copies a module function into every call site and unrolls fixed loops. The equations are class methods now, and the build takes about 21 s.
+- **Model start-up.** The program dereferenced a null pointer before reading its parameters, because the model object is built at the first evaluation. The harness evaluates once before loading.
+- **Trace counts.** The first training trace counted each bit against its nominal window, which counted a clean but shifted stream as errors. The trace now takes the best of three alignments, as a locked checker does.

@@ -1,0 +1,112 @@
+# Cost of the lane bench
+
+The lane bench (rocpet/lane.py) runs every block of the data path in transistors, so each of its corners is the longest run of the sign-off. We aim to keep one corner within about 40 minutes of wall time and 65 minutes of CPU time on an idle 8-core machine. The bench runs its decks side by side for this, each ngspice on one thread in its own folder under the run folder, and keeps the checks of the first lane unchanged.
+
+## Steps of one corner
+
+| Step | Runs side by side | Simulated | Folder |
+|---|---|---|---|
+| codes and bench cells | driver impedance table, kit buffer delays | short decks | driver, bench_cells |
+| short run | lane deck with 4 half-words (32 bits), clock-path delay table, emphasis shift table | 4.7 ns of lane deck | lane_short, clkpath, serpe |
+| full run | two segments of the lane deck, 18 half-words each | 12.62 ns each at tt | lane_1, lane_2 |
+
+Each segment powers up from zero on its own. Segment 1 starts the victim at PRBS7 bit 0 and segment 2 at bit 144, and the aggressors start 42 and 85 bits further on in each, as in one run of 36 half-words. The two segments run on the same clock grid, because both start from the same power-up, so one UI grid taken from the RX pad crossings of both serves both.
+
+The figures pool the segments as follows:
+
+- `bit_errors`, `bits`, `latch_bit_errors`, `latch_bits` and `pad_bit_errors` are sums over the segments. A segment counted twice is refused.
+- The eye is taken over the UIs of both segments laid end to end, so its width closes on every crossing of either segment and its height on the worst bit of either.
+- The sampling-point margins use the median sampling phase of the even and odd slicers over both segments.
+- Energy per bit is the energy of both segments over the total number of compared bits.
+- `latency_ns` and `launch_clock_to_q_ps` are the larger of the two segments.
+
+## Half-word launch
+
+The half-word now enters the lane deck as hw_next and is launched by hw_launch on ck2q, so ck2q carries its real load of eight flop clock pins. The bench drives hw_next from kit buffers and changes it half a ck2q period after each ck2q rise, which leaves the flops' setup and hold equally wide. The latency starts at the ck2q edge at hw_launch's clock pins, and `launch_clock_to_q_ps` is the largest delay from that edge to a change of hw at the flop outputs in the full run.
+
+The short run is made before ck2q's phase is known, so its hw_next changes on a fixed grid from the first launch time. Only the pad waveforms and the clocks are read from it.
+
+The flops load ck2q differently in each state, so with hw_launch in the deck the ck2q edges move by up to 1.0 ps with the data (tt). The bench checks every ck2q edge of each segment against the grid from the short run within 5 ps, which is small against the 250 ps that hw_next keeps from either edge, and times the latency from the segment's own ck2q edge.
+
+## Time step
+
+We kept the 1 ps maximum step. A 2 ps step was compared with it on the short run of the first lane at tt (10 half-words, 7.7 ns, no hw_launch yet). The 1 ps deck was the bench's own (`signoff sim signoff/rocpet.toml lane --corner tt --at wscale=1`), and the 2 ps deck was a hand copy of it with only the maximum step of its `tran` line changed, run with `ngspice -b` on one thread. Every crossing of both runs was paired in order, at vdd/2 for the logic nets and at vref for the RX pad, by a short script that is not kept in the repository. The CPU time of the 1 ps run was sampled with ps while it ran, and that of the 2 ps run was taken from GNU time.
+
+| Item | 1 ps | 2 ps |
+|---|---|---|
+| time points | 14,099 | 10,319 |
+| CPU time (machine shared with other runs) | about 950 s | 789 s |
+| simulated time per CPU second | about 8.1 ps | 9.8 ps |
+
+| Signal | Crossings | Worst difference, whole run | Worst difference after 1.2 ns |
+|---|---|---|---|
+| TX pad at vdd/2 | 53 | 0.239 ps | 0.161 ps |
+| RX pad at vref | 53 | 0.257 ps | 0.173 ps |
+| rck, rckb | 118, 117 | 0.344, 0.378 ps | 0.304, 0.350 ps |
+| dec_e, dec_o | 33, 19 | 0.423, 0.459 ps | 0.423, 0.459 ps |
+| ck2q | 31 | 0.210 ps | 0.018 ps |
+| rck2 | 30 | 0.468 ps | 0.404 ps |
+| rd0 to rd7 | 5 to 10 each | 1.143 ps (rd2 at 0.107 ns) | 0.517 ps (rd2 at 1.209 ns) |
+| RX pad voltage | | 3.50 mV (at 0.43 ns) | 2.54 mV |
+| TX pad voltage | | 9.69 mV | 5.75 mV |
+
+The 2 ps step moves the sampling clocks and the latch decisions about 0.3 ps later on average. It fails the comparison that we set before the runs (every crossing within 0.5 ps, pad voltage within 3 mV): the rd outputs miss it during power-up and at the start of the clocks, and the RX pad voltage misses it during power-up. The pad voltages are compared point by point, so on the TX pad's fast edges they mostly show the small shift in time. The 2 ps step would have saved 17% of the CPU time.
+
+## Length of the short run
+
+The short run was cut from 10 to 4 half-words (32 bits), as in the plan. Its sampling phase is unchanged within 0.4 ps, but its estimate of the tap-1 data-dependent jitter rests on fewer edges. Cutting the 1 ps waveforms of the comparison above at earlier times gave these estimates:
+
+| Waveform kept | Edges | Sampling phase | ddj_tap1 | ddj_tap2 | ddj_tap3 |
+|---|---|---|---|---|---|
+| 7.7 ns (10 half-words) | 41 | 51.88 ps | -0.822 ps | 0.138 ps | 0.166 ps |
+| 6.7 ns | 30 | 52.09 ps | -0.632 ps | 0.010 ps | 0.072 ps |
+| 5.7 ns | 23 | 51.49 ps | -0.446 ps | 0.152 ps | 0.195 ps |
+| 4.7 ns | 15 | 51.49 ps | -0.423 ps | 0.381 ps | 0.073 ps |
+
+One tap-1 code moves the edge by about 0.47 ps at tt, so the shorter run can choose pe1 one code lower than the first lane did, and at tt it did (pe1 = 1 against 2, with ddj_tap1 at -0.628 ps in the run below). The codes are still chosen by the bench and are not trained codes.
+
+## Progress lines
+
+ngspice in batch mode reports the simulated time on its output about every quarter second of CPU time (`Reference value : ...`, separated by carriage returns). The bench reads each run's output while it runs and prints a line to stderr every two minutes for every deck still running, for example:
+
+```
+lane: short run at 2.28 ns of 4.70 ns simulated (49%), 6 min 00 s elapsed
+lane: emphasis shift table running, 2 min 00 s elapsed
+lane: full run, segment 1 of 2 at 9.08 ns of 12.62 ns simulated (72%), 24 min 01 s elapsed
+lane: full run, segment 1 of 2 finished, 12.62 ns simulated in 32 min 18 s, ngspice CPU time 30 min 49 s
+```
+
+A line when each deck ends gives its wall time and the CPU time of its ngspice process. The lines are worded so that they never take the form `name = number`. The reader was tried on an RC deck of 400 ns run twice side by side, which printed its lines as expected.
+
+## make lane and make wireload
+
+The doubled wire-load row of the limits has `at = {wscale = 2.0}`, so `signoff sim` adds a wscale 2 run to every lane run. `make lane CORNER=C` passes `--at wscale=1` and runs the lane once, in the one run folder `tt_wscale_1.0`. `make wireload` runs ss at wscale 1 and 2 in one call (`--at wscale=1,2`) and prints both.
+
+## Measured cost
+
+One corner was run with everything above in place: `make lane CORNER=tt`, which is `signoff sim signoff/rocpet.toml lane --corner tt --at wscale=1` (transistors, schematic). Other engineers' runs shared the 8 cores at the time (load average 7 to 10), so the wall times are longer than on an idle machine and the CPU times somewhat longer too. ss and ff were not run.
+
+| Deck | Simulated | Wall time | ngspice CPU time |
+|---|---|---|---|
+| short run | 4.70 ns | 11 min 46 s | 11 min 09 s |
+| full run, segment 1 | 12.62 ns | 32 min 18 s | 30 min 49 s |
+| full run, segment 2 | 12.62 ns | 32 min 31 s | 31 min 01 s |
+| driver, bench cells, clock-path and emphasis decks | | beside the above | about 6 min in all |
+| every simulation of the bench | | 45 min for the bench | 79 min 09 s |
+
+The full-run decks advanced 6.8 ps of simulated time per CPU second and kept 40 MB resident each, since they save only the vectors that the bench reads. On an idle machine the bench's longest chain (codes, short run, one segment) comes to about 43 minutes. The CPU time is above the 65 minutes that we aimed at, because the 2 ps step was not taken, each segment simulates its own power-up and latency (about 3 ns), and hw_launch adds 88 devices to the deck.
+
+| Figure | tt |
+|---|---|
+| bit_errors / bits | 0 / 266 (133 in each segment) |
+| latch_bit_errors / latch_bits | 0 / 262 |
+| pad_bit_errors | 0 |
+| eye_width_ui, eye_height_mv | 0.9489 UI, 250.13 mV |
+| margins left / right, even and odd | 31.85 / 27.46 ps, 31.68 / 27.63 ps |
+| latency_ns | 0.8496 ns |
+| launch_clock_to_q_ps (hw_launch in the lane) | 18.85 ps |
+| energy vdd_tx / vdd_clk / vdd_rx, total | 0.1081 / 0.1333 / 0.3290, 0.5704 pJ/bit over 266 bits |
+| aggressor supply (not counted) | 0.4873 pJ/bit |
+| codes zpu, zpd, pe1, pe2, pe3, phsel, fine | 32, 32, 1, 0, 0, 2, 4 |
+
+The command exits 1 at present because the rows model_width and model_height print no figure until the model exists.

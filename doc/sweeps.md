@@ -1,0 +1,94 @@
+# Short decks and long sweeps
+
+The hand-off, serializer and deserializer benches (handoff, serpe and des) each run in two modes. CI runs a short deck at the corners of the bench's own rows. `make sweeps CORNER=C` runs the long sweeps of all three at one corner, and this note records what they printed. A bench reads `ROCPET_SWEEPS` from its environment: unset or 0 selects the short deck, 1 the long sweeps, and any other value stops the bench. CI never sets it. `make blocks` sets it for serpe alone, so that the emphasis steps print.
+
+Every figure below comes from ngspice on the transistor schematics with the fixed-seed threshold draws. No layout exists.
+
+## Short decks in CI
+
+| Bench | Corners | What the short deck runs | Rows |
+|---|---|---|---|
+| handoff | ss, ff | a pattern run of three half-words (0x96, 0x69, 0x96) from the launch flops through tx_ser, tx_pe, pre-driver, driver and pad; one coarse capture sweep of the 8:4 and 4:2 stages, with a kit flop on each of de and do; one coarse 2:1 sweep into tx_pe, whose q drives a copy of the pre-driver's input pair | handoff_setup_84, _42, _21 at ss, handoff_hold_84, _42, _21 at ff, handoff_bit_errors at both |
+| serpe | ss, ff | all 32 five-bit histories on both half-rate paths at code 0 and at full code (140 bits compared), with the lane's loads on ck and ckb | pe_min_gap, pe_runts, pe_bit_errors, pe_run_shift, pe_tap1_code0 |
+| des | ss, ff | 32 bits at 20 mV and 44 at 250 mV after the 2 ns settling time | des_errors_20mv, des_errors_250mv |
+
+Without its fine sweeps the hand-off deck takes as its limit the coarse point next to the edge of capture on the safe side. Each slack it prints is therefore short of the true one by less than one coarse step (15 ps at 8:4, 7 ps at 4:2, 10 ps at 2:1), and a row met in CI is met by at least that margin.
+
+The serpe rows moved from every corner to ss and ff. The sampling clocks come closest at ss, and the select reset is fastest against the clock at ff, where the runt of the design review's case R7 would appear. The tap rows of the specification are held by the train bench through the tap table below, at every corner.
+
+CPU time of the short decks (`signoff sim signoff/rocpet.toml BENCH --corner C --out build/full4/BENCH_C`, user time of the whole command on the shared machine):
+
+CPU_TABLE
+
+## Long sweeps
+
+| Bench | What the long sweeps add |
+|---|---|
+| handoff | six half-words in the pattern run, with isolated ones and zeros; a fine sweep after each coarse one (2 ps at 8:4, 1 ps at 4:2 and 2:1); tx_pe itself loads de and do in the 8:4 and 4:2 sweeps, and the pre-driver, driver and pad load q in the 2:1 sweeps |
+| serpe | every code of every tap over a pattern with each tap's examples on both paths, a third history block at pe1 = 15 and pe2 = pe3 = 0 for the falling-edge check, and the tap table |
+| des | 72 bits at each amplitude |
+
+In the short deck the 8:4 and 4:2 captures see a kit flop on each of de and do in place of tx_pe, as every earlier run of the bench did. The long sweeps load de and do with tx_pe, which also puts its clock load on the ck and ckb spines that the dividers hang on.
+
+### Results
+
+Run: `make sweeps CORNER=C`, which is `ROCPET_SWEEPS=1 signoff sim signoff/rocpet.toml BENCH --corner C --out build/sweeps/C/BENCH` for handoff, serpe and des in turn. Transistors, schematic, fixed-seed threshold draws.
+
+| Figure | Bench | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| setup slack 8:4 / 4:2 / 2:1 | handoff | ≥ 0 at ss | 67.8 / 66.9 / 76.4 ps | 49.1 / 46.9 / 61.0 ps | 83.0 / 77.7 / 85.5 ps |
+| hold slack 8:4 / 4:2 / 2:1 | handoff | ≥ 0 at ff | 421.1 / 173.3 / 31.9 ps | 440.0 / 190.2 / 42.6 ps | 409.3 / 163.1 / 26.2 ps |
+| bit errors / bits, launch flops to pad | handoff | 0 | 0 / 48 | 0 / 48 | 0 / 48 |
+| half-word to pad delay | handoff | | 786.0 ps | 799.0 ps | 778.3 ps |
+| tap-1 shift at full code, smallest over example edges | serpe | ≥ 5 ps | 7.073 ps | 6.129 ps | 7.357 ps |
+| tap-1 largest code step, monotonic | serpe | ≤ 1 ps | 0.525 ps, yes | 0.497 ps, yes | 0.543 ps, yes |
+| tap-2 / tap-3 shift at full code | serpe | ≥ 3 ps | 5.112 / 5.107 ps | 6.234 / 6.222 ps | 4.466 / 4.454 ps |
+| edge after a run, code 0 to full code | serpe | within 1 ps | 0.279 ps | 0.370 ps | 0.153 ps |
+| tap-1 example edge at code 0 against an edge after a run | serpe | within 0.5 ps | −0.427 ps | −0.715 ps (missed) | −0.276 ps |
+| smallest gap between the sampling clocks, runts | serpe | ≥ 0, 0 | 5.101 ps, 0 | 2.881 ps, 0 | 4.664 ps, 0 |
+| falling-edge move with pe2 and pe3 | serpe | | 0.197 ps | 0.364 ps | 0.166 ps |
+| bit errors / bits compared | serpe | 0 | 0 / 466 | 0 / 466 | 0 / 466 |
+| bit errors / bits, 20 mV slicer inputs | des | 0 at ss and ff | DES_TT_20 | 0 / 84 | 0 / 86 |
+| bit errors / bits, 250 mV slicer inputs | des | 0 at ss and ff | DES_TT_250 | 0 / 60 | 0 / 58 |
+| 2:4 capture, even / odd line, from mid-bit, 20 mV | des | | DES_TT_CAP | 29.2 / −34.4 ps | 54.4 / −11.2 ps |
+| slicer clock-to-output at 20 mV | des | resolves in 40 ps at ss | DES_TT_C2Q | 16.9 ps | 10.6 ps |
+
+The long hand-off sweeps with tx_pe on de and do give the same slacks within 1.1 ps as the earlier runs with a kit flop on each (48.1 / 46.8 / 61.0 ps setup at ss and 409.6 / 163.2 / 26.2 ps hold at ff), so the stand-in of the short deck is kept there.
+
+With the lane's loads on ck and ckb the tap-1 example edge at code 0 sits 0.715 ps early against an edge after a run at ss, against 0.53 ps without them, and misses its 0.5 ps. The figure follows the threshold draws of the early and late pe_delay copies. A short serpe run at ss with the same loads written ahead of tx_pe in the deck, which gives its devices other draws (`signoff sim signoff/rocpet.toml serpe --corner ss`, before the loads were moved behind tx_pe), printed −1.146 ps: −0.99 to −1.14 ps on the even path and +0.57 to +0.64 ps on the odd path. The code-0 copy of pe_delay therefore matches the late clock only to within its mismatch, which is of the order of the 0.5 ps window at ss.
+
+## Lane loads on ck and ckb
+
+In the lane, the ck spine (sp0) feeds the first divider, tx_pe and one input of the phase mux, and the ckb spine (sp4) feeds tx_pe and the mux. The serpe decks, which hold tx_pe, add the real div2 on ck and a copy of one mux input branch on each spine. The clock-path deck, which holds the mux, adds the real div2 on ck and copies of tx_pe's input stages on both spines: the input inverters of its two pe_delay copies, of pe_detect and of the ser2_pe gating chain, each with its next gate, and one MOS capacitor of each polarity for the clock gates of ser2_pe's flops and latches. The loads follow every block in the deck, so the blocks keep the threshold draws that they had without them.
+
+The copies were checked against the real blocks in a hand deck without threshold draws: each spine behind a kit buffer and tx_clkin, once with only a mux input branch, once with tx_pe held idle and div2, and once with the copies and div2. Delay from the tx_clkin input to the spine, in ps:
+
+| Corner | ck rise, mux input only | ck rise, real blocks | ck rise, copies | ck fall, real / copies | ckb rise, real / copies |
+|---|---|---|---|---|---|
+| ss | 14.16 | 16.46 | 16.51 | 17.52 / 17.70 | 16.00 / 16.04 |
+| ff | 8.29 | 9.91 | 9.96 | 10.08 / 10.25 | 9.60 / 9.63 |
+
+The loaded spine is 2.3 ps later at ss, as the design review's case L6 found, and the copies land within 0.2 ps of the real blocks.
+
+## Tables for the train bench
+
+`serpe.tap_table()` runs one tx_pe deck with the lane's loads. Each of 16 blocks of twelve bits sets one code, with pe1 = k and pe2 = pe3 = min(k, 7), and holds a tap-1 example on each path (a falling edge on the even path, a rising one on the odd path) and one example each of taps 2 and 3. Six pairs a block keep every block at the same phase of the first divider, whose load moves the even path's edges by up to 0.3 ps from one pair to the next. The deck runs with a 2 ps maximum time step, which moved every tap-1 shift by less than 0.05 ps against a 1 ps step at ss. It returns the mean shift of each tap's examples per code (tap1_ps, tap2_ps, tap3_ps), the row figures over the examples (tap1_shift_ps, tap1_monotonic, tap1_step_ps, tap2_shift_ps, tap3_shift_ps), and the clock-to-output at code 0 from the bench phase at the tx_clkin input (ph0 for even bits, ph4 for odd) to q crossing vdd/2. `serpe.lane_shifts()` returns the same per-code shifts in seconds.
+
+`clkpath.delay_table()` returns select_ps and fine_ps from the bench phase ph0 at the tx_clkin input, so the lane load on ph0 shows in every select, and fine_range_ps beside them. Earlier runs took the delays from the ph0 spine, which moves all of them by the tx_clkin delay and leaves the differences that the lane uses unchanged. The deck's windows are three clock periods, one of them settling, and the selects come after the fine codes in rising order, because the jump from select 7 back to select 0 took more than a period to settle at ss.
+
+The tap tables below were printed by the serpe runs of `make sweeps CORNER=C` (figures `table_*`), transistors, schematic. Shifts are in ps against code 0.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tap1_ps, codes 0 to 15 | 0, 0.491, 0.979, 1.476, 1.991, 2.483, 2.959, 3.448, 3.928, 4.413, 4.881, 5.351, 5.842, 6.314, 6.769, 7.205 | 0, 0.472, 0.957, 1.479, 1.961, 2.392, 2.820, 3.280, 3.703, 4.101, 4.479, 4.844, 5.232, 5.588, 5.926, 6.278 | 0, 0.505, 1.001, 1.497, 2.001, 2.506, 3.007, 3.517, 3.998, 4.511, 5.014, 5.530, 6.045, 6.549, 7.046, 7.547 |
+| tap2_ps, codes 0 to 7 | 0, 0.770, 1.451, 2.262, 2.854, 3.572, 4.304, 4.999 | 0, 0.951, 1.810, 2.720, 3.457, 4.339, 5.161, 6.042 | 0, 0.689, 1.328, 1.996, 2.575, 3.218, 3.828, 4.464 |
+| tap3_ps, codes 0 to 7 | 0, 0.815, 1.591, 2.357, 3.040, 3.803, 4.461, 5.237 | 0, 1.076, 1.964, 2.988, 3.730, 4.648, 5.465, 6.365 | 0, 0.727, 1.405, 2.124, 2.730, 3.377, 4.009, 4.642 |
+| tap1_shift_ps (≥ 5) | 7.051 | 6.216 | 7.380 |
+| tap1_monotonic, tap1_step_ps (≤ 1) | 1, 0.515 | 1, 0.526 | 1, 0.538 |
+| tap2_shift_ps, tap3_shift_ps (≥ 3) | 4.999, 5.237 | 6.042, 6.365 | 4.464, 4.642 |
+| ck_to_q even rise / fall | 65.994 / 66.209 | 88.474 / 89.010 | 52.236 / 52.121 |
+| ck_to_q odd rise / fall | 65.162 / 65.584 | 87.255 / 88.366 | 51.607 / 51.635 |
+
+At ff the 2 ps run of the tap deck stopped on a singular matrix in the power-up, and the table above comes from its repeat at 1 ps. At ss the deck took 161 s of CPU in a hand run of `serpe.tap_table()` under the corner's header, and at ff, at 1 ps, 262 s.
+
+DELAY_RESULTS
