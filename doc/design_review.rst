@@ -26,12 +26,12 @@ The plan was reviewed before any design work. Each finding below was worked as a
      - With a comparator offset near one code, a rule that rejects a search pair differing by more than two codes rejects most normal offsets, so calibration times out and the driver stays untrimmed.
      - binding (zpu, zpd, linkup)
      - The pair may differ by a register-set offset budget, codes are averaged at half-code resolution and two averages must agree within one code.
-     - Not built yet (calibration logic and its bench).
+     - The ``logic`` bench's case cal_offset runs comparator offsets from −4 to +4 sigma in one-code steps at the tt, ss and ff parameter files, and each must end in cal_done within one code of the model's ideal code (``signoff sim signoff/rocpet.toml logic --corner tt``, model and RTL). In the run after the RTL was finished all 31 points passed.
    * - R4
      - A model replica held as a table of voltage against code cannot open the reference and cannot follow the pull-up code during the pull-down search.
      - binding (rref_open, zpd)
      - Replicas are modelled as leg current against code at three node voltages.
-     - Not built yet (model and training).
+     - The model solves the replica nodes from tables of leg current against code at three node voltages (rocpet/zq.py from zq_replica in transistors). The ``logic`` bench's case rref_open ends in cal_timeout with cal_done clear at the tt, ss and ff parameter files, and ``make train CASE=rref_open`` prints the same and exits non-zero.
    * - R5
      - Tap-2 and tap-3 enables held as levels stay on through the sampling clock's fall, so the two sampling clocks overlap by up to 14 ps at ss.
      - binding (eye width)
@@ -65,13 +65,13 @@ The plan was reviewed before any design work. Each finding below was worked as a
    * - R11
      - At ss the fine delay spans about two coarse steps, so a scan in (phsel, fine) order steps back at each phsel and centring lands up to 17.8 ps off.
      - binding (prbs at ss)
-     - Training works on a delay axis, phsel times n plus fine with fine below n.
-     - Not built yet (training).
+     - Superseded by D3: training finds the band on one phase's fine scan and samples two phase steps after its centre.
+     - The ``logic`` bench's case eye_positions (D3).
    * - R12
      - The channel leaves 3 to 4 ps of data-dependent jitter at ss, finer than a fine step, so an emphasis search by eye width in whole steps mostly sees ties.
      - margin (eye width)
-     - The emphasis search holds the phase at each eye edge and counts errors per code.
-     - Not built yet (training). Until then the lane fits the data-dependent jitter of its short run and picks the tap codes from the ``serpe`` shift table.
+     - The emphasis search counts errors per code at the band's late end and at the first clean point after it, and takes the middle of the run of codes with the fewest errors, which resolves the shift to half a fine step plus one code (doc/registers.md, training).
+     - The ``logic`` bench's case emphasis_pick at known shifts of codes 2, 7 and 12 at the tt, ss and ff parameter files must pick a code within that resolution; whether it picks exactly the nearest code is printed as a listed miss. The lane still picks its own codes from its short run until it runs on trained codes.
    * - C1
      - The plan states the emphasis sense two ways. Built from the sentence "every tap delays the edge that follows a run", a detector that is inverted passes every tap-shift row, emphasis then widens the jitter, and training settles near code 0.
      - binding (eye width)
@@ -101,12 +101,12 @@ The built netlists, the lane deck, the benches and the measurement code were rea
      - The eye height was the gap between the lowest one and the highest zero, with no check that vref lies in that gap. A PRBS7 eye of ±175 mV with one isolated one held at −20 mV decides that bit wrongly and still reported 155 mV.
      - binding (eye_height)
      - The height is twice the smaller of the openings above and below vref at the same phase, and zero when vref lies outside the gap.
-     - L1_TEST
+     - pytest cases in tests/test_measure.py: an offset eye in both orders, the smaller opening at weak bits in both orders, and the ±175 mV eye with one wrong bit, which now reports a height of 0. Each failed on the earlier code. The lane prints ``pad_bit_errors``, held at 0 by its own row.
    * - L2
      - The eye width counted only crossings that exist, so a boundary between two different bits that never crosses vref was skipped and the same eye reported 0.996 UI.
      - binding (eye_width)
      - A boundary between different bits with no crossing closes the eye, and the lane's pad bit errors must be 0.
-     - L2_TEST
+     - pytest cases in tests/test_measure.py: the same eye with a wrong bit, and an edge that crosses one bit late, report a width of 0 and the missing crossings; both failed on the earlier code. The row ``pad_bit_errors`` gates the lane.
    * - L3
      - vref is vdd_rx/2 while the line's mid level is about (vdd_tx + vdd_rx)/4, so with the two dies at opposite ends of ±5% the error is 17.5 mV at tt and 18.7 mV at ss against rx_term's 5 mV target. Every bench ties the supplies together.
      - margin (eye height)
@@ -126,12 +126,12 @@ The built netlists, the lane deck, the benches and the measurement code were rea
      - The clock-path bench hung only the mux input on each phase spine, while ph0 and ph4 in the lane also feed the dividers and the 2:1 stage; the loaded spine is 2.3 ps later, about one fine step.
      - margin (phase choice)
      - The clock-path and serpe decks load ph0 and ph4 with the lane's own loads.
-     - L6_TEST
+     - The clkpath, serpe and train decks hang copies of the lane's loads on the serialiser's ck and ckb spines, within 0.2 ps of the real blocks at ss in a hand deck. The model's first tt table then showed the phase selects 12.8 to 18.1 ps apart, because ph0 and ph4 fed the mux and the serialiser from one spine. The serialiser now has receivers of its own on ph0 and ph4, and the other phases carry dummy receivers, so the tt table (``make params CORNER=tt``) puts every select within 0.72 ps of its 15.625 ps step.
    * - L7
      - ck2q drove only its 2 fF wire in the lane deck, and the launch was timed from a kit flop on one edge, so the latency started a few ps early.
      - style (latency)
      - hw_launch's eight flops load ck2q, and the latency is timed from the loaded edge.
-     - L7_TEST
+     - hw_launch's flops load ck2q in the lane deck, and the latency is timed from the loaded edge at their clock pins (``make lane CORNER=tt``, transistors).
 
 Review of the remaining plan
 ----------------------------
@@ -151,17 +151,17 @@ The specification, the limits and the revised plan were read again with the lane
      - A routed launch of hw into the 8:4 stage passes a clock-tree buffer (about 43 ps in the slow library), an output-port buffer (about 28 ps) and a 5% derate, against 48 ps of setup slack, so the flow's slow setup slack comes out near −20 to −30 ps.
      - binding (setup_slack_slow, latency)
      - hw_launch, eight transistor flops on the ck2q spine, launches the half-word, and the RTL hands hw_next to it with a whole ck2q period.
-     - D1_TEST
+     - The ``hwlaunch`` bench: setup 12.7 ps, hold 6.1 ps and clock-to-output 24.4 ps at ss, hold 5.1 ps at ff, 0 bit errors (``signoff sim signoff/rocpet.toml hwlaunch --corner ss`` and ``ff``, transistors), held by rows ``hwlaunch_*``. The flow's slack rows come with the flow.
    * - D2
      - A lane corner simulates 26 to 29 ns of lane deck, and signoff starts one bench run a core, so segments oversubscribe the cores; one sign-off took 7,880 s.
      - CI (7,200 s limit)
      - A 2 ps maximum step, two segments side by side, long sweeps out of CI, and a CPU budget for every bench.
-     - D2_TEST
+     - doc/lane_cost.md: the 2 ps step missed the accuracy that it had to meet, so the lane keeps 1 ps and runs its full transient as two segments side by side; one corner took 79 CPU-min and about 45 min of wall time at tt on a shared machine (``make lane CORNER=tt``). The long sweeps moved to ``make sweeps`` (doc/sweeps.md). .ci/run prints the wall time of every bench run, and ``ci_time`` stays in signoff/pending.
    * - D3
      - Finding the fine code equal to one phase step needs the crossing band at the end of a fine range, which happens for 8 to 35% of eye positions, so training times out or centres up to 8 ps off.
      - binding (linkup, prbs)
      - Training finds the band on one phase's fine scan and samples two phase steps after its centre with the same fine code.
-     - D3_TEST
+     - The ``logic`` bench's case eye_positions moves the model's eye to 16 positions across one UI at the tt, ss and ff parameter files, and training must land within one fine step of the eye centre each time.
    * - D4
      - Two circuit faults aimed at train rows rerun the train bench at three corners, about 90 CPU-min, after every other check.
      - CI

@@ -633,8 +633,11 @@ def report(segments, vdd):
     eyeplot.write_eye(spice.workdir() / "eye.png", t, difference, first, UI,
                       f"RX pad at {spice.corner().name}, {len(window_bits)} UI in {len(segments)} segments, "
                       f"transistors", eye)
-    print(f"eye_width_ui = {eye['width_ui']:.4f}")
-    print(f"eye_height_mv = {eye['height_v'] * 1e3:.2f}")
+    # The rows eye_width and eye_height ask for trained codes, and these codes come from the bench's
+    # own choice, so the eye is printed under names that no row reads.
+    print(f"eye_width_bench_codes_ui = {eye['width_ui']:.4f}")
+    print(f"eye_height_bench_codes_mv = {eye['height_v'] * 1e3:.2f}")
+    print(f"eye_missing_crossings = {eye['missing_crossings']}")
 
     # SAMPLING-POINT MARGINS
     for name in ["even", "odd"]:

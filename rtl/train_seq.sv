@@ -169,7 +169,7 @@ module train_seq #(
   logic        next_rise_late;
   logic [17:0] late_reach;
   logic [3:0]  before_run;
-  logic        floor_seen;            // the late end keeps a quarter of its errors
+  logic        floor_seen;            // the least sum keeps a quarter of the sum at code 0
   logic [3:0]  next_lo;
   logic [3:0]  next_hi;
   logic [3:0]  run_middle;
@@ -191,8 +191,8 @@ module train_seq #(
   assign run_bounded  = widened ? run[5:3] != 3'd0 : run[2:0] != 3'd7;
   assign take_run     = run[6] && (!spare_found || (!spare_bounded && run_bounded));
   assign end_sum      = {1'b0, late_errors} + {1'b0, result};
-  assign end_reach    = {1'b0, end_sum, 1'b0} + 19'd4;
-  assign best_reach   = {1'b0, best_sum, 1'b0} + 19'd4;
+  assign end_reach    = {2'b0, end_sum} + {3'b0, end_sum[16:1]} + 19'd4;
+  assign best_reach   = {2'b0, best_sum} + {3'b0, best_sum[16:1]} + 19'd4;
   assign better       = (try_code == 4'd0) || (end_reach < {2'b0, best_sum});
   assign tied         = !better && run_open && {2'b0, end_sum} <= best_reach;
   assign next_best    = (better || (tied && end_sum < best_sum)) ? end_sum : best_sum;
@@ -200,7 +200,7 @@ module train_seq #(
   assign next_lo      = better ? try_code : run_lo;
   assign next_hi      = (better || tied) ? try_code : run_hi;
   assign run_middle   = next_lo + ((next_hi - next_lo) >> 1);
-  assign late_reach   = {1'b0, best_late, 1'b0} + 18'd4;
+  assign late_reach   = {2'b0, best_late} + {3'b0, best_late[15:1]} + 18'd4;
   assign next_rise_late = better ? 1'b0
                         : (run_open && !tied) ? {2'b0, late_errors} > late_reach
                         : rise_late;
@@ -419,7 +419,7 @@ module train_seq #(
             // after it start once they pass that, so the codes of least summed errors
             // hold the edges between the two points and their middle is kept.
             // Undelayed edges that cross right at the late end leave a noisy floor
-            // there, so a sum up to twice the least and 4 errors counts as a tie.
+            // there, so a sum within half and 4 errors of the least counts as a tie.
             // A floor of a quarter of the sum at code 0 marks that case, and the
             // code kept is where the tap's edges reach the late end: the run's last
             // code when the run ends on a rise there, else the code before the run.

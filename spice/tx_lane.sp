@@ -18,9 +18,16 @@ Xin7 ph7 sp7 vdd_clk vss tx_clkin
 
 * DATA-PATH SPINES
 * The serialiser takes ph0 and ph4 through receivers of its own, so the eight mux spines carry equal
-* loads and the phase selects stay 15.6 ps apart, which training's two-step centring relies on.
+* loads, and every other phase input carries a dummy receiver, so the phase sources are loaded
+* equally too. The phase selects then stay 15.6 ps apart, which training's two-step centring relies on.
 Xind0 ph0 sd0 vdd_clk vss tx_clkin
 Xind4 ph4 sd4 vdd_clk vss tx_clkin
+Xdummy1 ph1 sd1 vdd_clk vss tx_clkin
+Xdummy2 ph2 sd2 vdd_clk vss tx_clkin
+Xdummy3 ph3 sd3 vdd_clk vss tx_clkin
+Xdummy5 ph5 sd5 vdd_clk vss tx_clkin
+Xdummy6 ph6 sd6 vdd_clk vss tx_clkin
+Xdummy7 ph7 sd7 vdd_clk vss tx_clkin
 
 * HALF-WORD LAUNCH
 Xlaunch hw_next7 hw_next6 hw_next5 hw_next4 hw_next3 hw_next2 hw_next1 hw_next0 ck2q

@@ -87,6 +87,17 @@ def test_each_failed_check_counts_once():
     assert outcome.failed_lines == ["check cal_offset zpu FAIL (zpu 40, ideal 32)"]
 
 
+def test_listed_miss_is_kept_apart_from_the_failures():
+    text = ("check emphasis_pick tap1_within_resolution pass (pe1 9)\n"
+            "listed emphasis_pick tap1_nearest_code MISS (pe1 9, nearest 8)\n"
+            "listed emphasis_pick tap1_nearest_code pass (pe1 8, nearest 8)\n"
+            "listed cal_offset zpu MISS (another case)\n"
+            "case emphasis_pick checks 1 failed 0\n")
+    outcome = logic.score_output("p", "emphasis_pick", text, 0)
+    assert (outcome.checks, outcome.failures, outcome.problem) == (1, 0, None)
+    assert outcome.listed_misses == ["listed emphasis_pick tap1_nearest_code MISS (pe1 9, nearest 8)"]
+
+
 @pytest.mark.parametrize("text, returncode, failures", [
     (PASSED, -11, 1),                                          # crash after a full case
     (FAILED, None, 2),                                         # time-out

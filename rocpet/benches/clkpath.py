@@ -26,9 +26,10 @@ LEG_GATES = ["gpb", "gp5", "gp4", "gp3", "gp2", "gp1", "gp0", "gnb", "gn5", "gn4
 
 
 # LANE LOADS ON THE CK AND CKB SPINES
-# In the lane, sp0 (ck) and sp4 (ckb) feed tx_pe and the mux, and sp0 also the first divider. The benches
-# hang copies of those input stages on the spines, with the real div2 on ck. tx_pe's dynamic clock gates
-# are lumped into one MOS capacitor of each polarity, as ser2_pe itself balances ckb against ck.
+# In the lane, ph0 and ph4 reach the serialiser through receivers of their own, whose spines (ck and ckb)
+# feed tx_pe and, on ck, the first divider. The benches hang copies of those input stages on the spines,
+# with the real div2 on ck. tx_pe's dynamic clock gates are lumped into one MOS capacitor of each
+# polarity, as ser2_pe itself balances ckb against ck.
 def _device(name, drain, gate, source, polarity, fins):
     kind, bulk = ("nmos_lvt", "0") if polarity == "n" else ("pmos_lvt", "vdd_load")
     return (f"N{name} {drain} {gate} {source} {bulk} {kind} l=20n nfin={fins} "
@@ -139,9 +140,12 @@ def _deck(rows, vdd):
     gates = " ".join(f"{leg}_load" for leg in LEG_GATES)
     deck += f"Xpre ckd {reset} {reset} {gates} vdd 0 tx_predrv\n"
 
-    # lane loads on the ck and ckb spines, after the blocks so that these keep their threshold draws
-    deck += spine_load("lane_ck", "ph0", "ck", mux=False) + tx_pe_load("lane_ck", "ph0", "ck")
-    deck += spine_load("lane_ckb", "ph4", "ckb", mux=False) + tx_pe_load("lane_ckb", "ph4", "ckb")
+    # serialiser receivers on ph0 and ph4 with their lane loads, and the dummy receivers on the other
+    # phases, after the blocks so that these keep their threshold draws; the mux spines carry nothing
+    # else, as in the lane
+    deck += "".join(f"Xrxd{phase} pad{phase} sd{phase} vdd 0 tx_clkin\n" for phase in range(PHASES))
+    deck += spine_load("lane_ck", "sd0", "ck", mux=False) + tx_pe_load("lane_ck", "sd0", "ck")
+    deck += spine_load("lane_ckb", "sd4", "ckb", mux=False) + tx_pe_load("lane_ckb", "sd4", "ckb")
 
     stop = len(rows) * window
     deck += (".control\n"

@@ -25,6 +25,7 @@ SLICER_APERTURE = 3e-12    # slicer sampling instant after the rck crossing, onl
 SETTLE = 2e-9              # coupling networks, dividers and the first words
 FLUSH = 0.6e-9             # bits of the first amplitude still in the deserialiser after the switch
 PREVIEW_STOP = 2e-9
+SHORT_PREVIEW_STOP = 1.5e-9    # the edges it reads after 0.75 ns still hold within the 2 ps wander check
 LEAD_BITS = 32             # bits sent before SETTLE
 SEGMENT_BITS = (72, 72)        # bits sent at each amplitude in the long run
 SHORT_SEGMENT_BITS = (32, 44)  # the last 12 bits of a run are still in the deserialiser when it stops
@@ -120,11 +121,11 @@ def simulate(name, text):
 
 # CLOCK PREVIEW
 
-def clock_preview(vdd, name, trim):
+def clock_preview(vdd, name, trim, stop=PREVIEW_STOP):
     """Phase of the rck rising edges after CLOCK_START, and the pad clock's mean duty error."""
-    waves = simulate(name, deck("des clock preview", PREVIEW_STOP, f"{vdd / 2:.5f}", vdd, trim))
+    waves = simulate(name, deck("des clock preview", stop, f"{vdd / 2:.5f}", vdd, trim))
     t = waves["time"]
-    start = PREVIEW_STOP / 2
+    start = stop / 2
     rises = _edges(t, waves["v(rck)"], vdd, start, 1)
     if rises.size < 4:
         raise BenchError("rck does not toggle in the clock preview")
@@ -134,16 +135,16 @@ def clock_preview(vdd, name, trim):
     return float(np.median(phases)), float(np.mean(pad_duty_errors(waves, start)))
 
 
-def source_trim(vdd):
+def source_trim(vdd, stop=PREVIEW_STOP):
     """Source pulse shortening that gives the pad clock a 50 % duty cycle at its mean.
 
     The kit buffers pull up and down with different strengths, and the mean level moves with
     the duty cycle, so a shorter pulse corrects only about half its own length. Two preview
     runs with the data line idle fix the slope.
     """
-    _, first = clock_preview(vdd, "des_clock0", 0.0)
+    _, first = clock_preview(vdd, "des_clock0", 0.0, stop)
     trial = 2 * first + np.copysign(2e-12, first)
-    phase, second = clock_preview(vdd, "des_clock1", trial)
+    phase, second = clock_preview(vdd, "des_clock1", trial, stop)
     if abs(first - second) < 0.1e-12:
         raise BenchError("the pad duty cycle does not follow the source pulse width")
     return phase, trial * first / (first - second)
@@ -275,8 +276,9 @@ def sweeps_requested():
 def main():
     corner = spice.corner()
     vdd = corner.vdd
-    segments = SEGMENT_BITS if sweeps_requested() else SHORT_SEGMENT_BITS
-    phase, trim = source_trim(vdd)
+    sweeps = sweeps_requested()
+    segments = SEGMENT_BITS if sweeps else SHORT_SEGMENT_BITS
+    phase, trim = source_trim(vdd, PREVIEW_STOP if sweeps else SHORT_PREVIEW_STOP)
     print(f"rck_phase_ps = {phase * 1e12:.2f}")
     print(f"clock_source_trim_ps = {trim * 1e12:.2f}")
 

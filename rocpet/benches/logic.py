@@ -28,6 +28,7 @@ CASE_NAMES = ("cal_offset", "rref_open", "eye_positions", "emphasis_pick") + SIN
 
 CHECK_LINE = re.compile(r"^check (\S+) (\S+) (pass|FAIL)\b(.*)$")
 SUMMARY_LINE = re.compile(r"^case (\S+) checks (\d+) failed (\d+)\s*$")
+LISTED_LINE = re.compile(r"^listed (\S+) (\S+) (pass|MISS)\b(.*)$")
 RESET_LINE = re.compile(r"^\s*reset_unknowns\s*=\s*(\d+)\s*$")
 
 
@@ -124,6 +125,7 @@ class Outcome:
     checks: int = 0
     failures: int = 0
     failed_lines: list = field(default_factory=list)
+    listed_misses: list = field(default_factory=list)
     problem: str | None = None
 
 
@@ -138,6 +140,11 @@ def score_output(label, case, text, returncode):
             if check.group(3) == "FAIL":
                 outcome.failures += 1
                 outcome.failed_lines.append(line.strip())
+            continue
+        listed = LISTED_LINE.match(line)
+        if listed and listed.group(1) == case:
+            if listed.group(3) == "MISS":
+                outcome.listed_misses.append(line.strip())
             continue
         summary = SUMMARY_LINE.match(line)
         if summary:
@@ -294,7 +301,11 @@ def main(argv=None):
               f"{sum(o.failures for o in mine)} failed")
 
 
+    for outcome in outcomes:
+        for line in outcome.listed_misses:
+            print(f"listed miss: {outcome.label}: {line}")
     print(f"failures = {sum(outcome.failures for outcome in outcomes)}")
+    print(f"listed_misses = {sum(len(outcome.listed_misses) for outcome in outcomes)}")
     print(f"rref_open_timeout = {open_reference_timeout(outcomes)}")
     print(f"cases_run = {len({outcome.case for outcome in outcomes})}")
     print(f"points_run = {len(outcomes)}")

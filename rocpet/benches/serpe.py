@@ -148,7 +148,7 @@ def deck(name, bits, blocks, vdd, max_step=MAX_STEP):
 
     # LANE LOADS ON CK AND CKB
     # They follow tx_pe in the deck, so its devices keep the threshold draws of the bench without them.
-    lines.append(clkpath.spine_load("ck", "ck", "ck") + clkpath.spine_load("ckb", "ckb", "ckb"))
+    lines.append(clkpath.spine_load("ck", "ck", "ck", mux=False) + clkpath.spine_load("ckb", "ckb", "ckb", mux=False))
 
     # The run starts from zero on every node instead of an operating point, which the MOS capacitors
     # with tied source and drain leave near-singular. The preamble bits cover the power-up.

@@ -154,13 +154,22 @@ def receiver_loads():
             "Xdiv2 rck4 rck2 rck2b vdd_rx 0 div2\n")
 
 
-def clock_delay_deck(vdd):
-    """Bench phases to RCK at select 0 and fine 0, through the forwarded-clock line."""
+def clock_delay_deck(vdd, power_up=False, name="clock_delay"):
+    """Bench phases to RCK at select 0 and fine 0, through the forwarded-clock line.
+
+    With POWER_UP the deck starts from zero with its supplies ramped, as the lane does, instead
+    of from an operating point.
+    """
     stop = (CLOCK_PERIODS + 1) * PERIOD
-    deck = spice.deck_head("forwarded clock delay", [CHANNEL_NETLIST]) + SOLVER_OPTIONS + SOURCE_STEPPING
-    deck += ("Vclk vdd_clk 0 {vdd}\n"
-             "Vrx vdd_rx 0 {vdd}\n"
-             "Vbench vbench 0 {vdd}\n")
+    deck = spice.deck_head("forwarded clock delay", [CHANNEL_NETLIST]) + SOLVER_OPTIONS
+    if power_up:
+        deck += "".join(f"V{name} {supply} 0 pwl(0 0 {RAMP:.3e} {{vdd}})\n"
+                        for name, supply in (("clk", "vdd_clk"), ("rx", "vdd_rx"), ("bench", "vbench")))
+    else:
+        deck += SOURCE_STEPPING
+        deck += ("Vclk vdd_clk 0 {vdd}\n"
+                 "Vrx vdd_rx 0 {vdd}\n"
+                 "Vbench vbench 0 {vdd}\n")
 
     # BENCH PHASES
     for phase in range(PHASES):
@@ -174,10 +183,10 @@ def clock_delay_deck(vdd):
 
     # DATA-PATH SPINES
     # In the lane ph0 and ph4 also feed the serialiser's own receivers, whose spines clock the
-    # transmit dividers and the emphasis clocks. The emphasis blocks are stood in for by copies of
+    # transmit dividers and the emphasis clocks, and every other phase a dummy receiver. The emphasis blocks are stood in for by copies of
     # their spine inputs, because the MOS capacitors of pe_delay and pe_capbank cost the operating
     # point minutes of source stepping.
-    deck += "Xclkin_d0 ph0 sd0 vdd_clk 0 tx_clkin\nXclkin_d4 ph4 sd4 vdd_clk 0 tx_clkin\n"
+    deck += "".join(f"Xclkin_d{phase} ph{phase} sd{phase} vdd_clk 0 tx_clkin\n" for phase in range(PHASES))
     deck += "Xspine_div sd0 ck4 ck4b vdd_clk 0 div2\n"
     deck += clkpath.tx_pe_load("load_ck", "sd0", "ck", "vdd_clk")
     deck += clkpath.tx_pe_load("load_ckb", "sd4", "ckb", "vdd_clk")
@@ -198,9 +207,12 @@ def clock_delay_deck(vdd):
     # The slicers see a data pad held about 30 mV above vref, so their decisions resolve at once.
     deck += "Rload_data vbench pad_d 500\n"
     deck += receiver_loads()
+    if power_up:
+        deck += ".ic " + " ".join(f"v({node})={{vdd/2}}" for node in
+                                  ("vref", "vref_ck", "xclkbuf.x1", "xclkbuf.a1", "xclkbuf.x2", "xclkbuf.a")) + "\n"
     deck += (".control\n"
-             f"tran 0.5p {stop:.5e} 0 1p\n"
-             "write clock_delay.raw v(ph0) v(ckd) v(near_ck) v(far_ck) v(rck)\n"
+             f"tran 0.5p {stop:.5e} 0 1p{' uic' if power_up else ''}\n"
+             f"write {name}.raw v(ph0) v(ckd) v(near_ck) v(far_ck) v(rck)\n"
              ".endc\n.end\n")
     return deck
 
@@ -408,7 +420,15 @@ def clock_delay():
     RX pad and to RCK. Each pad is timed where it crosses its mean level.
     """
     corner = spice.corner()
-    run = spice.run("clock_delay", clock_delay_deck(corner.vdd))
+
+    # The deck's MOS-capacitor loads and the clock buffer's self-biased stages leave its operating
+    # point near-singular, and it failed at tt, ss and ff for some orders of the threshold draws,
+    # so a failed run is repeated once from power-up.
+    try:
+        run = spice.run("clock_delay", clock_delay_deck(corner.vdd))
+    except spice.SimulationError as error:
+        print(f"note: clock_delay repeated from power-up after: {error}", file=sys.stderr)
+        run = spice.run("clock_delay_power_up", clock_delay_deck(corner.vdd, power_up=True, name="clock_delay_power_up"))
     waves = spice.read_raw(run.raw)
     t = waves["time"]
     settled = CLOCK_SKIP * PERIOD

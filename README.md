@@ -2,23 +2,24 @@
 
 ROCPET is a 16 Gb/s single-ended transmit and receive slice for chiplets on a silicon interposer, pre-layout on the ASAP7 predictive FinFET kit at 0.7 V ±5% and 0 to 105 °C. The transmitter serialises a 16-bit word at 1 GHz through an RTL 16:8 stage, a transistor 8:4 and 4:2 serialiser of five-latch cells and a half-rate 2:1 serialiser with phase emphasis, and drives the pad through a segmented source-series-terminated driver. An 8 GHz clock is forwarded beside the data on its own line. The receiver terminates the line with 100 ohm to each rail, buffers the forwarded clock, samples with two half-rate StrongARM slicers against the decoupled termination midpoint and deserialises to 8 bits.
 
-This is the first lane: every block of the data path is a hand-written transistor subcircuit, and PRBS7 with two aggressors crosses pads and channel in ngspice. The calibration replica and comparator, the logic (registers, PRBS, impedance calibration, training sequencer), the real-number model, the C training code, the flow and the faults are not built yet; signoff/pending lists each of them.
+Every block of the data path is a hand-written transistor subcircuit, and PRBS7 with two aggressors crosses pads and channel in ngspice. The calibration replica and comparator are transistor blocks too. The logic (rtl/) holds the APB-style registers, the PRBS7 generator and checker, the impedance calibration, the training sequencer and the 16:8 and 8:16 stages. A real-number model in SystemVerilog (model/) stands in for the blocks and the channel, with parameters from block runs at each corner, and C training code (sw/) drives the registers over it. Verilator builds the three into one program. The lane on trained codes, the slicer offset bench, the flow, the faults and the datasheet are not built yet; signoff/pending lists each of them.
 
 ## Block diagram
 
 ```
             TX (vdd_tx, vdd_clk)                                   RX (vdd_rx)
- hw[7:0] --> 8:4 --> 4:2 --> 2:1 with phase --> pre-driver --> SST --pad==[ 2 mm ]==pad--+-- rx_term (100/100 ohm, vref)
- (ck2q)      ser2_5latch     emphasis           tx_predrv      driver     coupled         |
-                             (ser2_pe,          (zpu, zpd)     tx_driver  RLGC line       +--> slicer (RCK)  --> srlatch --> des_1to2 --+
-                              pe_detect,                                  with two        |                                            +--> des_2to4 --> rd[7:0]
-                              pe_delay,                                   aggressors      +--> slicer (RCKB) --> srlatch --> des_1to2 --+
-                              pe_capbank)                                                             ^                       (rck4q)
+ word[15:0] --> ser16to8 --> hw_launch --> 8:4 --> 4:2 --> 2:1 with phase --> pre-driver --> SST --pad==[ 2 mm ]==pad--+-- rx_term (100/100 ohm, vref)
+ (ck1, RTL)     (ck2q, RTL)  (ck2q)        ser2_5latch     emphasis           tx_predrv      driver     coupled         |
+                hw_next[7:0] hw[7:0]                       (ser2_pe,          (zpu, zpd)     tx_driver  RLGC line       +--> slicer (RCK)  --> srlatch --> des_1to2 --+
+                                                            pe_detect,                                  with two        |                                            +--> des_2to4 --> rd[7:0] --> des8to16 (RTL)
+                                                            pe_delay,                                   aggressors      +--> slicer (RCKB) --> srlatch --> des_1to2 --+
+                                                            pe_capbank)                                                             ^                       (rck4q)
  bench phases --> tx_clkin x8 --> clk_phmux --> clk_finedly --> pre-driver --> SST ==[ clock line ]==> rx_clkbuf --> RCK, RCKB
-                  div2, ck_retime (ck2, ck2q, ck4)  (phsel)     (fine)
+             \--> tx_clkin (ph0, ph4) --> div2, ck_retime (ck2, ck2q, ck4, ck1)
+ rzq (200 ohm) --> zq_replica --> zq_comp --> zq_cal (RTL) --> zpu, zpd        rocpet_regs (APB), prbs7, train_seq (RTL)
 ```
 
-The leaf blocks are in spice/, one subcircuit a file with the reason for each size beside the device; doc/blocks.md gives their ports and the netlist rules. The levels tx_pe, tx_ser, tx_lane, rx_lane and rocpet_lane are in spice/ too. The channel is a bench model in bench/channel.sp.
+The leaf blocks are in spice/, one subcircuit a file with the reason for each size beside the device; doc/blocks.md gives their ports and the netlist rules. The levels tx_pe, tx_ser, tx_lane, rx_lane and rocpet_lane are in spice/ too. The channel is a bench model in bench/channel.sp. doc/registers.md gives the logic's ports and register map, and doc/model.md the model's equations and parameter file.
 
 ## Results
 

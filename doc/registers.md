@@ -143,19 +143,29 @@ TRAIN_START runs the calibration first when CAL_DONE is clear. If that calibrati
 
 ### Emphasis search
 
-A tap's edges arrive early on the lossy line, and each code of the tap delays them. Errors at the band's late end stop once the tap's edges pass it, and errors at the clean point after it start once they pass that point, so the codes whose summed errors are least place the tap's edges between the two points, and the middle of that run of codes is kept. The run spans one fine step of tap shift, so its middle lies within half a fine step of the shift that lines the tap's edges up with the others.
+A tap's edges arrive early on the lossy line, and each code of the tap delays them. Errors at the band's late end stop once the tap's edges pass it, and errors at the clean point after it start once they pass that point, so the codes whose summed errors are least place the tap's edges between the two points, and the middle of that run of codes is kept. The run spans one fine step of tap shift, so its middle lies within half a fine step and one tap code of the shift that lines the tap's edges up with the others.
 
-- The run is the first one at the least sum. A sum of up to twice the least plus 4 errors counts as a tie, and a sum whose double plus 4 is still below the least starts a new run. The middle is rounded down.
-- When the undelayed edges cross right at the late end, they leave a floor of errors there that no code removes. A least sum of at least a quarter of the sum at code 0 marks this case. The tap's edges then line up where they reach the late end, so the code kept is the run's last code when the run ends on a rise at the late end (above twice its count in the run plus 4 errors), and otherwise the code before the run.
+- The run is the first one at the least sum. A sum within half and 4 errors of the least counts as a tie, and a sum that is lower than the least by more than half of itself and 4 errors starts a new run. The middle is rounded down.
+- When the undelayed edges cross right at the late end, they leave a floor of errors there that no code removes. A least sum of at least a quarter of the sum at code 0 marks this case. The tap's edges then line up where they reach the late end, so the code kept is the run's last code when the run ends on a rise at the late end (more than half and 4 errors above its count in the run), and otherwise the code before the run.
 - When the first scan's band reaches fine 7, there is no clean point after it. The late end is then counted twice, and the first code of the run is kept, which lies up to one fine step short.
 - After a widened scan, all edges at codes 0 lie between the band's first point and the clean point before it. The band's first point is then both points of the search, and the middle of the run from code 0 is kept.
 - A run that reaches the tap's highest code is cut short, and the shift kept may then be up to one fine step short of the true one.
 
-The search takes two points a code, 64 points in all, as the plan's search at both ends of the band did. Tap 2 and tap 3 are searched the same way once tap 1 is set, and a tap whose edges are already lined up keeps a run from code 0, whose middle lies within half a fine step of 0.
+The search takes two points a code, 64 points in all, the same as a search at both ends of the band. Tap 2 and tap 3 are searched the same way once tap 1 is set, and a tap whose edges are already lined up keeps a run from code 0, whose middle lies within half a fine step of 0.
+
+We checked the search and the centring on the real-number model (model, not transistors) with the train bench's parameter files at tt, ss and ff, each copied with select_ps set to equal steps of 15.625 ps. The emphasis_pick case ran at known tap-1 shifts of 0 to 6 ps in 1-ps steps, each at clock shifts of 0, 2, 5, 9 and 13 times 3.90625 ps (35 runs a corner), and the eye_positions case at the 16 clock shifts k × 3.90625 ps, k = 0 to 15.
+
+| Corner | Fine step | Largest tap-1 error, ps (codes from the nearest) | Largest centring error, ps | Link-up at the 16 shifts |
+|---|---|---|---|---|
+| tt | 3.47 ps | 1.12 (2) | 1.73 | 23.6 to 39.2 µs |
+| ss | 4.98 ps | 1.48 (3) | 3.08 | 23.6 to 28.0 µs |
+| ff | 2.52 ps | 0.55 (1) | 1.16 | 23.8 to 57.4 µs |
+
+Every pick lay within half a fine step of the known shift and every sampling point within one fine step of the model's eye centre. The runs above 50 µs are the ones in which both fallbacks of the phase scan ran. With the select_ps tables as the train bench wrote them, whose steps are uneven, the eye_positions case missed one fine step at 1 of 16 shifts at tt, 4 at ss and 5 at ff, which the logic does not correct.
 
 ### Timing
 
-Each point changes its codes, then asks the receive side for a count. The receive side skips DWELL.SETTLE words (or one more, depending on where the word enable falls) and counts over exactly DWELL.WORDS words (eight words at the alignment step), then hands back the sum. The request and the answer are toggles synchronised by two flops, and a code changes only while no count is running. A point takes DWELL.SETTLE + DWELL.WORDS words plus about 6 ns of handshake, about 278 ns at the reset values. When the band is at least one fine step wide, one of the first five scans holds it, because the fine range exceeds one phase step plus the band's width. Training then takes 8 to 40 points of phase scan, 64 points of emphasis search, 8 points of re-centring and at most 16 short alignment points, so TRAIN_START from reset links up in about 23 to 35 µs by count of cycles when a scan of the first five phases holds the band, and within about 60 µs when both fallbacks run. The unit bench of the logic (`make rtl-test`, Icarus, with a behavioural link in place of the model) linked up in 23.6 to 30.3 µs at five eye positions. The real-number model with the tt parameter file (`build/rocpet_model --params model/params/tt.txt`, model, not transistors) linked up in 23.8 µs, and in 23.6 to 39.2 µs at 16 clock shifts across one UI (its eye_positions case).
+Each point changes its codes, then asks the receive side for a count. The receive side skips DWELL.SETTLE words (or one more, depending on where the word enable falls) and counts over exactly DWELL.WORDS words (eight words at the alignment step), then hands back the sum. The request and the answer are toggles synchronised by two flops, and a code changes only while no count is running. A point takes DWELL.SETTLE + DWELL.WORDS words plus about 6 ns of handshake, about 278 ns at the reset values. When the band is at least one fine step wide, one of the first five scans holds it, because the fine range exceeds one phase step plus the band's width. Training then takes 8 to 40 points of phase scan, 64 points of emphasis search, 8 points of re-centring and at most 16 short alignment points, so TRAIN_START from reset links up in about 23 to 35 µs by count of cycles when a scan of the first five phases holds the band, and within about 60 µs when both fallbacks run. The unit bench of the logic (`make rtl-test`, Icarus, with a behavioural link in place of the model) linked up in 23.6 to 30.3 µs at its eye positions. The real-number model (model, not transistors) linked up in 23.8, 25.8 and 26.1 µs with the tt, ss and ff parameter files of the train bench (`build/rocpet_model --params model/params/CORNER.txt`), and in the times of the table below at 16 clock shifts across one UI.
 
 The time-out is TIMEOUT.TRAIN × 256 cycles from TRAIN_START, 153.6 µs at the reset value, and includes the calibration that training starts. It sets TRAIN_TIMEOUT, clears TRAIN_BUSY and returns the training codes and the bit slip to 0. A phase scan that shows no error even at full emphasis, or an alignment that never matches, ends in the time-out.
 
@@ -174,10 +184,12 @@ The time-out is TIMEOUT.TRAIN × 256 cycles from TRAIN_START, 153.6 µs at the r
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make rtl` | Verilator 5 lint with -Wall on every file, no waivers; Yosys with read_slang, `check -assert`, no latch cells before or after `synth` | clean, 3562 generic cells of which 846 flops |
+| `make rtl` | Verilator 5 lint with -Wall on every file, no waivers; Yosys with read_slang, `check -assert`, no latch cells before or after `synth` | clean, 4481 generic cells of which 900 flops |
 | `make reset-test` | tb/reset_test.sv in Icarus: every input driven, reset with all three clocks running, release, then every output bit counted that is x or z, in reset and after release | `reset_unknowns = 0` |
-| `make rtl-test` | tb/rtl_prbs7.sv against the lane bench's PRBS7 bits, and tb/rtl_logic.sv around rocpet_logic with behavioural replicas, comparator and link | 0 failures in both; 3 listed misses in rtl_logic |
+| `make rtl-test` | tb/rtl_prbs7.sv against the lane bench's PRBS7 bits, and tb/rtl_logic.sv around rocpet_logic with behavioural replicas, comparator and link | 0 failures in both; 1 listed miss in rtl_logic |
 
 The reset test was also run once on copies of the logic with one output's reset removed (hw_next in ser16to8, zq_strobe in zq_cal). They printed `reset_unknowns = 8` and `reset_unknowns = 2` and exited with status 1. The copies are not kept.
 
-rtl_logic checks the register map and its errors, calibration at comparator offsets from −3 to +3 codes (±4 sigma of a 0.75-code sigma, each within one code of the ideal), the open reference, training at five eye positions and with a band narrower than the gaps of the whole grid, the training time-out and training with an open reference. Its listed misses are the emphasis check at eye positions where the first scan's band is a single fine point. There both ends of the band are that point, and near the crossing its error count hardly changes with the codes, so the search has little to go on and the bench does not judge its pick.
+rtl_logic checks the register map and its errors, calibration at comparator offsets from −3 to +3 codes (±4 sigma of a 0.75-code sigma, each within one code of the ideal), the open reference, training at seven eye positions and with a band narrower than the gaps of the whole grid, the training time-out and training with an open reference. Its link crosses every edge at a multiple of one UI, less a known early shift for the tap-1 edges (4 ps at five positions, 1.5 and 6 ps at the other two) and less 0.5, 0.72 and 0.77 ps for each code of taps 1 to 3, with 0.1 ps of uniform jitter. Each training checks that the tap-1 shift lands within half a fine step and one code of the known shift, and the shifts of taps 2 and 3 as near 0.
+
+Its listed miss is the emphasis check with the tap-1 edges 6 ps early. There the undelayed edges cross right at the band's late end, whose count swings by more than the tie margin of half from code to code. The run at the least sum then breaks after two codes and the search keeps code 1 (0.5 ps). A wider margin of twice the least keeps this run whole but merges a real drop of a third in the model at ss, where tap 1 then fell to code 0 at a 6 ps shift, so the margin stays at half.

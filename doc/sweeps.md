@@ -10,15 +10,29 @@ Every figure below comes from ngspice on the transistor schematics with the fixe
 |---|---|---|---|
 | handoff | ss, ff | a pattern run of three half-words (0x96, 0x69, 0x96) from the launch flops through tx_ser, tx_pe, pre-driver, driver and pad; one coarse capture sweep of the 8:4 and 4:2 stages, with a kit flop on each of de and do; one coarse 2:1 sweep into tx_pe, whose q drives a copy of the pre-driver's input pair | handoff_setup_84, _42, _21 at ss, handoff_hold_84, _42, _21 at ff, handoff_bit_errors at both |
 | serpe | ss, ff | all 32 five-bit histories on both half-rate paths at code 0 and at full code (140 bits compared), with the lane's loads on ck and ckb | pe_min_gap, pe_runts, pe_bit_errors, pe_run_shift, pe_tap1_code0 |
-| des | ss, ff | 32 bits at 20 mV and 44 at 250 mV after the 2 ns settling time | des_errors_20mv, des_errors_250mv |
+| des | ss, ff | two 1.5 ns clock previews for the source trim, then 32 bits at 20 mV and 44 at 250 mV after the 2 ns settling time (44 and 28 bits compared at ss, 46 and 34 at ff) | des_errors_20mv, des_errors_250mv |
 
-Without its fine sweeps the hand-off deck takes as its limit the coarse point next to the edge of capture on the safe side. Each slack it prints is therefore short of the true one by less than one coarse step (15 ps at 8:4, 7 ps at 4:2, 10 ps at 2:1), and a row met in CI is met by at least that margin.
+Without its fine sweeps the hand-off deck takes as its limit the coarse point next to the edge of capture on the safe side, so each slack comes out short of the fine sweep's by up to one coarse step (15 ps at 8:4, 7 ps at 4:2, 10 ps at 2:1). The arrivals come from the shorter pattern and the stand-in load, which moved one figure the other way by 1.1 ps (8:4 hold at ff, 410.4 ps short against 409.3 ps long).
+
+| Short deck against long sweeps | ss setup 8:4 / 4:2 / 2:1 | ff hold 8:4 / 4:2 / 2:1 |
+|---|---|---|
+| short deck | 37.8 / 43.1 / 59.0 ps | 410.4 / 160.8 / 22.2 ps |
+| long sweeps | 49.1 / 46.9 / 61.0 ps | 409.3 / 163.1 / 26.2 ps |
 
 The serpe rows moved from every corner to ss and ff. The sampling clocks come closest at ss, and the select reset is fastest against the clock at ff, where the runt of the design review's case R7 would appear. The tap rows of the specification are held by the train bench through the tap table below, at every corner.
 
-CPU time of the short decks (`signoff sim signoff/rocpet.toml BENCH --corner C --out build/full4/BENCH_C`, user time of the whole command on the shared machine):
+CPU time of the short decks (`signoff sim signoff/rocpet.toml BENCH --corner C`, user time of the whole command on the shared machine):
 
-CPU_TABLE
+| Bench | ss | ff |
+|---|---|---|
+| handoff | 377 s | 431 s |
+| serpe | 174 s | 202 s |
+| des | 308 s | 344 s |
+| all six runs | | 1836 s (30.6 min) |
+
+These were measured while eight to ten other ngspice runs shared the eight cores, so they carry the slowdown of a busy machine, as CI does. The total sits at the 30 CPU-minute budget of the own block rows, 0.6 min over it.
+
+The short des deck also shortens its two clock previews from 2 ns to 1.5 ns. The source trim they find moved by 0.02 ps at ss and 0.01 ps at ff against the 2 ns previews.
 
 ## Long sweeps
 
@@ -48,18 +62,22 @@ Run: `make sweeps CORNER=C`, which is `ROCPET_SWEEPS=1 signoff sim signoff/rocpe
 | smallest gap between the sampling clocks, runts | serpe | ≥ 0, 0 | 5.101 ps, 0 | 2.881 ps, 0 | 4.664 ps, 0 |
 | falling-edge move with pe2 and pe3 | serpe | | 0.197 ps | 0.364 ps | 0.166 ps |
 | bit errors / bits compared | serpe | 0 | 0 / 466 | 0 / 466 | 0 / 466 |
-| bit errors / bits, 20 mV slicer inputs | des | 0 at ss and ff | DES_TT_20 | 0 / 84 | 0 / 86 |
-| bit errors / bits, 250 mV slicer inputs | des | 0 at ss and ff | DES_TT_250 | 0 / 60 | 0 / 58 |
-| 2:4 capture, even / odd line, from mid-bit, 20 mV | des | | DES_TT_CAP | 29.2 / −34.4 ps | 54.4 / −11.2 ps |
-| slicer clock-to-output at 20 mV | des | resolves in 40 ps at ss | DES_TT_C2Q | 16.9 ps | 10.6 ps |
+| bit errors / bits, 20 mV slicer inputs | des | 0 at ss and ff | 0 / 84 | 0 / 84 | 0 / 86 |
+| bit errors / bits, 250 mV slicer inputs | des | 0 at ss and ff | 0 / 60 | 0 / 60 | 0 / 58 |
+| 2:4 capture point against mid-bit, even / odd line, 20 mV | des | | 44.3 / −20.6 ps | 29.2 / −34.4 ps | 54.4 / −11.2 ps |
+| slicer clock-to-output at 20 mV | des | resolves in 40 ps at ss | 13.4 ps | 16.9 ps | 10.6 ps |
 
-The long hand-off sweeps with tx_pe on de and do give the same slacks within 1.1 ps as the earlier runs with a kit flop on each (48.1 / 46.8 / 61.0 ps setup at ss and 409.6 / 163.2 / 26.2 ps hold at ff), so the stand-in of the short deck is kept there.
+`make sweeps CORNER=ss` exits with status 1, because the serpe row pe_tap1_code0 misses there (below). At tt and ff every bench passed.
+
+The long hand-off sweeps with tx_pe on de and do give the same slacks within 1.0 ps as the first lane's runs with a kit flop on each (48.1 / 46.8 / 61.0 ps setup at ss and 409.6 / 163.2 / 26.2 ps hold at ff), so the stand-in of the short deck is kept there.
 
 With the lane's loads on ck and ckb the tap-1 example edge at code 0 sits 0.715 ps early against an edge after a run at ss, against 0.53 ps without them, and misses its 0.5 ps. The figure follows the threshold draws of the early and late pe_delay copies. A short serpe run at ss with the same loads written ahead of tx_pe in the deck, which gives its devices other draws (`signoff sim signoff/rocpet.toml serpe --corner ss`, before the loads were moved behind tx_pe), printed −1.146 ps: −0.99 to −1.14 ps on the even path and +0.57 to +0.64 ps on the odd path. The code-0 copy of pe_delay therefore matches the late clock only to within its mismatch, which is of the order of the 0.5 ps window at ss.
 
 ## Lane loads on ck and ckb
 
-In the lane, the ck spine (sp0) feeds the first divider, tx_pe and one input of the phase mux, and the ckb spine (sp4) feeds tx_pe and the mux. The serpe decks, which hold tx_pe, add the real div2 on ck and a copy of one mux input branch on each spine. The clock-path deck, which holds the mux, adds the real div2 on ck and copies of tx_pe's input stages on both spines: the input inverters of its two pe_delay copies, of pe_detect and of the ser2_pe gating chain, each with its next gate, and one MOS capacitor of each polarity for the clock gates of ser2_pe's flops and latches. The loads follow every block in the deck, so the blocks keep the threshold draws that they had without them.
+The lane now takes ph0 and ph4 to the serialiser through receivers of their own (sd0 and sd4), so the eight mux spines carry equal loads. sd0 feeds the first divider and tx_pe, and sd4 feeds tx_pe. The serpe decks, which hold tx_pe, add the real div2 on ck. The clock-path deck hangs the two serialiser receivers on the bench phases ph0 and ph4 beside the mux receivers, with the real div2 and copies of tx_pe's input stages on their spines: the input inverters of its two pe_delay copies, of pe_detect and of the ser2_pe gating chain, each with its next gate, and one MOS capacitor of each polarity for the clock gates of ser2_pe's flops and latches. The loads follow every block in the deck, so the blocks keep the threshold draws that they had without them.
+
+Every run recorded in this note was made before that change, with the loads on the mux spines themselves: in the serpe decks a copy of one mux input branch rode on ck and on ckb beside div2, and in the clock-path deck the div2 and the tx_pe copies hung on the mux spines of ph0 and ph4. Of the decks as they stand, only the clock path and the tap table were run again, at ss alone (below).
 
 The copies were checked against the real blocks in a hand deck without threshold draws: each spine behind a kit buffer and tx_clkin, once with only a mux input branch, once with tx_pe held idle and div2, and once with the copies and div2. Delay from the tx_clkin input to the spine, in ps:
 
@@ -91,4 +109,14 @@ The tap tables below were printed by the serpe runs of `make sweeps CORNER=C` (f
 
 At ff the 2 ps run of the tap deck stopped on a singular matrix in the power-up, and the table above comes from its repeat at 1 ps. At ss the deck took 161 s of CPU in a hand run of `serpe.tap_table()` under the corner's header, and at ff, at 1 ps, 262 s.
 
-DELAY_RESULTS
+`signoff sim signoff/rocpet.toml clkpath --corner C`, with the loads on the mux spines of ph0 and ph4 (before the serialiser's own receivers), transistors, schematic. Delays in ps from the bench phase ph0 at the tx_clkin input.
+
+| Figure | ss | ff |
+|---|---|---|
+| select_ps, phsel 0 to 7 | 44.661, 56.524, 71.822, 87.452, 105.56, 119.09, 9.129, 24.9 | 26.54, 39.793, 55.228, 70.899, 88.162, 102.32, 117.64, 8.381 |
+| fine_ps, fine 0 to 7 | 100.55, 105.42, 110.49, 115.59, 120.75, 0.761, 5.661, 10.384 | 59.222, 61.733, 64.262, 66.821, 69.29, 71.85, 74.331, 76.861 |
+| fine_range_ps (≥ 15.6) | 34.83 | 17.64 |
+| phase step, smallest / largest | 11.86 / 19.76 | 13.25 / 18.16 |
+| CPU time of the run | 138 s | 161 s |
+
+These runs had the serialiser's loads on the mux spines of ph0 and ph4, the case L6 of the design review. The phase steps into and out of ph0 and ph4 show them: ph0 arrived about 3.7 ps later than its neighbours at ss and ph4 about 3 ps, the spine delay and the slower edge into the mux together. With the serialiser's own receivers (`signoff sim signoff/rocpet.toml clkpath --corner ss`, 138 s of CPU) the steps are 13.72 to 17.90 ps and fine_range_ps is 34.80 ps. The remaining spread comes from the bench phases ph0 and ph4, whose kit buffers now drive two receivers each, as in the lane deck. select_ps is 41.809, 55.53, 70.821, 86.455, 103.3, 118.09, 8.127, 23.905 ps and fine_ps 97.692, 102.59, 107.64, 112.75, 117.89, 122.9, 2.795, 7.49 ps. A hand run of `serpe.tap_table()` at ss with the new decks took 158 s of CPU and gave tap1_shift_ps 6.239, tap1_step_ps 0.539, monotonic, tap2_shift_ps 6.034, tap3_shift_ps 6.355 and ck_to_q 87.93 / 88.534 ps (even rise / fall) and 86.743 / 87.809 ps (odd). tt and ff were not run with the new decks. Without the loads the steps were 15.04 to 16.45 ps at ss (`signoff sim signoff/rocpet.toml clkpath --corner ss` before this change). The tt corner was not run with the loads.
