@@ -30,6 +30,8 @@ blocks: setup
 	$(SIGNOFF) sim $(CONFIG) des --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) handoff --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) hwlaunch --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) zq --corner $(CORNER)
 
 # LONG SWEEPS
 # Hand-off captures, serialiser histories and deserialiser captures in full, outside CI. Each corner

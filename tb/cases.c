@@ -36,6 +36,18 @@ static const char *current_case;
 static int checks_run;
 static int checks_failed;
 
+static void print_line(const char *kind, const char *name, const char *verdict, const char *format,
+                       va_list arguments)
+{
+    printf("%s %s %s %s", kind, current_case, name, verdict);
+    if (format) {
+        printf(" (");
+        vprintf(format, arguments);
+        printf(")");
+    }
+    printf("\n");
+}
+
 static int check(int passed, const char *name, const char *format, ...)
 {
     va_list arguments;
@@ -43,15 +55,9 @@ static int check(int passed, const char *name, const char *format, ...)
     checks_run++;
     if (!passed)
         checks_failed++;
-    printf("check %s %s %s", current_case, name, passed ? "pass" : "FAIL");
-    if (format) {
-        printf(" (");
-        va_start(arguments, format);
-        vprintf(format, arguments);
-        va_end(arguments);
-        printf(")");
-    }
-    printf("\n");
+    va_start(arguments, format);
+    print_line("check", name, passed ? "pass" : "FAIL", format, arguments);
+    va_end(arguments);
     return passed;
 }
 
@@ -61,15 +67,9 @@ static void listed(int passed, const char *name, const char *format, ...)
 {
     va_list arguments;
 
-    printf("listed %s %s %s", current_case, name, passed ? "pass" : "MISS");
-    if (format) {
-        printf(" (");
-        va_start(arguments, format);
-        vprintf(format, arguments);
-        va_end(arguments);
-        printf(")");
-    }
-    printf("\n");
+    va_start(arguments, format);
+    print_line("listed", name, passed ? "pass" : "MISS", format, arguments);
+    va_end(arguments);
 }
 
 static int read_all(uint32_t value[REG_COUNT])

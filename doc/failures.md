@@ -67,3 +67,4 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 - **Model build time.** The first Verilator build of the model took 282 s and 4.7 MB of C++, because Verilator copies a module function into every call site and unrolls fixed loops. The equations are class methods now, and the build takes about 21 s.
 - **Model start-up.** The program dereferenced a null pointer before reading its parameters, because the model object is built at the first evaluation. The harness evaluates once before loading.
 - **Trace counts.** The first training trace counted each bit against its nominal window, which counted a clean but shifted stream as errors. The trace now takes the best of three alignments, as a locked checker does.
+- **Clock-delay deck operating point.** After the serialiser's receivers moved to spines of their own, the train bench's clock-delay deck failed its operating point at tt for one order of the threshold draws ("singular matrix" at the MOS-capacitor loads, then "timestep too small" at a kit phase buffer), and at ss and ff after the dummy receivers went in ("trouble with node xclkbuf.x2"), with and without gmin stepping (`make params CORNER=ss`). A failed run is now repeated once from power-up, with the supplies ramped and vref and the clock buffer's self-biased nodes started at vdd/2, as the lane does. ss and ff take that path; tt passes on the first run.
