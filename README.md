@@ -44,7 +44,17 @@ PRBS7 with two aggressors through pads and channel, every block in transistors, 
 | codes zpu, zpd, pe1, pe2, pe3, phsel, fine | | 32, 32, 1, 0, 0, 6, 4 |
 | wall time, short run and each segment (ngspice CPU) | | 13.1 min (10.7), 32.1 min (30.9) |
 
-The ss and ff columns of the first lane (one transient of 36 half-words, no hw_launch, codes chosen the same way) were 0 errors in 277 and 276 bits, 0.926 and 0.986 UI, 244.6 and 255.5 mV, 0.872 and 0.841 ns, and the run at ss with doubled wire loads 0 errors in 285 bits (`signoff run` in the previous CI). The lane has not been run at ss or ff with this session's changes outside CI.
+The sign-off of .ci/run on a clean clone (`signoff run signoff/rocpet.toml` at commit a8c141e) ran the lane at every corner, choosing its codes again in each run:
+
+| Figure | tt | ss | ff | ss, wscale 2 |
+|---|---|---|---|---|
+| bit errors / bits compared | 0 / 264 | 0 / 280 | 0 / 266 | 0 / 266 |
+| pad bit errors, missing crossings | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| eye width / height, codes chosen by the bench | 0.955 UI / 249.7 mV | 0.913 UI / 237.3 mV | 0.968 UI / 255.6 mV | 0.902 UI / 237.1 mV |
+| latency | 0.850 ns | 0.867 ns | 0.838 ns | 0.872 ns |
+| energy | 0.581 pJ/bit | 0.497 pJ/bit | 0.703 pJ/bit | 0.518 pJ/bit |
+| codes zpu, zpd, pe1, phsel, fine | 32, 32, 2, 6, 4 | 55, 52, 2, 4, 5 | 17, 18, 2, 3, 5 | 55, 52, 3, 1, 0 |
+| wall time of the run | 48.4 min | 45.4 min | 48.3 min | 45.2 min |
 
 Until the lane runs at trained codes, it chooses its codes itself: the impedance code nearest 50 ohm from a driver sweep, the forwarded-clock phase from the sampling phase of a short run of the lane deck and the clock-path delay table, and the emphasis codes from the data-dependent jitter of that short run and the tap table. The rows eye_width and eye_height ask for trained codes, so the lane prints this eye under other names and both rows stand in signoff/pending. doc/lane_cost.md gives the lane's run structure and cost.
 
@@ -132,7 +142,7 @@ CPU time of one run of each bench, measured with `signoff sim` on a machine shar
 | logic | no corners | 0.6 min | 5 min |
 | driver, clkpath, channel | tt, ss, ff | a few min each | |
 
-The lane dominates, so CI is about an hour on 8 cores, against the aim of 30 minutes (signoff/pending, ci_time).
+The lane dominates. In the run of .ci/run on a clean clone the four lane runs took 45.2 to 48.4 min, the train runs 11.9 to 12.5 min and the whole of .ci/run 3,102 s (51.7 min) on 8 cores, against the aim of 30 minutes (signoff/pending, ci_time).
 
 ## Layout of the repository
 
