@@ -22,6 +22,15 @@ setup: .venv/ready
 lane: setup
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wscale=1
 
+# SPLIT SUPPLIES
+# The transmit and receive dies at opposite ends of the supply range, one lane run each, outside CI.
+.PHONY: split
+SPLIT_OUT = build/split/$(CORNER)
+
+split: setup
+	ROCPET_SUPPLY=tx=0.735,rx=0.665 $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wscale=1 --out $(SPLIT_OUT)/tx_high
+	ROCPET_SUPPLY=tx=0.665,rx=0.735 $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wscale=1 --out $(SPLIT_OUT)/rx_high
+
 # The serpe bench runs its code sweep here, so the emphasis steps print; the other benches run the short decks of CI.
 blocks: setup
 	$(SIGNOFF) sim $(CONFIG) driver --corner $(CORNER)
@@ -32,6 +41,7 @@ blocks: setup
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) hwlaunch --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) zq --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER)
 
 # LONG SWEEPS
 # Hand-off captures, serialiser histories and deserialiser captures in full, outside CI. Each corner
@@ -63,8 +73,29 @@ flow datasheet:
 	@echo "make $@: not built yet; signoff/pending lists what it will sign off"
 	@false
 
+# DOUBLED WIRE LOADS
+# Every bench runs at ss with wscale 1 and 2, one run at a time, each into its own folder. signoff sim's exit
+# status also carries the bench's rows (channel_loss misses off tt), so the table judges each run by the figures
+# that the bench printed. LANE=0 leaves out the two lane runs (about 45 min and 75 CPU-min each).
+# make wireload-table LANE_RUNS="WSCALE1 WSCALE2" prints the table again, with the lane rows from those folders.
+.PHONY: wireload-table
+LANE ?= 1
+LANE_RUNS ?=
+WIRELOAD_OUT := build/wireload
+WIRELOAD_BENCHES := handoff hwlaunch serpe clkpath des train $(if $(filter 0,$(LANE)),,lane)
+WIRELOAD_LANE = $(if $(LANE_RUNS),--lane $(LANE_RUNS),$(if $(filter 0,$(LANE)),--no-lane,--lane $(WIRELOAD_OUT)/lane/spec/lane/ss_wscale_1.0 $(WIRELOAD_OUT)/lane/spec/lane/ss_wscale_2.0))
+
 wireload: setup
-	$(SIGNOFF) sim $(CONFIG) lane --corner ss --at wscale=1,2
+	@mkdir -p $(WIRELOAD_OUT)
+	@for bench in $(WIRELOAD_BENCHES); do \
+	    echo "make wireload: $$bench at ss, wscale 1 and 2, log in $(WIRELOAD_OUT)/$$bench.log"; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner ss --at wscale=1,2 -j 1 --out $(WIRELOAD_OUT)/$$bench \
+	        > $(WIRELOAD_OUT)/$$bench.log 2>&1 || true; \
+	done
+	$(PYTHON) -m rocpet.wireload $(WIRELOAD_OUT) $(WIRELOAD_LANE) --markdown $(WIRELOAD_OUT)/table.md
+
+wireload-table: setup
+	$(PYTHON) -m rocpet.wireload $(WIRELOAD_OUT) $(WIRELOAD_LANE) --markdown $(WIRELOAD_OUT)/table.md
 
 # MODEL PROGRAM
 .PHONY: build

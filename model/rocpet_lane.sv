@@ -46,7 +46,8 @@ package rocpet_lane;
     real rref;
     real vmid_ratio;
     real comp_offset;
-    bit  loaded;
+    bit  loaded;                     // calibration tables read
+    bit  data_loaded;                // data-path tables read too
 
     // OPTIONS
     bit  rref_open;
@@ -83,15 +84,19 @@ package rocpet_lane;
     longint point_bits;
 
     // LOADING
-    function bit load(string path);
+    // For calibration alone only lane, zq_replica and zq_comp are read; the data path then stays off.
+    function bit load(string path, bit calibration_only);
       loaded = 0;
+      data_loaded = 0;
       if (!file.load(path)) return 0;
-      read_parameters();
-      file.refuse_unread();
-      check_parameters();
-      derive();
-      make_prbs();
-      draw_dividers();
+      read_parameters(calibration_only);
+      file.refuse_unread(!calibration_only);
+      check_parameters(calibration_only);
+      if (!calibration_only) begin
+        derive();
+        make_prbs();
+        draw_dividers();
+      end
       newest[LIVE] = -1;
       newest[EYE] = -1;
       half_words = 0;
@@ -99,22 +104,30 @@ package rocpet_lane;
       point_errors = '{0, 0, 0};
       point_bits = 0;
       loaded = file.failure == "";
+      data_loaded = loaded && !calibration_only;
       return loaded;
     endfunction
 
-    function void read_parameters();
+    function void read_parameters(bit calibration_only);
       file.require_table("lane");
-      file.require_table("tx_pe");
-      file.require_table("pad_step");
-      file.require_table("clock_path");
-      file.require_table("slicer");
+      if (!calibration_only) begin
+        file.require_table("tx_pe");
+        file.require_table("pad_step");
+        file.require_table("clock_path");
+        file.require_table("slicer");
+      end
       file.require_table("zq_replica");
       file.require_table("zq_comp");
-      file.require_table("channel");
+      if (!calibration_only) file.require_table("channel");
 
       vdd = file.value("lane", "vdd_v");
       ui = file.value("lane", "ui_ps");
+      if (!calibration_only) read_data_path();
+      read_calibration();
+      if (!calibration_only) void'(file.value("channel", "loss_db_8ghz"));
+    endfunction
 
+    function void read_data_path();
       ck_to_q[0][1] = file.value("tx_pe", "ck_to_q_even_rise_ps");
       ck_to_q[0][0] = file.value("tx_pe", "ck_to_q_even_fall_ps");
       ck_to_q[1][1] = file.value("tx_pe", "ck_to_q_odd_rise_ps");
@@ -141,7 +154,9 @@ package rocpet_lane;
 
       aperture = file.value("slicer", "aperture_ps");
       slicer_offset = file.value("slicer", "offset_mv");
+    endfunction
 
+    function void read_calibration();
       for (int i = 0; i < 3; i++) vnode[i] = file.element("zq_replica", "vnode_v", 3, i);
       for (int code = 0; code < 64; code++)
         for (int i = 0; i < 3; i++) begin
@@ -152,17 +167,18 @@ package rocpet_lane;
       vmid_ratio = file.value("zq_replica", "vmid_ratio");
       comp_offset = file.value("zq_comp", "offset_mv");
       void'(file.value("zq_comp", "sigma_mv"));
-      void'(file.value("channel", "loss_db_8ghz"));
     endfunction
 
     // Values that would make the model meaningless stop it like a garbled number.
-    function void check_parameters();
+    function void check_parameters(bit calibration_only);
       if (file.failure != "") return;
       if (ui < 62.499 || ui > 62.501) file.fail($sformatf("lane.ui_ps is %g, the lane runs at 62.5 ps", ui));
       if (vdd <= 0.0) file.fail("lane.vdd_v must be positive");
-      if (dt <= 0.0) file.fail("pad_step.dt_ps must be positive");
-      if (response[RISE][steps - 1] <= 0.0 || response[FALL][steps - 1] <= 0.0)
-        file.fail("pad_step.rise_mv and fall_mv must settle to a positive swing");
+      if (!calibration_only) begin
+        if (dt <= 0.0) file.fail("pad_step.dt_ps must be positive");
+        if (response[RISE][steps - 1] <= 0.0 || response[FALL][steps - 1] <= 0.0)
+          file.fail("pad_step.rise_mv and fall_mv must settle to a positive swing");
+      end
       if (!(vnode[0] < vnode[1] && vnode[1] < vnode[2])) file.fail("zq_replica.vnode_v must rise");
       if (rref <= 0.0) file.fail("zq_replica.rref_ohm must be positive");
       if (vmid_ratio <= 0.0 || vmid_ratio >= 1.0) file.fail("zq_replica.vmid_ratio must lie between 0 and 1");

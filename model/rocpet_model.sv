@@ -33,7 +33,7 @@ module rocpet_model (
   // HALF-WORDS
   // hw_launch takes hw_next on ck2q; des_2to4 hands the decisions over on rck2, rotated by the divider state.
   always @(posedge ck2q)
-    if (lane.loaded) begin
+    if (lane.data_loaded) begin
       take_codes();
       decided <= {lane.next_half_word(hw_next), decided[15:8]};
     end
@@ -70,8 +70,8 @@ module rocpet_model (
   export "DPI-C" function sv_rotation;
   export "DPI-C" function sv_close_point;
 
-  function automatic int sv_load(string path);
-    return lane.load(path) ? 0 : 1;
+  function automatic int sv_load(string path, int calibration_only);
+    return lane.load(path, calibration_only != 0) ? 0 : 1;
   endfunction
 
   function automatic string sv_failure();
@@ -135,6 +135,7 @@ module rocpet_model (
   endfunction
 
   function automatic int sv_write_eye(string path);
+    if (!lane.data_loaded) return 1;
     take_codes();
     return lane.write_eye(path) ? 0 : 1;
   endfunction

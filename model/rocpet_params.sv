@@ -223,16 +223,24 @@ package rocpet_params;
       return first[name];
     endfunction
 
-    // A table or key that the model never read is a misspelling or a file of another layout.
-    function void refuse_unread();
+    function string block_of(string name);
+      for (int i = 0; i < name.len(); i++)
+        if (name.getc(i) == ".") return i == 0 ? "" : name.substr(0, i - 1);
+      return name;
+    endfunction
+
+    // A table or key that the model never read is a misspelling or a file of another layout. With every_table
+    // clear, only the keys of the tables that were read are checked, and the other tables are left alone.
+    function void refuse_unread(bit every_table);
       if (failure != "") return;
-      foreach (blocks[block])
-        if (!used.exists(block)) begin
-          fail({"the parameter file has an unknown table ", block});
-          return;
-        end
+      if (every_table)
+        foreach (blocks[block])
+          if (!used.exists(block)) begin
+            fail({"the parameter file has an unknown table ", block});
+            return;
+          end
       foreach (first[name])
-        if (!used.exists(name)) begin
+        if (!used.exists(name) && used.exists(block_of(name))) begin
           fail({"the parameter file has an unknown key ", name});
           return;
         end

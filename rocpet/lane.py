@@ -5,13 +5,15 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
-from rocpet import eyeplot, lanecalc, measure, spice
+from rocpet import eyeplot, lanecalc, margin, measure, params, spice
+from rocpet.benches import train
 
 UI = 62.5e-12
 HALF_WORD = 8
@@ -25,7 +27,15 @@ LATENCY_BOUND = 1.6e-9                # words read before this much after the fi
 LAUNCH_TOLERANCE = 5e-12              # ck2q edges against their grid
 AGGRESSOR_OFFSETS = (42, 85)          # PRBS7 offsets of the two aggressors
 MAX_STEP = 1e-12                      # transient time step limit of the lane decks
-SHORT_WORDS = 4                       # half-words of the short run
+SHORT_WORDS = 4                       # half-words of the 32-bit run
+SHORT_TAIL = 1.0e-9                   # after the last launch of the 32-bit run, enough for its bits to reach the RX pad
+BLOCK_WORKERS = 3                     # block decks run at once beside the lane decks
+CALIBRATION_TABLES = ("lane", "zq_replica", "zq_comp")
+EDGE_ALIGN = 24                       # largest shift between pad bits and those sent, for the edge tables
+# Edge tables start this long after the first launch. ck2q launches the first half-word at every edge
+# before it too, so a window that began earlier would hold copies of it that the alignment can't place.
+EDGE_WINDOW = 1.0e-9
+EDGE_HISTORY = 5                      # edges of the first bits follow the power-up state, not the pattern
 SEGMENTS = 2                          # full-run segments, run side by side
 PROGRESS_SECONDS = 120                # interval of progress lines on stderr
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,7 +170,7 @@ SAVED += ["i(vtx)", "i(vclk)", "i(vrx)", "i(vagg)"]
 
 
 def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges, stop, vdd, netlist, behavioural,
-              phase_skew):
+              phase_skew, supplies=None):
     levels = [ROOT / p for p in LEVELS if Path(p).stem not in behavioural]
     lines = [spice.deck_head(f"ROCPET lane, {name}", levels, netlist).rstrip("\n")]
 
@@ -168,7 +178,8 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
     # nodes has no operating point that ngspice can find reliably.
     lines.append("* SUPPLIES")
     for domain in ["tx", "clk", "rx", "agg", "bench"]:
-        lines.append(f"V{domain} vdd_{domain} 0 pwl(0 0 {RAMP * 1e12:.0f}p {{vdd}})")
+        level = f"{supplies[domain]:.4f}" if supplies and domain in supplies else "{vdd}"
+        lines.append(f"V{domain} vdd_{domain} 0 pwl(0 0 {RAMP * 1e12:.0f}p {level})")
 
     lines.append("* BENCH PHASES")
     for k in range(8):
@@ -363,27 +374,6 @@ def pad_grid(t, difference, start):
     return centre - UI / 2, crossings
 
 
-# BLOCK RUNS AT THE CORNER
-
-def impedance_codes(directory):
-    from rocpet.benches import driver
-    return driver.calibrated_codes(driver.impedance_table(directory))
-
-
-def clock_delays(directory):
-    """Delay added by each phase select and by each fine code, over select 0 and code 0."""
-    from rocpet.benches import clkpath
-    table = clkpath.delay_table(directory)
-    selects = np.array(table["select_ps"]) * 1e-12
-    fines = np.array(table["fine_ps"]) * 1e-12
-    return np.mod(selects - selects[0], 2 * UI), fines - fines[0]
-
-
-def emphasis_shifts(directory):
-    from rocpet.benches import serpe
-    return serpe.lane_shifts(directory)
-
-
 # LANE
 
 def prbs_words(count, offset=0):
@@ -392,63 +382,170 @@ def prbs_words(count, offset=0):
 
 
 def lane_job(step, name, codes, words, change_times, stop, vdd, netlist, aggressor_edges, behavioural, phase_skew,
-             offset=0):
+             offset=0, supplies=None):
     """A lane deck whose victim and aggressors start OFFSET bits into their PRBS7 patterns."""
     count = len(words) * HALF_WORD + 64
     aggressor_bits = [measure.prbs7(count + offset + start)[offset + start:] for start in AGGRESSOR_OFFSETS]
     deck = lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
-                     stop, vdd, netlist, behavioural, phase_skew)
+                     stop, vdd, netlist, behavioural, phase_skew, supplies)
     return Job(step, name, deck, spice.workdir() / name, stop)
+
+
+def supply_levels(text, vdd):
+    """Split supplies from 'tx=V,rx=V'; vdd_clk follows vdd_tx on the transmit die."""
+    if not text:
+        return None
+    levels = {}
+    for item in text.split(","):
+        name, _, value = item.partition("=")
+        try:
+            level = float(value)
+        except ValueError:
+            level = float("nan")
+        if name not in ("tx", "rx") or not 0 < level < 1.5:
+            raise lanecalc.LaneError(f"a split supply is tx=V or rx=V with V in volts, not {item!r}")
+        levels[name] = level
+    levels.setdefault("tx", vdd)
+    levels.setdefault("rx", vdd)
+    levels["clk"] = levels["tx"]
+    return levels
+
+
+def waited(future):
+    """A process future as a call that a thread can wait on, returning the block deck's result."""
+    return lambda: future.result()[0]
+
+
+# CALIBRATION AND BLOCK DECKS
+# The zq decks and the calibration come first, because the 32-bit run and the pad step decks
+# need the calibrated codes. The other block decks start at once and run beside the 32-bit run.
+FIRST_DECKS = [train.zq_comparator, train.zq_replica, train.emphasis, train.clock_path, train.clock_delay,
+               train.slicer_instant, train.channel_loss]
+CALIBRATION_COMMENTS = [
+    "Tables of the model's calibration at one corner, written by the lane bench before its other block decks end.",
+]
+PARAMS_COMMENTS = [
+    "Parameters of the real-number model, one table a block, from ngspice runs of the lane bench at one corner.",
+    "pad_step: rise_mv is the change of RX pad minus vref after a rising victim edge, fall_mv the drop",
+    "after a falling one, so v = v_low + sum(rise) - sum(fall). xtalk_rise_mv is the change at the quiet",
+    "victim after an aggressor's rising edge, xtalk_fall_mv the negated change after its falling edge.",
+    "t = 0 where the pre-driver input crosses vdd/2; tx_driver at the codes that the model's calibration found.",
+    "clock_path: select_ps and fine_ps are taken against select 0 and fine 0.",
+]
+
+
+def calibrate(corner, results, work):
+    path = work / "calibration_params.txt"
+    tables = train.parameter_tables(corner, results, "lane", CALIBRATION_TABLES)
+    params.write(path, tables, CALIBRATION_COMMENTS, required=CALIBRATION_TABLES)
+    values, _ = train.run_model(path, work, ["--calibrate-only"], name="model_calibration",
+                                keys=["zpu", "zpd", "cal_done"])
+    if int(values["cal_done"]) != 1:
+        raise lanecalc.LaneError("the model's calibration did not finish")
+    return int(values["zpu"]), int(values["zpd"])
+
+
+def trained_short_run(corner, work, short_job):
+    """Block decks, the model's calibration and the 32-bit run; returns codes, bench delays, results and the run."""
+    results = {}
+    with ProcessPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        futures = {job.__name__: pool.submit(train.run_job, job, work / job.__name__) for job in FIRST_DECKS}
+        calls = [(name, waited(futures[name])) for name in ("zq_comparator", "zq_replica")]
+        calls.append(("bench cell delays", lambda: bench_delays(corner.vdd, work / "bench_cells")))
+        first = side_by_side([], calls)
+        bench = first.pop("bench cell delays")
+        results.update(first)
+
+        zpu, zpd = calibrate(corner, results, work)
+        codes = Codes(zpu=zpu, zpd=zpd)
+        print(f"code_zpu_calibrated = {zpu}")
+        print(f"code_zpd_calibrated = {zpd}")
+        for job in (train.pad_victim, train.pad_xtalk):
+            futures[job.__name__] = pool.submit(train.run_job, partial(job, zpu, zpd), work / job.__name__)
+
+        short = short_job(codes, bench)
+        rest = [(name, waited(future)) for name, future in futures.items() if name not in results]
+        results.update(side_by_side([short], rest))
+    return codes, bench, results, short
+
+
+def model_codes(corner, work, results, lane_phase):
+    """The model at code 0 for its clock-to-data offset, then training with the lane's offset.
+
+    Returns the trained codes, the model's eye at them and the clock shift given to the model.
+    """
+    path = work / "params.txt"
+    params.write(path, train.parameter_tables(corner, results, "lane"), PARAMS_COMMENTS)
+    params.read(path)
+    _, eye_path = train.run_model(path, work, ["--codes", "0,0,0,0,0"], name="model_code0",
+                                  keys=["pe1", "pe2", "pe3", "phsel", "fine"])
+    model_phase = margin.sample_phase_ps(margin.read_eye(eye_path)) * 1e-12
+    aperture = results["slicer_instant"]["aperture_ps"] * 1e-12
+    shift = float(lanecalc.wrap(lane_phase + aperture - model_phase, UI))
+    print(f"model_code0_sample_phase_ps = {model_phase * 1e12:.2f}")
+    print(f"lane_code0_sample_phase_ps = {(lane_phase + aperture) * 1e12:.2f}")
+    print(f"clock_shift_ps = {shift * 1e12:.2f}")
+
+    trained, eye_path = train.run_model(path, work, ["--clock-shift-ps", f"{shift * 1e12:.4f}"])
+    if int(trained["link_up"]) != 1:
+        raise lanecalc.LaneError("the model did not reach link-up, so there are no trained codes")
+    codes = Codes(**{key: int(trained[key]) for key in ("zpu", "zpd", "pe1", "pe2", "pe3", "phsel", "fine")})
+    if "linkup_us" in trained:
+        print(f"model_linkup_us = {trained['linkup_us']:.3f}")
+    return codes, margin.read_eye(eye_path), shift
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rocpet.lane")
     parser.add_argument("--words", type=int, default=36, help="half-words launched in the full run, over all segments")
     parser.add_argument("--behavioural", default="", help="blocks swapped for bench models, comma separated")
-    parser.add_argument("--codes", default="", help="fixed codes name=value, comma separated, instead of block runs")
+    parser.add_argument("--codes", default="", help="fixed codes name=value, comma separated, instead of training")
+    parser.add_argument("--supply", default=os.environ.get("ROCPET_SUPPLY", ""),
+                        help="split supplies tx=V,rx=V for the crossed cases (default $ROCPET_SUPPLY)")
     args = parser.parse_args(argv)
     if args.words < SEGMENTS or args.words % SEGMENTS:
         raise lanecalc.LaneError(f"the full run needs a multiple of {SEGMENTS} half-words")
 
     corner = spice.corner()
     vdd = corner.vdd
+    supplies = supply_levels(args.supply, vdd)
     behavioural = {b.strip() for b in args.behavioural.split(",") if b.strip()}
     netlist = behavioural_netlist(behavioural) if behavioural else None
     work = spice.workdir()
-
-    # CODES AND BENCH CELLS
-    codes = Codes()
     fixed = dict(item.split("=") for item in args.codes.split(",") if item)
-    calls = [("bench cell delays", lambda: bench_delays(vdd, work / "bench_cells"))]
+    if supplies:
+        print(f"note: split supplies vdd_tx = vdd_clk = {supplies['tx']:.3f} V, vdd_rx = {supplies['rx']:.3f} V; "
+              f"the aggressors and bench cells stay at {vdd:.3f} V", file=sys.stderr)
+
+    # 32-BIT RUN
+    # ck2q's phase is not known before this run, so hw_next changes on a fixed grid here. After
+    # the four half-words hw_next holds the last one, which hw_launch then sends again and again.
+    words, _ = prbs_words(SHORT_WORDS)
+    stop = START + SHORT_WORDS * WORD_PERIOD + SHORT_TAIL
+    times = [START + j * WORD_PERIOD for j in range(SHORT_WORDS)]
+    short_sent = sum(words, []) + words[-1] * 40
+
+    def short_job(codes, bench):
+        return lane_job("32-bit run", "lane_short", codes, words, times, stop, vdd, netlist, [START, START],
+                        behavioural, bench["phase_skew"], supplies=supplies)
+
+    model = None
     if fixed:
-        codes = replace(codes, **{k: int(v) for k, v in fixed.items()})
+        codes = replace(Codes(), **{k: int(v) for k, v in fixed.items()})
+        bench = side_by_side([], [("bench cell delays", lambda: bench_delays(vdd, work / "bench_cells"))])
+        bench = bench["bench cell delays"]
+        short = short_job(codes, bench)
+        side_by_side([short])
+        results = None
     else:
-        calls.append(("driver impedance table", lambda: impedance_codes(work / "driver")))
-    found = side_by_side([], calls)
-    bench = found["bench cell delays"]
-    if not fixed:
-        chosen = found["driver impedance table"]
-        print(f"zpu_ohm = {chosen['zpu_ohm']:.3f}")
-        print(f"zpd_ohm = {chosen['zpd_ohm']:.3f}")
-        codes.zpu, codes.zpd = chosen["zpu_code"], chosen["zpd_code"]
+        codes, bench, results, short = trained_short_run(corner, work, short_job)
     print(f"phase_buffer_skew_ps = {bench['phase_skew'] * 1e12:.2f}")
 
-    # SHORT RUN, WITH THE CLOCK-PATH AND EMPHASIS BLOCKS BESIDE IT
-    # ck2q's phase is not known before this run, so hw_next changes on a fixed grid here.
-    # Only the pad waveforms and the clocks are read from it, not the bits.
-    words, _ = prbs_words(SHORT_WORDS)
-    stop = START + SHORT_WORDS * WORD_PERIOD + 1.5e-9
-    times = [START + j * WORD_PERIOD for j in range(SHORT_WORDS)]
-    short = lane_job("short run", "lane_short", codes, words, times, stop, vdd, netlist, [START, START],
-                     behavioural, bench["phase_skew"])
-    calls = [] if fixed else [("clock-path delay table", lambda: clock_delays(work / "clkpath")),
-                              ("emphasis shift table", lambda: emphasis_shifts(work / "serpe"))]
-    blocks = side_by_side([short], calls)
     waves = spice.read_raw(short.raw)
     t = waves["time"]
     launches = rising(t, vector(waves, "v(ck2q)"), vdd, after=START)
     if launches.size < 4:
-        raise lanecalc.LaneError("ck2q did not start in the short run")
+        raise lanecalc.LaneError("ck2q did not start in the 32-bit run")
     tx_grid, _ = pad_grid(t, vector(waves, "v(tx_pad_d)") - vdd / 2, START)
     aggressor_edges = []
     for name in ["v(agga_near)", "v(aggb_near)"]:
@@ -456,18 +553,29 @@ def main(argv=None):
         aggressor_edges.append(START + lanecalc.wrap(tx_grid - grid, UI))
 
     rx_difference = vector(waves, "v(rx_pad_d)") - vector(waves, "v(vref)")
-    rx_grid, crossings = pad_grid(t, rx_difference, START + 1e-9)
-    even_edges = rising(t, vector(waves, "v(rck)"), vdd, after=START + 1e-9)
-    sample_phase = float(np.median(lanecalc.phases(even_edges, rx_grid, UI)))
-    wanted = UI / 2 - sample_phase
+    rx_grid, _ = pad_grid(t, rx_difference, START + 1e-9)
+    sample_phases = []
+    for clock in ("v(rck)", "v(rckb)"):
+        edges = rising(t, vector(waves, clock), vdd, after=START + 1e-9)
+        sample_phases.append(float(np.median(lanecalc.phases(edges, rx_grid, UI))))
+    # both slicers share the clock path, so the model takes the mean of their phases
+    lane_phase = sample_phases[0] + lanecalc.wrap(sample_phases[1] - sample_phases[0], UI) / 2
+    print(f"short_run_sample_phase_even_ps = {sample_phases[0] * 1e12:.2f}")
+    print(f"short_run_sample_phase_odd_ps = {sample_phases[1] * 1e12:.2f}")
+    code0 = code0_edges(t, rx_difference, rx_grid, launches[0] + EDGE_WINDOW, short_sent)
+
+    # TRAINING ON THE MODEL
     if not fixed:
-        selects, fines = blocks["clock-path delay table"]
-        codes.phsel, codes.fine, _ = lanecalc.choose_phase(wanted, selects, fines, UI)
-        codes.pe1, codes.pe2, codes.pe3 = emphasis_codes(t, rx_difference, rx_grid, crossings,
-                                                         blocks["emphasis shift table"])
-    print(f"short_run_sample_phase_ps = {sample_phase * 1e12:.2f}")
+        codes_0 = codes
+        codes, model_eye, shift = model_codes(corner, work, results, lane_phase)
+        if (codes.zpu, codes.zpd) != (codes_0.zpu, codes_0.zpd):
+            raise lanecalc.LaneError(f"training calibrated zpu {codes.zpu}, zpd {codes.zpd} against "
+                                     f"{codes_0.zpu}, {codes_0.zpd} found first")
+        model = {"eye": model_eye, "shift": shift}
     for key, value in vars(codes).items():
         print(f"code_{key} = {value}")
+    print(f"note: the codes are {'fixed by the command line' if fixed else 'those trained on the model'}",
+          file=sys.stderr)
 
     # FULL RUN IN SEGMENTS
     # Each segment powers up on its own and starts further into the same PRBS7 streams, so
@@ -476,7 +584,7 @@ def main(argv=None):
     # data. hw_next changes a quarter of a period away from the edges, so a few ps do not matter.
     period = np.diff(launches)
     if np.max(np.abs(period - WORD_PERIOD)) > LAUNCH_TOLERANCE:
-        raise lanecalc.LaneError("ck2q is not periodic in the short run")
+        raise lanecalc.LaneError("ck2q is not periodic in the 32-bit run")
     count = args.words // SEGMENTS
     launches = launches[0] + WORD_PERIOD * np.arange(count)
     change_times = launches - WORD_PERIOD / 2 - bench["buffer_delay"]
@@ -487,43 +595,65 @@ def main(argv=None):
         words, sent = prbs_words(count, offset)
         jobs.append(lane_job(f"full run, segment {number + 1} of {SEGMENTS}", f"lane_{number + 1}", codes, words,
                              change_times, stop, vdd, netlist, aggressor_edges, behavioural, bench["phase_skew"],
-                             offset))
+                             offset, supplies))
         segments.append({"offset": offset, "words": words, "sent": sent})
     side_by_side(jobs)
     for segment, job in zip(segments, jobs):
         segment["waves"] = spice.read_raw(job.raw)
         segment["launches"] = launches
         segment["step"] = job.step
-    report(segments, vdd)
+    report(segments, vdd, codes, code0, model, not fixed, supplies)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"lane: every simulation of this run took {elapsed_text(usage.ru_utime + usage.ru_stime)} of CPU time",
           file=sys.stderr, flush=True)
 
 
-def pad_edges(t, difference, grid, crossings):
-    """Crossing offsets from their UI boundaries, with the tap inputs of each edge."""
-    first = grid + UI * np.ceil((crossings[0] - grid) / UI)
+def edges_by_bit(t, difference, grid, sent, start, max_shift):
+    """Crossing offsets from their UI boundaries, keyed by the sent bit that each edge begins.
+
+    The pad bits from START on are aligned with SENT first. A boundary between equal bits
+    has no edge, and every crossing near a boundary counts, ringing included.
+    """
+    first = grid + UI * np.ceil((start - grid) / UI)
     count = int((t[-1] - first) / UI) - 1
-    bits = measure.sample(t, difference, first + (np.arange(count) + 0.5) * UI, 0.0).astype(int).tolist()
-    offsets, features = [], []
-    for crossing in crossings:
+    pad_bits = measure.sample(t, difference, first + (np.arange(count) + 0.5) * UI, 0.0).astype(int)
+    shift, errors, compared = measure.align(sent, pad_bits.tolist(), max_shift)
+    crossings = measure.crossings(t, difference, 0.0, 0)
+    edges = {}
+    for crossing in crossings[crossings > first]:
         index = int(round((crossing - first) / UI))
-        if index < 4 or index >= count or bits[index] == bits[index - 1]:
+        if index < 1 or index >= compared:
             continue
-        offsets.append(crossing - (first + index * UI))
-        features.append(lanecalc.edge_features(bits, index))
-    return np.array(offsets), np.array(features)
+        bit = shift + index
+        if sent[bit] != sent[bit - 1]:
+            edges.setdefault(bit, []).append(crossing - (first + index * UI))
+    return edges, errors
 
 
-def emphasis_codes(t, difference, grid, crossings, shifts):
-    """Tap codes whose measured edge shifts cancel the pad's data-dependent jitter at code 0."""
-    offsets, features = pad_edges(t, difference, grid, crossings)
-    _, taps = lanecalc.ddj_fit(offsets, features)
-    codes = []
-    for tap, (early, table) in enumerate(zip(taps, shifts), start=1):
-        print(f"ddj_tap{tap}_ps = {early * 1e12:.3f}")
-        codes.append(lanecalc.choose_tap_code(-early, table))
-    return codes
+def ddj_fit_of(edges, sent):
+    """Least-squares tap coefficients of the data-dependent jitter of bit-keyed EDGES."""
+    offsets, features = [], []
+    for bit, found in sorted(edges.items()):
+        if bit < 4:
+            continue
+        offsets += found
+        features += [lanecalc.edge_features(sent, bit)] * len(found)
+    return lanecalc.ddj_fit(offsets, features)
+
+
+def code0_edges(t, difference, grid, start, sent):
+    """The RX pad edges of the 32-bit run at emphasis code 0, keyed by bit, with their tap fit printed."""
+    edges, errors = edges_by_bit(t, difference, grid, sent, start, EDGE_ALIGN)
+    if errors:
+        print(f"note: {errors} pad bits of the 32-bit run differ from those sent", file=sys.stderr)
+    kept = {bit: found for bit, found in edges.items() if EDGE_HISTORY <= bit < SHORT_WORDS * HALF_WORD}
+    try:
+        _, taps = ddj_fit_of(kept, sent)
+        for tap, early in enumerate(taps, start=1):
+            print(f"ddj_tap{tap}_code0_ps = {early * 1e12:.3f}")
+    except lanecalc.LaneError as error:
+        print(f"note: no tap fit of the 32-bit run: {error}", file=sys.stderr)
+    return kept
 
 
 def segment_counts(segment, vdd):
@@ -577,7 +707,7 @@ def segment_counts(segment, vdd):
             "latency": latency, "clock_to_q": clock_to_q, "start": first_launch + LATENCY_BOUND}
 
 
-def report(segments, vdd):
+def report(segments, vdd, codes, code0, model, trained, supplies=None):
     counts = [segment_counts(segment, vdd) for segment in segments]
     errors, compared = lanecalc.pool_counts([c["rd"] for c in counts])
     print(f"bit_errors = {errors}")
@@ -602,6 +732,7 @@ def report(segments, vdd):
     grid = centre - UI / 2
 
     windows, window_bits, pad_counts, sample_phases, energy = [], [], [], {"even": [], "odd": []}, []
+    pad_levels, pad_level_bits, vref_levels = [], [], []
     for segment, difference, count_entry in zip(segments, differences, counts):
         t = segment["waves"]["time"]
         sent = segment["sent"]
@@ -618,11 +749,17 @@ def report(segments, vdd):
             clock_edges = rising(t, vector(segment["waves"], clock), vdd, after=first)
             sample_phases[name] += list(lanecalc.phases(clock_edges, first, UI))
 
+        # settled line levels against vref
+        pad_levels += list(np.interp(centres[:count], t, vector(segment["waves"], "v(rx_pad_d)")))
+        pad_level_bits += list(sent[pad_shift:pad_shift + count])
+        vref_levels.append(float(np.mean(np.interp(centres[:count], t, vector(segment["waves"], "v(vref)")))))
+
         # energy over this segment's compared bits
         _, _, compared_here = count_entry["rd"]
         bits_in_window = min(compared_here, int((t[-1] - first) / UI))
-        joules = {domain: measure.supply_energy(t, vector(segment["waves"], f"i(v{domain})"), vdd, first,
-                                                first + bits_in_window * UI)
+        joules = {domain: measure.supply_energy(t, vector(segment["waves"], f"i(v{domain})"),
+                                                supplies[domain] if supplies and domain in supplies else vdd,
+                                                first, first + bits_in_window * UI)
                   for domain in ["tx", "clk", "rx", "agg"]}
         energy.append((joules, bits_in_window))
 
@@ -630,21 +767,66 @@ def report(segments, vdd):
     print(f"pad_bit_errors = {pad_errors}")
     t, difference, first = lanecalc.join_windows(windows, UI)
     eye = measure.eye(t, difference, 0.0, UI, first, window_bits)
+    label = "trained codes" if trained else "fixed codes"
     eyeplot.write_eye(spice.workdir() / "eye.png", t, difference, first, UI,
-                      f"RX pad at {spice.corner().name}, {len(window_bits)} UI in {len(segments)} segments, "
+                      f"RX pad at {spice.corner().name}, {label}, {len(window_bits)} UI in {len(segments)} segments, "
                       f"transistors", eye)
-    # The rows eye_width and eye_height ask for trained codes, and these codes come from the bench's
-    # own choice, so the eye is printed under names that no row reads.
-    print(f"eye_width_bench_codes_ui = {eye['width_ui']:.4f}")
-    print(f"eye_height_bench_codes_mv = {eye['height_v'] * 1e3:.2f}")
+    # Only an eye at trained codes answers the rows, so a run at fixed codes prints it under other names.
+    suffix = "" if trained else "_fixed_codes"
+    print(f"eye_width{suffix}_ui = {eye['width_ui']:.4f}")
+    print(f"eye_height{suffix}_mv = {eye['height_v'] * 1e3:.2f}")
     print(f"eye_missing_crossings = {eye['missing_crossings']}")
+    vref_error = float(np.mean(vref_levels)) - lanecalc.mid_level(pad_levels, pad_level_bits)
+    print(f"vref_error_mv = {vref_error * 1e3:.2f}")
 
     # SAMPLING-POINT MARGINS
+    margins = []
     for name in ["even", "odd"]:
         phase = float(np.median(sample_phases[name]))
         left, right = measure.margins(eye, phase, UI)
+        margins.append((left, right))
         print(f"margin_left_{name}_ps = {left * 1e12:.2f}")
         print(f"margin_right_{name}_ps = {right * 1e12:.2f}")
+
+    # MODEL AGAINST TRANSISTORS
+    if model:
+        model_width = margin.width_ui(model["eye"])
+        model_height = margin.height_mv(model["eye"])
+        model_left, model_right = margin.sampling_margins_ps(model["eye"])
+        lane_height = eye["height_v"] * 1e3
+        print(f"model_eye_width_ui = {model_width:.4f}")
+        print(f"model_eye_height_mv = {model_height:.2f}")
+        print(f"model_width_err_pct = {abs(model_width - eye['width_ui']) / eye['width_ui'] * 100:.2f}")
+        print(f"model_height_err_pct = {abs(model_height - lane_height) / lane_height * 100:.2f}")
+        print(f"model_margin_left_ps = {model_left:.2f}")
+        print(f"model_margin_right_ps = {model_right:.2f}")
+        lane_left = np.mean([left for left, _ in margins]) * 1e12
+        lane_right = np.mean([right for _, right in margins]) * 1e12
+        print(f"margin_left_model_diff_ps = {model_left - lane_left:.2f}")
+        print(f"margin_right_model_diff_ps = {model_right - lane_right:.2f}")
+
+    # DATA-DEPENDENT JITTER
+    # The 32-bit run and the first segment both start at PRBS7 bit 0, so their RX pad edges
+    # over the same bits differ by the emphasis codes alone.
+    opening = segments[0]
+    seg_t = opening["waves"]["time"]
+    edges, _ = edges_by_bit(seg_t, differences[0], grid, opening["sent"], opening["launches"][0] + EDGE_WINDOW,
+                            EDGE_ALIGN)
+    common = sorted(set(edges) & set(code0))
+    if len(common) < 4:
+        raise lanecalc.LaneError(f"{len(common)} edges shared by the 32-bit run and the first segment, 4 needed")
+    before = lanecalc.crossing_spread(sum((code0[b] for b in common), []), UI)
+    after = lanecalc.crossing_spread(sum((edges[b] for b in common), []), UI)
+    print(f"ddj_edges_compared = {len(common)}")
+    print(f"ddj_code0_ps = {before * 1e12:.3f}")
+    print(f"ddj_trained_ps = {after * 1e12:.3f}")
+    print(f"ddj_full_run_ps = {lanecalc.crossing_spread(crossings - grid, UI) * 1e12:.3f}")
+    if (codes.pe1, codes.pe2, codes.pe3) == (0, 0, 0):
+        print("note: the codes hold every emphasis tap at 0, so the run shows no emphasis at this corner and "
+              "emphasis_pays holds by default", file=sys.stderr)
+        print("emphasis_pays = 1")
+    else:
+        print(f"emphasis_pays = {int(after < before)}")
 
     # LATENCY
     latency = max(c["latency"] for c in counts)

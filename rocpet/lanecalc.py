@@ -224,3 +224,32 @@ def clock_to_output(clock_edges, output_changes, period):
     if np.any(delays >= period):
         raise LaneError("an output changed more than one period after its clock edge")
     return float(delays.max())
+
+
+def crossing_spread(offsets, period):
+    """Peak-to-peak spread of crossing offsets on a circle of one PERIOD: the period less its widest gap."""
+    spots = np.sort(phases(offsets, 0.0, period))
+    if spots.size < 2:
+        raise LaneError("a spread needs two crossings or more")
+    gaps = np.diff(np.concatenate([spots, [spots[0] + period]]))
+    return float(period - gaps.max())
+
+
+def mid_level(values, bits, run=3):
+    """Middle of the settled levels: mean of the median one and the median zero after RUN equal bits.
+
+    VALUES are the pad voltages at the bit centres and BITS the bits they carry.
+    """
+    values = np.asarray(values, dtype=float)
+    bits = np.asarray(bits)
+    if values.ndim != 1 or values.shape != bits.shape or not np.all(np.isfinite(values)):
+        raise LaneError("one finite value is needed for every bit")
+    if not np.all(np.isin(bits, (0, 1))):
+        raise LaneError("bits must be 0 or 1")
+    settled = np.array([index >= run - 1 and np.all(bits[index - run + 1:index + 1] == bits[index])
+                        for index in range(bits.size)], dtype=bool)
+    ones = values[settled & (bits == 1)]
+    zeros = values[settled & (bits == 0)]
+    if ones.size == 0 or zeros.size == 0:
+        raise LaneError(f"no run of {run} equal ones and {run} equal zeros to settle on")
+    return float((np.median(ones) + np.median(zeros)) / 2)

@@ -24,6 +24,7 @@ class Eye:
     closed_transitions: int       # transitions between different bits that never cross vref
     bits: np.ndarray
     samples_mv: np.ndarray        # pad minus vref at each bit's sampling instant
+    sample_offset_ps: float | None = None     # sampling instant after the UI boundary
 
 
 # EYE FILE
@@ -66,7 +67,12 @@ def read_eye(path):
             crossings.append(crossing)
         else:
             raise EyeFileError(f"{path.name}: bit {index} repeats its neighbour yet has a crossing")
-    return make_eye(ui, crossings, [row[1] for row in rows], [row[3] for row in rows], closed)
+    sample = None
+    if "sample_offset_ps" in settings:
+        if len(settings["sample_offset_ps"]) != 1:
+            raise EyeFileError(f"{path.name}: sample_offset_ps takes one number")
+        sample = _number(settings["sample_offset_ps"][0], f"{path.name} sample_offset_ps")
+    return make_eye(ui, crossings, [row[1] for row in rows], [row[3] for row in rows], closed, sample)
 
 
 def _number(word, where):
@@ -86,7 +92,7 @@ def _eye_row(words, where):
     return int(words[0]), int(words[1]), crossing, _number(words[3], where)
 
 
-def make_eye(ui_ps, crossings_ps, bits, samples_mv, closed_transitions=0):
+def make_eye(ui_ps, crossings_ps, bits, samples_mv, closed_transitions=0, sample_offset_ps=None):
     crossings = np.asarray(crossings_ps, dtype=float)
     bits = np.asarray(bits, dtype=int)
     samples = np.asarray(samples_mv, dtype=float)
@@ -100,7 +106,10 @@ def make_eye(ui_ps, crossings_ps, bits, samples_mv, closed_transitions=0):
         raise EyeFileError("every sample needs a bit of 0 or 1 and a finite voltage")
     if not (np.any(bits == 1) and np.any(bits == 0)):
         raise EyeFileError("the eye needs samples of both ones and zeros")
-    return Eye(float(ui_ps), crossings, int(closed_transitions), bits, samples)
+    if sample_offset_ps is not None and not (math.isfinite(sample_offset_ps) and 0 <= sample_offset_ps < ui_ps):
+        raise EyeFileError("the sampling offset must lie within one UI")
+    sample = None if sample_offset_ps is None else float(sample_offset_ps)
+    return Eye(float(ui_ps), crossings, int(closed_transitions), bits, samples, sample)
 
 
 # FIGURES
@@ -120,6 +129,41 @@ def height_mv(eye):
     above = eye.samples_mv[eye.bits == 1].min()
     below = -eye.samples_mv[eye.bits == 0].max()
     return max(0.0, 2.0 * min(above, below))
+
+
+def _sample(eye):
+    if eye.sample_offset_ps is None:
+        raise EyeFileError("the eye gives no sampling offset")
+    if eye.closed_transitions or eye.crossings_ps.size == 0:
+        raise EyeFileError("a closed eye has no sampling margins")
+    return eye.sample_offset_ps
+
+
+def sampling_margins_ps(eye):
+    """Left and right margins of the sampling instant to the latest and earliest crossings.
+
+    The instant is placed within one UI after the latest crossing, so a margin comes out
+    negative only when the instant sits among the crossings themselves.
+    """
+    sample = _sample(eye)
+    latest = float(eye.crossings_ps.max())
+    earliest = float(eye.crossings_ps.min())
+    placed = latest + (sample - latest) % eye.ui_ps
+    return placed - latest, earliest + eye.ui_ps - placed
+
+
+def sample_phase_ps(eye):
+    """Sampling instant after the centre of the crossings, less half a UI, in [0, UI).
+
+    The lane bench measures its own sampling phase against the same reference, the
+    centre of the widest crossing-free gap taken back by half a UI.
+    """
+    sample = _sample(eye)
+    spots = np.sort(np.mod(eye.crossings_ps, eye.ui_ps))
+    gaps = np.diff(np.concatenate([spots, [spots[0] + eye.ui_ps]]))
+    widest = int(np.argmax(gaps))
+    centre = spots[widest] + gaps[widest] / 2
+    return float(np.mod(sample - (centre - eye.ui_ps / 2), eye.ui_ps))
 
 
 def total_rj_ps(data_ps=RJ_DATA_PS, clock_ps=RJ_CLOCK_PS):

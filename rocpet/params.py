@@ -97,12 +97,16 @@ def format_table(table):
     return "\n".join(lines) + "\n"
 
 
-def write(path, tables, comments=()):
-    """Write TABLES after COMMENTS, each comment one line starting with '#'."""
+def write(path, tables, comments=(), required=None):
+    """Write TABLES after COMMENTS, each comment one line starting with '#'.
+
+    REQUIRED names the blocks that must be there, every block of the layout by default;
+    the calibration-only file of the lane holds just lane, zq_replica and zq_comp.
+    """
     blocks = [table.block for table in tables]
     if len(set(blocks)) != len(blocks):
         raise ParamsError("a block is given twice")
-    missing = set(LAYOUT) - set(blocks)
+    missing = set(LAYOUT if required is None else required) - set(blocks)
     if missing:
         raise ParamsError(f"no table for {', '.join(sorted(missing))}")
     corners = {table.corner for table in tables}

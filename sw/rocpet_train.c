@@ -19,6 +19,13 @@
    a time-out that never fires is reported here and not waited for. */
 #define POLL_MARGIN_UNITS     64u
 
+/* PE and PHASE fields */
+#define PE_PE1_SHIFT          0
+#define PE_PE2_SHIFT          8
+#define PE_PE3_SHIFT          16
+#define PHASE_PHSEL_SHIFT     0
+#define PHASE_FINE_SHIFT      8
+
 /* REGISTER ACCESS */
 int rocpet_read(uint8_t address, uint32_t *value)
 {
@@ -102,6 +109,18 @@ int rocpet_calibrate(uint32_t *status)
     return (*status & STATUS_CAL_DONE) ? ROCPET_OK : ROCPET_ERR_CAL;
 }
 
+/* Reset, set-up and calibration, the first steps of every bring-up. */
+int rocpet_bring_up_calibration(uint32_t *status)
+{
+    int result;
+
+    rocpet_reset();
+    result = rocpet_setup();
+    if (result == ROCPET_OK)
+        result = rocpet_calibrate(status);
+    return result;
+}
+
 /* TRAINING */
 int rocpet_start_training(void)
 {
@@ -117,6 +136,29 @@ int rocpet_wait_link(uint32_t *status)
     if (result)
         return result;
     return (*status & STATUS_LINK_UP) ? ROCPET_OK : ROCPET_ERR_TRAIN;
+}
+
+/* FIXED CODES */
+/* The override bits take effect only while no training runs, so training
+   is not started here. */
+int rocpet_force_codes(unsigned pe1, unsigned pe2, unsigned pe3, unsigned phsel, unsigned fine)
+{
+    uint32_t ctrl;
+    uint32_t pe = PLACE(pe1, PE_PE1_SHIFT, 4) | PLACE(pe2, PE_PE2_SHIFT, 3) | PLACE(pe3, PE_PE3_SHIFT, 3);
+    uint32_t phase = PLACE(phsel, PHASE_PHSEL_SHIFT, 3) | PLACE(fine, PHASE_FINE_SHIFT, 3);
+
+    if (pe1 > 15u || pe2 > 7u || pe3 > 7u || phsel > 7u || fine > 7u)
+        return ROCPET_ERR_CODE;
+    if (rocpet_write(REG_PE, pe) || rocpet_write(REG_PHASE, phase))
+        return ROCPET_ERR_APB;
+    if (rocpet_read(REG_CTRL, &ctrl))
+        return ROCPET_ERR_APB;
+    if (rocpet_write(REG_CTRL, (ctrl & CTRL_RW_MASK) | CTRL_PE_OVR | CTRL_PHASE_OVR))
+        return ROCPET_ERR_APB;
+
+    /* one scan point's settle and count */
+    wait_cycles(DWELL_SETTLE_WORDS + DWELL_WORDS);
+    return ROCPET_OK;
 }
 
 /* CODES */
@@ -170,11 +212,7 @@ int rocpet_link_up(void)
     uint32_t status = 0;
     int result;
 
-    rocpet_reset();
-
-    result = rocpet_setup();
-    if (result == ROCPET_OK)
-        result = rocpet_calibrate(&status);
+    result = rocpet_bring_up_calibration(&status);
     if (result == ROCPET_OK)
         result = rocpet_start_training();
     if (result == ROCPET_OK)

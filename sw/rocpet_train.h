@@ -19,6 +19,7 @@ struct rocpet_codes {
 #define ROCPET_ERR_CAL        3   /* calibration ended without cal_done */
 #define ROCPET_ERR_TRAIN      4   /* training ended without link_up */
 #define ROCPET_ERR_POLL       5   /* no status change within the polling bound */
+#define ROCPET_ERR_CODE       6   /* a code out of its range */
 
 #define ROCPET_RESET_CYCLES   16u
 #define ROCPET_RELEASE_CYCLES 8u    /* the logic releases its reset two ck1 edges after rst_n */
@@ -31,6 +32,8 @@ int rocpet_ctrl_pulse(uint32_t bits);
 void rocpet_reset(void);
 int rocpet_setup(void);
 int rocpet_calibrate(uint32_t *status);
+int rocpet_bring_up_calibration(uint32_t *status);
+int rocpet_force_codes(unsigned pe1, unsigned pe2, unsigned pe3, unsigned phsel, unsigned fine);
 int rocpet_start_training(void);
 int rocpet_wait_link(uint32_t *status);
 int rocpet_read_codes(struct rocpet_codes *codes);

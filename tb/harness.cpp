@@ -11,6 +11,7 @@
 #include <cstdlib>
 #include <memory>
 #include <string>
+#include <utility>
 
 namespace {
 
@@ -120,24 +121,39 @@ void set_model_scope()
 }
 
 // OPTIONS
+const char *const CODE_NAMES[5] = {"pe1", "pe2", "pe3", "phsel", "fine"};
+const long CODE_LIMITS[5] = {15, 7, 7, 7, 7};
+
 struct Options {
     std::string params;
     std::string case_name;
     std::string trace;
     std::string eye;
+    bool calibrate_only = false;
+    bool fixed_codes = false;
+    long codes[5] = {0, 0, 0, 0, 0};       // pe1, pe2, pe3, phsel, fine
     bool rref_open = false;
     double comp_offset_mv = 0.0;
+    bool clock_shift = false;
     double clock_shift_ps = 0.0;
     bool ddj = false;
     double ddj_tap1_ps = 0.0;
+    bool seed_given = false;
     long seed = 1;
 };
 
 void usage()
 {
     std::fprintf(stderr,
-                 "usage: rocpet_model --params FILE [--case NAME] [--rref-open] [--comp-offset-mv X]\n"
-                 "                    [--clock-shift-ps X] [--ddj-tap1-ps X] [--seed N] [--trace FILE] [--eye FILE]\n");
+                 "usage: rocpet_model --params FILE [--case NAME | --calibrate-only | --codes PE1,PE2,PE3,PHSEL,FINE]\n"
+                 "                    [--rref-open] [--comp-offset-mv X] [--clock-shift-ps X] [--ddj-tap1-ps X]\n"
+                 "                    [--seed N] [--trace FILE] [--eye FILE]\n");
+    std::exit(2);
+}
+
+void refuse(const std::string &message)
+{
+    std::fprintf(stderr, "rocpet_model: %s\n", message.c_str());
     std::exit(2);
 }
 
@@ -165,6 +181,29 @@ long integer(const char *option, const char *text)
     return value;
 }
 
+// Five decimal integers separated by commas, each within its code's range.
+void parse_codes(const char *text, long codes[5])
+{
+    std::string list = text;
+    size_t start = 0;
+    for (int i = 0; i < 5; i++) {
+        size_t comma = list.find(',', start);
+        if ((i < 4) != (comma != std::string::npos))
+            refuse("--codes takes five integers PE1,PE2,PE3,PHSEL,FINE, not '" + list + "'");
+        std::string field = list.substr(start, i < 4 ? comma - start : std::string::npos);
+        char *end = nullptr;
+        errno = 0;
+        long value = std::strtol(field.c_str(), &end, 10);
+        if (field.empty() || errno || *end || field.find_first_of(" \t+") != std::string::npos)
+            refuse(std::string("--codes: ") + CODE_NAMES[i] + " is '" + field + "', not an integer");
+        if (value < 0 || value > CODE_LIMITS[i])
+            refuse(std::string("--codes: ") + CODE_NAMES[i] + " is " + std::to_string(value) + ", outside 0 to " +
+                   std::to_string(CODE_LIMITS[i]));
+        codes[i] = value;
+        start = comma + 1;
+    }
+}
+
 Options parse(int argc, char **argv)
 {
     Options options;
@@ -175,6 +214,10 @@ Options parse(int argc, char **argv)
             options.rref_open = true;
             continue;
         }
+        if (option == "--calibrate-only") {
+            options.calibrate_only = true;
+            continue;
+        }
         if (!has_value) usage();
         const char *value = argv[++i];
         if (option == "--params") options.params = value;
@@ -182,15 +225,50 @@ Options parse(int argc, char **argv)
         else if (option == "--trace") options.trace = value;
         else if (option == "--eye") options.eye = value;
         else if (option == "--comp-offset-mv") options.comp_offset_mv = number(argv[i - 1], value);
-        else if (option == "--clock-shift-ps") options.clock_shift_ps = number(argv[i - 1], value);
-        else if (option == "--ddj-tap1-ps") {
+        else if (option == "--clock-shift-ps") {
+            options.clock_shift = true;
+            options.clock_shift_ps = number(argv[i - 1], value);
+        } else if (option == "--ddj-tap1-ps") {
             options.ddj = true;
             options.ddj_tap1_ps = number(argv[i - 1], value);
-        } else if (option == "--seed") options.seed = integer(argv[i - 1], value);
-        else usage();
+        } else if (option == "--seed") {
+            options.seed_given = true;
+            options.seed = integer(argv[i - 1], value);
+        } else if (option == "--codes") {
+            options.fixed_codes = true;
+            parse_codes(value, options.codes);
+        } else usage();
     }
     if (options.params.empty()) usage();
+
+    // MODES
+    if (options.fixed_codes && !options.case_name.empty()) refuse("--codes and --case exclude each other");
+    if (options.calibrate_only) {
+        if (options.fixed_codes) refuse("--codes and --calibrate-only exclude each other");
+        if (!options.case_name.empty()) refuse("--case and --calibrate-only exclude each other");
+        // These options act on the data path, whose tables --calibrate-only does not read.
+        const std::pair<bool, const char *> data_options[] = {
+            {!options.eye.empty(), "--eye"},   {!options.trace.empty(), "--trace"},
+            {options.clock_shift, "--clock-shift-ps"}, {options.ddj, "--ddj-tap1-ps"},
+            {options.seed_given, "--seed"},
+        };
+        for (const auto &data_option : data_options)
+            if (data_option.first)
+                refuse(std::string(data_option.second) + " needs the data path, which --calibrate-only does not run");
+    }
     return options;
+}
+
+// The codes on the logic's ports and the calibration flags of STATUS.
+void print_codes(uint32_t flags, bool data_codes)
+{
+    const unsigned ports[5] = {top->pe1, top->pe2, top->pe3, top->phsel, top->fine};
+    std::printf("zpu = %d\n", (int)top->zpu);
+    std::printf("zpd = %d\n", (int)top->zpd);
+    if (data_codes)
+        for (int i = 0; i < 5; i++) std::printf("%s = %u\n", CODE_NAMES[i], ports[i]);
+    std::printf("cal_done = %u\n", flags & 1);
+    std::printf("cal_timeout = %u\n", (flags >> 1) & 1);
 }
 
 uint32_t read_register(uint8_t address)
@@ -366,17 +444,21 @@ int main(int argc, char **argv)
 
     // PARAMETERS AND OPTIONS
     set_model_scope();
-    if (sv_load(options.params.c_str())) {
+    if (sv_load(options.params.c_str(), options.calibrate_only)) {
         std::fprintf(stderr, "rocpet_model: %s\n", sv_failure());
         return 2;
     }
     std::fprintf(stderr, "rocpet_model: parameters of corner %s from %s\n", sv_corner(), options.params.c_str());
     sv_set_rref_open(options.rref_open);
     sv_set_comp_offset_mv(options.comp_offset_mv);
-    sv_set_clock_shift_ps(options.clock_shift_ps);
-    sv_set_ddj_tap1_ps(options.ddj, options.ddj_tap1_ps);
-    sv_set_seed((int)options.seed);
-    rck2_delay = (int64_t)std::llround(sv_rck2_phase_ps()) % CK2_PERIOD;
+
+    // Without the clock-path table rck2 keeps the phase of ck1; calibration runs on ck1 alone.
+    if (!options.calibrate_only) {
+        sv_set_clock_shift_ps(options.clock_shift_ps);
+        sv_set_ddj_tap1_ps(options.ddj, options.ddj_tap1_ps);
+        sv_set_seed((int)options.seed);
+        rck2_delay = (int64_t)std::llround(sv_rck2_phase_ps()) % CK2_PERIOD;
+    }
 
     if (!options.trace.empty()) {
         trace = std::fopen(options.trace.c_str(), "w");
@@ -394,6 +476,33 @@ int main(int argc, char **argv)
         int failures = bench_case(options.case_name.c_str());
         std::printf("failures = %d\n", failures);
         status = failures < 0 || failures > 255 ? 255 : failures;
+    } else if (options.calibrate_only) {
+        // CALIBRATION ALONE
+        uint32_t flags = 0;
+        int result = rocpet_bring_up_calibration(&flags);
+        flags = read_register(STATUS);
+        print_codes(flags, false);
+        if (result != 0) std::printf("# rocpet_bring_up_calibration returned %d\n", result);
+        status = (flags & 1) && result == 0 ? 0 : 1;
+    } else if (options.fixed_codes) {
+        // FIXED CODES
+        // The codes are forced even when calibration fails, so the eye file always shows them.
+        uint32_t flags = 0;
+        const long *codes = options.codes;
+        int result = rocpet_bring_up_calibration(&flags);
+        int forced = rocpet_force_codes((unsigned)codes[0], (unsigned)codes[1], (unsigned)codes[2],
+                                        (unsigned)codes[3], (unsigned)codes[4]);
+        const unsigned ports[5] = {top->pe1, top->pe2, top->pe3, top->phsel, top->fine};
+        bool codes_held = true;
+
+        for (int i = 0; i < 5; i++)
+            if ((long)ports[i] != codes[i]) codes_held = false;
+        flags = read_register(STATUS);
+        print_codes(flags, true);
+        if (result != 0) std::printf("# rocpet_bring_up_calibration returned %d\n", result);
+        if (forced != 0) std::printf("# rocpet_force_codes returned %d\n", forced);
+        if (!codes_held) std::printf("# the code outputs differ from --codes\n");
+        status = (flags & 1) && result == 0 && forced == 0 && codes_held ? 0 : 1;
     } else {
         // LINK-UP
         int result = rocpet_link_up();

@@ -37,6 +37,8 @@ int logic_outputs_at_reset(void);           /* 1 when every output of rocpet_log
 
 /* Entry points written in C */
 int rocpet_link_up(void);                   /* sw/: reset, calibration, training, link-up; 0 on link-up */
+int rocpet_bring_up_calibration(uint32_t *status);  /* sw/: reset, set-up, calibration; 0 on cal_done */
+int rocpet_force_codes(unsigned pe1, unsigned pe2, unsigned pe3, unsigned phsel, unsigned fine);  /* sw/: override */
 int bench_case(const char *name);           /* tb/: one self-checking case; the number of failed checks */
 
 #ifdef __cplusplus

@@ -227,3 +227,38 @@ def test_clock_to_output_without_its_clock_fails():
         lanecalc.clock_to_output(edges, [], 500e-12)
     with pytest.raises(lanecalc.LaneError):
         lanecalc.clock_to_output(edges, [float("nan")], 500e-12)
+
+
+# CROSSING SPREAD
+def test_crossing_spread_is_peak_to_peak_in_either_order():
+    assert lanecalc.crossing_spread([-2e-12, 3e-12, 1e-12], 62.5e-12) == pytest.approx(5e-12, rel=1e-9)
+    assert lanecalc.crossing_spread([3e-12, 1e-12, -2e-12], 62.5e-12) == pytest.approx(5e-12, rel=1e-9)
+
+
+def test_crossing_spread_wraps_across_the_period():
+    assert lanecalc.crossing_spread([61e-12, 1e-12], 62.5e-12) == pytest.approx(2.5e-12, rel=1e-9)
+
+
+def test_crossing_spread_needs_two_finite_crossings():
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.crossing_spread([1e-12], 62.5e-12)
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.crossing_spread([1e-12, float("nan")], 62.5e-12)
+
+
+# MID LEVEL
+def test_mid_level_takes_settled_ones_and_zeros():
+    bits = [0, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0]
+    values = [0.10, 0.10, 0.10, 0.40, 0.50, 0.50, 0.20, 0.30, 0.20, 0.10, 0.10]
+    # settled ones: 0.50 (index 5) only; settled zeros: 0.10 at 2, 10 (index 9 needs 7..9)
+    assert lanecalc.mid_level(values, bits) == pytest.approx(0.30, rel=1e-9)
+    assert lanecalc.mid_level([1.0 - v for v in values], [1 - b for b in bits]) == pytest.approx(0.70, rel=1e-9)
+
+
+def test_mid_level_refuses_missing_runs_and_garbled_input():
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.mid_level([0.1, 0.5, 0.1, 0.5], [0, 1, 0, 1])
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.mid_level([0.1, 0.5], [0, 1, 1])
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.mid_level([0.1, 0.1, 0.1, 0.5, 0.5, 0.5], [0, 0, 0, 2, 2, 2])

@@ -140,3 +140,40 @@ def test_missing_eye_file_fails(tmp_path, capsys):
 def test_nan_voltage_fails():
     with pytest.raises(margin.EyeFileError):
         margin.make_eye(UI, [0.0], [1, 0], [np.nan, -100.0])
+
+
+# SAMPLING INSTANT
+def sampled(crossings, offset):
+    return margin.make_eye(UI, crossings, (1, 0, 1, 0), (100.0, -100.0, 100.0, -100.0), 0, offset)
+
+
+def test_sampling_margins_run_to_the_latest_and_earliest_crossings_in_either_order():
+    for crossings in ([-2.0, 3.0], [3.0, -2.0]):
+        left, right = margin.sampling_margins_ps(sampled(crossings, 35.0))
+        assert left == pytest.approx(32.0, rel=1e-9)
+        assert right == pytest.approx(25.5, rel=1e-9)
+
+
+def test_a_sampling_instant_among_the_crossings_leaves_a_negative_margin():
+    left, right = margin.sampling_margins_ps(sampled([-2.0, 3.0], 1.0))
+    assert left == pytest.approx(60.5, rel=1e-9)
+    assert right == pytest.approx(-3.0, rel=1e-9)
+
+
+def test_sample_phase_counts_from_half_a_ui_before_the_crossing_centre():
+    assert margin.sample_phase_ps(sampled([-2.0, 3.0], 35.0)) == pytest.approx(34.5, rel=1e-9)
+    assert margin.sample_phase_ps(sampled([-2.0, 3.0], 40.0)) == pytest.approx(39.5, rel=1e-9)
+    assert margin.sample_phase_ps(sampled([3.0, 8.0], 35.0)) == pytest.approx(29.5, rel=1e-9)
+
+
+def test_sampling_figures_need_an_offset_and_an_open_eye():
+    with pytest.raises(margin.EyeFileError):
+        margin.sampling_margins_ps(sampled([-2.0, 3.0], None))
+    with pytest.raises(margin.EyeFileError):
+        margin.sample_phase_ps(margin.make_eye(UI, [0.0], (1, 0), (100.0, -100.0), 1, 30.0))
+    with pytest.raises(margin.EyeFileError):
+        sampled([-2.0, 3.0], 70.0)
+
+
+def test_eye_file_carries_its_sampling_offset():
+    assert margin.read_eye(CASES / "eye_known.txt").sample_offset_ps == pytest.approx(31.0, rel=1e-12)

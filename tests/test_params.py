@@ -109,6 +109,18 @@ def test_writer_refuses_mixed_corners_and_missing_tables(tmp_path):
         params.write(tmp_path / "params.txt", full_tables()[:-1])
 
 
+def test_writer_takes_the_calibration_tables_alone_when_asked(tmp_path):
+    wanted = {"lane", "zq_replica", "zq_comp"}
+    tables = [table for table in full_tables() if table.block in wanted]
+    path = tmp_path / "calibration.txt"
+    params.write(path, tables, required=wanted)
+    assert set(params.parse(path.read_text())) == wanted
+    with pytest.raises(ParamsError):
+        params.write(path, [table for table in tables if table.block != "zq_comp"], required=wanted)
+    with pytest.raises(ParamsError):
+        params.write(path, tables)
+
+
 def test_writer_refuses_a_comment_sign_in_text(tmp_path):
     tables = full_tables()
     tables[0].run = "run # one"

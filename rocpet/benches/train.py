@@ -72,16 +72,17 @@ def gate_nets(name):
     return " ".join(f"{gate}_{name}" for gate in LEG_GATES)
 
 
-def transmitter(name, data, pad, supply, code=impedance.RESET_CODE):
-    """tx_predrv and tx_driver at one code with the pad capacitance."""
-    ties = code_ties(code, supply)
-    return (f"Xpre_{name} {data} {ties} {ties} {gate_nets(name)} {supply} 0 tx_predrv\n"
+def transmitter(name, data, pad, supply, code=impedance.RESET_CODE, code_pd=None):
+    """tx_predrv and tx_driver at one code (CODE_PD for the pull-down when given) with the pad capacitance."""
+    ties_pu = code_ties(code, supply)
+    ties_pd = code_ties(code if code_pd is None else code_pd, supply)
+    return (f"Xpre_{name} {data} {ties_pu} {ties_pd} {gate_nets(name)} {supply} 0 tx_predrv\n"
             f"Xdrv_{name} {gate_nets(name)} {pad} {supply} 0 tx_driver\n"
             f"Cpad_{name} {pad} 0 {{150f*cscale}}\n")
 
 
 def quiet_transmitter(name, pad, supply, code=impedance.RESET_CODE):
-    """tx_driver held low at one code, its gates tied where tx_predrv would hold them."""
+    """tx_driver held low at one pull-down code, its gates tied where tx_predrv would hold them."""
     enabled = [1] + impedance.code_bits(code)
     pull_up = " ".join([supply] * len(enabled))
     pull_down = " ".join(supply if bit else "0" for bit in enabled)
@@ -107,8 +108,8 @@ def bench_source(name, edges, vdd, initial=0):
 
 # PAD STEP DECK
 
-def pad_step_deck(name, stepped, vdd):
-    """Victim and both aggressors on the channel; STEPPED rises then falls, the others stay low.
+def pad_step_deck(name, stepped, vdd, zpu=impedance.RESET_CODE, zpd=impedance.RESET_CODE):
+    """Victim and both aggressors on the channel at codes ZPU and ZPD; STEPPED rises then falls, the others stay low.
 
     The quiet lines keep only their drivers, held low, because two more pre-drivers would
     double the run time and a quiet line needs only the driver's impedance.
@@ -123,9 +124,9 @@ def pad_step_deck(name, stepped, vdd):
     for line, supply in (("v", "vdd_tx"), ("a", "vdd_agg"), ("b", "vdd_agg")):
         if line == stepped:
             deck += bench_source(f"d_{line}", edges, vdd)
-            deck += transmitter(line, f"d_{line}", f"near_{line}", supply)
+            deck += transmitter(line, f"d_{line}", f"near_{line}", supply, zpu, zpd)
         else:
-            deck += quiet_transmitter(line, f"near_{line}", supply)
+            deck += quiet_transmitter(line, f"near_{line}", supply, zpd)
         deck += (f"Cfar_{line} far_{line} 0 {{150f*cscale}}\n"
                  f"Xterm_{line} far_{line} vref_{line} {'vdd_rx' if line == 'v' else 'vdd_agg'} 0 rx_term\n")
 
@@ -360,9 +361,9 @@ def slicer_aperture(corner, directory, found):
 
 # PAD STEP RESPONSES
 
-def _pad_run(name, stepped):
+def _pad_run(name, stepped, zpu, zpd):
     corner = spice.corner()
-    deck, _ = pad_step_deck(name, stepped, corner.vdd)
+    deck, _ = pad_step_deck(name, stepped, corner.vdd, zpu, zpd)
     run = spice.run(name, deck)
     waves = spice.read_raw(run.raw)
     t = waves["time"]
@@ -377,9 +378,9 @@ def _pad_run(name, stepped):
     return before_rise, rising, falling
 
 
-def pad_victim():
+def pad_victim(zpu=impedance.RESET_CODE, zpd=impedance.RESET_CODE):
     """Victim rise and fall with both aggressors quiet: settled low level and step responses in mV."""
-    low, rising, falling = _pad_run("pad_victim", "v")
+    low, rising, falling = _pad_run("pad_victim", "v", zpu, zpd)
     swing = rising[-1]
     for label, table in (("rise", rising), ("fall", falling)):
         error = stepresp.settle_error(table, STEP_DT, STEP_TAIL)
@@ -388,9 +389,9 @@ def pad_victim():
     return {"v_low_mv": low, "rise_mv": rising, "fall_mv": falling}
 
 
-def pad_xtalk():
+def pad_xtalk(zpu=impedance.RESET_CODE, zpd=impedance.RESET_CODE):
     """One aggressor's rise and fall at the quiet victim's RX pad, in mV."""
-    _, rising, falling = _pad_run("pad_xtalk", "a")
+    _, rising, falling = _pad_run("pad_xtalk", "a", zpu, zpd)
     peak = max(np.abs(rising).max(), np.abs(falling).max())
     for label, table in (("rise", rising), ("fall", falling)):
         error = stepresp.settle_error(table, STEP_DT, STEP_TAIL)
@@ -537,35 +538,59 @@ def _fine_relative(fine_ps):
     return [float((delay - fine_ps[0] + period_ps / 2) % period_ps - period_ps / 2) for delay in fine_ps]
 
 
-def parameter_tables(corner, results):
+def parameter_tables(corner, results, bench="train", blocks=None):
+    """Tables of the parameter file from the block decks' RESULTS; BLOCKS picks some of them."""
     def table(block, decks, values, source="schematic"):
-        run = f"train bench of signoff/rocpet.toml at {corner.name}, {decks}"
+        run = f"{bench} bench of signoff/rocpet.toml at {corner.name}, {decks}"
         return params.Table(block, corner.name, run, source, values)
 
-    pe = results["emphasis"]
-    path = results["clock_path"]
-    replica = results["zq_replica"]
-    comparator = results["zq_comparator"]
-    steps = dict(results["pad_victim"], **results["pad_xtalk"])
-    return [
-        table("lane", "bench settings", {"vdd_v": [corner.vdd], "ui_ps": [UI * 1e12]}, source="model"),
-        table("tx_pe", "tx_pe tap deck", {key: list(np.atleast_1d(pe[key])) for key in params.LAYOUT["tx_pe"]}),
-        table("pad_step", "decks pad_victim and pad_xtalk",
-              {"dt_ps": [STEP_DT * 1e12], "v_low_mv": [steps["v_low_mv"]], "rise_mv": list(steps["rise_mv"]),
-               "fall_mv": list(steps["fall_mv"]), "xtalk_rise_mv": list(steps["xtalk_rise_mv"]),
-               "xtalk_fall_mv": list(steps["xtalk_fall_mv"])}),
-        table("clock_path", "decks clkpath and clock_delay",
-              {"select_ps": _relative(path["select_ps"], PERIOD * 1e12), "fine_ps": _fine_relative(path["fine_ps"]),
-               "clock_delay_ps": [results["clock_delay"]["clock_delay"] * 1e12]}),
-        table("slicer", "decks slicer_offset and slicer_aperture",
-              {"aperture_ps": [results["slicer_instant"]["aperture_ps"]],
-               "offset_mv": [results["slicer_instant"]["offset_mv"]]}),
-        table("zq_replica", "zq_replica deck", {key: list(np.atleast_1d(replica[key]))
-                                                  for key in params.LAYOUT["zq_replica"]}),
-        table("zq_comp", "zq_comp deck", {key: list(np.atleast_1d(comparator[key]))
-                                           for key in params.LAYOUT["zq_comp"]}),
-        table("channel", "deck channel_ac", {"loss_db_8ghz": [results["channel_loss"]["loss_db"]]}),
-    ]
+    def tx_pe():
+        pe = results["emphasis"]
+        return table("tx_pe", "tx_pe tap deck", {key: list(np.atleast_1d(pe[key])) for key in params.LAYOUT["tx_pe"]})
+
+    def pad_step():
+        steps = dict(results["pad_victim"], **results["pad_xtalk"])
+        return table("pad_step", "decks pad_victim and pad_xtalk",
+                     {"dt_ps": [STEP_DT * 1e12], "v_low_mv": [steps["v_low_mv"]], "rise_mv": list(steps["rise_mv"]),
+                      "fall_mv": list(steps["fall_mv"]), "xtalk_rise_mv": list(steps["xtalk_rise_mv"]),
+                      "xtalk_fall_mv": list(steps["xtalk_fall_mv"])})
+
+    def clock_path():
+        path = results["clock_path"]
+        return table("clock_path", "decks clkpath and clock_delay",
+                     {"select_ps": _relative(path["select_ps"], PERIOD * 1e12),
+                      "fine_ps": _fine_relative(path["fine_ps"]),
+                      "clock_delay_ps": [results["clock_delay"]["clock_delay"] * 1e12]})
+
+    def slicer():
+        return table("slicer", "decks slicer_offset and slicer_aperture",
+                     {"aperture_ps": [results["slicer_instant"]["aperture_ps"]],
+                      "offset_mv": [results["slicer_instant"]["offset_mv"]]})
+
+    def zq_replica():
+        replica = results["zq_replica"]
+        return table("zq_replica", "zq_replica deck",
+                     {key: list(np.atleast_1d(replica[key])) for key in params.LAYOUT["zq_replica"]})
+
+    def zq_comp():
+        comparator = results["zq_comparator"]
+        return table("zq_comp", "zq_comp deck",
+                     {key: list(np.atleast_1d(comparator[key])) for key in params.LAYOUT["zq_comp"]})
+
+    builders = {
+        "lane": lambda: table("lane", "bench settings", {"vdd_v": [corner.vdd], "ui_ps": [UI * 1e12]}, source="model"),
+        "tx_pe": tx_pe,
+        "pad_step": pad_step,
+        "clock_path": clock_path,
+        "slicer": slicer,
+        "zq_replica": zq_replica,
+        "zq_comp": zq_comp,
+        "channel": lambda: table("channel", "deck channel_ac", {"loss_db_8ghz": [results["channel_loss"]["loss_db"]]}),
+    }
+    unknown = set(blocks or ()) - set(builders)
+    if unknown:
+        raise params.ParamsError(f"no table is built for {', '.join(sorted(unknown))}")
+    return [build() for block, build in builders.items() if blocks is None or block in blocks]
 
 
 PARAMS_COMMENTS = [
@@ -583,19 +608,22 @@ PARAMS_COMMENTS = [
 MODEL_KEYS = ["zpu", "zpd", "pe1", "pe2", "pe3", "phsel", "fine", "link_up"]
 
 
-def run_model(params_path, folder):
+def run_model(params_path, folder, options=(), name="model", keys=MODEL_KEYS):
+    """The model program on PARAMS_PATH with OPTIONS; NAME names its log, eye and trace files."""
     if not MODEL_PROGRAM.is_file():
         raise spice.SimulationError(f"the model program {MODEL_PROGRAM} does not exist: run make build first")
-    trace = folder / "training_trace.txt"
-    eye = folder / "model_eye.txt"
-    command = [str(MODEL_PROGRAM), "--params", str(params_path), "--trace", str(trace), "--eye", str(eye)]
+    trace = folder / f"{name}_trace.txt" if name != "model" else folder / "training_trace.txt"
+    eye = folder / f"{name}_eye.txt"
+    command = [str(MODEL_PROGRAM), "--params", str(params_path), *options]
+    if "--calibrate-only" not in options:
+        command += ["--trace", str(trace), "--eye", str(eye)]
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     if result.returncode != 0:
-        raise spice.SimulationError(f"the model program exited with {result.returncode}: "
+        raise spice.SimulationError(f"the model program ({name}) exited with {result.returncode}: "
                                     f"{result.stderr.strip().splitlines()[-1:] or ''}")
     values = spice.parse_measures(result.stdout)
-    missing = [key for key in MODEL_KEYS if key not in values]
+    missing = [key for key in keys if key not in values]
     if missing:
         raise spice.SimulationError(f"the model program printed no {', '.join(missing)}")
     return values, eye

@@ -1,0 +1,342 @@
+import resource
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+
+import numpy as np
+
+from rocpet import clocking, spice, stepresp
+from rocpet.benches import train
+
+PERIOD = train.PERIOD                     # RCK, 8 GHz
+SOURCE_OHM = train.SLICER_SOURCE_OHM      # the calibrated driver seen from the RX pad
+TERMINATION_OHM = 50.0                    # rx_term's 100/100 ohm split, before rscale
+SEEDS = range(1001, 1101)
+WORKERS = 2
+
+# SEARCH
+SEARCH_RANGE = 64e-3           # volts either side of vref
+SEARCH_STEPS = 10              # bisection cycles after the two end cycles
+RESOLUTION = 2 * SEARCH_RANGE / 2 ** SEARCH_STEPS
+FIRST_EDGE = PERIOD            # first rising edge of the clock source; the run starts from an operating point
+# The latch settles up to 20 ps after the clock falls at ss, and the pad then has 24 ps at ff to
+# settle before the next edge, so the read sits this late in the cycle.
+READ = 0.97 * PERIOD           # decision read and next level set, after each rising edge of the clock source
+INPUT_READ = 3e-12             # input read this long before each rising edge at the slicer
+RESOLVED = 0.1                 # a decision must lie this close to a rail, fraction of vdd
+BALANCED = -1                  # a cycle whose slicer outputs had not split when the clock fell
+TIME_STEP = "0.5p"
+MAX_STEP = "1p"
+
+# MEMORY RAMP
+MEMORY_SEED = SEEDS[0]
+MEMORY_SPAN = 2e-3             # about the bisected trip point
+MEMORY_CYCLES = 41
+
+
+class OffsetError(ValueError):
+    pass
+
+
+# MEASUREMENT
+def trip_point(inputs, decisions):
+    """Input at which one draw's decisions change from 0 to 1, and the gap that holds it."""
+    try:
+        return stepresp.flip_point(inputs, decisions)
+    except stepresp.StepError as error:
+        raise OffsetError(f"no trip point: {error}") from error
+
+
+def draw_trip(inputs, decisions):
+    """Trip point of one draw's search, the gap of its last bracket and whether a cycle balanced.
+
+    A cycle that left the slicer balanced until the clock fell had its input on the trip point,
+    closer than any bracket, so that input is the trip point. It must lie inside the bracket of
+    the decisions that resolved, and a search can land on the trip point once at most.
+    """
+    inputs, decisions = _pairs(inputs, decisions, (0, 1, BALANCED))
+    balanced = decisions == BALANCED
+    if balanced.sum() > 1:
+        raise OffsetError(f"{balanced.sum()} cycles left the slicer balanced, one at most expected")
+    trip, gap = trip_point(inputs[~balanced], decisions[~balanced])
+    if not balanced.any():
+        return trip, gap, False
+    level = float(inputs[balanced][0])
+    if abs(level - trip) > gap / 2:
+        raise OffsetError(f"the slicer balanced at {level * 1e3:.3f} mV, outside the bracket "
+                          f"{(trip - gap / 2) * 1e3:.3f} to {(trip + gap / 2) * 1e3:.3f} mV")
+    return level, gap, True
+
+
+def memory_band(inputs, decisions):
+    """Width and middle of the input band where a ramp's decisions depend on the one before.
+
+    Outside the band every decision below is 0 and every one above is 1. Inside it the
+    slicer can answer either way, so the band is the highest input that gave 0 less the
+    lowest that gave 1, and zero when the two do not overlap. Balanced cycles take no part.
+    """
+    inputs, decisions = _pairs(inputs, decisions, (0, 1, BALANCED))
+    inputs, decisions = inputs[decisions != BALANCED], decisions[decisions != BALANCED]
+    if inputs.size < 2:
+        raise OffsetError("fewer than two cycles of the ramp resolved")
+    order = np.argsort(inputs, kind="stable")
+    if decisions[order[0]] != 0 or decisions[order[-1]] != 1:
+        raise OffsetError("the ramp does not span the trip point: it must begin with 0 and end with 1")
+    highest_zero = inputs[decisions == 0].max()
+    lowest_one = inputs[decisions == 1].min()
+    return max(0.0, float(highest_zero - lowest_one)), float((highest_zero + lowest_one) / 2)
+
+
+def _pairs(inputs, decisions, allowed=(0, 1)):
+    try:
+        inputs = np.asarray(inputs, dtype=float)
+        decisions = np.asarray(decisions)
+    except (TypeError, ValueError) as exc:
+        raise OffsetError("inputs must be numbers") from exc
+    if inputs.ndim != 1 or inputs.shape != decisions.shape or inputs.size < 2:
+        raise OffsetError(f"{inputs.size} inputs against {decisions.size} decisions")
+    if not np.all(np.isfinite(inputs)):
+        raise OffsetError("an input is not a number")
+    if not np.all(np.isin(decisions, allowed)):
+        raise OffsetError(f"a decision is none of {', '.join(str(value) for value in allowed)}")
+    return inputs, decisions.astype(int)
+
+
+def statistics(trips):
+    """Mean, sample sigma (n - 1 in the denominator) and the trip point of largest magnitude."""
+    try:
+        trips = np.asarray(trips, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise OffsetError("trip points must be numbers") from exc
+    if trips.ndim != 1 or trips.size < 2:
+        raise OffsetError(f"{trips.size} trip points, at least 2 needed for a sigma")
+    if not np.all(np.isfinite(trips)):
+        raise OffsetError("a trip point is not a number")
+    return {"mean": float(np.mean(trips)), "sigma": float(np.std(trips, ddof=1)),
+            "worst": float(trips[np.argmax(np.abs(trips))]), "samples": int(trips.size)}
+
+
+def decisions(t, clock, pad, vref, latch, outp, outn, vdd, reads):
+    """Input and latched decision of each cycle of one run, the decision read at each of READS.
+
+    The input is pad minus vref just before the rising clock edge that precedes the read.
+    A cycle whose slicer outputs had not split to the rails when the clock fell is BALANCED.
+    Otherwise the latch must be resolved at the read and agree with the slicer.
+    """
+    rises = clocking.crossings(t, clock, vdd / 2, 1)
+    falls = clocking.crossings(t, clock, vdd / 2, -1)
+    inputs, decided = [], []
+    for read in reads:
+        if read > t[-1]:
+            raise OffsetError(f"the run ends before the read at {read * 1e12:.1f} ps")
+        edge = rises[(rises < read) & (rises > read - PERIOD)]
+        fall = falls[(falls > read - PERIOD) & (falls < read)]
+        if edge.size != 1 or fall.size != 1 or fall[0] < edge[0]:
+            raise OffsetError(f"no whole clock pulse in the period before the read at {read * 1e12:.1f} ps")
+        edge, fall = edge[0], fall[0]
+        inputs.append(float(np.interp(edge - INPUT_READ, t, pad - vref)))
+        split = float(np.interp(fall, t, outp - outn))
+        if abs(split) < (1 - 2 * RESOLVED) * vdd:
+            decided.append(BALANCED)
+            continue
+        level = float(np.interp(read, t, latch))
+        if RESOLVED * vdd < level < (1 - RESOLVED) * vdd:
+            raise OffsetError(f"the latch holds {level:.3f} V at {read * 1e12:.1f} ps")
+        bit = int(level > vdd / 2)
+        if bit != int(split > 0):
+            raise OffsetError(f"the latch disagrees with the slicer at {read * 1e12:.1f} ps")
+        decided.append(bit)
+    return np.asarray(inputs), np.asarray(decided)
+
+
+# DECK
+def bias(probe, corner):
+    """Bias source level that puts the pad PROBE above vdd/2 through the source and termination."""
+    return corner.vdd / 2 + probe * (1 + SOURCE_OHM / (TERMINATION_OHM * corner.rscale))
+
+
+def read_times(cycles):
+    return [FIRST_EDGE + k * PERIOD + READ for k in range(cycles)]
+
+
+def _search(corner):
+    """Control lines that bisect after the two end cycles, one clock cycle a step."""
+    centre, gain = bias(0.0, corner), bias(1.0, corner) - bias(0.0, corner)
+    times = read_times(SEARCH_STEPS + 2)
+    lines = [f"alter vbias dc = {bias(SEARCH_RANGE, corner):.6g}",
+             f"stop when time > {times[1]:.6e}",
+             "resume",
+             "delete all",
+             f"let low = {-SEARCH_RANGE:.6e}",
+             f"let high = {SEARCH_RANGE:.6e}",
+             "let probe = 0",
+             f"alter vbias dc = {centre:.6g}"]
+    for read in times[2:]:
+        lines += [f"stop when time > {read:.6e}",
+                  "resume",
+                  "delete all",
+                  "let level = v(dec)[length(v(dec)) - 1]",
+                  f"if level > {corner.vdd / 2:.6g}",
+                  "  let high = probe",
+                  "else",
+                  "  let low = probe",
+                  "end",
+                  "let probe = (low + high) / 2",
+                  f"let source = {centre:.6g} + probe * {gain:.6g}",
+                  "alter vbias dc = $&source"]
+    return lines
+
+
+def _ramp(corner, levels):
+    lines = []
+    for level, read in zip(levels[1:], read_times(len(levels))[1:]):
+        lines += [f"alter vbias dc = {bias(level, corner):.6g}",
+                  f"stop when time > {read:.6e}",
+                  "resume",
+                  "delete all"]
+    return lines
+
+
+def deck(seed, corner, levels=None):
+    """One draw of the slicer with its latch on the RX pad and vref, one level a clock cycle.
+
+    Without LEVELS the first cycle sits at the bottom of the search range and the second at
+    its top, so every draw shows both decisions, and the control loop then bisects. With
+    LEVELS the cycles take those levels in turn.
+    """
+    cycles = SEARCH_STEPS + 2 if levels is None else len(levels)
+    first = -SEARCH_RANGE if levels is None else levels[0]
+    stop = FIRST_EDGE + cycles * PERIOD
+    edges = []
+    for k in range(cycles):
+        edges += [(FIRST_EDGE + k * PERIOD, 1), (FIRST_EDGE + (k + 0.5) * PERIOD, 0)]
+
+    # ngspice keeps the first seed option that it reads, and the corner header carries one, so the
+    # draw's own seed goes above the header.
+    title, head = spice.deck_head(f"slicer offset, seed {seed}").split("\n", 1)
+    text = f"{title}\n.option seed={seed}\n{head}" + train.SOLVER_OPTIONS
+    text += ("Vrx vdd_rx 0 {vdd}\n"
+             "Vbench vbench 0 {vdd}\n")
+
+    # CLOCK
+    text += train.bench_source("ck", edges, corner.vdd)
+    text += "Cspine ck 0 {2f*cscale*wscale}\n"
+
+    # PAD AND REFERENCE
+    text += (f"Vbias bias 0 dc {bias(first, corner):.6g}\n"
+             f"Rsource bias pad {SOURCE_OHM:g}\n"
+             "Cpad pad 0 {150f*cscale}\n"
+             "Xterm pad vref vdd_rx 0 rx_term\n")
+
+    # SLICER AND LATCH
+    text += ("Xslice pad vref ck outp outn vdd_rx 0 slicer\n"
+             "Xlatch outn outp dec decb vdd_rx 0 srlatch\n"
+             "* copy of the des_1to2 input inverter on the latch output\n"
+             "Nloadn decload dec 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}\n"
+             "Nloadp decload dec vdd_rx vdd_rx pmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}\n"
+             "Cdecload decload 0 {0.15f*cscale*wscale}\n"
+             ".ic v(vref)={vdd/2} v(dec)=0 v(decb)={vdd}\n")
+
+    # CONTROL
+    # Each stop is set just before the stretch that it ends and deleted after it, because a fixed
+    # set of "time =" stops missed one and then fired two at once at a 0.5 ps maximum step.
+    lines = [".control",
+             f"stop when time > {read_times(cycles)[0]:.6e}",
+             f"tran {TIME_STEP} {stop:.6e} 0 {MAX_STEP}",
+             "delete all"]
+    lines += _search(corner) if levels is None else _ramp(corner, levels)
+    lines += ["resume",
+              f"write {{name}}.raw v(ck) v(pad) v(vref) v(dec) v(outp) v(outn)",
+              ".endc", ".end"]
+    return text + "\n".join(lines) + "\n"
+
+
+# RUNS
+def _run(name, seed, corner, folder, levels=None):
+    cycles = SEARCH_STEPS + 2 if levels is None else len(levels)
+    run = spice.run(name, deck(seed, corner, levels).replace("{name}", name), folder)
+    waves = spice.read_raw(run.raw)
+    return decisions(waves["time"], waves["v(ck)"], waves["v(pad)"], waves["v(vref)"], waves["v(dec)"],
+                     waves["v(outp)"], waves["v(outn)"], corner.vdd, read_times(cycles))
+
+
+def draw(seed, folder, name="seed"):
+    """Trip point of one seed's draw and the gap that holds it, in volts, or the reason for none."""
+    corner = spice.corner()
+    try:
+        inputs, decided = _run(f"offset_{seed}", seed, corner, folder / f"{name}_{seed}")
+        trip, gap, balanced = draw_trip(inputs, decided)
+        if gap > 1.5 * RESOLUTION and not balanced:
+            raise OffsetError(f"the search ended with a gap of {gap * 1e3:.3f} mV")
+    except (spice.SimulationError, clocking.WaveformError, OffsetError) as error:
+        return {"seed": seed, "error": str(error)}
+    return {"seed": seed, "trip": trip, "gap": gap, "balanced": balanced}
+
+
+def memory(seed, trip, folder):
+    """Band and middle of the decisions that depend on the one before, from a ramp about TRIP."""
+    corner = spice.corner()
+    levels = list(trip + np.linspace(-MEMORY_SPAN / 2, MEMORY_SPAN / 2, MEMORY_CYCLES))
+    inputs, decided = _run(f"memory_{seed}", seed, corner, folder / "memory", levels)
+    return memory_band(inputs, decided)
+
+
+def main():
+    start = time.monotonic()
+    folder = spice.workdir()
+    with ProcessPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(draw, SEEDS, [folder] * len(SEEDS)))
+    failed = [result for result in results if "error" in result]
+    trips = {result["seed"]: result["trip"] for result in results if "error" not in result}
+    print(f"samples = {len(trips)}")
+    for result in failed:
+        print(f"offset: seed {result['seed']}: {result['error']}", file=sys.stderr)
+    if failed:
+        print(f"offset: {len(failed)} of {len(results)} draws gave no trip point", file=sys.stderr)
+        return 1
+
+    # SEED CHECK
+    # Should the seed stop reaching the draws, every run would give one trip point and a sigma of
+    # zero, so the bench repeats one seed and counts the distinct trip points.
+    figures = statistics(list(trips.values()))
+    distinct = len(set(trips.values()))
+    repeat = draw(MEMORY_SEED, folder, "repeat")
+    if "error" in repeat:
+        print(f"offset: repeat of seed {MEMORY_SEED}: {repeat['error']}", file=sys.stderr)
+        return 1
+    repeat_shift = repeat["trip"] - trips[MEMORY_SEED]
+    if repeat_shift != 0 or distinct < len(trips) // 2:
+        print(f"offset: the draws do not follow their seeds: seed {MEMORY_SEED} moved by "
+              f"{repeat_shift * 1e3:.4f} mV when repeated, {distinct} distinct trip points "
+              f"of {len(trips)}", file=sys.stderr)
+        return 1
+
+    # MEMORY
+    worst_seed = max(trips, key=lambda seed: abs(trips[seed]))
+    try:
+        band, middle = memory(MEMORY_SEED, trips[MEMORY_SEED], folder)
+    except (spice.SimulationError, clocking.WaveformError, OffsetError) as error:
+        print(f"offset: memory ramp of seed {MEMORY_SEED}: {error}", file=sys.stderr)
+        return 1
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"sigma_mv = {figures['sigma'] * 1e3:.4g}")
+    print(f"mean_mv = {figures['mean'] * 1e3:.4g}")
+    print(f"worst_mv = {figures['worst'] * 1e3:.4g}")
+    print(f"worst_seed = {worst_seed}")
+    print(f"distinct = {distinct}")
+    print(f"repeat_shift_mv = {repeat_shift * 1e3:.4g}")
+    print(f"resolution_mv = {max(result['gap'] for result in results if not result['balanced']) * 1e3:.4g}")
+    print(f"balanced_draws = {sum(result['balanced'] for result in results)}")
+    print(f"memory_band_mv = {band * 1e3:.4g}")
+    print(f"memory_shift_mv = {(middle - trips[MEMORY_SEED]) * 1e3:.4g}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"wall_s = {time.monotonic() - start:.1f}")
+    print(f"note: sigma_mv is the sample standard deviation (n - 1) of {len(trips)} trip points, "
+          f"seeds {SEEDS[0]} to {SEEDS[-1]}, each bisected to {RESOLUTION * 1e3:.3f} mV; memory_band_mv is "
+          f"the band where seed {MEMORY_SEED} decides by its previous decision, from a ramp of "
+          f"{MEMORY_CYCLES} cycles", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

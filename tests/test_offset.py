@@ -1,0 +1,240 @@
+import numpy as np
+import pytest
+
+from rocpet.benches import offset
+from rocpet.spice import Corner
+
+VDD = 0.7
+DT = 0.25e-12
+CLOCK_DELAY = 30e-12
+EDGE = 8e-12
+
+
+def corner(rscale):
+    return Corner("tt", VDD, 25.0, rscale, 1.0, 1.0, 0.0)
+
+
+def run_waves(levels, bits, latch_bits=None, split_bits=None, clock_sign=1):
+    """Waveforms of a run: LEVELS at the pad before each edge, BITS from the slicer and latch."""
+    latch_bits = bits if latch_bits is None else latch_bits
+    split_bits = bits if split_bits is None else split_bits
+    cycles = len(levels)
+    reads = offset.read_times(cycles)
+    t = np.arange(0.0, reads[-1] + 40e-12, DT)
+    rises = [offset.FIRST_EDGE + k * offset.PERIOD + CLOCK_DELAY for k in range(cycles)]
+
+    clock = np.zeros_like(t)
+    for rise in rises:
+        up = np.clip((t - rise) / EDGE + 0.5, 0, 1)
+        down = np.clip((t - rise - offset.PERIOD / 2) / EDGE + 0.5, 0, 1)
+        clock += VDD * (up - down)
+    if clock_sign < 0:
+        clock = VDD - clock
+
+    vref = np.full_like(t, VDD / 2)
+    pad = np.full_like(t, VDD / 2 + levels[0])
+    latch = np.zeros_like(t)
+    outp = np.full_like(t, VDD)
+    outn = np.full_like(t, VDD)
+    for k, rise in enumerate(rises):
+        if k:
+            pad[t >= reads[k - 1]] = VDD / 2 + levels[k]
+        pad[(t >= rise) & (t < rise + 15e-12)] += 20e-3     # kickback while the slicer decides
+        latch[t >= rise + 20e-12] = VDD * latch_bits[k]
+        window = (t >= rise + 15e-12) & (t < rise + offset.PERIOD / 2 + 5e-12)
+        (outn if split_bits[k] else outp)[window] = 0.0
+    return t, clock, pad, vref, latch, outp, outn, reads
+
+
+def read(levels, bits, **kwargs):
+    t, clock, pad, vref, latch, outp, outn, reads = run_waves(levels, bits, **kwargs)
+    return offset.decisions(t, clock, pad, vref, latch, outp, outn, VDD, reads)
+
+
+# TRIP POINT
+def test_trip_point_of_a_ramp():
+    inputs = np.linspace(-10e-3, 10e-3, 81)
+    trip, gap = offset.trip_point(inputs, (inputs > 2.3e-3).astype(int))
+    assert gap == pytest.approx(0.25e-3, rel=1e-9)
+    assert trip == pytest.approx(2.375e-3, rel=1e-9)
+
+
+def test_trip_point_of_a_bisection_in_search_order():
+    inputs = [-64e-3, 64e-3, 0.0, -32e-3, -16e-3, -8e-3, -4e-3, -6e-3, -5e-3]
+    decisions = [0, 1, 1, 0, 0, 0, 1, 0, 1]
+    trip, gap = offset.trip_point(inputs, decisions)
+    assert trip == pytest.approx(-5.5e-3, rel=1e-9)
+    assert gap == pytest.approx(1e-3, rel=1e-9)
+
+
+def test_trip_point_with_the_decisions_swapped_fails():
+    inputs = np.linspace(-10e-3, 10e-3, 21)
+    with pytest.raises(offset.OffsetError):
+        offset.trip_point(inputs, (inputs < 2e-3).astype(int))
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_trip_point_outside_the_range_fails(bit):
+    with pytest.raises(offset.OffsetError):
+        offset.trip_point(np.linspace(-64e-3, 64e-3, 12), np.full(12, bit))
+
+
+@pytest.mark.parametrize("inputs, decisions", [
+    ([0.0, 1e-3, 2e-3], [0, 2, 1]),
+    ([0.0, float("nan"), 2e-3], [0, 1, 1]),
+    ([0.0, 1e-3], [0, 1, 1]),
+    (["low", "high"], [0, 1]),
+    ([], []),
+])
+def test_trip_point_of_garbled_input_fails(inputs, decisions):
+    with pytest.raises(offset.OffsetError):
+        offset.trip_point(inputs, decisions)
+
+
+# ONE DRAW
+def test_draw_trip_without_a_balanced_cycle_is_the_bracket_middle():
+    inputs = [-64e-3, 64e-3, 0.0, -32e-3, -16e-3]
+    trip, gap, balanced = offset.draw_trip(inputs, [0, 1, 1, 0, 1])
+    assert (trip, gap, balanced) == (pytest.approx(-24e-3, rel=1e-9), pytest.approx(16e-3, rel=1e-9), False)
+
+
+def test_draw_trip_is_the_input_of_a_balanced_cycle_inside_the_bracket():
+    inputs = [-64e-3, 64e-3, 0.0, -32e-3, -16e-3, -24e-3, -20e-3]
+    decided = [0, 1, 1, 0, 1, offset.BALANCED, 1]
+    trip, gap, balanced = offset.draw_trip(inputs, decided)
+    assert trip == pytest.approx(-24e-3, rel=1e-9)
+    assert gap == pytest.approx(12e-3, rel=1e-9)
+    assert balanced
+
+
+@pytest.mark.parametrize("decided", [
+    [0, 1, 1, 0, offset.BALANCED, offset.BALANCED],
+    [0, 1, offset.BALANCED, 0, 0, 1],
+])
+def test_draw_trip_with_two_balanced_cycles_or_one_outside_the_bracket_fails(decided):
+    with pytest.raises(offset.OffsetError):
+        offset.draw_trip([-64e-3, 64e-3, 0.0, -32e-3, -16e-3, -8e-3], decided)
+
+
+# STATISTICS
+def test_statistics_of_known_trip_points():
+    figures = offset.statistics([1e-3, 2e-3, 3e-3, 4e-3, 5e-3])
+    assert figures["sigma"] == pytest.approx(np.sqrt(2.5) * 1e-3, rel=1e-9)
+    assert figures["mean"] == pytest.approx(3e-3, rel=1e-9)
+    assert figures["worst"] == pytest.approx(5e-3, rel=1e-9)
+    assert figures["samples"] == 5
+
+
+def test_sigma_scales_with_the_spread_and_ignores_the_mean():
+    base = np.array([-4e-3, -1e-3, 0.5e-3, 2e-3, 6e-3])
+    sigma = offset.statistics(base)["sigma"]
+    assert offset.statistics(2 * base)["sigma"] == pytest.approx(2 * sigma, rel=1e-9)
+    assert offset.statistics(base + 7e-3)["sigma"] == pytest.approx(sigma, rel=1e-9)
+
+
+@pytest.mark.parametrize("trips, worst", [
+    ([-7e-3, 5e-3], -7e-3),
+    ([5e-3, -7e-3], -7e-3),
+    ([7e-3, -5e-3], 7e-3),
+    ([-5e-3, 7e-3], 7e-3),
+])
+def test_worst_is_the_largest_magnitude_with_its_sign(trips, worst):
+    assert offset.statistics(trips)["worst"] == pytest.approx(worst, rel=1e-9)
+
+
+@pytest.mark.parametrize("trips", [[1e-3], [], [1e-3, float("nan")], ["a", "b"], [[1e-3, 2e-3]]])
+def test_statistics_of_garbled_trip_points_fail(trips):
+    with pytest.raises(offset.OffsetError):
+        offset.statistics(trips)
+
+
+# MEMORY BAND
+def test_memory_band_of_a_ramp_that_alternates():
+    inputs = np.arange(-10, 11) * 0.1e-3 + 3e-3
+    decisions = (inputs > 3.25e-3).astype(int)
+    inside = (inputs > 2.75e-3) & (inputs < 3.25e-3)
+    decisions[inside] = np.arange(inside.sum()) % 2
+    band, middle = offset.memory_band(inputs, decisions)
+    assert band == pytest.approx(0.3e-3, rel=1e-6)     # 0 at 3.2 mV, 1 at 2.9 mV
+    assert middle == pytest.approx(3.05e-3, rel=1e-6)
+
+
+def test_memory_band_of_a_clean_flip_is_zero():
+    inputs = np.linspace(-1e-3, 1e-3, 21)
+    band, middle = offset.memory_band(inputs, (inputs > -0.45e-3).astype(int))
+    assert band == 0.0
+    assert middle == pytest.approx(-0.45e-3, rel=1e-6)
+
+
+def test_memory_band_leaves_out_balanced_cycles():
+    inputs = np.linspace(-1e-3, 1e-3, 5)
+    band, middle = offset.memory_band(inputs, [0, 0, offset.BALANCED, 1, 1])
+    assert band == 0.0
+    assert middle == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("decisions", [[0] * 5, [1] * 5, [1, 0, 1, 0, 0], [0, 1, 0, 1, 3],
+                                       [offset.BALANCED] * 4 + [1]])
+def test_memory_band_without_both_ends_or_with_garbled_decisions_fails(decisions):
+    with pytest.raises(offset.OffsetError):
+        offset.memory_band(np.linspace(0, 4e-3, 5), decisions)
+
+
+# DECISIONS FROM WAVEFORMS
+def test_decisions_read_the_input_before_each_edge_and_the_latch_after():
+    levels = [-64e-3, 64e-3, 0.0, -32e-3, 5e-3]
+    bits = [0, 1, 1, 0, 1]
+    inputs, decided = read(levels, bits)
+    assert inputs == pytest.approx(levels, rel=1e-9, abs=1e-12)
+    assert list(decided) == bits
+
+
+def test_decisions_with_an_inverted_clock_fail():
+    with pytest.raises(offset.OffsetError):
+        read([-64e-3, 64e-3, 0.0], [0, 1, 1], clock_sign=-1)
+
+
+def test_decisions_where_the_latch_disagrees_with_the_slicer_fail():
+    with pytest.raises(offset.OffsetError):
+        read([-64e-3, 64e-3, 0.0], [0, 1, 1], latch_bits=[0, 1, 0])
+
+
+def test_decisions_of_an_unresolved_latch_fail():
+    t, clock, pad, vref, latch, outp, outn, reads = run_waves([-64e-3, 64e-3, 0.0], [0, 1, 1])
+    latch[t >= reads[1] - 10e-12] = VDD / 2
+    with pytest.raises(offset.OffsetError):
+        offset.decisions(t, clock, pad, vref, latch, outp, outn, VDD, reads)
+
+
+def test_slicer_outputs_that_never_split_give_balanced_cycles_and_no_trip():
+    t, clock, pad, vref, latch, outp, outn, reads = run_waves([-64e-3, 64e-3, 0.0], [0, 1, 1])
+    outn[:] = VDD
+    outp[:] = VDD
+    inputs, decided = offset.decisions(t, clock, pad, vref, latch, outp, outn, VDD, reads)
+    assert list(decided) == [offset.BALANCED] * 3
+    with pytest.raises(offset.OffsetError):
+        offset.draw_trip(inputs, decided)
+
+
+def test_a_cycle_balanced_past_the_clock_fall_is_flagged_whatever_the_latch_holds():
+    t, clock, pad, vref, latch, outp, outn, reads = run_waves([-64e-3, 64e-3, 0.0], [0, 1, 1])
+    fall = offset.FIRST_EDGE + 2.5 * offset.PERIOD + CLOCK_DELAY
+    near = (t > fall - 20e-12) & (t < fall + 5e-12)
+    outp[near] = outn[near] = VDD / 2
+    latch[t > fall - 20e-12] = VDD / 2
+    inputs, decided = offset.decisions(t, clock, pad, vref, latch, outp, outn, VDD, reads)
+    assert list(decided) == [0, 1, offset.BALANCED]
+
+
+def test_decisions_of_a_run_that_ends_early_fail():
+    t, clock, pad, vref, latch, outp, outn, reads = run_waves([-64e-3, 64e-3, 0.0], [0, 1, 1])
+    keep = t < reads[-1] - 5e-12
+    with pytest.raises(offset.OffsetError):
+        offset.decisions(t[keep], clock[keep], pad[keep], vref[keep], latch[keep], outp[keep], outn[keep],
+                         VDD, reads)
+
+
+# BENCH SOURCE
+@pytest.mark.parametrize("rscale, expected", [(1.0, 0.02), (2.0, 0.015)])
+def test_bias_puts_the_probe_at_the_pad(rscale, expected):
+    assert offset.bias(10e-3, corner(rscale)) - VDD / 2 == pytest.approx(expected, rel=1e-9)

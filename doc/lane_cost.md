@@ -1,14 +1,24 @@
-# Cost of the lane bench
+# Lane bench
 
-The lane bench (rocpet/lane.py) runs every block of the data path in transistors, so each of its corners is the longest run of the sign-off. We aim to keep one corner within about 40 minutes of wall time and 65 minutes of CPU time on an idle 8-core machine. The bench runs its decks side by side for this, each ngspice on one thread in its own folder under the run folder, and keeps the checks of the first lane unchanged.
+The lane bench (rocpet/lane.py) runs every block of the data path in transistors at the codes that the logic finds on the model, so each of its corners is the longest run of the sign-off. We aim to keep one corner within about 40 minutes of wall time and 65 minutes of CPU time on an idle 8-core machine. The bench runs its decks side by side for this, each ngspice on one thread in its own folder under the run folder.
 
 ## Steps of one corner
 
 | Step | Runs side by side | Simulated | Folder |
 |---|---|---|---|
-| codes and bench cells | driver impedance table, kit buffer delays | short decks | driver, bench_cells |
-| short run | lane deck with 4 half-words (32 bits), clock-path delay table, emphasis shift table | 4.7 ns of lane deck | lane_short, clkpath, serpe |
-| full run | two segments of the lane deck, 18 half-words each | 12.62 ns each at tt | lane_1, lane_2 |
+| calibration | zq_replica tables and zq_comp offset, kit buffer delays; then the model program with `--calibrate-only` on those two tables | short decks | zq_replica, zq_comparator, bench_cells |
+| 32-bit run | lane deck with 4 half-words at the calibrated zpu and zpd and every other code at 0; beside it the other block decks of the model (tx_pe taps, clock path, clock delay, slicer instant, channel loss) and the pad step decks at the calibrated codes | 4.2 ns of lane deck | lane_short and one folder a deck |
+| training | the model program at code 0 (`--codes 0,0,0,0,0`) for its own clock-to-data offset, then link-up with `--clock-shift-ps` set to the lane's offset less the model's | model | params.txt, model_code0_eye.txt, model_eye.txt, training_trace.txt |
+| full run | two segments of the lane deck at the trained codes, 18 half-words each | 12.62 ns each at tt | lane_1, lane_2 |
+| comparison | the model's eye at the trained codes against the lane's | model | |
+
+The model's block decks are the train bench's own (rocpet/benches/train.py), run again in the lane's folder, because benches share no results. The pad step decks run at the calibrated codes here, where the train bench takes them at the reset code, so the model's pad swing follows the driver that the lane really has.
+
+No code comes from the transistor waveforms. The 32-bit run gives the model only its clock-to-data offset: the sampling phase of RCK and RCKB against the centre of the RX pad crossings, plus the slicer's sampling instant, is set against the same quantity of the model at code 0, and the difference becomes the model's clock shift. This carries the serialiser's clock-to-output, the clock buffer under a real line waveform and the lane's own threshold draws into the model (design review case R6). The lane then prints its sampling margins beside the model's.
+
+## Data-dependent jitter and emphasis
+
+The 32-bit run and the first segment both start at PRBS7 bit 0 with the same aggressor offsets, so over the same bits their RX pad waveforms differ by the emphasis codes alone. The bench keys each RX pad crossing by the bit that it begins, after aligning the pad bits with those sent, takes the bits that both runs carry (from bit 5, once the power-up state has left the history, to bit 31), and prints the peak-to-peak spread of those crossings at code 0 (`ddj_code0_ps`) and at the trained codes (`ddj_trained_ps`). `emphasis_pays` is 1 when the trained spread is the smaller, and also when training holds every tap at 0, which the run then says in a note. `ddj_full_run_ps` is the spread over every crossing of both segments.
 
 Each segment powers up from zero on its own. Segment 1 starts the victim at PRBS7 bit 0 and segment 2 at bit 144, and the aggressors start 42 and 85 bits further on in each, as in one run of 36 half-words. The two segments run on the same clock grid, because both start from the same power-up, so one UI grid taken from the RX pad crossings of both serves both.
 

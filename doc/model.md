@@ -68,13 +68,16 @@ A missing table or key, a key of the wrong length, a number that does not parse,
 
 ## Program
 
-    build/rocpet_model --params FILE [--case NAME] [--rref-open] [--comp-offset-mv X]
-                       [--clock-shift-ps X] [--ddj-tap1-ps X] [--seed N] [--trace FILE] [--eye FILE]
+    build/rocpet_model --params FILE [--case NAME | --calibrate-only | --codes PE1,PE2,PE3,PHSEL,FINE]
+                       [--rref-open] [--comp-offset-mv X] [--clock-shift-ps X] [--ddj-tap1-ps X]
+                       [--seed N] [--trace FILE] [--eye FILE]
 
 | Option | Effect |
 |---|---|
 | --params FILE | parameter file (required) |
 | --case NAME | run bench_case(NAME) of tb/cases.c instead of the link-up |
+| --calibrate-only | reset, set-up and calibration only, on the tables lane, zq_replica and zq_comp, below |
+| --codes PE1,PE2,PE3,PHSEL,FINE | calibration, then these codes through the override registers instead of training, below |
 | --rref-open | no current into rzq |
 | --comp-offset-mv X | X mV added to zq_comp's offset |
 | --clock-shift-ps X | X ps added to every sampling instant, to move the eye across one UI |
@@ -85,7 +88,21 @@ A missing table or key, a key of the wrong length, a number that does not parse,
 
 The harness drives ck1 at 1 GHz (rising at 0 ns), ck2q at 2 GHz rising 125 ps after ck1, and rck2 at 2 GHz at the phase of the clock path at phsel 0 and fine 0. Inputs of the logic change half a ck1 period away from the edge that samples them. apb_write and apb_read run the setup and access phases on two ck1 cycles and return PSLVERR as it stands in the access phase. A run that passes 2 ms of simulated time stops with exit status 2, so a time-out in the logic that never fires cannot hang the caller.
 
-Without --case the program calls rocpet_link_up() and prints `name = value` lines: zpu, zpd, pe1, pe2, pe3, phsel and fine (the codes on the logic's ports), slip (TRAINSTAT), cal_done, cal_timeout, train_done, train_timeout and link_up (STATUS), rd_rotation, linkup_us (LINKTIME in microseconds, given only with the link up) and simulated_us. It exits 0 only when LINK_UP is set, rocpet_link_up() returned 0 and the reference is not open. With --rref-open it always exits 1, because the link cannot come up, and the flags show whether calibration ended in its time-out. With --case it prints `failures = N` and exits with the number of failed checks (255 for more). Exit status 2 means the program could not run: a bad option or parameter file, a file it could not write, PSLVERR on a register it reads, or the 2 ms bound.
+Without --case the program calls rocpet_link_up() and prints `name = value` lines: zpu, zpd, pe1, pe2, pe3, phsel and fine (the codes on the logic's ports), slip (TRAINSTAT), cal_done, cal_timeout, train_done, train_timeout and link_up (STATUS), rd_rotation, linkup_us (LINKTIME in microseconds, given only with the link up) and simulated_us. It exits 0 only when LINK_UP is set, rocpet_link_up() returned 0 and the reference is not open. With --rref-open it always exits 1, because the link cannot come up, and the flags show whether calibration ended in its time-out. With --case it prints `failures = N` and exits with the number of failed checks (255 for more). Exit status 2 means the program could not run: a bad option or parameter file, a file it could not write, PSLVERR on a register it reads, or the 2 ms bound. --case, --calibrate-only and --codes exclude one another.
+
+### Calibration alone
+
+With --calibrate-only the program calls rocpet_bring_up_calibration(), the reset, set-up and calibration with which rocpet_link_up() begins, and stops when STATUS shows cal_done or cal_timeout. It reads only the tables lane, zq_replica and zq_comp. Other tables may stand in the file and are neither read nor refused, though the file must still parse as a whole. A missing table of the three, or a missing, garbled or unknown key inside them, stops the program with exit status 2 as in a full run. The data path stays off: the model takes no half-word and forms no pad waveform, and rck2 runs in phase with ck1, since the clock-path table is absent. The options that act on the data path (--eye, --trace, --clock-shift-ps, --ddj-tap1-ps, --seed) are refused with exit status 2.
+
+The program prints zpu, zpd, cal_done, cal_timeout and simulated_us, and exits 0 when cal_done is set and 1 otherwise, so with --rref-open it exits 1 with cal_timeout = 1. The calibration takes the same ck1 cycles as in the link-up, so the codes are the same. On three-table files cut from the committed parameter files it gave zpu / zpd of 32 / 32 at tt, 53 / 50 at ss and 17 / 17 at ff after 1.079 µs of simulated time, equal to the link-up on the full files, and the same held at comparator offsets of −8, −4, +4 and +8 mV (model).
+
+### Fixed codes
+
+With --codes the program runs the same calibration and then calls rocpet_force_codes(), which writes PE and PHASE and sets CTRL.PE_OVR and CTRL.PHASE_OVR with TX_PRBS kept, as a user overrides the trained codes. Training is not started, because a running training drives the codes itself. The link then runs for one scan point's settle and count (DWELL.SETTLE plus DWELL.WORDS words at the values of the link-up) at the new codes, and --eye writes the eye at them. zpu and zpd stay at the calibration result. --clock-shift-ps, --ddj-tap1-ps, --seed and --trace act as in the link-up.
+
+The list is five decimal integers separated by commas, in the order pe1, pe2, pe3, phsel, fine, with pe1 from 0 to 15 and the others from 0 to 7. Any other list stops the program with exit status 2 and a message before the run starts. The program prints zpu, zpd, pe1, pe2, pe3, phsel and fine from the logic's ports, then cal_done, cal_timeout and simulated_us. It exits 0 when cal_done is set and the ports hold the requested codes, and 1 otherwise. The codes are forced even when calibration fails, so the eye file shows them in either case.
+
+At tt (model/params/tt.txt, model) the eye at codes 0,0,0,0,0 gave sample_offset_ps 56.4371. At phsel 1 it gave 9.2110, which is 15.274 ps later modulo one UI, the select_ps[1] of the file (15.2739). A clock shift of +5 ps gave 61.4371.
 
 ## Trace and eye files
 
