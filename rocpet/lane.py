@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rocpet import eyeplot, lanecalc, margin, measure, params, spice
+from rocpet import aggressor, clocking, eyeplot, lanecalc, margin, measure, params, spice
 from rocpet.benches import train
 
 UI = 62.5e-12
@@ -135,33 +135,6 @@ tran 0.5p 1000p
             "phase_skew": result.measure("phase_fall") - result.measure("phase_rise")}
 
 
-def aggressor(name, bits, first_edge, vdd, codes):
-    """An aggressor: tx_driver at the lane's codes, its gates driven by kit inverters, on vdd_agg.
-
-    Kit inverters stand in for tx_predrv here because two more pre-drivers cost a
-    third of the lane's run time, and an aggressor needs only the driver's edges.
-    """
-    changes = [(first_edge + n * UI, bit) for n, bit in enumerate(bits)]
-    pull_up = ["gpb"] + [f"gp{b}" for b in reversed(range(6))]
-    pull_down = ["gnb"] + [f"gn{b}" for b in reversed(range(6))]
-    up_on = [1] + msb_first(codes.zpu, 6)
-    down_on = [1] + msb_first(codes.zpd, 6)
-    gates = []
-    for gate, on in zip(pull_up, up_on):
-        gates.append(f"{name}_up" if on else "vdd_agg")
-    for gate, on in zip(pull_down, down_on):
-        gates.append(f"{name}_down" if on else "0")
-    return [
-        f"V{name} {name}_s 0 {pwl(changes, vdd, bits[0])}",
-        f"X{name}u 0 vdd_agg {name}_s {name}_up INVx8_ASAP7_75t_R",
-        f"X{name}d 0 vdd_agg {name}_s {name}_down INVx8_ASAP7_75t_R",
-        f"X{name}x {' '.join(gates)} {name}_near vdd_agg 0 tx_driver",
-        f"C{name}n {name}_near 0 {{150f*cscale}}",
-        f"X{name}t {name}_far {name}_vref vdd_agg 0 rx_term",
-        f"C{name}f {name}_far 0 {{150f*cscale}}",
-    ]
-
-
 LAUNCHED = [f"v(xlane.xtx.hw{i})" for i in range(8)]
 SAVED = ["v(tx_pad_d)", "v(rx_pad_d)", "v(vref)", "v(rck)", "v(rckb)", "v(dec_e)", "v(dec_o)",
          "v(rck2)", "v(ck2q)", "v(rx_pad_ck)", "v(agga_near)", "v(aggb_near)"]
@@ -202,7 +175,7 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
     lines.append("* CHANNEL AND AGGRESSORS")
     lines.append("Xch agga_near tx_pad_d aggb_near tx_pad_ck agga_far rx_pad_d aggb_far rx_pad_ck 0 channel")
     for label, bits, first in zip(["agga", "aggb"], aggressor_bits, aggressor_edges):
-        lines += aggressor(label, bits, first, vdd, codes)
+        lines += aggressor.deck_lines(label, bits, first, vdd, codes.zpu, codes.zpd, UI)
 
     # The replica reference and the clock buffer's self-biased inputs settle over
     # nanoseconds from zero, so they start at their own level.
@@ -828,6 +801,19 @@ def report(segments, vdd, codes, code0, model, trained, supplies=None):
     else:
         print(f"emphasis_pays = {int(after < before)}")
 
+    # AGGRESSOR EDGES
+    # Each aggressor's pad edge must match the victim's, or the crosstalk at the victim comes out low.
+    pad_edges = {}
+    for label, node in [("victim", "v(tx_pad_d)"), ("aggressor_a", "v(agga_near)"), ("aggressor_b", "v(aggb_near)")]:
+        found = [aggressor.edge_times(s["waves"]["time"], vector(s["waves"], node), vdd, UI, c["start"])
+                 for s, c in zip(segments, counts)]
+        for direction in ("rise", "fall"):
+            pad_edges[label, direction] = float(np.mean([f[f"{direction}_s"] for f in found]))
+            print(f"{label}_edge_{direction}_ps = {pad_edges[label, direction] * 1e12:.2f}")
+    mismatch = max(abs(pad_edges[label, direction] - pad_edges["victim", direction])
+                   for label in ("aggressor_a", "aggressor_b") for direction in ("rise", "fall"))
+    print(f"aggressor_edge_mismatch_ps = {mismatch * 1e12:.2f}")
+
     # LATENCY
     latency = max(c["latency"] for c in counts)
     print(f"latency_ns = {latency * 1e9:.4f}")
@@ -862,6 +848,7 @@ def behavioural_netlist(chosen):
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, lanecalc.LaneError, measure.MeasureError) as error:
+    except (spice.SimulationError, lanecalc.LaneError, measure.MeasureError, clocking.WaveformError,
+            margin.EyeFileError, params.ParamsError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -23,7 +23,7 @@ PATTERN = [0x00, 0xFF, 0xFF, 0x00, 0x00, 0x55]
 # all flops, and one flop's points of one direction 8 ps apart.
 COARSE_FIRST = -19e-12
 COARSE_STEP = 0.5e-12
-COARSE_CYCLES = 10
+COARSE_CYCLES = 12       # to 29 ps after the edge, past the hold window at doubled wire loads (ck2q about 4 ps later)
 CHECK_ORDER = [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)]   # one a cycle, d rising first
 CHECK_GUARD = 1e-12       # the check run tests every flop this far inside the sweep's limits
 

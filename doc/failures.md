@@ -50,6 +50,8 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 - **ck2q edges move with the data.** The first lane run with hw_launch in the deck (`make lane CORNER=tt`) stopped with "ck2q is not periodic in the short run". The eight flops load ck2q differently in each state, so its edges move by up to 1.0 ps with the data, and the bench allowed 1 ps. The tolerance is now 5 ps, small against the 250 ps that hw_next keeps from either edge, and each segment's latency is timed from its own loaded edge.
 - **hw_launch bench aim.** The hw_launch check run aimed its data about 2 ps off at first, because the ck2q edge moves by about ±2.5 ps with the state of the eight flops. The check run now gives odd bits the opposite direction of d, as the sweep does. A 2 ps maximum step also aborted at ff in the kit clock buffer, so the bench keeps 1 ps.
 
+- **Slow aggressor edges.** The aggressors' legs were driven by one INVx8 per polarity, which drives 390 to 618 fins of leg gates, so their pad edges were 2.6 / 5.4 ps (rise / fall) slower than the victim's at tt, 4.7 / 10.6 ps at ss and 1.2 / 3.5 ps at ff, and their crosstalk at the victim's far end 20 to 40 % low. Each enabled leg now has its own group of low-threshold kit inverters. Sized to the n fins of tx_predrv's output stage they still fell 0.8 / 1.1 / 0.6 ps slower than the victim at tt / ss / ff, because a kit inverter has equal p and n fins where the pre-driver has 1.5 times as many p fins; the pull-up groups now carry the p fins. Shown by hand decks of victim, aggressor and a tx_predrv copy on the channel at the lane's codes (doc/lane_cost.md).
+
 ## Calibration blocks
 
 - **Comparator offset.** The first zq_comp (128-fin pair, 2-fin swap pass gates, no input capacitors) gave 6.87 mV sigma over 20 draws, and a straight-plus-swapped residual of −9.2 mV at tt. The pair's kickback, about 100 mV at its inputs, recovered through weak pass gates, and the straight and swapped paths run through different gates. 8-fin pass gates, 50 fF on each input, a 64-fin pair and a matched pass gate on vmid give 2.18 mV sigma and a residual of −0.08 mV (rocpet.zq.comparator_offset at tt).
@@ -68,3 +70,4 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 - **Model start-up.** The program dereferenced a null pointer before reading its parameters, because the model object is built at the first evaluation. The harness evaluates once before loading.
 - **Trace counts.** The first training trace counted each bit against its nominal window, which counted a clean but shifted stream as errors. The trace now takes the best of three alignments, as a locked checker does.
 - **Clock-delay deck operating point.** After the serialiser's receivers moved to spines of their own, the train bench's clock-delay deck failed its operating point at tt for one order of the threshold draws ("singular matrix" at the MOS-capacitor loads, then "timestep too small" at a kit phase buffer), and at ss and ff after the dummy receivers went in ("trouble with node xclkbuf.x2"), with and without gmin stepping (`make params CORNER=ss`). A failed run is now repeated once from power-up, with the supplies ramped and vref and the clock buffer's self-biased nodes started at vdd/2, as the lane does. ss and ff take that path; tt passes on the first run.
+- **Emphasis that did not pay at tt.** On the lane at trained codes (`make lane CORNER=tt`, transistors) training picked pe1 = 2 and pe2 = 2, and the crossing spread at the RX pad over the same bits grew from 1.93 ps at code 0 to 3.03 ps (`emphasis_pays = 0`); over the whole run it was 4.30 ps, against 2.80 ps in the earlier run at pe1 = 2 and pe2 = 0. A least-squares fit of the crossings by tap pattern puts the tap-2 edges 1.51 ps late at pe2 = 2 and 0.03 ps late at pe2 = 0, so tap 2 was already lined up. The model at code 0 puts the tap-2 edges only 0.28 ps early, but its errors at the band's late end fall from 721 to 229 between pe2 = 0 and 2 while the clean point stays clean, and the search keeps the middle of the run of least errors. That rule resolves a shift to about half a fine step (1.7 ps at tt), coarser than the lane's whole data-dependent jitter. Not fixed yet: the search needs a criterion finer than a fine step, so emphasis_pays stays in signoff/pending.

@@ -30,6 +30,28 @@ The figures pool the segments as follows:
 - Energy per bit is the energy of both segments over the total number of compared bits.
 - `latency_ns` and `launch_clock_to_q_ps` are the larger of the two segments.
 
+## Aggressor drivers
+
+Each aggressor's tx_driver is driven by kit inverters of the low-threshold library, one group on each enabled leg (rocpet/aggressor.py). The pull-up groups carry the p fins of the tx_predrv output stage and the pull-down groups its n fins, because a kit inverter has equal p and n fins while tx_predrv's output stage has 1.5 times as many p fins. This matches the victim's pad edges within 1 ps at tt, ss and ff with 74 to 114 devices an aggressor at the lane's codes, against 128 for a copy of tx_predrv. The single INVx8 per polarity that it replaces drove 390 to 618 fins of leg gates and gave edges 2.6 to 10.6 ps slower than the victim's, with 20 to 40 % less crosstalk at the victim's far end (design review case L5).
+
+The edges were compared on hand decks at the lane's codes (tt 32/32, ss 55/52, ff 17/18), outside the repository. Each deck held the victim's tx_predrv and tx_driver behind a kit buffer, the new aggressor on one outer line and a tx_predrv copy on the other, all three carrying PRBS7 at offsets 0, 42 and 85 for 136 bits, on the 2 mm channel with 150 fF pads and rx_term at the far ends, at a 1 ps maximum step. The edge is the median 20-80 % time at the near pad, each edge timed against its own step (`aggressor.edge_times`). Transistors, schematic:
+
+| Corner | Victim rise / fall | New aggressor | tx_predrv copy | Single INVx8 (before) |
+|---|---|---|---|---|
+| tt | 9.38 / 9.62 ps | 9.35 / 10.09 ps | 9.45 / 9.56 ps | 11.98 / 15.05 ps |
+| ss | 10.69 / 11.37 ps | 10.46 / 12.06 ps | 10.74 / 11.53 ps | 15.41 / 21.99 ps |
+| ff | 8.23 / 8.27 ps | 8.12 / 8.44 ps | 8.29 / 8.14 ps | 9.44 / 11.76 ps |
+
+Crosstalk at the victim's far end on the same decks, victim held low and one aggressor toggling:
+
+| Corner | New aggressor | tx_predrv copy | Single INVx8 |
+|---|---|---|---|
+| tt | +5.40 / −5.87 mV | +5.42 / −5.66 mV | +4.43 / −4.57 mV |
+| ss | +5.63 / −5.46 mV | +5.56 / −5.90 mV | +4.91 / −4.65 mV |
+| ff | +6.44 / −6.73 mV | +6.52 / −6.48 mV | +3.94 / −5.67 mV |
+
+The lane prints the same edge measure for the victim and both aggressors over its full run, and the row aggressor_edge holds their largest difference within 1 ps.
+
 ## Half-word launch
 
 The half-word now enters the lane deck as hw_next and is launched by hw_launch on ck2q, so ck2q carries its real load of eight flop clock pins. The bench drives hw_next from kit buffers and changes it half a ck2q period after each ck2q rise, which leaves the flops' setup and hold equally wide. The latency starts at the ck2q edge at hw_launch's clock pins, and `launch_clock_to_q_ps` is the largest delay from that edge to a change of hw at the flop outputs in the full run.

@@ -1,0 +1,75 @@
+# Doubled wire loads
+
+No analog block of ROCPET is drawn on ASAP7, so we let doubled wire loads stand in for a layout. Every net in the netlists carries an estimated wire load scaled by the corner parameter wscale, 0.15 fF on a local net and 2 fF on a clock spine, each times cscale and wscale. `make wireload` runs the short benches and the lane at ss with wscale 1 and 2 and prints each margin beside its move, which is the wscale 2 figure less the wscale 1 figure.
+
+## Running it
+
+| Command | What it runs |
+|---|---|
+| `make wireload` | handoff, hwlaunch, serpe, clkpath, des, train and lane, each at ss with wscale 1 and 2, one run at a time, then the table |
+| `make wireload LANE=0` | the same without the two lane runs (about 45 min and 75 CPU-min each), and the table says that the lane was skipped |
+| `make wireload-table LANE_RUNS="WSCALE1 WSCALE2"` | the table again from the runs already made, with the lane rows from two lane run folders given by path |
+
+Each bench runs as `signoff sim signoff/rocpet.toml BENCH --corner ss --at wscale=1,2 -j 1 --out build/wireload/BENCH`, which leaves its runs in `build/wireload/BENCH/spec/BENCH/ss_wscale_1.0` and `ss_wscale_2.0`. The serpe bench runs its short deck, because the train bench prints the tap table. The table is printed and written to `build/wireload/table.md`.
+
+`python -m rocpet.wireload` reads the figures that each bench printed itself (command.log in the run folder) and checks the corner and wscale in the run's header. Each row names the bench and the figure as printed. A missing run folder, a missing figure or a line that cannot be read is named, the rows that could be read are still printed, and the command exits with status 1. The lane's eye is read as eye_width_ui and eye_height_mv, or, when the lane prints no eye at trained codes, as eye_width_bench_codes_ui and eye_height_bench_codes_mv. Both runs of a pair must use the same name.
+
+## Results at ss
+
+Run: `make wireload LANE=0`, transistor schematics with the fixed-seed threshold draws, no layout. The train figures are rounded to three decimals here.
+
+| Figure | Name | wscale 1 | wscale 2 | Move |
+|---|---|---|---|---|
+| 8:4 capture setup slack | handoff.setup_slack_ps | 37.8 ps | 37.3 ps | −0.5 ps |
+| 4:2 capture setup slack | handoff.setup_slack_42_ps | 43.1 ps | 30.0 ps | −13.1 ps |
+| 2:1 capture setup slack | handoff.setup_slack_21_ps | 59.0 ps | 39.7 ps | −19.3 ps |
+| 8:4 capture hold slack | handoff.hold_slack_ps | 434.4 ps | 448.4 ps | +14.0 ps |
+| 4:2 capture hold slack | handoff.hold_slack_42_ps | 189.3 ps | 201.7 ps | +12.4 ps |
+| 2:1 capture hold slack | handoff.hold_slack_21_ps | 40.5 ps | 49.5 ps | +9.0 ps |
+| half-word to pad delay | handoff.hw_to_pad_ps | 800.2 ps | 804.1 ps | +3.9 ps |
+| hw_launch setup, hold, window, clock-to-output | hwlaunch.setup_ps, hold_ps, window_ps, clock_to_q_ps | 12.7, 6.1, 18.7, 24.4 ps | not measured, the bench stopped | none |
+| tap-1, tap-2, tap-3 move at full code, short deck | serpe.tap1_move_ps, tap2_move_ps, tap3_move_ps | 6.247, 6.265, 6.008 ps | 5.574, 6.083, 5.983 ps | −0.673, −0.182, −0.025 ps |
+| smallest gap between the sampling clocks | serpe.min_gap_ps | 2.710 ps | 6.912 ps | +4.202 ps |
+| edge after a run, code 0 to full code | serpe.run_shift_ps | 0.375 ps | 0.334 ps | −0.041 ps |
+| tap-1 example edge at code 0 | serpe.tap1_code0_ps | −0.720 ps | −1.072 ps | −0.352 ps |
+| tap-1 shift at full code, smallest example | train.tap1_shift_ps | 6.239 ps | 4.226 ps | −2.013 ps |
+| tap-1 largest code step | train.tap1_step_ps | 0.539 ps | 0.509 ps | −0.031 ps |
+| tap-1 monotonic | train.tap1_monotonic | 1 | 0 | −1 |
+| tap-2 / tap-3 shift at full code | train.tap2_shift_ps, tap3_shift_ps | 6.034 / 6.355 ps | 6.130 / 6.404 ps | +0.096 / +0.049 ps |
+| fine-delay range | train.fine_range_ps | 34.797 ps | 36.666 ps | +1.868 ps |
+| fine-delay range, clock-path bench | clkpath.fine_range_ps | 34.8 ps | 36.67 ps | +1.87 ps |
+| smallest / largest phase step | clkpath.phase_step_min_ps, phase_step_max_ps | 15.05 / 16.54 ps | 14.98 / 16.77 ps | −0.07 / +0.23 ps |
+| largest fine step | clkpath.fine_step_max_ps | 5.136 ps | 5.493 ps | +0.357 ps |
+| delay spread over the mux selects | clkpath.mux_delay_spread_ps | 0.7642 ps | 0.8785 ps | +0.1143 ps |
+| 1:2 capture against mid-bit, even / odd, 20 mV | des.capture_e12_20mv_ps, capture_o12_20mv_ps | −8.002 / −3.799 ps | −2.858 / 2.264 ps | +5.144 / +6.063 ps |
+| 2:4 capture against mid-bit, even / odd, 20 mV | des.capture_24e_20mv_ps, capture_24o_20mv_ps | 28.763 / −34.356 ps | 31.905 / −27.183 ps | +3.142 / +7.173 ps |
+| 1:2 capture against mid-bit, even / odd, 250 mV | des.capture_e12_250mv_ps, capture_o12_250mv_ps | −2.807 / 4.488 ps | 5.679 / 7.706 ps | +8.486 / +3.218 ps |
+| 2:4 capture against mid-bit, even / odd, 250 mV | des.capture_24e_250mv_ps, capture_24o_250mv_ps | 29.028 / −34.211 ps | 32.276 / −26.964 ps | +3.248 / +7.247 ps |
+| slicer clock-to-output at 20 mV | des.slicer_c2q_20mv_ps | 16.921 ps | 19.112 ps | +2.191 ps |
+
+The hand-off, serialiser and deserialiser benches compared every bit without error at both wire loads. The table step exits with status 1, so `make wireload LANE=0` fails, because the hwlaunch bench stopped at wscale 2 (below).
+
+## Lane
+
+The lane has not been run yet by `make wireload`, so its rows are not filled in at either wire load.
+
+| Figure | Name | wscale 1 | wscale 2 | Move |
+|---|---|---|---|---|
+| eye width at the RX pad | lane.eye_width_ui | not run yet | not run yet | |
+| eye height at the RX pad | lane.eye_height_mv | not run yet | not run yet | |
+| sampling-point margins, left / right, even slicer | lane.margin_left_even_ps, margin_right_even_ps | not run yet | not run yet | |
+| sampling-point margins, left / right, odd slicer | lane.margin_left_odd_ps, margin_right_odd_ps | not run yet | not run yet | |
+| latency | lane.latency_ns | not run yet | not run yet | |
+| energy | lane.energy_pj_per_bit | not run yet | not run yet | |
+ The sign-off runs the lane at ss and at ss with wscale 2, and `make wireload-table LANE_RUNS="build/signoff/rocpet/spec/lane/ss build/signoff/rocpet/spec/lane/ss_wscale_2.0"` puts those two runs into the table.
+
+## What moves
+
+- The 4:2 and 2:1 captures of the transmit hand-off lose the most setup slack, 13.1 and 19.3 ps, while the 8:4 capture loses 0.5 ps. Of the 19.3 ps at the 2:1 capture, 11.9 ps is the later arrival of its data after the clock edge (handoff.ck_to_de_ps, 55.9 to 67.8 ps). The hold slacks grow by 9.0 to 14.0 ps, and every setup slack stays positive.
+- The tap-1 shift at full code falls from 6.24 to 4.23 ps, below the 5 ps of the specification's tap-1 row, and the shift is no longer monotonic. The mean tap-1 shift over the examples is 5.370 ps at code 14 and 5.269 ps at code 15 (the parameter file that the train run wrote at wscale 2). The smaller shift comes from the odd path's rising example (the bench's example table, read again from the waveforms of the train run at wscale 2), which gains only 0.13 ps from code 6 to 7 and loses 0.52 ps from code 14 to 15. Taps 2 and 3 hardly move. The tap table is one tx_pe deck in which pe2 and pe3 follow pe1 up to code 7. Its repeat at a 1 ps maximum step in place of 2 ps (a hand run of the same deck at wscale 2) gave 4.186 ps and the same fall from code 14 to 15, so the time step does not cause it. The long serpe sweeps, which step each tap over its own pattern (`ROCPET_SWEEPS=1 signoff sim signoff/rocpet.toml serpe --corner ss --at wscale=1,2 -j 1 --out build/wireload/serpe_sweeps`), gave a monotonic tap 1 with 6.133 and 5.603 ps at full code, and the short serpe deck 5.574 ps at wscale 2. We have not found why the two decks disagree at wscale 2. The next step is to probe the odd path's late clock and the bank enables in the tap-table deck at codes 6 to 15. The same long sweeps show the falling edges moving by 1.539 ps with pe2 and pe3 at wscale 2, against 0.368 ps at wscale 1 (serpe.fall_move_ps), although the banks are meant to load rising edges only.
+- The deserialiser's capture points move later by 3.1 to 8.5 ps, and the bench's receive clock phase moves by 4.4 ps (des.rck_phase_ps, 10.35 to 14.74 ps). We take this to be the clock path to the 1:2 and 2:4 flops slowing more than the slicer and latch, but the two were not measured apart. The odd 2:4 capture moves towards mid-bit and the even one away from it.
+- The forwarded clock path grows by 10.9 ps at select 0 (clkpath.select0_ps, 41.8 to 52.7 ps), and the fine range grows by 1.9 ps. The phase steps change by less than 0.3 ps.
+
+The train bench at wscale 2 built the model from its own block runs and trained to link-up at pe1 2, phsel 2 and fine 6 (pe1 4, phsel 3 and fine 5 at wscale 1). The model's eye width at the trained codes went from 0.934 to 0.909 UI and its horizontal margin estimate at 1e-12, with 0.3 ps rms random jitter on data and on clock and no voltage noise, from 0.838 to 0.813 UI. These are model figures, not transistor ones.
+
+The hwlaunch bench at wscale 2 stopped with "the latest sweep point still corrupts the old value". Its coarse sweep is aimed with a fixed clock-to-data skew, and at wscale 2 the ck2q spine arrives about 4.3 ps later against hw_next, so the last hold points of some flops fall inside the hold window. The 4.3 ps is the median offset of the sweep points from their aim, read again from the waveforms of both runs. A hand run of the same bench with two more sweep cycles (COARSE_CYCLES 12 in place of 10, everything else unchanged) gave setup 18.1 ps, hold 9.8 ps, window 27.9 ps and clock-to-output 33.4 ps at wscale 2, and repeated 12.7, 6.1, 18.7 and 24.4 ps at wscale 1. These two hand runs are not part of `make wireload`.
