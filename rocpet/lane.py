@@ -179,9 +179,11 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
 
     # The replica reference and the clock buffer's self-biased inputs settle over
     # nanoseconds from zero, so they start at their own level.
-    lines.append(".ic v(vref)={vdd/2}")
+    # With split supplies they start at half of vdd_rx, since vref would take longer than the run to get there.
+    middle = f"{supplies['rx'] / 2:.4f}" if supplies and "rx" in supplies else "{vdd/2}"
+    lines.append(f".ic v(vref)={middle}")
     for node in ["x1", "a1", "x2", "a"]:
-        lines.append(f".ic v(xlane.xrx.xclkbuf.{node})={{vdd/2}}")
+        lines.append(f".ic v(xlane.xrx.xclkbuf.{node})={middle}")
     lines.append(".control")
     lines.append("save " + " ".join(SAVED))
     lines.append(f"tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p uic")

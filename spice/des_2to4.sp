@@ -1,11 +1,21 @@
 * des_2to4
 .subckt des_2to4 d1 d0 ck q3 q2 q1 q0 vdd vss
 
+* CLOCK DELAY
+* Two slow stages into capacitors hold the capture clock back as the release delay of des_1to2
+* holds back the pairs, so the capture edge stays near the middle of each pair over the corners.
+Nnclock1 ckm1 ck vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}           $ light load on the rck2 spine, charges the first delay capacitor
+Npclock1 ckm1 ck vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}           $ equal to the n device
+Nnclock2 ckm2 ckm1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, sigvt/sqrt(1), 1)}         $ minimum device, slow into the second delay capacitor
+Npclock2 ckm2 ckm1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, sigvt/sqrt(1), 1)}         $ equal to the n device
+Cckm1 ckm1 vss {0.45f*cscale}                                                                    $ 0.6 fF with the wire load; with the second, about 27 ps of added delay at tt
+Cckm2 ckm2 vss {0.95f*cscale}                                                                    $ 1.1 fF with the wire load, sets most of the added delay
+
 * CLOCK BUFFER
-Nnclock1 ckm ck vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0, sigvt/sqrt(3), 1)}            $ light load on the rck2 spine
-Npclock1 ckm ck vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0, sigvt/sqrt(3), 1)}            $ equal to the n device
-Nnclock2 ckd ckm vss vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0, sigvt/sqrt(8), 1)}           $ drives the clocks of six flops
-Npclock2 ckd ckm vdd vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0, sigvt/sqrt(8), 1)}           $ equal to the n device
+Nnclock3 ckm ckm2 vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0, sigvt/sqrt(3), 1)}          $ restores the edge
+Npclock3 ckm ckm2 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0, sigvt/sqrt(3), 1)}          $ equal to the n device
+Nnclock4 ckd ckm vss vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0, sigvt/sqrt(8), 1)}           $ drives the clocks of six flops
+Npclock4 ckd ckm vdd vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0, sigvt/sqrt(8), 1)}           $ equal to the n device
 
 * FIRST PAIR ON THE RISING EDGE
 Nphold01 hold0s1 d0 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0, sigvt/sqrt(3), 1)}        $ series pair, follows the input within the low phase at ss
@@ -97,6 +107,8 @@ Cword3a word3a vss {0.15f*cscale*wscale}
 Cword3b word3b vss {0.15f*cscale*wscale}
 Cword3x word3x vss {0.15f*cscale*wscale}
 Cckm ckm vss {0.15f*cscale*wscale}
+Cwckm1 ckm1 vss {0.15f*cscale*wscale}
+Cwckm2 ckm2 vss {0.15f*cscale*wscale}
 Cheld0 held0 vss {0.15f*cscale*wscale}
 Cheld1 held1 vss {0.15f*cscale*wscale}
 Cq3 q3 vss {0.15f*cscale*wscale}

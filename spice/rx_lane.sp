@@ -23,9 +23,13 @@ Xlatcho outno outpo dec_o dec_ob vdd vss srlatch
 * The even line captures on rck4q and the odd line on rck4b. Each capture edge then follows the
 * opposite slicer clock by about one slicer-and-latch delay, which keeps it mid-bit at every
 * corner, and the 1:2 pairs of the two lines belong to the same half-word.
+* The even pairs leave des_1to2 a quarter of an rck4 period before the odd ones, so the even 2:4
+* takes rck2 retimed on the fall of rck4q. Its complement puts each even pair on a capture edge of
+* the same polarity as the odd pair that follows it, so both lines fill the same half-word.
 Xdes2e dec_e rck4q de1 de0 vdd vss des_1to2
 Xdes2o dec_o rck4b do1 do0 vdd vss des_1to2
-Xdes4e de1 de0 rck2 rd6 rd4 rd2 rd0 vdd vss des_2to4
+Xretime2 rck2 rck4qb rck2q rck2qb vdd vss ck_retime
+Xdes4e de1 de0 rck2qb rd6 rd4 rd2 rd0 vdd vss des_2to4
 Xdes4o do1 do0 rck2 rd7 rd5 rd3 rd1 vdd vss des_2to4
 
 .ends

@@ -37,12 +37,16 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 - **Deserialiser clocks.** With the even line's 1:2 stage on rck4 and the odd one on rck4q, the even latch output switched 19 to 28 ps after the rck rise while rck4 came 24 ps after it, so the even capture sat on the bit boundary at tt. The even line now takes rck4q and the odd line the complement of rck4, so each capture follows the other slicer's clock by one slicer-and-latch delay at every corner.
 - **Deserialiser bench operating point.** The des deck failed its operating point at ss, because at DC the AC-coupled clock chain holds rck and rckb at mid-rail. The bench powers up from zero with vref, the pads and the clock buffer's bias nodes at vdd/2.
 
+- **2:4 capture far from mid-bit.** The des bench put the 2:4 capture of each line up to 54 ps from mid-bit at ff (even line late by 29 to 54 ps, odd line early by 11 to 34 ps over the corners; `make sweeps`). Both des_2to4 instances captured on the same rck2 edges, while the even pairs leave des_1to2 a quarter of an rck4 period (62.5 ps) before the odd ones, and the pairs leave after des_1to2's release delay plus a flop (48.5 / 67.5 / 98.8 ps at ff / tt / ss) while the capture clock had only a divider and two inverters (37 / 46 / 61 ps). A second ck_retime in rx_lane now retimes rck2 on the fall of rck4q for the even line, and des_2to4's clock buffer holds the capture edge back by two slow stages into small capacitors, which track the release delay over the corners. Shown by `signoff sim signoff/rocpet.toml des --corner C` on hand copies, then on the project (figures in doc/sweeps.md).
+
 ## Measurement code
 
 - **Eye width of an ideal waveform.** Two test cases expected 0.8 UI and 0.7 UI for an ideal PRBS7 waveform with 20 % UI edges, with and without one edge moved by 0.1 UI. Those figures are the width of the settled top of the eye, while the eye code measures the crossing-free interval at vref, which gives 1.0 and 0.9 UI. The code keeps the crossing definition, which the eye-width budget of the plan uses, and the two cases stay in as listed misses (strict xfail).
 - **Tolerances at picosecond scale.** pytest's default absolute tolerance of 1e-12 let a factor of 2 in picosecond and picojoule results pass. Every exact check now uses a relative tolerance with no absolute floor.
 - **Latch decisions read on a start-up edge.** The full lane run at tt (`signoff sim signoff/rocpet.toml lane --corner tt`, 36 half-words, every block in transistors) printed 0 bit errors over 277 bits at rd, then stopped on the latch comparison: no alignment was better than 24.7 % errors. The latch outputs were read at a quiet phase taken against the first rising edge of rck and rckb, and that edge came from the clock buffer's start-up at 83 ps, 32 ps off the clock grid, so every decision was read 32 ps from its quiet point. The same run at ss passed because its start-up edge fell near the grid. The decisions are now read on clock edges after the lane's start time only, and a pytest case with a start-up pulse on both clocks fails without the fix. Reading the tt waveforms again with the fixed code gave 0 errors over 275 latch decisions.
 - **Hand-off bench time-out.** After the CI run, `signoff sim signoff/rocpet.toml handoff --corner tt` stopped on the bench's 20-minute time-out while in its 2:1 capture sweeps, sharing the cores with one des run. In the CI run itself the handoff bench took 19.3 min at ss and 18.3 min at ff. The bench's run time had been set with no margin. Its time-out is now 45 minutes, and those of serpe and des (14.7 and 12.9 min at most in CI) are 30.
+
+- **Larger pe_delay inverted the gating order.** A trial at ss with every pe_delay device four times wider, to cut the mismatch of the early and late copies behind pe_tap1_code0, made pe_delay 7.7 ps faster, so ck_early arrived 1.35 ps before ck_gate and the rise of ckfin followed ck_gate and the select state, a systematic +0.9 ps. Any resizing of pe_delay must keep its delay or retime the ck_gate chain with it. Shown by a hand copy of the short serpe deck at ss, seeds 1 to 5; the trial was not kept.
 
 ## Lane cost and launch
 

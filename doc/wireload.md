@@ -27,7 +27,7 @@ Run: `make wireload LANE=0`, transistor schematics with the fixed-seed threshold
 | 4:2 capture hold slack | handoff.hold_slack_42_ps | 189.3 ps | 201.7 ps | +12.4 ps |
 | 2:1 capture hold slack | handoff.hold_slack_21_ps | 40.5 ps | 49.5 ps | +9.0 ps |
 | half-word to pad delay | handoff.hw_to_pad_ps | 800.2 ps | 804.1 ps | +3.9 ps |
-| hw_launch setup, hold, window, clock-to-output | hwlaunch.setup_ps, hold_ps, window_ps, clock_to_q_ps | 12.7, 6.1, 18.7, 24.4 ps | not measured, the bench stopped | none |
+| hw_launch setup, hold, window, clock-to-output | hwlaunch.setup_ps, hold_ps, window_ps, clock_to_q_ps | 12.7, 6.1, 18.7, 24.4 ps | 18.1, 9.8, 27.9, 33.4 ps | +5.4, +3.7, +9.2, +9.0 ps |
 | tap-1, tap-2, tap-3 move at full code, short deck | serpe.tap1_move_ps, tap2_move_ps, tap3_move_ps | 6.247, 6.265, 6.008 ps | 5.574, 6.083, 5.983 ps | −0.673, −0.182, −0.025 ps |
 | smallest gap between the sampling clocks | serpe.min_gap_ps | 2.710 ps | 6.912 ps | +4.202 ps |
 | edge after a run, code 0 to full code | serpe.run_shift_ps | 0.375 ps | 0.334 ps | −0.041 ps |
@@ -47,7 +47,7 @@ Run: `make wireload LANE=0`, transistor schematics with the fixed-seed threshold
 | 2:4 capture against mid-bit, even / odd, 250 mV | des.capture_24e_250mv_ps, capture_24o_250mv_ps | 29.028 / −34.211 ps | 32.276 / −26.964 ps | +3.248 / +7.247 ps |
 | slicer clock-to-output at 20 mV | des.slicer_c2q_20mv_ps | 16.921 ps | 19.112 ps | +2.191 ps |
 
-The hand-off, serialiser and deserialiser benches compared every bit without error at both wire loads. The table step exits with status 1, so `make wireload LANE=0` fails, because the hwlaunch bench stopped at wscale 2 (below).
+The hand-off, serialiser and deserialiser benches compared every bit without error at both wire loads. The hwlaunch rows come from a later run of the bench alone with its wider sweep (below): `signoff sim signoff/rocpet.toml hwlaunch --corner ss --at wscale=1,2 -j 1 --out build/wireload/hwlaunch`, after which `make wireload-table LANE=0` read every figure of the table.
 
 ## Lane
 
@@ -72,4 +72,4 @@ The lane has not been run yet by `make wireload`, so its rows are not filled in 
 
 The train bench at wscale 2 built the model from its own block runs and trained to link-up at pe1 2, phsel 2 and fine 6 (pe1 4, phsel 3 and fine 5 at wscale 1). The model's eye width at the trained codes went from 0.934 to 0.909 UI and its horizontal margin estimate at 1e-12, with 0.3 ps rms random jitter on data and on clock and no voltage noise, from 0.838 to 0.813 UI. These are model figures, not transistor ones.
 
-The hwlaunch bench at wscale 2 stopped with "the latest sweep point still corrupts the old value". Its coarse sweep is aimed with a fixed clock-to-data skew, and at wscale 2 the ck2q spine arrives about 4.3 ps later against hw_next, so the last hold points of some flops fall inside the hold window. The 4.3 ps is the median offset of the sweep points from their aim, read again from the waveforms of both runs. A hand run of the same bench with two more sweep cycles (COARSE_CYCLES 12 in place of 10, everything else unchanged) gave setup 18.1 ps, hold 9.8 ps, window 27.9 ps and clock-to-output 33.4 ps at wscale 2, and repeated 12.7, 6.1, 18.7 and 24.4 ps at wscale 1. These two hand runs are not part of `make wireload`.
+The hwlaunch bench at wscale 2 stopped with "the latest sweep point still corrupts the old value". Its coarse sweep is aimed with a fixed clock-to-data skew, and at wscale 2 the ck2q spine arrives about 4.3 ps later against hw_next, so the last hold points of some flops fall inside the hold window. The 4.3 ps is the median offset of the sweep points from their aim, read again from the waveforms of both runs. The sweep now runs two more cycles (COARSE_CYCLES 12 in place of 10), which reach 29 ps after the edge. With it the bench gave setup 18.1 ps, hold 9.8 ps, window 27.9 ps and clock-to-output 33.4 ps at wscale 2, and repeated 12.7, 6.1, 18.7 and 24.4 ps at wscale 1.
