@@ -41,7 +41,7 @@ The plan was reviewed before any design work. Each finding below was worked as a
      - A clock-to-data offset taken from block decks leaves out the serialiser's clock-to-output, the clock buffer under a real line and the slicer's sampling instant, so a 25 ps error can pass the eye rows and fail PRBS.
      - binding (prbs)
      - The phase comes from a short run of the lane deck itself, with the lane's own threshold draws.
-     - The lane prints the left and right margin of each slicer's sampling point: 27.2 and 33.3 ps for the even slicer at tt, 27.0 and 30.9 ps at ss (``signoff sim signoff/rocpet.toml lane``, transistors). The comparison with the model is not built yet.
+     - The lane's 32-bit run at emphasis code 0 gives the model its clock-to-data offset against the model's own at code 0 (``clock_shift_ps``: −0.75, −6.44 and +0.93 ps at tt, ss and ff, ``make lane CORNER=C``, transistors against the model), and training on the model then sets the codes of the full run. The lane prints each slicer's left and right margin at its decision instant (clock edge plus the slicer's aperture, as the model takes it) beside the model's (``margin_left_model_diff_ps``, ``margin_right_model_diff_ps``). Over the first runs at tt, ss and ff the two agreed within 2.2 ps, under one fine step at each corner, and every corner ran without bit error. Those runs printed their margins at the clock edge, 3.9 to 6.4 ps (the aperture) before the decision, so the comparison here adds each corner's aperture to them.
    * - R7
      - With the early clock taken straight from the spine, code 0 already delays by 12 to 23 ps, and at full code the select reset leaves a runt at ff.
      - binding (eye width, tap-1 rows)
@@ -111,17 +111,17 @@ The built netlists, the lane deck, the benches and the measurement code were rea
      - vref is vdd_rx/2 while the line's mid level is about (vdd_tx + vdd_rx)/4, so with the two dies at opposite ends of ±5% the error is 17.5 mV at tt and 18.7 mV at ss against rx_term's 5 mV target. Every bench ties the supplies together.
      - margin (eye height)
      - Split-supply cases of the lane and the rx_term bench, with vref's error printed.
-     - Not built yet: the split-supply runs come with the crossed corners (signoff/pending, ``crossed_corners``).
+     - ``signoff sim signoff/rocpet.toml split --corner C`` (rx_term with the driver on vdd_tx) puts vref 15.8 and 16.0 mV from the line's mid level at ss with the supplies split both ways, and the lane at ss with vdd_tx 0.735 V and vdd_rx 0.665 V (``make split CORNER=ss``) prints ``vref_error_mv`` = −16.4 with no bit error. The 5 mV target is missed, and signoff/pending lists it (``rx_term_split_vref``); doc/crossed_corners.md has the runs.
    * - L4
      - eye_width and eye_height were met with codes the bench chose from the pad waveform, which no logic on silicon can observe, while the rows ask for trained codes.
      - binding (claimed on a condition not met)
-     - Both rows stand in signoff/pending until codes found by the logic on the model drive the lane.
-     - signoff/pending, rows ``eye_width`` and ``eye_height``.
+     - The lane runs at the codes that the logic finds on the model: calibration on the zq decks, training with the clock-to-data offset of the lane's 32-bit run.
+     - Rows ``eye_width`` and ``eye_height`` from the lane at trained codes (``make lane CORNER=ss``: 0.915 UI and 235.7 mV, transistors), and ``model_width`` and ``model_height`` against the model's eye at the same codes.
    * - L5
      - Each aggressor was driven by one kit INVx8, slower than tx_predrv (15.5/17.9 ps against 12.5 ps at tt), so the crosstalk at the victim was about 11% low.
      - margin (eye)
      - Drive each aggressor through a copy of tx_predrv, or a driver whose edge matches it within 1 ps.
-     - Not built yet: comes with the lane on trained codes (signoff/pending, ``aggressor_edge``).
+     - Each aggressor's legs are now driven by low-threshold kit inverters sized to tx_predrv's output stage (rocpet/aggressor.py). Hand decks put their near-pad edges within 0.69 ps of the victim's at tt, ss and ff, and the lane prints both edges and holds their largest difference to 1 ps in the row ``aggressor_edge`` (doc/lane_cost.md).
    * - L6
      - The clock-path bench hung only the mux input on each phase spine, while ph0 and ph4 in the lane also feed the dividers and the 2:1 stage; the loaded spine is 2.3 ps later, about one fine step.
      - margin (phase choice)

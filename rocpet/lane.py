@@ -577,7 +577,8 @@ def main(argv=None):
         segment["waves"] = spice.read_raw(job.raw)
         segment["launches"] = launches
         segment["step"] = job.step
-    report(segments, vdd, codes, code0, model, not fixed, supplies)
+    aperture = results["slicer_instant"]["aperture_ps"] * 1e-12 if results else None
+    report(segments, vdd, codes, code0, model, not fixed, supplies, aperture)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"lane: every simulation of this run took {elapsed_text(usage.ru_utime + usage.ru_stime)} of CPU time",
           file=sys.stderr, flush=True)
@@ -682,7 +683,7 @@ def segment_counts(segment, vdd):
             "latency": latency, "clock_to_q": clock_to_q, "start": first_launch + LATENCY_BOUND}
 
 
-def report(segments, vdd, codes, code0, model, trained, supplies=None):
+def report(segments, vdd, codes, code0, model, trained, supplies=None, aperture=None):
     counts = [segment_counts(segment, vdd) for segment in segments]
     errors, compared = lanecalc.pool_counts([c["rd"] for c in counts])
     print(f"bit_errors = {errors}")
@@ -755,9 +756,15 @@ def report(segments, vdd, codes, code0, model, trained, supplies=None):
     print(f"vref_error_mv = {vref_error * 1e3:.2f}")
 
     # SAMPLING-POINT MARGINS
+    # The slicer decides its aperture after its clock edge, so the margins are taken at that instant,
+    # as the model takes them. Without the slicer deck (fixed codes) they fall back to the clock edge.
+    if aperture is None:
+        print("note: no slicer aperture at fixed codes, so the margins are taken at the clock edge", file=sys.stderr)
+    else:
+        print(f"slicer_aperture_ps = {aperture * 1e12:.2f}")
     margins = []
     for name in ["even", "odd"]:
-        phase = float(np.median(sample_phases[name]))
+        phase = float(np.median(sample_phases[name])) + (aperture or 0.0)
         left, right = measure.margins(eye, phase, UI)
         margins.append((left, right))
         print(f"margin_left_{name}_ps = {left * 1e12:.2f}")

@@ -26,7 +26,7 @@ Benches feed clocks and data through kit cells (BUFx2_ASAP7_75t_R and larger) dr
 | tx_clkin | in out vdd vss | bench phase receiver and spine buffer, 2 fF spine |
 | hw_launch | d7..d0 ck q7..q0 vdd vss | eight TSPC flops on the ck2q spine that launch the half-word (d is hw_next from the RTL, q is hw) |
 | div2 | ck q qb vdd vss | TSPC divide-by-2, true and complement |
-| ck_retime | d ck q qb vdd vss | TSPC flop that retimes a divided clock on the rising edge of a faster one (ck2q, rck4q) |
+| ck_retime | d ck q qb vdd vss | TSPC flop that retimes a divided clock on the rising edge of a faster one (ck2q, rck4q, rck2q) |
 | ser2_5latch | d0 d1 ck ckb q vdd vss | five-latch 2:1 cell (8:4 and 4:2) |
 | pe_detect | (see the file) | half-rate D[-1] XOR D[-k], k = 2, 3, 4 |
 | pe_delay | ck code3 code2 code1 code0 cko vdd vss | clock delay by 4-bit switched load |
@@ -52,7 +52,7 @@ Benches feed clocks and data through kit cells (BUFx2_ASAP7_75t_R and larger) dr
 | tx_pe | de do ck ckb pe1_3..pe1_0 pe2_2..pe2_0 pe3_2..pe3_0 q vdd vss | pe_detect, two pe_delay, four pe_capbank, ser2_pe |
 | tx_ser | hw7..hw0 ck ckb pe codes q ck2q ck1 vdd_tx vdd_clk vss | dividers, ck2q, 8:4 and 4:2 ser2_5latch, tx_pe |
 | tx_lane | bench phases, hw_next, codes, pads, clocks out, supplies | tx_clkin x8 for the mux and x2 for the serialiser's ph0 and ph4, hw_launch, tx_ser, data and clock pre-drivers and drivers, phase mux, fine delay, pad capacitance |
-| rx_lane | pad_d pad_ck vref rck rckb dec_e dec_o rck2 rd7..rd0 vdd vss | pad capacitance, two rx_term, rx_clkbuf, dividers, rck4q, two slicers and srlatches, deserialiser |
+| rx_lane | pad_d pad_ck vref rck rckb dec_e dec_o rck2 rd7..rd0 vdd vss | pad capacitance, two rx_term, rx_clkbuf, dividers, rck4q and rck2q, two slicers and srlatches, deserialiser |
 | rocpet_lane | tx_lane and rx_lane of one slice | the IP without channel |
 
 Bit order: within each half-word launched on a rising edge of ck2q, hw0 leaves the transmitter first and hw7 last. At the receiver, rd0, rd2, rd4 and rd6 come from the slicer on RCK and rd1, rd3, rd5 and rd7 from the slicer on RCKB, and rd0 to rd7 are in the order in which the bits arrived within one rck2 period. The word boundary is set by the receive dividers' start state, and the RTL bit slip removes it.

@@ -16,9 +16,7 @@ The model's block decks are the train bench's own (rocpet/benches/train.py), run
 
 No code comes from the transistor waveforms. The 32-bit run gives the model only its clock-to-data offset: the sampling phase of RCK and RCKB against the centre of the RX pad crossings, plus the slicer's sampling instant, is set against the same quantity of the model at code 0, and the difference becomes the model's clock shift. This carries the serialiser's clock-to-output, the clock buffer under a real line waveform and the lane's own threshold draws into the model (design review case R6). The lane then prints its sampling margins beside the model's.
 
-## Data-dependent jitter and emphasis
-
-The 32-bit run and the first segment both start at PRBS7 bit 0 with the same aggressor offsets, so over the same bits their RX pad waveforms differ by the emphasis codes alone. The bench keys each RX pad crossing by the bit that it begins, after aligning the pad bits with those sent, takes the bits that both runs carry (from bit 5, once the power-up state has left the history, to bit 31), and prints the peak-to-peak spread of those crossings at code 0 (`ddj_code0_ps`) and at the trained codes (`ddj_trained_ps`). `emphasis_pays` is 1 when the trained spread is the smaller, and also when training holds every tap at 0, which the run then says in a note. `ddj_full_run_ps` is the spread over every crossing of both segments.
+## Segments
 
 Each segment powers up from zero on its own. Segment 1 starts the victim at PRBS7 bit 0 and segment 2 at bit 144, and the aggressors start 42 and 85 bits further on in each, as in one run of 36 half-words. The two segments run on the same clock grid, because both start from the same power-up, so one UI grid taken from the RX pad crossings of both serves both.
 
@@ -26,9 +24,14 @@ The figures pool the segments as follows:
 
 - `bit_errors`, `bits`, `latch_bit_errors`, `latch_bits` and `pad_bit_errors` are sums over the segments. A segment counted twice is refused.
 - The eye is taken over the UIs of both segments laid end to end, so its width closes on every crossing of either segment and its height on the worst bit of either.
-- The sampling-point margins use the median sampling phase of the even and odd slicers over both segments.
+- The sampling-point margins use the median sampling phase of the even and odd slicers over both segments, plus the slicer's aperture from its block deck, so they are taken at the decision instant, as the model's are.
 - Energy per bit is the energy of both segments over the total number of compared bits.
 - `latency_ns` and `launch_clock_to_q_ps` are the larger of the two segments.
+- `vref_error_mv` is the mean of vref over the compared bits less the middle of the settled one and zero levels at the RX pad (after three equal bits).
+
+## Data-dependent jitter and emphasis
+
+The 32-bit run and the first segment both start at PRBS7 bit 0 with the same aggressor offsets, so over the same bits their RX pad waveforms differ by the emphasis codes alone. The bench keys each RX pad crossing by the bit that it begins, after aligning the pad bits with those sent, takes the bits that both runs carry (from bit 5, once the power-up state has left the history, to bit 31), and prints the peak-to-peak spread of those crossings at code 0 (`ddj_code0_ps`) and at the trained codes (`ddj_trained_ps`). `emphasis_pays` is 1 when the trained spread is the smaller, and also when training holds every tap at 0, which the run then says in a note. `ddj_full_run_ps` is the spread over every crossing of both segments.
 
 ## Aggressor drivers
 
@@ -84,18 +87,9 @@ We kept the 1 ps maximum step. A 2 ps step was compared with it on the short run
 
 The 2 ps step moves the sampling clocks and the latch decisions about 0.3 ps later on average. It fails the comparison that we set before the runs (every crossing within 0.5 ps, pad voltage within 3 mV): the rd outputs miss it during power-up and at the start of the clocks, and the RX pad voltage misses it during power-up. The pad voltages are compared point by point, so on the TX pad's fast edges they mostly show the small shift in time. The 2 ps step would have saved 17% of the CPU time.
 
-## Length of the short run
+## Length of the 32-bit run
 
-The short run was cut from 10 to 4 half-words (32 bits), as in the plan. Its sampling phase is unchanged within 0.4 ps, but its estimate of the tap-1 data-dependent jitter rests on fewer edges. Cutting the 1 ps waveforms of the comparison above at earlier times gave these estimates:
-
-| Waveform kept | Edges | Sampling phase | ddj_tap1 | ddj_tap2 | ddj_tap3 |
-|---|---|---|---|---|---|
-| 7.7 ns (10 half-words) | 41 | 51.88 ps | -0.822 ps | 0.138 ps | 0.166 ps |
-| 6.7 ns | 30 | 52.09 ps | -0.632 ps | 0.010 ps | 0.072 ps |
-| 5.7 ns | 23 | 51.49 ps | -0.446 ps | 0.152 ps | 0.195 ps |
-| 4.7 ns | 15 | 51.49 ps | -0.423 ps | 0.381 ps | 0.073 ps |
-
-One tap-1 code moves the edge by about 0.47 ps at tt, so the shorter run can choose pe1 one code lower than the first lane did, and at tt it did (pe1 = 1 against 2, with ddj_tap1 at -0.628 ps in the run below). The codes are still chosen by the bench and are not trained codes.
+The 32-bit run launches 4 half-words and stops 1.0 ns after the last launch, which is enough for its bits to reach the RX pad (4.2 ns of lane deck, against 4.7 ns when the run ended 1.5 ns after the last launch). It gives the model its clock-to-data offset and the crossings at code 0. Its tap fit of the data-dependent jitter (`ddj_tap1_code0_ps` and so on) rests on about 15 edges and is printed for reference only. On the earlier 1 ps waveforms of the first lane at tt, cutting the run from 10 to 4 half-words moved the sampling phase by 0.4 ps at most.
 
 ## Progress lines
 
@@ -112,33 +106,20 @@ A line when each deck ends gives its wall time and the CPU time of its ngspice p
 
 ## make lane and make wireload
 
-The doubled wire-load row of the limits has `at = {wscale = 2.0}`, so `signoff sim` adds a wscale 2 run to every lane run. `make lane CORNER=C` passes `--at wscale=1` and runs the lane once, in the one run folder `tt_wscale_1.0`. `make wireload` runs ss at wscale 1 and 2 in one call (`--at wscale=1,2`) and prints both.
+The doubled wire-load row of the limits has `at = {wscale = 2.0}`, so `signoff sim` adds a wscale 2 run to every lane run. `make lane CORNER=C` passes `--at wscale=1` and runs the lane once, in the one run folder `tt_wscale_1.0`. `make wireload` runs the short benches and the lane at ss with wscale 1 and 2 and prints the table of doc/wireload.md. `make split CORNER=C` runs the lane twice with `ROCPET_SUPPLY` set, once with vdd_tx and vdd_clk at 0.735 V and vdd_rx at 0.665 V and once the other way round; the aggressors and the bench cells stay at the corner's supply, and vref and the clock buffer's self-biased nodes start at half of vdd_rx.
 
 ## Measured cost
 
-One corner was run with everything above in place: `make lane CORNER=tt`, which is `signoff sim signoff/rocpet.toml lane --corner tt --at wscale=1` (transistors, schematic). Other engineers' runs shared the 8 cores at the time (load average 7 to 10), so the wall times are longer than on an idle machine and the CPU times somewhat longer too. ss and ff were not run.
+The lane on trained codes was run once at each corner with `signoff sim signoff/rocpet.toml lane --corner C --at wscale=1` (transistors, schematic), which is `make lane CORNER=C`. Other runs shared the 8 cores at the time (load average 6 to 9 for tt, 11 to 19 for ss and ff, which ran beside two split-supply lane runs), so the wall times are longer than on an idle machine.
 
-| Deck | Simulated | Wall time | ngspice CPU time |
-|---|---|---|---|
-| short run | 4.70 ns | 11 min 46 s | 11 min 09 s |
-| full run, segment 1 | 12.62 ns | 32 min 18 s | 30 min 49 s |
-| full run, segment 2 | 12.62 ns | 32 min 31 s | 31 min 01 s |
-| driver, bench cells, clock-path and emphasis decks | | beside the above | about 6 min in all |
-| every simulation of the bench | | 45 min for the bench | 79 min 09 s |
+| Step | tt wall time | tt ngspice CPU time |
+|---|---|---|
+| zq decks and the model's calibration | 1.0 min | |
+| 32-bit run (4.2 ns), block decks beside it | 8.6 min | 8.2 min |
+| model at code 0, training | under 10 s | |
+| full run, each segment (12.62 ns) | 31.7 min | 27.9 and 28.1 min |
+| the whole bench | 41.3 min | 73.2 min for every simulation |
 
-The full-run decks advanced 6.8 ps of simulated time per CPU second and kept 40 MB resident each, since they save only the vectors that the bench reads. On an idle machine the bench's longest chain (codes, short run, one segment) comes to about 43 minutes. The CPU time is above the 65 minutes that we aimed at, because the 2 ps step was not taken, each segment simulates its own power-up and latency (about 3 ns), and hw_launch adds 88 devices to the deck.
+The segments advanced about 7.5 ps of simulated time per CPU second. On an idle machine the bench's longest chain (calibration, 32-bit run, one segment) comes to about 38 minutes, within the 40 minutes that we aim at, but we have not run it on an idle machine. The CPU time, 73 to 82 minutes over the three corners, is above the 65 minutes of the plan, because the 2 ps step was not taken (above), each segment simulates its own power-up and latency (about 3.6 ns), and the model's block decks (about 12 CPU-min) now run inside the lane bench as well as in the train bench.
 
-| Figure | tt |
-|---|---|
-| bit_errors / bits | 0 / 266 (133 in each segment) |
-| latch_bit_errors / latch_bits | 0 / 262 |
-| pad_bit_errors | 0 |
-| eye_width_ui, eye_height_mv | 0.9489 UI, 250.13 mV |
-| margins left / right, even and odd | 31.85 / 27.46 ps, 31.68 / 27.63 ps |
-| latency_ns | 0.8496 ns |
-| launch_clock_to_q_ps (hw_launch in the lane) | 18.85 ps |
-| energy vdd_tx / vdd_clk / vdd_rx, total | 0.1081 / 0.1333 / 0.3290, 0.5704 pJ/bit over 266 bits |
-| aggressor supply (not counted) | 0.4873 pJ/bit |
-| codes zpu, zpd, pe1, pe2, pe3, phsel, fine | 32, 32, 1, 0, 0, 2, 4 |
-
-The command exits 1 at present because the rows model_width and model_height print no figure until the model exists.
+The README gives the figures of these runs and of the sign-off.

@@ -64,8 +64,11 @@ Run: `make sweeps CORNER=C`, which is `ROCPET_SWEEPS=1 signoff sim signoff/rocpe
 | bit errors / bits compared | serpe | 0 | 0 / 466 | 0 / 466 | 0 / 466 |
 | bit errors / bits, 20 mV slicer inputs | des | 0 at ss and ff | 0 / 84 | 0 / 84 | 0 / 86 |
 | bit errors / bits, 250 mV slicer inputs | des | 0 at ss and ff | 0 / 60 | 0 / 60 | 0 / 58 |
-| 2:4 capture point against mid-bit, even / odd line, 20 mV | des | | 44.3 / −20.6 ps | 29.2 / −34.4 ps | 54.4 / −11.2 ps |
+| 2:4 capture point against mid-bit, even / odd line, 20 mV, before the change below | des | within 10 ps | 44.3 / −20.6 ps | 29.2 / −34.4 ps | 54.4 / −11.2 ps |
+| 2:4 capture point against mid-bit, even / odd line, 20 mV, short deck after it | des | within 10 ps | not run | −5.4 / +7.3 ps | +4.0 / +8.8 ps |
 | slicer clock-to-output at 20 mV | des | resolves in 40 ps at ss | 13.4 ps | 16.9 ps | 10.6 ps |
+
+The 2:4 captures were later moved near mid-bit: the even line's des_2to4 now takes rck2 retimed on the fall of rck4q by a second ck_retime, because its pairs leave des_1to2 a quarter of an rck4 period before the odd line's, and des_2to4 holds its capture clock back by two slow stages into small capacitors, which track des_1to2's release delay over the corners (doc/failures.md). The row after the change comes from the short des deck (`signoff sim signoff/rocpet.toml des --corner ss` and `--corner ff`, 0 errors at 20 and 250 mV); the long sweeps were not run again.
 
 `make sweeps CORNER=ss` exits with status 1, because the serpe row pe_tap1_code0 misses there (below). At tt and ff every bench passed.
 
