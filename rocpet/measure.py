@@ -200,7 +200,9 @@ def eye(t, v, vref, ui, t_first, bits):
     bits = _bits(bits, "bits")
     if bits.size < MIN_BITS:
         raise MeasureError(f"{bits.size} bits, at least {MIN_BITS} needed for an eye")
-    if t_first < t[0] or t_first + bits.size * ui > t[-1]:
+    # Windows joined end to end can end a rounding error short of the last bit's end.
+    slack = 1e-6 * ui
+    if t_first < t[0] - slack or t_first + bits.size * ui > t[-1] + slack:
         raise MeasureError("the waveform does not cover every bit")
 
     # width at vref

@@ -547,3 +547,19 @@ def test_energy_per_bit():
 def test_energy_per_bit_rejects_garbled_input(joules, bits):
     with pytest.raises(MeasureError):
         measure.energy_per_bit(joules, bits)
+
+
+# EYE WINDOW BOUNDS
+def test_eye_takes_a_trace_that_ends_a_rounding_error_short_of_the_last_bit():
+    bits = measure.prbs7(127)
+    t, v = nrz([VDD * b for b in bits])
+    t[-1] -= 1e-22
+    assert measure.eye(t, v, VREF, UI, 0.0, bits)["width_ui"] == near(1.0)
+
+
+def test_eye_refuses_a_trace_a_hundredth_of_a_ui_short():
+    bits = measure.prbs7(127)
+    t, v = nrz([VDD * b for b in bits])
+    t[-1] -= 0.01 * UI
+    with pytest.raises(MeasureError):
+        measure.eye(t, v, VREF, UI, 0.0, bits)

@@ -2,7 +2,7 @@
 
 ROCPET is a 16 Gb/s single-ended transmit and receive slice for chiplets on a silicon interposer, pre-layout on the ASAP7 predictive FinFET kit at 0.7 V ±5% and 0 to 105 °C. The transmitter serialises a 16-bit word at 1 GHz through an RTL 16:8 stage, a transistor 8:4 and 4:2 serialiser of five-latch cells and a half-rate 2:1 serialiser with phase emphasis, and drives the pad through a segmented source-series-terminated driver. An 8 GHz clock is forwarded beside the data on its own line. The receiver terminates the line with 100 ohm to each rail, buffers the forwarded clock, samples with two half-rate StrongARM slicers against the decoupled termination midpoint and deserialises to 8 bits.
 
-Every block of the data path is a hand-written transistor subcircuit, and PRBS7 with two aggressors crosses pads and channel in ngspice. The calibration replica and comparator are transistor blocks too. The logic (rtl/) holds the APB-style registers, the PRBS7 generator and checker, the impedance calibration, the training sequencer and the 16:8 and 8:16 stages. A real-number model in SystemVerilog (model/) stands in for the blocks and the channel, with parameters from block runs at each corner, and C training code (sw/) drives the registers over it. Verilator builds the three into one program. The lane on trained codes, the slicer offset bench, the flow, the faults and the datasheet are not built yet; signoff/pending lists each of them.
+Every block of the data path is a hand-written transistor subcircuit, and PRBS7 with two aggressors crosses pads and channel in ngspice. The calibration replica and comparator are transistor blocks too. The logic (rtl/) holds the APB-style registers, the PRBS7 generator and checker, the impedance calibration, the training sequencer and the 16:8 and 8:16 stages. A real-number model in SystemVerilog (model/) stands in for the blocks and the channel, with parameters from block runs at each corner, and C training code (sw/) drives the registers over it. Verilator builds the three into one program. The flow, the faults and the datasheet are not built yet; signoff/pending lists each of them.
 
 ## Block diagram
 
@@ -27,36 +27,32 @@ Every figure below comes from ngspice on the transistor schematics (no layout ex
 
 ### Lane
 
-PRBS7 with two aggressors through pads and channel, every block in transistors, hw_launch launching the half-word, the full transient as two segments of 18 half-words side by side. The codes are still chosen by the lane bench from its own block runs and short run, not trained (below). Run: `make lane CORNER=tt`; transistors, schematic.
+PRBS7 with two aggressors through pads and channel, every block in transistors, hw_launch launching the half-word, at the codes that the logic finds on the model. The lane bench first runs the zq decks and the model's calibration, then a 32-bit run of the lane deck at the calibrated codes and emphasis code 0 beside the model's other block decks, then training on the model with the clock-to-data offset of that run, then the full run at the trained codes as two segments of 18 half-words side by side, and last compares the model's eye at the same codes with the lane's. No code is chosen from the transistor waveforms. doc/lane_cost.md gives the steps, the aggressor drivers and the cost.
 
-| Figure | Limit | tt |
-|---|---|---|
-| bit errors / bits compared at rd | 0, ≥ 254 bits | 0 / 264 |
-| latch decisions wrong / compared, pad bits wrong | 0 | 0 / 262, 0 |
-| eye width at the RX pad, codes chosen by the bench | ≥ 0.60 UI at ss, trained codes | 0.963 UI |
-| eye height at the RX pad, codes chosen by the bench | ≥ 80 mV at ss, trained codes | 249.8 mV |
-| sampling-point margins, left / right, even and odd slicer | | 31.1 / 29.0 ps, 31.7 / 28.4 ps |
-| latency, loaded ck2q edge at hw_launch to first bit at the RX latch | ≤ 1.2 ns at ss | 0.850 ns |
-| hw_launch clock-to-output in the lane | | 17.7 ps |
-| energy, vdd_tx + vdd_clk + vdd_rx | ≤ 1.6 pJ/bit at tt | 0.573 pJ/bit |
-| of which vdd_tx / vdd_clk / vdd_rx | | 0.108 / 0.136 / 0.329 pJ/bit |
-| aggressor supply (not counted) | | 0.488 pJ/bit |
-| codes zpu, zpd, pe1, pe2, pe3, phsel, fine | | 32, 32, 1, 0, 0, 6, 4 |
-| wall time, short run and each segment (ngspice CPU) | | 13.1 min (10.7), 32.1 min (30.9) |
+Runs: `signoff sim signoff/rocpet.toml lane --corner C --at wscale=1`, which is `make lane CORNER=C`, at tt, ss and ff with the present blocks; transistors, schematic, with the model's figures marked. The ss run stopped in its report on a rounding error in the eye window's bounds (since mended in measure.eye), and its figures were printed again from its own waveforms, model eye and parameter file by the mended report code.
 
-The sign-off of .ci/run on a clean clone (`signoff run signoff/rocpet.toml` at commit a8c141e) ran the lane at every corner, choosing its codes again in each run:
-
-| Figure | tt | ss | ff | ss, wscale 2 |
+| Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bit errors / bits compared | 0 / 264 | 0 / 280 | 0 / 266 | 0 / 266 |
-| pad bit errors, missing crossings | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| eye width / height, codes chosen by the bench | 0.955 UI / 249.7 mV | 0.913 UI / 237.3 mV | 0.968 UI / 255.6 mV | 0.902 UI / 237.1 mV |
-| latency | 0.850 ns | 0.867 ns | 0.838 ns | 0.872 ns |
-| energy | 0.581 pJ/bit | 0.497 pJ/bit | 0.703 pJ/bit | 0.518 pJ/bit |
-| codes zpu, zpd, pe1, phsel, fine | 32, 32, 2, 6, 4 | 55, 52, 2, 4, 5 | 17, 18, 2, 3, 5 | 55, 52, 3, 1, 0 |
-| wall time of the run | 48.4 min | 45.4 min | 48.3 min | 45.2 min |
+| bit errors / bits compared at rd | 0, ≥ 254 bits | 0 / 266 | 0 / 280 | 0 / 266 |
+| latch decisions wrong / compared, pad bits wrong | 0 | 0 / 262, 0 | 0 / 262, 0 | 0 / 262, 0 |
+| eye width at the RX pad, trained codes | ≥ 0.60 UI at ss | 0.928 UI | 0.915 UI | 0.969 UI |
+| eye height at the RX pad, trained codes | ≥ 80 mV at ss | 255.8 mV | 239.6 mV | 256.5 mV |
+| model's eye width / height at the same codes (model) | | 0.948 UI / 220.3 mV | 0.929 UI / 200.4 mV | 0.968 UI / 229.4 mV |
+| model against transistors, width / height | ≤ 20 % | 2.1 % / 13.9 % | 1.5 % / 16.4 % | 0.1 % / 10.6 % |
+| clock shift given to the model from the 32-bit run | | −0.76 ps | −6.20 ps | +0.79 ps |
+| crossing spread over the same bits, code 0 / trained codes | lower where a tap is trained | 1.93 / 2.99 ps | 3.65 / 2.24 ps | 1.29 / 1.28 ps (no tap trained) |
+| near-pad 20-80 % edge, victim / worst aggressor, rise and fall | within 1 ps | 9.56, 9.58 / 9.35, 10.10 ps | 11.21, 11.58 / 10.72, 12.00 ps | 8.24, 8.30 / 8.14, 8.52 ps |
+| vref against the line's mid level | | −0.6 mV | −0.4 mV | −0.9 mV |
+| latency, loaded ck2q edge at hw_launch to first bit at the RX latch | ≤ 1.2 ns at ss | 0.844 ns | 0.858 ns | 0.835 ns |
+| energy, vdd_tx + vdd_clk + vdd_rx | ≤ 1.6 pJ/bit at tt | 0.581 pJ/bit | 0.494 pJ/bit | 0.702 pJ/bit |
+| of which vdd_tx / vdd_clk / vdd_rx | | 0.109 / 0.142 / 0.331 pJ/bit | 0.098 / 0.134 / 0.262 pJ/bit | 0.121 / 0.155 / 0.427 pJ/bit |
+| aggressor supply (not counted) | | 0.482 pJ/bit | 0.399 pJ/bit | 0.592 pJ/bit |
+| trained codes zpu, zpd, pe1, pe2, pe3, phsel, fine | | 32, 32, 2, 2, 0, 2, 2 | 53, 50, 3, 0, 0, 4, 3 | 17, 17, 0, 0, 0, 3, 4 |
+| link-up on the model (model) | ≤ 200 µs | 23.8 µs | 28.0 µs | 26.1 µs |
 
-Until the lane runs at trained codes, it chooses its codes itself: the impedance code nearest 50 ohm from a driver sweep, the forwarded-clock phase from the sampling phase of a short run of the lane deck and the clock-path delay table, and the emphasis codes from the data-dependent jitter of that short run and the tap table. The rows eye_width and eye_height ask for trained codes, so the lane prints this eye under other names and both rows stand in signoff/pending. doc/lane_cost.md gives the lane's run structure and cost.
+At tt the trained emphasis widened the crossing spread instead of narrowing it (signoff/pending, emphasis_pays, and doc/failures.md). An earlier run at tt, with the aggressors still driven by one INVx8 per polarity, took 41.3 min of wall time on a machine shared with other runs (load 6 to 9) and 73.2 min of CPU time, of which the 32-bit run took 8.6 min and each segment 31.7 min.
+
+With the dies at opposite ends of the supply range the lane at ss still carried its bits without error (`make split CORNER=ss`, transistors). vdd_tx at 0.735 V with vdd_rx at 0.665 V gave an eye of 0.852 UI and 239.9 mV and vref 16.4 mV below the line's mid level, and the reverse gave 0.924 UI and 214.8 mV with vref 15.3 mV above it. The first of these runs had the earlier aggressor drivers and deserialiser. doc/crossed_corners.md holds these with the block benches at the crossed corners.
 
 ### Calibration and training
 
@@ -106,7 +102,23 @@ The emphasis case also prints whether training picks exactly the tap-1 code near
 | zq_comp offset sigma over 16 draws | zq | ≤ 3 mV | 2.18 mV | 2.28 mV | 2.14 mV |
 | replica and comparator current when off | zq | ≤ 2 µA | 61 nA | 944 nA | 25 nA |
 
-Runs: `signoff sim signoff/rocpet.toml hwlaunch --corner C` and `zq --corner C`, transistors, schematic. The hand-off, serialiser and deserialiser benches run short decks in the sign-off and their long sweeps through `make sweeps CORNER=C`; doc/sweeps.md records both, with every figure and the run that made it.
+Runs: `signoff sim signoff/rocpet.toml hwlaunch --corner C` and `zq --corner C`, transistors, schematic.
+
+### Slicer offset
+
+The offset bench draws the slicer 100 times with fixed seeds (1001 to 1100). The slicer runs with its srlatch and the des_1to2 input load, its inputs on the RX pad behind 50 ohm and on rx_term's vref at vdd/2, and its clock through a kit buffer. Each draw's trip point is bisected one 8 GHz cycle a step to 0.125 mV, and sigma is the sample standard deviation. A repeated seed and a slow ramp show a band of 0.05 to 0.25 mV in which a decision depends on the one before. Run: `signoff sim signoff/rocpet.toml offset --corner C`, transistors, schematic.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| offset sigma over 100 draws | ≤ 9 mV | 5.95 mV | 5.98 mV | 5.96 mV |
+| mean / largest draw | | 0.17 / 14.6 mV | 0.07 / −15.3 mV | 0.26 / 14.7 mV |
+| CPU time of a run | 3 min | 2.0 min | 2.1 min | 2.6 min |
+
+The input pair sets most of the sigma (5.2 mV with it alone drawn, against 1.5 mV for the latch's n pair and 0.8 mV for its p pair, at tt).
+
+### Deserialiser capture
+
+The even line's des_2to4 takes rck2 retimed on the fall of rck4q, and both des_2to4 hold their capture clock back by two slow stages, so the 2:4 captures sit −5.4 / +7.3 ps from mid-bit at ss and +4.0 / +8.8 ps at ff (even / odd, 20 mV inputs, `signoff sim signoff/rocpet.toml des --corner C`, 0 bit errors), against up to 54 ps before (doc/sweeps.md). The hand-off, serialiser and deserialiser benches run short decks in the sign-off and their long sweeps through `make sweeps CORNER=C`; doc/sweeps.md records both, with every figure and the run that made it.
 
 Figures not met, or not measured yet, are in signoff/pending, which CI prints. doc/bringup.md records each lane run of the bring-up, doc/failures.md each design failure with its cause and fix, and doc/design_review.rst the findings of the reviews and the run that covers each.
 
@@ -114,11 +126,12 @@ Figures not met, or not measured yet, are in signoff/pending, which CI prints. d
 
 ```
 make lane CORNER=ss        # the lane once at one corner: PRBS7 with two aggressors, bit errors, bits, eye at the RX pad, latency, energy
-make blocks CORNER=ss      # driver, emphasis steps (serpe sweeps), clock path, hand-off and deserialiser short decks, channel
+make blocks CORNER=ss      # driver, emphasis steps (serpe sweeps), clock path, hand-off and deserialiser short decks, channel, hw_launch, zq, slicer offset
 make build                 # lint and read the logic, build model, RTL and C training into build/rocpet_model
 make train                 # training on the model at the committed tt parameters (CORNER=ss or ff for theirs)
 make train CASE=rref_open  # calibration with the reference open, which must time out
-make wireload              # the lane at ss with wscale 1 and 2
+make wireload              # short benches and the lane at ss with wscale 1 and 2, side by side (LANE=0 skips the lane)
+make split CORNER=ss       # the lane with vdd_tx and vdd_rx at opposite ends of the range, both ways
 make sweeps CORNER=ss      # the long sweeps of the hand-off, serialiser and deserialiser benches
 make params CORNER=ss      # the train bench at one corner, writing model/params/ss.txt
 make test                  # the pytest cases and the quick decks (channel and driver at tt)
@@ -155,4 +168,4 @@ The lane dominates. In the run of .ci/run on a clean clone the four lane runs to
 - rocpet/: the lane bench (rocpet/lane.py), block benches (rocpet/benches/) and the measurement code
 - tests/: pytest cases of the measurement code, with their inputs in tests/cases/
 - signoff/: the sign-off configuration, the locked limits and the pending list
-- doc/: block rules, registers, model, lane cost, sweeps, bring-up log, design review, failures, plots
+- doc/: block rules, registers, model, lane bench and cost, sweeps, doubled wire loads, crossed corners, bring-up log, design review, failures, plots
