@@ -41,7 +41,7 @@ The plan was reviewed before any design work. Each finding below was worked as a
      - A clock-to-data offset taken from block decks leaves out the serialiser's clock-to-output, the clock buffer under a real line and the slicer's sampling instant, so a 25 ps error can pass the eye rows and fail PRBS.
      - binding (prbs)
      - The phase comes from a short run of the lane deck itself, with the lane's own threshold draws.
-     - The lane's 32-bit run at emphasis code 0 gives the model its clock-to-data offset against the model's own at code 0 (``clock_shift_ps``: −0.75, −6.44 and +0.93 ps at tt, ss and ff, ``make lane CORNER=C``, transistors against the model), and training on the model then sets the codes of the full run. The lane prints each slicer's left and right margin at its decision instant (clock edge plus the slicer's aperture, as the model takes it) beside the model's (``margin_left_model_diff_ps``, ``margin_right_model_diff_ps``). Over the first runs at tt, ss and ff the two agreed within 2.2 ps, under one fine step at each corner, and every corner ran without bit error. Those runs printed their margins at the clock edge, 3.9 to 6.4 ps (the aperture) before the decision, so the comparison here adds each corner's aperture to them.
+     - The lane's 32-bit run at emphasis code 0 gives the model its clock-to-data offset against the model's own at code 0 (``clock_shift_ps``: −0.75, −6.44 and +0.93 ps at tt, ss and ff, ``make lane CORNER=C``, transistors against the model), and training on the model then sets the codes of the full run. The lane prints each slicer's left and right margin at its decision instant (clock edge plus the slicer's aperture, as the model takes it) beside the model's (``margin_left_model_diff_ps``, ``margin_right_model_diff_ps``). In the clean-clone sign-off (commit a8665bf) the two agreed within 2.4 ps at tt, ss, ff and ss with wscale 2, under one fine step at each corner, and every corner ran without bit error.
    * - R7
      - With the early clock taken straight from the spine, code 0 already delays by 12 to 23 ps, and at full code the select reset leaves a runt at ff.
      - binding (eye width, tap-1 rows)
@@ -111,7 +111,7 @@ The built netlists, the lane deck, the benches and the measurement code were rea
      - vref is vdd_rx/2 while the line's mid level is about (vdd_tx + vdd_rx)/4, so with the two dies at opposite ends of ±5% the error is 17.5 mV at tt and 18.7 mV at ss against rx_term's 5 mV target. Every bench ties the supplies together.
      - margin (eye height)
      - Split-supply cases of the lane and the rx_term bench, with vref's error printed.
-     - ``signoff sim signoff/rocpet.toml split --corner C`` (rx_term with the driver on vdd_tx) puts vref 15.8 and 16.0 mV from the line's mid level at ss with the supplies split both ways, and the lane at ss with vdd_tx 0.735 V and vdd_rx 0.665 V (``make split CORNER=ss``) prints ``vref_error_mv`` = −16.4 with no bit error. The 5 mV target is missed, and signoff/pending lists it (``rx_term_split_vref``); doc/crossed_corners.md has the runs.
+     - ``signoff sim signoff/rocpet.toml split --corner C`` (rx_term with the driver on vdd_tx) puts vref 15.8 and 16.0 mV from the line's mid level at ss with the supplies split both ways, and the lane at ss (``make split CORNER=ss``) prints ``vref_error_mv`` = −16.4 with vdd_tx at 0.735 V and vdd_rx at 0.665 V and +15.3 the other way round, with no bit error in either. The 5 mV target is missed, and signoff/pending lists it (``rx_term_split_vref``); doc/crossed_corners.md has the runs.
    * - L4
      - eye_width and eye_height were met with codes the bench chose from the pad waveform, which no logic on silicon can observe, while the rows ask for trained codes.
      - binding (claimed on a condition not met)

@@ -50,6 +50,20 @@ Runs: `signoff sim signoff/rocpet.toml lane --corner C --at wscale=1`, which is 
 | trained codes zpu, zpd, pe1, pe2, pe3, phsel, fine | | 32, 32, 2, 2, 0, 2, 2 | 53, 50, 3, 0, 0, 4, 3 | 17, 17, 0, 0, 0, 3, 4 |
 | link-up on the model (model) | ≤ 200 µs | 23.8 µs | 28.0 µs | 26.1 µs |
 
+The sign-off of .ci/run on a clean clone (`signoff run signoff/rocpet.toml` at commit a8665bf) ran the lane at every corner from scratch and gave the same figures at tt, ss and ff, since the runs are repeatable with their fixed draws. It also printed the margins at the slicer's decision instant and the doubled wire-load run:
+
+| Figure | tt | ss | ff | ss, wscale 2 |
+|---|---|---|---|---|
+| bit errors / bits compared, pad bit errors | 0 / 266, 0 | 0 / 280, 0 | 0 / 266, 0 | 0 / 280, 0 |
+| eye width / height at trained codes | 0.928 UI / 255.8 mV | 0.915 UI / 239.6 mV | 0.969 UI / 256.5 mV | 0.888 UI / 236.9 mV |
+| model against transistors, width / height | 2.1 % / 13.9 % | 1.5 % / 16.4 % | 0.1 % / 10.6 % | 0.1 % / 12.5 % |
+| sampling margins left / right, even; odd | 27.8 / 30.2; 29.6 / 28.4 ps | 26.4 / 30.8; 28.6 / 28.6 ps | 31.1 / 29.5; 32.7 / 27.9 ps | 27.4 / 28.2; 30.3 / 25.2 ps |
+| model's margins left / right | 27.9 / 31.3 ps | 26.0 / 32.1 ps | 31.3 / 29.2 ps | 27.9 / 27.6 ps |
+| latency / energy | 0.844 ns / 0.581 pJ/bit | 0.858 ns / 0.494 pJ/bit | 0.835 ns / 0.702 pJ/bit | 0.861 ns / 0.518 pJ/bit |
+| largest aggressor edge difference | 0.52 ps | 0.49 ps | 0.22 ps | 0.76 ps |
+| trained pe1, pe2, phsel, fine | 2, 2, 2, 2 | 3, 0, 4, 3 | 0, 0, 3, 4 | 0, 0, 3, 4 |
+| wall time of the run (CPU) | 49.1 min (79.2) | 49.3 min (78.6) | 49.6 min (81.7) | 46.7 min (77.0) |
+
 At tt the trained emphasis widened the crossing spread instead of narrowing it (signoff/pending, emphasis_pays, and doc/failures.md). An earlier run at tt, with the aggressors still driven by one INVx8 per polarity, took 41.3 min of wall time on a machine shared with other runs (load 6 to 9) and 73.2 min of CPU time, of which the 32-bit run took 8.6 min and each segment 31.7 min.
 
 With the dies at opposite ends of the supply range the lane at ss still carried its bits without error (`make split CORNER=ss`, transistors). vdd_tx at 0.735 V with vdd_rx at 0.665 V gave an eye of 0.852 UI and 239.9 mV and vref 16.4 mV below the line's mid level, and the reverse gave 0.924 UI and 214.8 mV with vref 15.3 mV above it. The first of these runs had the earlier aggressor drivers and deserialiser. doc/crossed_corners.md holds these with the block benches at the crossed corners.
@@ -147,15 +161,15 @@ CPU time of one run of each bench, measured with `signoff sim` on a machine shar
 
 | Bench | Corners in the sign-off | CPU a run | Plan's budget |
 |---|---|---|---|
-| lane | tt, ss, ff, ss at wscale 2 | 79 min at tt | 65 min |
-| train | tt, ss, ff | 12.2 to 13.4 min | 12 min |
+| lane | tt, ss, ff, ss at wscale 2 | 77.0 to 81.7 min | 65 min |
+| train | tt, ss, ff | 9.9 to 11.7 min | 12 min |
+| offset | tt, ss, ff | 2.0 to 2.6 min | 3 min |
 | handoff, serpe, des (short decks) | ss, ff | 30.6 min for all six | 30 min |
 | zq | tt, ss, ff | 3.1 min | |
-| hwlaunch | tt, ss, ff | 1.7 to 2.1 min | |
-| logic | no corners | 0.6 min | 5 min |
-| driver, clkpath, channel | tt, ss, ff | a few min each | |
+| hwlaunch | ss, ff | 1.3 to 1.4 min of wall time | |
+| logic | no corners | 0.5 min | 5 min |
 
-The lane dominates. In the run of .ci/run on a clean clone the four lane runs took 45.2 to 48.4 min, the train runs 11.9 to 12.5 min and the whole of .ci/run 3,102 s (51.7 min) on 8 cores, against the aim of 30 minutes (signoff/pending, ci_time).
+The lane dominates. In the run of .ci/run on a clean clone at commit a8665bf the four lane runs took 46.7 to 49.6 min of wall time and 77.0 to 81.7 min of CPU time each, the train runs 10.8 to 11.3 min, and the whole of .ci/run 3,136 s (52.3 min) on 8 cores, against the aim of 30 minutes (signoff/pending, ci_time). The lane's figures come from its own log, the train bench's CPU time from its cpu_total_s, and the other wall times from rocpet.walltime in the CI log. The driver, clock-path, channel and split-supply benches have no row, so the sign-off does not run them. The CPU figures of zq and of the hand-off, serialiser and deserialiser short decks come from earlier `signoff sim` runs and were not taken again.
 
 ## Layout of the repository
 

@@ -51,17 +51,21 @@ The hand-off, serialiser and deserialiser benches compared every bit without err
 
 ## Lane
 
-The lane has not been run yet by `make wireload`, so its rows are not filled in at either wire load.
+The lane rows come from the sign-off's own lane runs at ss and at ss with wscale 2 (.ci/run on a clean clone at commit a8665bf, `signoff run signoff/rocpet.toml`), read from that clone's build/signoff/rocpet/spec/lane/ss and ss_wscale_2.0 by `make wireload-table LANE_RUNS="A B"` with those two folders, and the bit counts from the same runs. Transistor schematics at the codes trained on the model at each wire load. The margins are taken at the slicer's decision instant.
 
 | Figure | Name | wscale 1 | wscale 2 | Move |
 |---|---|---|---|---|
-| eye width at the RX pad | lane.eye_width_ui | not run yet | not run yet | |
-| eye height at the RX pad | lane.eye_height_mv | not run yet | not run yet | |
-| sampling-point margins, left / right, even slicer | lane.margin_left_even_ps, margin_right_even_ps | not run yet | not run yet | |
-| sampling-point margins, left / right, odd slicer | lane.margin_left_odd_ps, margin_right_odd_ps | not run yet | not run yet | |
-| latency | lane.latency_ns | not run yet | not run yet | |
-| energy | lane.energy_pj_per_bit | not run yet | not run yet | |
- The sign-off runs the lane at ss and at ss with wscale 2, and `make wireload-table LANE_RUNS="build/signoff/rocpet/spec/lane/ss build/signoff/rocpet/spec/lane/ss_wscale_2.0"` puts those two runs into the table.
+| bit errors / bits compared | lane.bit_errors, bits | 0 / 280 | 0 / 280 | none |
+| eye width at the RX pad | lane.eye_width_ui | 0.9151 UI | 0.8884 UI | −0.0267 UI |
+| eye height at the RX pad | lane.eye_height_mv | 239.56 mV | 236.90 mV | −2.66 mV |
+| sampling-point margins, left / right, even slicer | lane.margin_left_even_ps, margin_right_even_ps | 26.42 / 30.77 ps | 27.37 / 28.16 ps | +0.95 / −2.61 ps |
+| sampling-point margins, left / right, odd slicer | lane.margin_left_odd_ps, margin_right_odd_ps | 28.57 / 28.62 ps | 30.31 / 25.21 ps | +1.74 / −3.41 ps |
+| latency | lane.latency_ns | 0.8577 ns | 0.8606 ns | +0.0029 ns |
+| energy | lane.energy_pj_per_bit | 0.4942 pJ/bit | 0.5178 pJ/bit | +0.0236 pJ/bit |
+| hw_launch clock-to-output in the lane | lane.launch_clock_to_q_ps | 25.46 ps | 36.65 ps | +11.19 ps |
+| trained codes pe1, phsel, fine | | 3, 4, 3 | 0, 3, 4 | |
+
+The lane keeps its bits at doubled wire loads and loses 1.7 ps of eye width and under 3.5 ps of any sampling margin. Training at wscale 2 held every emphasis tap at 0.
 
 ## What moves
 
