@@ -81,26 +81,13 @@ def code_nets(codes, data_supply, clock_supply):
     return nets
 
 
-def pwl(changes, vdd, initial):
-    """A PWL source text from (time, bit) changes with bench edges."""
-    points = [(0.0, initial * vdd)]
-    level = initial
-    for at, bit in changes:
-        if bit == level:
-            continue
-        points.append((at, level * vdd))
-        points.append((at + EDGE, bit * vdd))
-        level = bit
-    return "pwl(" + " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points) + ")"
-
-
 def launch_data(words, change_times, vdd):
     """hw_next from kit buffers: word j appears at change_times[j], word 0 is there from the start."""
     lines = []
     for bit in range(HALF_WORD):
         values = [word[bit] for word in words]
         changes = [(change_times[j], values[j]) for j in range(1, len(words))]
-        lines.append(f"Vd{bit} ds{bit} 0 {pwl(changes, vdd, values[0])}")
+        lines.append(f"Vd{bit} ds{bit} 0 {aggressor.pwl(changes, vdd, values[0])}")
         lines.append(f"Xdb{bit} 0 vdd_bench ds{bit} hw_next{bit} BUFx2_ASAP7_75t_R")
     return lines
 
@@ -456,7 +443,7 @@ def model_codes(corner, work, results, lane_phase):
                                   keys=["pe1", "pe2", "pe3", "phsel", "fine"])
     model_phase = margin.sample_phase_ps(margin.read_eye(eye_path)) * 1e-12
     aperture = results["slicer_instant"]["aperture_ps"] * 1e-12
-    shift = float(lanecalc.wrap(lane_phase + aperture - model_phase, UI))
+    shift = lanecalc.clock_shift(lane_phase, aperture, model_phase, UI)
     print(f"model_code0_sample_phase_ps = {model_phase * 1e12:.2f}")
     print(f"lane_code0_sample_phase_ps = {(lane_phase + aperture) * 1e12:.2f}")
     print(f"clock_shift_ps = {shift * 1e12:.2f}")

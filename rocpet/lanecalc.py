@@ -253,3 +253,16 @@ def mid_level(values, bits, run=3):
     if ones.size == 0 or zeros.size == 0:
         raise LaneError(f"no run of {run} equal ones and {run} equal zeros to settle on")
     return float((np.median(ones) + np.median(zeros)) / 2)
+
+
+def clock_shift(lane_phase, aperture, model_phase, period):
+    """Shift that moves the model's sampling instant onto the lane's, folded into half a period either way.
+
+    LANE_PHASE is the lane's clock edge after its crossing reference and APERTURE the slicer's
+    decision after that edge; MODEL_PHASE is the model's decision instant after the same reference.
+    A positive shift makes the model sample later.
+    """
+    values = _times([lane_phase, aperture, model_phase], "phases")
+    if not period > 0:
+        raise LaneError("period must be positive")
+    return float(wrap(values[0] + values[1] - values[2], period))

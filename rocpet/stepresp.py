@@ -93,6 +93,22 @@ def settle_error(table, dt, tail):
 
 # SLICER DECISIONS
 
+def decision_pairs(inputs, decisions, allowed=(0, 1), error=StepError):
+    """INPUTS as finite floats and DECISIONS as integers from ALLOWED, one each; ERROR otherwise."""
+    try:
+        inputs = np.asarray(inputs, dtype=float)
+        decisions = np.asarray(decisions)
+    except (TypeError, ValueError) as exc:
+        raise error("inputs must be numbers") from exc
+    if inputs.ndim != 1 or inputs.shape != decisions.shape or inputs.size < 2:
+        raise error(f"{inputs.size} inputs against {decisions.size} decisions")
+    if not np.all(np.isfinite(inputs)):
+        raise error("an input is not a number")
+    if not np.all(np.isin(decisions, allowed)):
+        raise error(f"a decision is none of {', '.join(str(value) for value in allowed)}")
+    return inputs, decisions.astype(int)
+
+
 def flip_point(inputs, decisions):
     """Input at which decisions change from 0 to 1, given decisions ordered by input.
 
@@ -100,19 +116,9 @@ def flip_point(inputs, decisions):
     the 0 or 1 that each gave. Below the flip every decision must be 0 and above
     it 1, and the flip is the midpoint between the last 0 and the first 1.
     """
-    try:
-        inputs = np.asarray(inputs, dtype=float)
-        decisions = np.asarray(decisions)
-    except (TypeError, ValueError) as exc:
-        raise StepError("inputs must be numbers") from exc
-    if inputs.ndim != 1 or inputs.shape != decisions.shape or inputs.size < 2:
-        raise StepError(f"{inputs.size} inputs against {decisions.size} decisions")
-    if not np.all(np.isfinite(inputs)):
-        raise StepError("an input is not a number")
-    if not np.all(np.isin(decisions, (0, 1))):
-        raise StepError("a decision is neither 0 nor 1")
+    inputs, decisions = decision_pairs(inputs, decisions)
     order = np.argsort(inputs, kind="stable")
-    inputs, decisions = inputs[order], decisions[order].astype(int)
+    inputs, decisions = inputs[order], decisions[order]
     if np.any(np.diff(inputs) == 0):
         raise StepError("two decisions share one input")
     if decisions[0] != 0 or decisions[-1] != 1:

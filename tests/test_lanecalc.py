@@ -262,3 +262,23 @@ def test_mid_level_refuses_missing_runs_and_garbled_input():
         lanecalc.mid_level([0.1, 0.5], [0, 1, 1])
     with pytest.raises(lanecalc.LaneError):
         lanecalc.mid_level([0.1, 0.1, 0.1, 0.5, 0.5, 0.5], [0, 0, 0, 2, 2, 2])
+
+
+# CLOCK SHIFT OF THE MODEL
+def test_clock_shift_moves_the_model_later_when_the_lane_samples_later():
+    # lane edge at 50 ps plus a 5 ps aperture, model deciding at 40 ps: the model must sample 15 ps later
+    assert lanecalc.clock_shift(50e-12, 5e-12, 40e-12, UI) == pytest.approx(15e-12, rel=1e-9)
+    assert lanecalc.clock_shift(40e-12, 5e-12, 60e-12, UI) == pytest.approx(-15e-12, rel=1e-9)
+
+
+def test_clock_shift_folds_across_the_ui():
+    # 60 + 5 - 2 = 63 ps is 0.5 ps past one UI
+    assert lanecalc.clock_shift(60e-12, 5e-12, 2e-12, UI) == pytest.approx(0.5e-12, rel=1e-9)
+    assert lanecalc.clock_shift(1e-12, 0.0, 61e-12, UI) == pytest.approx(2.5e-12, rel=1e-9)
+
+
+def test_clock_shift_refuses_garbled_phases():
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.clock_shift(float("nan"), 5e-12, 40e-12, UI)
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.clock_shift(50e-12, 5e-12, 40e-12, 0.0)

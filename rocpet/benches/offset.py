@@ -88,18 +88,7 @@ def memory_band(inputs, decisions):
 
 
 def _pairs(inputs, decisions, allowed=(0, 1)):
-    try:
-        inputs = np.asarray(inputs, dtype=float)
-        decisions = np.asarray(decisions)
-    except (TypeError, ValueError) as exc:
-        raise OffsetError("inputs must be numbers") from exc
-    if inputs.ndim != 1 or inputs.shape != decisions.shape or inputs.size < 2:
-        raise OffsetError(f"{inputs.size} inputs against {decisions.size} decisions")
-    if not np.all(np.isfinite(inputs)):
-        raise OffsetError("an input is not a number")
-    if not np.all(np.isin(decisions, allowed)):
-        raise OffsetError(f"a decision is none of {', '.join(str(value) for value in allowed)}")
-    return inputs, decisions.astype(int)
+    return stepresp.decision_pairs(inputs, decisions, allowed, OffsetError)
 
 
 def statistics(trips):
