@@ -32,7 +32,7 @@ split: setup
 	ROCPET_SUPPLY=tx=0.665,rx=0.735 $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wscale=1 --out $(SPLIT_OUT)/rx_high
 
 # The serpe bench runs its code sweep here, so the emphasis steps print; the other benches run the short decks of CI.
-blocks: setup
+blocks: setup build
 	$(SIGNOFF) sim $(CONFIG) driver --corner $(CORNER)
 	ROCPET_SWEEPS=1 $(SIGNOFF) sim $(CONFIG) serpe --corner $(CORNER) --out build/blocks/serpe
 	$(SIGNOFF) sim $(CONFIG) clkpath --corner $(CORNER)
@@ -42,6 +42,7 @@ blocks: setup
 	$(SIGNOFF) sim $(CONFIG) hwlaunch --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) zq --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) petaps --corner $(CORNER)
 
 # LONG SWEEPS
 # Hand-off captures, serialiser histories and deserialiser captures in full, outside CI. Each corner
@@ -68,10 +69,28 @@ quick: setup
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(SIGNOFF) sim $(CONFIG) driver --corner tt
 
-# NOT BUILT YET
-flow datasheet:
-	@echo "make $@: not built yet; signoff/pending lists what it will sign off"
-	@false
+# FLOW
+# The flow bench runs the stock ORFS flow and its timing at both corners, and signoff sim judges the
+# six flow rows from what it prints. flow-plot draws the routed layout of that run.
+.PHONY: flow-plot
+FLOW_OUT := build/flow
+FLOW_GDS = $(FLOW_OUT)/spec/flow/tt/orfs/results/asap7/rocpet_logic/base/6_final.gds
+
+flow: setup
+	rm -rf $(FLOW_OUT)
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out $(FLOW_OUT)
+
+flow-plot:
+	@test -f $(FLOW_GDS) || { echo "make flow-plot: no routed layout at $(FLOW_GDS); make flow writes it"; exit 1; }
+	$${PYTHON_EXE:?make flow-plot: PYTHON_EXE must name a Python with the klayout module} flow/plot.py $(FLOW_GDS) doc/plots/flow_routed.png
+
+# DATASHEET
+# SIGNOFF_COMMIT names the commit of the run in the datasheet, because the run folder records none.
+SIGNOFF_RUN ?= build/signoff/rocpet
+SIGNOFF_COMMIT ?=
+
+datasheet: setup
+	$(PYTHON) -m rocpet.datasheet $(SIGNOFF_RUN) $(if $(SIGNOFF_COMMIT),--commit $(SIGNOFF_COMMIT))
 
 # DOUBLED WIRE LOADS
 # Every bench runs at ss with wscale 1 and 2, one run at a time, each into its own folder. signoff sim's exit
@@ -96,6 +115,11 @@ wireload: setup
 
 wireload-table: setup
 	$(PYTHON) -m rocpet.wireload $(WIRELOAD_OUT) $(WIRELOAD_LANE) --markdown $(WIRELOAD_OUT)/table.md
+
+# The plot is drawn only when every figure of the table was read.
+.PHONY: wireload-plot
+wireload-plot: setup
+	$(PYTHON) -m rocpet.wireload $(WIRELOAD_OUT) $(WIRELOAD_LANE) --plot doc/plots/wireload_scan.png
 
 # MODEL PROGRAM
 .PHONY: build
@@ -169,6 +193,48 @@ train: build setup
 	    $(MODEL_PROGRAM) --params "$$params" --case "$(CASE)" > $$log; status=$$?; cat $$log; \
 	    exit $$status;; \
 	esac
+
+# BUNDLE
+# Sixteen lanes of the model that share one forwarded clock, built apart from build/rocpet_model.
+# The energy per lane takes the lane bench's log at the same corner from the last sign-off (make signoff or
+# .ci/run); BUNDLE_LANE_LOG names another.
+.PHONY: bundle
+BUNDLE_BUILD := build/bundle
+BUNDLE_PROGRAM := build/rocpet_bundle
+BUNDLE_SV := model/rocpet_params.sv model/rocpet_lane.sv model/rocpet_model.sv model/rocpet_bundle.sv
+BUNDLE_OBJECTS = $(patsubst %.c,$(BUNDLE_BUILD)/%.o,$(sort $(wildcard sw/*.c)))
+BUNDLE_PARAMS = $(TRAIN_PARAMS)
+BUNDLE_LANE_LOG ?= build/signoff/rocpet/spec/lane/$(CORNER)/command.log
+BUNDLE_SEED ?= 1
+BUNDLE_SPREAD_UI ?= 1.0
+# Switched capacitance of one receive-side clk_finedly at full code: its banks, node wires and output spine.
+BUNDLE_DESKEW_FF := 10.07
+
+$(BUNDLE_BUILD)/%.o: %.c tb/harness.h $(wildcard sw/*.h)
+	@mkdir -p $(dir $@)
+	$(CC) -O2 -Wall -Itb -Isw -c $< -o $@
+
+$(BUNDLE_PROGRAM): $(BUNDLE_SV) $(MODEL_RTL) tb/bundle.cpp $(BUNDLE_OBJECTS)
+	@mkdir -p $(BUNDLE_BUILD)
+	@rm -f $@
+	@verilator --cc --exe --build -j 2 --top-module rocpet_bundle -Mdir $(BUNDLE_BUILD)/verilated \
+	    --x-assign fast --x-initial fast -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
+	    -CFLAGS "-O2 -I$(CURDIR)/tb -I$(CURDIR)/sw" -o $(CURDIR)/$@ \
+	    $(BUNDLE_SV) $(MODEL_RTL) tb/bundle.cpp $(abspath $(BUNDLE_OBJECTS)) > $(BUNDLE_BUILD)/verilator.log 2>&1 \
+	    || { tail -n 40 $(BUNDLE_BUILD)/verilator.log; echo "make bundle: Verilator failed, log in $(BUNDLE_BUILD)/verilator.log"; exit 1; }
+
+bundle: setup $(BUNDLE_PROGRAM)
+	@params="$(BUNDLE_PARAMS)"; log=$(BUNDLE_BUILD)/bundle_$(CORNER).log; eyes=$(BUNDLE_BUILD)/eyes_$(CORNER); \
+	if [ -z "$$params" ] || [ ! -f "$$params" ]; then echo "make bundle: no parameter file for corner $(CORNER)"; exit 1; fi; \
+	rm -rf $$eyes; mkdir -p $$eyes; \
+	echo "make bundle: corner $(CORNER), parameters $$params"; \
+	$(BUNDLE_PROGRAM) --params "$$params" --seed $(BUNDLE_SEED) --spread-ui $(BUNDLE_SPREAD_UI) --eye-dir $$eyes > $$log; \
+	status=$$?; cat $$log; \
+	$(PYTHON) -m rocpet.bundle $$log --eye-dir $$eyes --lane-log $(BUNDLE_LANE_LOG) --deskew-ff $(BUNDLE_DESKEW_FF) \
+	    --params "$$params"; \
+	table=$$?; \
+	if [ $$status -ne 0 ]; then echo "make bundle: a lane did not link or counted errors, exit $$status"; exit 1; fi; \
+	if [ $$table -ne 0 ]; then echo "make bundle: the bundle's table or energy could not be formed"; exit 1; fi
 
 # LOGIC
 .PHONY: rtl reset-test rtl-test

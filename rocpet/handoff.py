@@ -154,42 +154,72 @@ def launched_words(time, edges, d_waves, threshold, window):
     return words
 
 
-def serial_check(time, wave, edges, words, unit, order, level, latency):
+def settled_start(edges, period, tolerance):
+    """Index of the first launch edge at least a whole PERIOD after the power-up edge EDGES[0].
+
+    Words launched before it only fill the pipeline, because the dividers may still be
+    settling. From that edge on every period must be whole within TOLERANCE.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise HandoffError("too few launch edges to find where the clock settles")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise HandoffError("launch edges must be numbers in rising order")
+    later = np.nonzero(edges - edges[0] >= period - tolerance)[0]
+    if later.size == 0:
+        raise HandoffError(f"no launch edge comes a whole period after the power-up edge at {edges[0] * 1e12:.1f} ps")
+    first = int(later[0])
+    periods = np.diff(edges[first:])
+    if np.any(np.abs(periods - period) > tolerance):
+        worst = periods[np.argmax(np.abs(periods - period))]
+        raise HandoffError(f"a launch period of {worst * 1e12:.1f} ps after the edge at {edges[first] * 1e12:.1f} ps "
+                           f"is not whole")
+    return first
+
+
+def serial_check(time, wave, edges, words, unit, order, level, latency, first=1):
     """Bit errors of a serial line against launched words, the bits compared, and the launch-to-first-bit delay.
 
     WORDS[k] is launched at EDGES[k]. ORDER lists the bits of a half-word that the line
-    carries, in time order, one every UNIT. The first word only fills the pipeline and
-    is not compared, nor is a word launched less than LATENCY before the end. The delay
-    is the worst over words whose first bit differs from the bit before it, and None
-    when a bit is wrong, because the alignment then places no bit for certain.
+    carries, in time order, one every UNIT. Words before FIRST only fill the pipeline and
+    are not compared. Every whole bit after EDGES[FIRST] is sampled, and a word is compared
+    only when its last bit would still lie inside the run at a delay of LATENCY. The delay is
+    the worst over the compared words after the first, counting only words whose first bit
+    differs from the bit before it, and None when a bit is wrong, because the alignment then
+    places no bit for certain.
     """
     time, wave = _trace(time, wave)
     edges = np.asarray(edges, dtype=float)
-    keep = int(np.count_nonzero(edges + latency < time[-1]))
-    if keep < 2 or len(words) < keep:
-        raise HandoffError(f"only {keep} launched words reach the line within the run")
-    edges, words = edges[:keep], list(words[:keep])
-    sent = [half_word_bits(word)[bit] for word in words[1:] for bit in order]
+    if edges.ndim != 1 or edges.size != len(words):
+        raise HandoffError(f"{len(words)} launched words for {edges.size} launch edges")
+    if not 0 <= first < edges.size:
+        raise HandoffError(f"no launch edge {first} to compare from")
     changes = crossings(time, wave, level, 0)
-    changes = changes[changes > edges[1]]
+    changes = changes[changes > edges[first]]
     phase = grid_phase(changes, unit)
-    start = edges[1] + np.mod(phase - edges[1], unit)
-    count = int((time[-1] - start) / unit) - 1
+    start = edges[first] + np.mod(phase - edges[first], unit)
+    count = int((time[-1] - start) / unit)
+    longest = int(latency / unit)
+    compared = min((count - longest) // len(order), edges.size - first)
+    if compared < 2:
+        raise HandoffError(f"only {max(compared, 0)} launched words reach the line within the run")
+    edges, words = edges[first:first + compared], list(words[first:first + compared])
+    sent = [half_word_bits(word)[bit] for word in words for bit in order]
     received = sample(time, wave, start + (np.arange(count) + 0.5) * unit, level)
-    shift, errors = align(sent, received, range(0, min(int(latency / unit), count - len(sent)) + 1))
+    shift, errors = align(sent, received, range(0, longest + 1))
     if errors:
         return errors, len(sent), None
     delays = []
     for k in range(1, len(words)):
         if half_word_bits(words[k])[order[0]] == half_word_bits(words[k - 1])[order[-1]]:
             continue
-        boundary = start + (shift + (k - 1) * len(order)) * unit
+        boundary = start + (shift + k * len(order)) * unit
         near = changes[np.abs(changes - boundary) < unit / 2]
         if near.size != 1:
-            raise HandoffError(f"no single edge at the first bit of word {k}")
+            raise HandoffError(f"no single edge at the first bit of word {first + k}")
         delays.append(near[0] - edges[k])
     if not delays:
-        raise HandoffError("no word starts with a change")
+        raise HandoffError("no compared word after the first starts with a change")
     return errors, len(sent), max(delays)
 
 

@@ -214,6 +214,61 @@ def markdown_table(rows, source):
     return lines
 
 
+# PLOT
+def worsened(row):
+    """True when the move at wscale 2 goes the way the row calls worse."""
+    if row.better == "higher":
+        return row.move < 0
+    if row.better == "lower":
+        return row.move > 0
+    if row.better == "nearer 0":
+        return abs(float(row.second)) > abs(float(row.first))
+    raise WireloadError(f"{row.name}: unknown direction {row.better!r}")
+
+
+def relative_move_pct(row):
+    first = float(row.first)
+    if first == 0:
+        raise WireloadError(f"{row.name}: no relative move from a wscale 1 figure of 0")
+    return 100.0 * row.move / abs(first)
+
+
+def write_plot(path, rows, source):
+    """Moves from wscale 1 to 2: ps figures in ps, the others in percent of their wscale 1 figure."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    if not rows:
+        raise WireloadError("no rows to plot")
+    timing = [row for row in rows if row.unit == "ps"]
+    other = [row for row in rows if row.unit != "ps"]
+    panels = [(timing, "move at wscale 2 (ps)", lambda row: row.move),
+              (other, "move at wscale 2 (% of wscale 1)", relative_move_pct)]
+    panels = [panel for panel in panels if panel[0]]
+    heights = [len(panel[0]) for panel in panels]
+    figure, axes = plt.subplots(len(panels), 1, figsize=(7.0, 1.2 + 0.17 * sum(heights) + 0.6 * len(panels)),
+                                dpi=90, gridspec_kw={"height_ratios": heights}, squeeze=False)
+    for axis, (members, label, move) in zip(axes[:, 0], panels):
+        positions = list(range(len(members)))[::-1]
+        colours = ["tab:red" if worsened(row) else "tab:green" for row in members]
+        axis.barh(positions, [move(row) for row in members], color=colours, height=0.7)
+        axis.set_yticks(positions)
+        axis.set_yticklabels([f"{row.name} ({row.first} to {row.second} {row.unit})" for row in members],
+                             fontsize=6)
+        axis.axvline(0.0, color="black", linewidth=0.6)
+        axis.set_xlabel(label, fontsize=8)
+        axis.tick_params(axis="x", labelsize=7)
+        axis.grid(True, axis="x", linewidth=0.3)
+    axes[0, 0].set_title(f"Doubled wire loads at {CORNER}, transistors (schematic)", fontsize=9)
+    figure.text(0.01, 0.005, f"Red moved the worse way, green the better. {source}.", fontsize=6,
+                ha="left", va="bottom")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(path)
+    plt.close(figure)
+
+
 LANE_SKIPPED = "lane: skipped, so the eye, sampling-point margins, latency and energy are not in this table"
 LANE_SKIPPED_NOTE = "The lane was skipped, so the eye, sampling-point margins, latency and energy are not in this table."
 
@@ -226,6 +281,7 @@ def main(argv):
     lane.add_argument("--lane", nargs=2, metavar=("WSCALE1", "WSCALE2"), help="the lane's two run folders")
     lane.add_argument("--no-lane", action="store_true", help="leave the lane out and say so")
     parser.add_argument("--markdown", help="also write the table to this file")
+    parser.add_argument("--plot", help="also draw the moves into this PNG, only when every figure was read")
     options = parser.parse_args(argv)
 
     rows, errors = collect(options.runs, options.lane)
@@ -243,6 +299,13 @@ def main(argv):
         Path(options.markdown).write_text("\n".join(markdown) + "\n")
     for error in errors:
         print(f"wireload: {error}", file=sys.stderr)
+    if options.plot:
+        if errors:
+            print(f"wireload: {options.plot} not drawn, because figures are missing", file=sys.stderr)
+        else:
+            source = f"runs in {options.runs}" + (f", lane in {options.lane[0]} and {options.lane[1]}"
+                                                  if options.lane else ", lane skipped")
+            write_plot(options.plot, rows, source)
     return 1 if errors else 0
 
 

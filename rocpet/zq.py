@@ -29,7 +29,15 @@ READ_AFTER = 950e-12              # decision read this long after its strobe ris
 COMPARATOR_MAX_STEP = "3p"        # 5 ps stalls the time step at the strobe buffer
 RESOLVED_FRACTION = 0.1           # a decision must lie this close to a rail
 SYSTEM_RANGE = (176.0, 224.0)     # bench reference, ohm; about +-20 mV at the node
+SYSTEM_CURRENT = (-200e-6, 200e-6)  # current into node, A; about +-20 mV across 100 ohm
 SYSTEM_STEPS = 8
+STROBE_READ_AFTER = 450e-12       # one-strobe decks read inside the strobe's high phase
+SOURCE_STROBE = 600e-12           # strobe of the decks on the replica's output network
+SOURCE_RELEASE = 550e-12          # their divider and reference nodes are held until here
+
+# REPLICA OUTPUT NETWORK
+DIVIDER_OHM = 5000.0              # each half of the midpoint divider
+DIVIDER_SWITCH_OHM = 250.0        # its enable switches, as the netlist sizes them
 
 REFERENCE_LEGS = ["rrb"] + [f"rr{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
 NODE_LEGS = ["rnb"] + [f"rn{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
@@ -93,6 +101,20 @@ def interpolate(vnode, currents, voltage):
     return result
 
 
+def slope(vnode, currents, voltage):
+    """Derivative of the three-point quadratic at VOLTAGE, current per volt."""
+    vnode = _finite(vnode, "vnode")
+    currents = _finite(currents, "currents")
+    if vnode.shape != (3,) or currents.shape[-1] != 3:
+        raise ZqError("a quadratic needs three voltages and three currents")
+    result = np.zeros(currents.shape[:-1])
+    for i in range(3):
+        others = [vnode[j] for j in range(3) if j != i]
+        denominator = (vnode[i] - others[0]) * (vnode[i] - others[1])
+        result = result + (2 * voltage - others[0] - others[1]) / denominator * currents[..., i]
+    return result
+
+
 def replica_ohm(tables, vdd, voltage=None):
     """Pull-up and pull-down resistance of the replica at every code, at VOLTAGE (vdd/2 by default)."""
     vnode, ipu, ipd = check_tables(tables)
@@ -134,6 +156,27 @@ def search_codes(tables, vdd):
     down = interpolate(vnode, ipd, vmid)
     pd_code = int(np.argmin(np.abs(down - up[pu_code])))
     return pu_code, pd_code
+
+
+def source_networks(tables, vdd, code, rscale):
+    """Source resistances behind zq_comp's inputs at the pull-up trip of CODE, in ohm.
+
+    The sense side is the reference copy's legs at CODE in parallel with the
+    reference, as the small-signal slope of the table at vmid. The vmid side
+    is the two halves of the divider with their enable switches in parallel.
+    """
+    vnode, ipu, _ = check_tables(tables)
+    if not isinstance(code, int) or not 0 <= code < CODE_COUNT:
+        raise ZqError(f"code {code} lies outside 0 to {CODE_COUNT - 1}")
+    if not isinstance(rscale, (int, float)) or not math.isfinite(rscale) or rscale <= 0:
+        raise ZqError(f"rscale {rscale} is not a positive number")
+    vmid = tables["vmid_ratio"] * vdd
+    if not vnode[0] <= vmid <= vnode[-1]:
+        raise ZqError(f"vmid {vmid:.4f} V lies outside the table's voltages")
+    conductance = -float(slope(vnode, ipu[code], vmid)) * 1e-3 + 1 / tables["rref_ohm"]
+    if conductance <= 1 / tables["rref_ohm"]:
+        raise ZqError(f"the legs at code {code} do not draw less current as the node rises")
+    return {"sense_ohm": 1 / conductance, "vmid_ohm": (DIVIDER_OHM * rscale + DIVIDER_SWITCH_OHM) / 2}
 
 
 def model_keys(tables):
@@ -346,9 +389,9 @@ def _comparator_ic(names, vdd):
     return ".ic " + " ".join(f"v({name}.q)=0 v({name}.qb)={vdd:.4g}" for name in names) + "\n"
 
 
-def _strobe_pwl(vdd):
+def _strobe_pwl(vdd, rises=STROBES):
     points = [(0.0, 0.0)]
-    for rise in STROBES:
+    for rise in rises:
         fall = rise + STROBE_HIGH
         points += [(rise, 0.0), (rise + SOURCE_EDGE, vdd), (fall, vdd), (fall + SOURCE_EDGE, 0.0)]
     return " ".join(f"{t:.5e} {v:.5g}" for t, v in points)
@@ -367,17 +410,7 @@ def _offset_deck(vdd, probes):
     """
     vcm = vdd / 2
     deck = spice.deck_head("zq_comp offset search step")
-    deck += ("Vdd vdd 0 {vdd}\n"
-             "Vbench bench 0 {vdd}\n"
-             f"Vstrobe strobe_pwl 0 pwl({_strobe_pwl(vdd)})\n"
-             # The kit buffer's input gate stalls the time step when a source drives it directly.
-             "Rstrobe strobe_pwl strobe_src 1k\n"
-             "Cstrobe_src strobe_src 0 1f\n"
-             "Xstrobe_in 0 bench strobe_src strobe_mid BUFx2_ASAP7_75t_R\n"
-             "Cstrobe_mid strobe_mid 0 {0.15f*cscale*wscale}\n"
-             "Xstrobe_out 0 bench strobe_mid strobe BUFx4_ASAP7_75t_R\n"
-             "Cstrobe strobe 0 {2f*cscale*wscale}\n"
-             f"Vswap swap 0 pwl({_step_pwl(0.0, vdd)})\n")
+    deck += _strobe_source(vdd) + f"Vswap swap 0 pwl({_step_pwl(0.0, vdd)})\n"
     initial = []
     for index, (straight, swapped) in enumerate(probes):
         deck += (f"Vinp{index} inp{index} 0 pwl({_step_pwl(vcm + straight / 2, vcm + swapped / 2)})\n"
@@ -394,6 +427,89 @@ def _offset_deck(vdd, probes):
              f"write {{name}}.raw v(strobe) {outs}\n"
              ".endc\n.end\n")
     return deck
+
+
+def _source_offset_deck(vdd, probes, source, swapped):
+    """Every draw on zq_replica's output network, one strobe from a settled start.
+
+    The probe moves the sense side alone, as in the replica, and vmid stays
+    at vdd/2 behind its divider. The divider's capacitor recovers from a
+    kick in about 1.3 ns, so a second strobe in the same run would see the
+    first one's kick and the swap's feedthrough, which the logic's settle
+    cycles let die away. Straight and swapped therefore run as separate
+    decks of the same draws.
+
+    The run starts from initial conditions, and the first precharge of the
+    comparators' inner nodes kicks their inputs by about 15 mV. A bench
+    switch holds each divider and reference node at its source until 50 ps
+    before the strobe, by which time the kick has drained through the
+    comparator's pass gates, so the strobe sees settled nodes, as after the
+    logic's settle cycles.
+    """
+    vcm = vdd / 2
+    deck = spice.deck_head("zq_comp offset search step on the replica's source impedance")
+    deck += _strobe_source(vdd, (SOURCE_STROBE,)) + f"Vswap swap 0 {vdd if swapped else 0.0:.4g}\n"
+    deck += (f"Vvmid vmid_src 0 {vcm:.6g}\n"
+             f"Vhold hold 0 pwl(0 {vdd:.4g} {SOURCE_RELEASE:.5e} {vdd:.4g} "
+             f"{SOURCE_RELEASE + SOURCE_EDGE:.5e} 0)\n"
+             f".model hold sw vt={vcm:.4g} vh=0 ron=1 roff=1e12\n")
+    initial = []
+    for index, probe in enumerate(probes):
+        sense = vcm + probe
+        deck += (_source_network(index, source, f"{sense:.6g}")
+                 + f"Sholdrzq{index} rzq{index} sense_src{index} hold 0 hold\n"
+                 f"Sholdmid{index} mid{index} vmid_src hold 0 hold\n"
+                 f"Xcmp{index} inp{index} inn{index} swap strobe out{index} vdd 0 zq_comp\n"
+                 f"Cload{index} out{index} 0 {{0.6f*cscale}}\n")
+        initial += [f"v(rzq{index})={sense:.6g}", f"v(inp{index})={sense:.6g}",
+                    f"v(mid{index})={vcm:.6g}", f"v(inn{index})={vcm:.6g}",
+                    f"v(xcmp{index}.ip)={(vcm if swapped else sense):.6g}",
+                    f"v(xcmp{index}.in)={(sense if swapped else vcm):.6g}",
+                    f"v(xcmp{index}.q)=0", f"v(xcmp{index}.qb)={vdd:.4g}"]
+    deck += ".ic " + " ".join(initial) + "\n"
+    stop = SOURCE_STROBE + STROBE_READ_AFTER + 50e-12
+    outs = " ".join(f"v(out{index})" for index in range(len(probes)))
+    deck += (".control\n"
+             f"tran 1p {stop:.5e} 0 {COMPARATOR_MAX_STEP} uic\n"
+             f"write {{name}}.raw v(strobe) {outs}\n"
+             ".endc\n.end\n")
+    return deck
+
+
+def _strobe_source(vdd, rises=STROBES):
+    return ("Vdd vdd 0 {vdd}\n"
+            "Vbench bench 0 {vdd}\n"
+            f"Vstrobe strobe_pwl 0 pwl({_strobe_pwl(vdd, rises)})\n"
+            # The kit buffer's input gate stalls the time step when a source drives it directly.
+            "Rstrobe strobe_pwl strobe_src 1k\n"
+            "Cstrobe_src strobe_src 0 1f\n"
+            "Xstrobe_in 0 bench strobe_src strobe_mid BUFx2_ASAP7_75t_R\n"
+            "Cstrobe_mid strobe_mid 0 {0.15f*cscale*wscale}\n"
+            "Xstrobe_out 0 bench strobe_mid strobe BUFx4_ASAP7_75t_R\n"
+            "Cstrobe strobe 0 {2f*cscale*wscale}\n")
+
+
+def _source_network(index, source, sense_level):
+    """zq_replica's outputs seen from one comparator: node resistance and capacitance, then the output pass gate.
+
+    The pass gates are nominal devices with no threshold draw of their own,
+    so the comparators keep the draws they have with ideal sources.
+    """
+    for key in ("sense_ohm", "vmid_ohm"):
+        value = source.get(key) if isinstance(source, dict) else None
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ZqError(f"source resistance {key} is {value}, not a positive number")
+    return (f"Vsense{index} sense_src{index} 0 {sense_level}\n"
+            f"Rrzq{index} sense_src{index} rzq{index} {source['sense_ohm']:.6g}\n"
+            f"Crzq{index} rzq{index} 0 {{0.15f*cscale*wscale}}\n"
+            f"Nnsense{index} inp{index} vdd rzq{index} 0 nmos_lvt l=20n nfin=8\n"
+            f"Npsense{index} inp{index} 0 rzq{index} vdd pmos_lvt l=20n nfin=8\n"
+            f"Csense{index} inp{index} 0 {{0.15f*cscale*wscale}}\n"
+            f"Rmid{index} vmid_src mid{index} {source['vmid_ohm']:.6g}\n"
+            f"Cmid{index} mid{index} 0 {{500f*cscale}}\n"
+            f"Nnvmid{index} inn{index} vdd mid{index} 0 nmos_lvt l=20n nfin=8\n"
+            f"Npvmid{index} inn{index} 0 mid{index} vdd pmos_lvt l=20n nfin=8\n"
+            f"Cvmid{index} inn{index} 0 {{0.15f*cscale*wscale}}\n")
 
 
 def _read_at(t, v, when):
@@ -427,12 +543,15 @@ def decision_delays(t, strobe, out, vdd):
     return delays
 
 
-def comparator_offset(directory=None):
-    """Input-referred offset of zq_comp at vdd/2 common mode, by bisection over SEARCH_STEPS runs.
+def comparator_offset(directory=None, source=None):
+    """Input-referred offset of zq_comp at vdd/2 common mode, by bisection over SEARCH_STEPS steps.
 
-    Each run strobes every draw twice, straight and swapped, at the middle of
-    its current interval. The first draw is the deck's own comparator; sigma
-    is over all COMPARATORS draws of the fixed seed.
+    Each step strobes every draw twice, straight and swapped, at the middle
+    of its current interval. The first draw is the deck's own comparator;
+    sigma is over all COMPARATORS draws of the fixed seed. SOURCE holds the
+    source resistances of source_networks. With it, each step runs a
+    straight and a swapped deck on the replica's output network, and without
+    it one deck with ideal sources strobes both.
     """
     corner = spice.corner()
     vdd = corner.vdd
@@ -440,25 +559,32 @@ def comparator_offset(directory=None):
     delays = []
     for step in range(SEARCH_STEPS):
         probes = [tuple((low + high) / 2 for low, high in pair) for pair in intervals]
-        name = f"zq_comp_offset_{step}"
-        deck = _offset_deck(vdd, probes).replace("{name}", name)
-        run = spice.run(name, deck, directory)
-        waves = spice.read_raw(run.raw)
-        t = waves["time"]
-        for index, pair in enumerate(intervals):
-            out = waves[f"v(out{index})"]
-            for strobe, swapped in ((0, False), (1, True)):
-                read = STROBES[strobe] + READ_AFTER
-                above = decision(_read_at(t, out, read), vdd, swapped)
-                low, high = pair[strobe]
-                pair[strobe] = bisect(low, high, probes[index][strobe], above)
-            if step == SEARCH_STEPS - 1:
-                delays += decision_delays(t, waves["v(strobe)"], out, vdd)
+        if source is None:
+            name = f"zq_comp_offset_{step}"
+            runs = [(name, _offset_deck(vdd, probes), ((0, STROBES[0] + READ_AFTER, False),
+                                                       (1, STROBES[1] + READ_AFTER, True)))]
+        else:
+            runs = [(f"zq_comp_offset_{step}_{int(swapped)}",
+                     _source_offset_deck(vdd, [pair[side] for pair in probes], source, swapped),
+                     ((side, SOURCE_STROBE + STROBE_READ_AFTER, swapped),))
+                    for side, swapped in ((0, False), (1, True))]
+        for name, deck, reads in runs:
+            run = spice.run(name, deck.replace("{name}", name), directory)
+            waves = spice.read_raw(run.raw)
+            t = waves["time"]
+            for index, pair in enumerate(intervals):
+                out = waves[f"v(out{index})"]
+                for side, read, swapped in reads:
+                    above = decision(_read_at(t, out, read), vdd, swapped)
+                    low, high = pair[side]
+                    pair[side] = bisect(low, high, probes[index][side], above)
+                if step == SEARCH_STEPS - 1:
+                    delays += decision_delays(t, waves["v(strobe)"], out, vdd)
     straight = [trip_point(*pair[0]) for pair in intervals]
     swapped = [trip_point(*pair[1]) for pair in intervals]
     result = offset_statistics(straight, swapped)
     result["resolution_mv"] = 2 * SEARCH_RANGE / 2 ** SEARCH_STEPS * 1e3
-    result["runs"] = SEARCH_STEPS
+    result["runs"] = SEARCH_STEPS * (1 if source is None else 2)
     if not delays:
         raise ZqError("no comparator output moved in the last search step")
     result["decision_ps"] = max(delays) * 1e12
@@ -467,28 +593,34 @@ def comparator_offset(directory=None):
 
 
 # IN-SYSTEM OFFSET
-def _system_deck(vdd, code, rext, swapped):
-    """zq_replica on a bench reference of REXT ohm into zq_comp, one strobe from the operating point."""
-    bits = " ".join("vdd" if bit else "0" for bit in impedance.code_bits(code))
-    deck = spice.deck_head("zq_replica and zq_comp, pull-up against the reference")
-    deck += ("Vdd vdd 0 {vdd}\n"
-             "Vbench bench 0 {vdd}\n"
-             f"Vstrobe strobe_pwl 0 pwl({_strobe_pwl(vdd)})\n"
-             "Rstrobe strobe_pwl strobe_src 1k\n"
-             "Cstrobe_src strobe_src 0 1f\n"
-             "Xstrobe_in 0 bench strobe_src strobe_mid BUFx2_ASAP7_75t_R\n"
-             "Cstrobe_mid strobe_mid 0 {0.15f*cscale*wscale}\n"
-             "Xstrobe_out 0 bench strobe_mid strobe BUFx4_ASAP7_75t_R\n"
-             "Cstrobe strobe 0 {2f*cscale*wscale}\n"
-             f"Vswap swap 0 {vdd if swapped else 0.0:.4g}\n"
-             "Vsel sel 0 0\n"
-             f"Xrep {bits} {bits} vdd sel rzq node sense vmid vdd 0 zq_replica\n"
-             f"Rext rzq 0 {rext:.6g}\n"
+def _system_deck(vdd, pu_code, pd_code, knob, swapped):
+    """zq_replica into zq_comp, one strobe from the operating point.
+
+    Without PD_CODE the pull-up copy at PU_CODE meets a bench reference of
+    KNOB ohm. With it, sel is high and the pull-down copy at PD_CODE meets
+    the node copy at PU_CODE, with KNOB amperes into node.
+    """
+    pull_up = " ".join("vdd" if bit else "0" for bit in impedance.code_bits(pu_code))
+    pull_down = pull_up if pd_code is None else " ".join(
+        "vdd" if bit else "0" for bit in impedance.code_bits(pd_code))
+    if pd_code is None:
+        title, sel, reference = "pull-up against the reference", 0.0, f"{knob:.6g}"
+    else:
+        title, sel, reference = "pull-down against the pull-up", vdd, "{200*(1+rref_err)}"
+    deck = spice.deck_head(f"zq_replica and zq_comp, {title}")
+    deck += _strobe_source(vdd)
+    deck += (f"Vswap swap 0 {vdd if swapped else 0.0:.4g}\n"
+             f"Vsel sel 0 {sel:.4g}\n"
+             f"Xrep {pull_up} {pull_down} vdd sel rzq node sense vmid vdd 0 zq_replica\n"
+             f"Rext rzq 0 {reference}\n"
              "Cpin rzq 0 {0.15f*cscale*wscale}\n"
              "Xcmp sense vmid swap strobe out vdd 0 zq_comp\n"
              "Cload out 0 {0.6f*cscale}\n")
+    if pd_code is not None:
+        # An ideal current source leaves the node's own source impedance as it is.
+        deck += f"Inode 0 node {knob:.6g}\n"
     deck += _comparator_ic(["xcmp"], vdd)
-    stop = STROBES[0] + READ_AFTER + 50e-12
+    stop = STROBES[0] + STROBE_READ_AFTER + 50e-12
     deck += (".control\n"
              f"tran 1p {stop:.5e} 0 {COMPARATOR_MAX_STEP}\n"
              "write {name}.raw v(strobe) v(out) v(sense) v(vmid)\n"
@@ -504,35 +636,56 @@ def interval_trip(low, high, readings):
     return (readings[low] + readings[high]) / 2
 
 
-def system_offset(code, directory=None):
+def knob_search(knob_range, probe, steps=SYSTEM_STEPS):
+    """Trip point of node minus vmid by bisecting a bench knob that raises the node.
+
+    PROBE(step, value) returns the node-minus-vmid reading before the strobe
+    and the comparator's decision at that knob value.
+    """
+    low, high = knob_range
+    if not low < high:
+        raise ZqError(f"knob range {knob_range} does not rise")
+    readings = {}
+    for step in range(steps):
+        value = (low + high) / 2
+        reading, above = probe(step, value)
+        if not isinstance(reading, (int, float)) or not math.isfinite(reading):
+            raise ZqError(f"reading {reading} at {value} is not a number")
+        readings[value] = reading
+        low, high = bisect(low, high, value, above)
+    if low == knob_range[0] or high == knob_range[1]:
+        raise ZqError(f"no trip point between {knob_range[0]} and {knob_range[1]}")
+    return interval_trip(low, high, readings)
+
+
+def system_offset(pu_code, pd_code=None, directory=None):
     """Trip point of node minus vmid with zq_comp on zq_replica's own outputs, straight and swapped.
 
-    The bench reference resistor is bisected so the node crosses vmid at the
-    pull-up CODE. Each run starts from the operating point and strobes once,
+    Without PD_CODE the bench reference resistor is bisected so the reference
+    pin crosses vmid at PU_CODE. With it, a current into node is bisected so
+    the node crosses vmid with the pull-down at PD_CODE against the pull-up
+    at PU_CODE. Each run starts from the operating point and strobes once,
     as a decision after the logic's settle time does. What is left of the
     mean of the two is the error that the swapped repeat cannot cancel, such
     as kickback that reaches the two inputs unequally.
     """
     corner = spice.corner()
     vdd = corner.vdd
+    knob_range = SYSTEM_RANGE if pd_code is None else SYSTEM_CURRENT
+    prefix = "zq_system" if pd_code is None else "zq_system_pd"
+    before = STROBES[0] - 50e-12
     trips = []
     for swapped in (False, True):
-        low, high = SYSTEM_RANGE
-        readings = {}
-        for step in range(SYSTEM_STEPS):
-            probe = (low + high) / 2
-            name = f"zq_system_{int(swapped)}_{step}"
-            deck = _system_deck(vdd, code, probe, swapped).replace("{name}", name)
+        def probe(step, value):
+            name = f"{prefix}_{int(swapped)}_{step}"
+            deck = _system_deck(vdd, pu_code, pd_code, value, swapped).replace("{name}", name)
             run = spice.run(name, deck, directory)
             waves = spice.read_raw(run.raw)
             t = waves["time"]
-            before = STROBES[0] - 50e-12
-            readings[probe] = _read_at(t, waves["v(sense)"], before) - _read_at(t, waves["v(vmid)"], before)
-            above = decision(_read_at(t, waves["v(out)"], STROBES[0] + READ_AFTER), vdd, swapped)
-            low, high = bisect(low, high, probe, above)
-        if low == SYSTEM_RANGE[0] or high == SYSTEM_RANGE[1]:
-            raise ZqError(f"no trip point between {SYSTEM_RANGE[0]} and {SYSTEM_RANGE[1]} ohm")
-        trips.append(interval_trip(low, high, readings))
+            reading = _read_at(t, waves["v(sense)"], before) - _read_at(t, waves["v(vmid)"], before)
+            above = decision(_read_at(t, waves["v(out)"], STROBES[0] + STROBE_READ_AFTER), vdd, swapped)
+            return reading, above
+        trips.append(knob_search(knob_range, probe))
     return {"offset_mv": trips[0] * 1e3, "offset_swapped_mv": trips[1] * 1e3,
             "residual_mv": (trips[0] + trips[1]) / 2 * 1e3, "runs": 2 * SYSTEM_STEPS}
 

@@ -169,7 +169,7 @@ module train_seq #(
   logic        next_rise_late;
   logic [17:0] late_reach;
   logic [3:0]  before_run;
-  logic        floor_seen;            // the least sum keeps a quarter of the sum at code 0
+  logic        floor_seen;            // the least sum keeps an eighth of the sum at code 0
   logic [3:0]  next_lo;
   logic [3:0]  next_hi;
   logic [3:0]  run_middle;
@@ -196,7 +196,7 @@ module train_seq #(
   assign better       = (try_code == 4'd0) || (end_reach < {2'b0, best_sum});
   assign tied         = !better && run_open && {2'b0, end_sum} <= best_reach;
   assign next_best    = (better || (tied && end_sum < best_sum)) ? end_sum : best_sum;
-  assign floor_seen   = next_best != 17'd0 && {next_best, 2'b00} >= {2'b00, zero_sum};
+  assign floor_seen   = next_best != 17'd0 && {next_best, 3'b000} >= {3'b000, zero_sum};
   assign next_lo      = better ? try_code : run_lo;
   assign next_hi      = (better || tied) ? try_code : run_hi;
   assign run_middle   = next_lo + ((next_hi - next_lo) >> 1);
@@ -420,9 +420,11 @@ module train_seq #(
             // hold the edges between the two points and their middle is kept.
             // Undelayed edges that cross right at the late end leave a noisy floor
             // there, so a sum within half and 4 errors of the least counts as a tie.
-            // A floor of a quarter of the sum at code 0 marks that case, and the
+            // A floor of an eighth of the sum at code 0 marks that case, and the
             // code kept is where the tap's edges reach the late end: the run's last
             // code when the run ends on a rise there, else the code before the run.
+            // A quarter missed a floor of a fifth of the other edges, and the middle
+            // of the run then put the tap's edges most of a fine step late.
             EMPHASIS: begin
               if (!at_neighbour) begin
                 late_errors  <= result;

@@ -168,7 +168,7 @@ static int nearest_tap1_code(double shift_ps)
 static void emphasis_pick_at(double shift_ps)
 {
     uint32_t trainstat = 0;
-    int pe1, expected;
+    int pe1, expected, tap;
     double resolution;
 
     model_set_ddj_tap1_ps(1, shift_ps);
@@ -186,6 +186,16 @@ static void emphasis_pick_at(double shift_ps)
           pe1, model_tap_ps(1, pe1), shift_ps, resolution);
     listed(pe1 == expected, "tap1_nearest_code", "pe1 %d (%.3f ps), nearest code to the %.3f ps shift %d (%.3f ps)",
            pe1, model_tap_ps(1, pe1), shift_ps, expected, model_tap_ps(1, expected));
+
+    /* Only the tap-1 edges are moved, so the edges of taps 2 and 3 are
+       already lined up and their codes must stay near 0. */
+    for (tap = 2; tap <= 3; tap++) {
+        int code = tap == 2 ? (int)TRAINSTAT_PE2(trainstat) : (int)TRAINSTAT_PE3(trainstat);
+        double limit = model_fine_step_ps() / 2.0 + model_tap_ps(tap, 7) / 7.0;
+
+        check(model_tap_ps(tap, code) <= limit, tap == 2 ? "tap2_near_zero" : "tap3_near_zero",
+              "pe%d %d (%.3f ps), resolution %.3f ps", tap, code, model_tap_ps(tap, code), limit);
+    }
 }
 
 /* The shift in ps may follow the case name (emphasis_pick:2.5), and the

@@ -139,14 +139,14 @@ def test_launched_words_are_the_complement_of_d():
 
 
 def test_serial_check_counts_errors_and_delay():
-    words = [0x00, 0x01, 0xF0, 0x0F]
+    words = [0x00, 0x01, 0x70, 0x0F]
     edges = np.array([0.0, 500.0, 1000.0, 1500.0]) * PS
     delay = 700 * PS
     bits = [b for word in words for b in handoff.half_word_bits(word)]
     time, wave = nrz(bits, UI, edges[0] + delay, tail=900 * PS)
     errors, count, measured = handoff.serial_check(time, wave, edges, words, UI, list(range(8)), 0.35, 1.2e-9)
     assert (errors, count) == (0, 24)
-    assert measured == pytest.approx(delay, abs=0.5 * PS)
+    assert measured == pytest.approx(delay, rel=1e-3)
 
     flipped = bits.copy()
     flipped[20] ^= 1
@@ -164,14 +164,75 @@ def test_serial_check_counts_errors_and_delay():
         handoff.serial_check(time, wave, edges, words, UI, list(range(8)), 0.35, 5e-9)
 
 
+def test_serial_check_leaves_out_fill_words_and_the_first_compared_delay():
+    words = [0x00, 0x5A, 0x01, 0x70, 0x0F]
+    edges = np.array([0.0, 380.0, 990.0, 1500.0, 2000.0]) * PS
+    line = [0xFF, 0x25, 0x01, 0x70, 0x0F]   # the two fill words arrive wrong
+    bits = [b for word in line for b in handoff.half_word_bits(word)]
+    time, wave = nrz(bits, UI, 700 * PS, tail=900 * PS)
+    errors, count, measured = handoff.serial_check(time, wave, edges, words, UI, list(range(8)), 0.35,
+                                                   1.2e-9, first=2)
+    assert (errors, count) == (0, 24)
+    # the first compared word starts with a change 710 ps after its edge, word 4 700 ps after its own
+    assert measured == pytest.approx(700 * PS, rel=1e-3)
+    errors, _, measured = handoff.serial_check(time, wave, edges, words, UI, list(range(8)), 0.35, 1.2e-9, first=1)
+    assert errors > 0 and measured is None
+
+
+def test_serial_check_drops_a_last_word_whose_bits_end_past_the_run():
+    words = [0x00, 0x01, 0x70, 0x0F, 0x81]
+    edges = np.array([0.0, 500.0, 1000.0, 1500.0, 2000.0]) * PS
+    bits = [b for word in words for b in handoff.half_word_bits(word)]
+    # the run ends 150 ps before the last bit of word 4 has finished at the pad
+    time, wave = nrz(bits, UI, 700 * PS, tail=-150 * PS)
+    errors, count, _ = handoff.serial_check(time, wave, edges, words, UI, list(range(8)), 0.35, 0.75e-9)
+    assert (errors, count) == (0, 24)
+
+
+@pytest.mark.parametrize("first, words", [(4, [0x00, 0x01, 0x70, 0x0F]), (-1, [0x00, 0x01, 0x70, 0x0F]),
+                                          (1, [0x00, 0x01, 0x70])])
+def test_serial_check_of_a_garbled_start_or_word_list_fails(first, words):
+    edges = np.array([0.0, 500.0, 1000.0, 1500.0]) * PS
+    bits = [b for word in [0x00, 0x01, 0x70, 0x0F] for b in handoff.half_word_bits(word)]
+    time, wave = nrz(bits, UI, 700 * PS, tail=900 * PS)
+    with pytest.raises(HandoffError):
+        handoff.serial_check(time, wave, edges, words, UI, list(range(8)), 0.35, 1.2e-9, first=first)
+
+
 def test_serial_check_reports_the_worst_delay_in_either_order():
-    words = [0x00, 0x81, 0x80, 0x81]
+    words = [0x00, 0x01, 0x81, 0x01, 0x81]
     bits = [b for word in words for b in handoff.half_word_bits(word)]
     time, wave = nrz(bits, UI, 700 * PS, tail=900 * PS)
-    for edges in ([0.0, 500.0, 997.0, 1500.0], [0.0, 497.0, 1000.0, 1500.0]):
+    for edges in ([0.0, 500.0, 997.0, 1500.0, 2000.0], [0.0, 500.0, 1000.0, 1500.0, 1997.0]):
         _, _, measured = handoff.serial_check(time, wave, np.array(edges) * PS, words, UI,
                                               list(range(8)), 0.35, 1.2e-9)
-        assert measured == pytest.approx(703 * PS, abs=0.5 * PS)
+        assert measured == pytest.approx(703 * PS, rel=1e-3)
+
+
+# CLOCK START
+@pytest.mark.parametrize("edges, first", [
+    ([96.7, 388.2, 889.1, 1389.0, 1889.1], 2),    # first period cut short by the power-up
+    ([90.3, 610.3, 1110.6, 1610.6, 2110.6], 1),   # dividers start in the other state
+    ([96.3, 439.3, 884.9, 1384.5, 1885.0], 2),    # a short second period while they settle
+])
+def test_settled_start_of_known_power_ups(edges, first):
+    assert handoff.settled_start(np.array(edges) * PS, 500 * PS, 15 * PS) == first
+
+
+def test_settled_start_with_a_period_still_settling_fails():
+    edges = np.array([96.3, 439.3, 884.9, 1330.0, 1830.0]) * PS
+    with pytest.raises(HandoffError):
+        handoff.settled_start(edges, 500 * PS, 15 * PS)
+    # the same edges on a clock twice as fast are not settled either
+    with pytest.raises(HandoffError):
+        handoff.settled_start(edges, 250 * PS, 15 * PS)
+
+
+@pytest.mark.parametrize("edges", [[96.3], [], [889.1, 388.2, 96.7, 1389.0], [96.7, float("nan"), 889.1],
+                                   [96.7, 300.0, 400.0]])
+def test_settled_start_of_garbled_or_short_edges_fails(edges):
+    with pytest.raises(HandoffError):
+        handoff.settled_start(np.array(edges) * PS, 500 * PS, 15 * PS)
 
 
 # SWEEPS

@@ -238,3 +238,135 @@ def test_decisions_of_a_run_that_ends_early_fail():
 @pytest.mark.parametrize("rscale, expected", [(1.0, 0.02), (2.0, 0.015)])
 def test_bias_puts_the_probe_at_the_pad(rscale, expected):
     assert offset.bias(10e-3, corner(rscale)) - VDD / 2 == pytest.approx(expected, rel=1e-9)
+
+
+# SEARCH WITH DECISION MEMORY
+def searched(after_zero, after_one):
+    """Cycles of a search against a slicer that trips at AFTER_ZERO after a 0 and AFTER_ONE after a 1.
+
+    Returns the inputs, the decisions and the bits held, which are the decisions.
+    """
+    trip = {0: after_zero, 1: after_one}
+    low, high = {0: -offset.SEARCH_RANGE, 1: -offset.SEARCH_RANGE}, {0: offset.SEARCH_RANGE, 1: offset.SEARCH_RANGE}
+    inputs = [0.0]
+    decided = [int(0.0 > trip[0])]   # the latch starts at 0
+    while max(high[0] - low[0], high[1] - low[1]) > offset.RESOLUTION * 1.01 and len(inputs) < 60:
+        before = decided[-1]
+        if high[before] - low[before] > offset.RESOLUTION * 1.01:
+            probe = (low[before] + high[before]) / 2
+        else:
+            probe = low[before] - offset.FORCE if before else high[before] + offset.FORCE
+        decision = int(probe > trip[before])
+        if decision:
+            high[before] = min(high[before], probe)
+            high[1 - before] = min(high[1 - before], probe + offset.GUARD)
+        else:
+            low[before] = max(low[before], probe)
+            low[1 - before] = max(low[1 - before], probe - offset.GUARD)
+        # the pad reads a few microvolts off the probe, so no two cycles share an input
+        inputs.append(probe + 1e-6 * np.sin(len(inputs)))
+        decided.append(decision)
+    return inputs, decided, list(decided)
+
+
+@pytest.mark.parametrize("after_zero, after_one", [(2.3e-3, 2.0e-3), (2.0e-3, 2.3e-3), (-7.1e-3, -7.5e-3)])
+def test_search_trip_is_the_mean_of_the_two_histories_in_either_order(after_zero, after_one):
+    trip, zero, one = offset.search_trip(*searched(after_zero, after_one))
+    assert zero[0] == pytest.approx(after_zero, abs=offset.RESOLUTION)
+    assert one[0] == pytest.approx(after_one, abs=offset.RESOLUTION)
+    assert trip == pytest.approx((after_zero + after_one) / 2, abs=offset.RESOLUTION / 2)
+    assert zero[0] - one[0] == pytest.approx(after_zero - after_one, abs=offset.RESOLUTION)
+    assert max(zero[1], one[1]) <= offset.RESOLUTION * 1.01
+
+
+def test_search_trip_leaves_out_the_first_cycle():
+    inputs, decided, held = searched(0.2e-3, 0.1e-3)
+    # a first cycle that read far off and decided against the trials must not count
+    inputs[0] = 20e-3
+    trip, _, _ = offset.search_trip(inputs, decided, held)
+    assert trip == pytest.approx(0.15e-3, abs=offset.RESOLUTION / 2)
+
+
+def test_search_trip_takes_the_history_of_a_balanced_cycle_from_the_latch():
+    inputs, decided, held = searched(1.0e-3, 0.8e-3)
+    reference, zero, one = offset.search_trip(inputs, decided, held)
+    # a trial that balanced on its own trip point, after which the latch resolved to its bit
+    k = len(decided) - 6
+    inputs[k] = (zero, one)[decided[k - 1]][0]
+    decided[k] = offset.BALANCED
+    trip, _, _ = offset.search_trip(inputs, decided, held)
+    assert trip == pytest.approx(reference, abs=offset.RESOLUTION)
+    # with the latch unresolved as well, the trial after it has no history and no part, so a
+    # decision there that would break the order of either history is ignored
+    held[k] = offset.BALANCED
+    inputs[k + 1] = -20e-3 if decided[k + 1] else 20e-3
+    trip, _, _ = offset.search_trip(inputs, decided, held)
+    assert trip == pytest.approx(reference, abs=offset.RESOLUTION)
+    # the same trial counted under either history breaks it
+    for bit in (0, 1):
+        held[k] = bit
+        with pytest.raises(offset.OffsetError):
+            offset.search_trip(inputs, decided, held)
+
+
+@pytest.mark.parametrize("after_zero, after_one", [(70e-3, 69.8e-3), (-70e-3, -70.1e-3)])
+def test_search_trip_outside_the_range_fails(after_zero, after_one):
+    with pytest.raises(offset.OffsetError):
+        offset.search_trip(*searched(after_zero, after_one))
+
+
+def test_search_trip_with_a_history_that_decides_both_ways_fails():
+    inputs, decided, held = searched(1e-3, 1e-3)
+    # the last trial after a 1 below every trial after a 1 that decided 0, yet deciding 1
+    ones = [k for k in range(offset.FIRST_TRIAL, len(decided)) if decided[k - 1] == 1]
+    inputs[ones[-1]] = -5e-3
+    decided[ones[-1]] = held[ones[-1]] = 1
+    with pytest.raises(offset.OffsetError):
+        offset.search_trip(inputs, decided, held)
+
+
+def test_search_trip_with_the_latch_against_the_slicer_fails():
+    inputs, decided, held = searched(1e-3, 0.9e-3)
+    held[4] = 1 - held[4]
+    with pytest.raises(offset.OffsetError):
+        offset.search_trip(inputs, decided, held)
+
+
+@pytest.mark.parametrize("cut", [lambda i, d, h: (i[:4], d[:4], h[:4]), lambda i, d, h: (i[:-1], d, h),
+                                 lambda i, d, h: (i, d, h[:-1]),
+                                 lambda i, d, h: (i[:3] + [float("nan")] + i[4:], d, h),
+                                 lambda i, d, h: (i, d[:4] + [2] + d[5:], h), lambda i, d, h: ([], [], [])])
+def test_search_trip_of_missing_or_garbled_cycles_fails(cut):
+    inputs, decided, held = cut(*searched(1e-3, 0.9e-3))
+    with pytest.raises(offset.OffsetError):
+        offset.search_trip(inputs, decided, held)
+
+
+def test_search_trip_with_one_history_never_tried_fails():
+    inputs = [0.0, 0.0, 32e-3, 16e-3, 8e-3, 4e-3, 2e-3]
+    decided = [1, 1, 1, 1, 1, 1, 1]
+    with pytest.raises(offset.OffsetError):
+        offset.search_trip(inputs, decided, decided)
+
+
+# LATCH
+def test_held_bits_of_a_latch_at_each_read():
+    t = np.linspace(0.0, 400e-12, 401)
+    latch = np.select([t < 100e-12, t < 200e-12, t < 300e-12], [0.0, VDD, VDD / 2], 0.02)
+    bits = offset.held_bits(t, latch, VDD, [50e-12, 150e-12, 250e-12, 350e-12])
+    assert list(bits) == [0, 1, offset.BALANCED, 0]
+
+
+@pytest.mark.parametrize("reads", [[450e-12], [-1e-12], []])
+def test_held_bits_outside_the_run_fail(reads):
+    t = np.linspace(0.0, 400e-12, 401)
+    with pytest.raises(offset.OffsetError):
+        offset.held_bits(t, np.zeros_like(t), VDD, reads)
+
+
+def test_held_bits_of_a_garbled_latch_fail():
+    t = np.linspace(0.0, 400e-12, 401)
+    latch = np.zeros_like(t)
+    latch[150] = np.nan
+    with pytest.raises(offset.OffsetError):
+        offset.held_bits(t, latch, VDD, [150e-12])

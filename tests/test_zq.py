@@ -277,3 +277,149 @@ def test_interval_trip_is_the_mean_of_its_end_readings():
     assert zq.interval_trip(197.0, 200.0, readings) == pytest.approx(0.3e-3, rel=1e-9)
     with pytest.raises(zq.ZqError):
         zq.interval_trip(198.5, 200.0, readings)
+
+
+# SOURCE IMPEDANCE
+def test_slope_of_a_quadratic():
+    currents = [1 + 2 * v + 3 * v * v for v in VNODE]
+    assert zq.slope(VNODE, currents, 0.3) == pytest.approx(2 + 6 * 0.3, rel=1e-12)
+    falling = [5 - 4 * v for v in VNODE]
+    assert zq.slope(VNODE, falling, 0.35) == pytest.approx(-4.0, rel=1e-12)
+
+
+def test_sense_source_is_the_legs_in_parallel_with_the_reference():
+    up = [400.0 if code == 20 else 200.0 for code in range(zq.CODE_COUNT)]
+    down = [200.0] * zq.CODE_COUNT
+    tables = resistor_tables(up, down)
+    assert zq.source_networks(tables, VDD, 20, 1.0)["sense_ohm"] == pytest.approx(400 * 200 / 600, rel=1e-9)
+    assert zq.source_networks(tables, VDD, 21, 1.0)["sense_ohm"] == pytest.approx(100.0, rel=1e-9)
+
+
+def test_vmid_source_follows_rscale():
+    tables = resistor_tables([200.0] * zq.CODE_COUNT, [200.0] * zq.CODE_COUNT)
+    nominal = zq.source_networks(tables, VDD, 31, 1.0)["vmid_ohm"]
+    assert nominal == pytest.approx((5000 + 250) / 2, rel=1e-9)
+    assert zq.source_networks(tables, VDD, 31, 1.15)["vmid_ohm"] == pytest.approx((5750 + 250) / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("code, rscale", [(64, 1.0), (-1, 1.0), (3.0, 1.0), (31, 0.0), (31, math.nan), (31, "1")])
+def test_source_networks_of_bad_input_fail(code, rscale):
+    tables = resistor_tables([200.0] * zq.CODE_COUNT, [200.0] * zq.CODE_COUNT)
+    with pytest.raises(zq.ZqError):
+        zq.source_networks(tables, VDD, code, rscale)
+
+
+def test_source_of_legs_that_do_not_fall_with_the_node_fails():
+    tables = resistor_tables([200.0] * zq.CODE_COUNT, [200.0] * zq.CODE_COUNT)
+    tables["ipu_ma"][31] = [1.0, 1.5, 2.0]
+    with pytest.raises(zq.ZqError):
+        zq.source_networks(tables, VDD, 31, 1.0)
+
+
+def test_source_without_tables_fails():
+    tables = resistor_tables([200.0] * zq.CODE_COUNT, [200.0] * zq.CODE_COUNT)
+    del tables["ipu_ma"]
+    with pytest.raises(zq.ZqError):
+        zq.source_networks(tables, VDD, 31, 1.0)
+
+
+@pytest.mark.parametrize("source", [None, {}, {"sense_ohm": 100.0}, {"sense_ohm": 100.0, "vmid_ohm": -5.0},
+                                    {"sense_ohm": math.inf, "vmid_ohm": 2625.0}])
+def test_source_network_without_positive_resistances_fails(source):
+    with pytest.raises(zq.ZqError):
+        zq._source_network(0, source, "0.35")
+
+
+def test_source_network_puts_the_resistances_in_the_deck():
+    deck = zq._source_network(3, {"sense_ohm": 98.5, "vmid_ohm": 2625.0}, "0.36")
+    assert "Rrzq3 sense_src3 rzq3 98.5\n" in deck
+    assert "Rmid3 vmid_src mid3 2625\n" in deck
+    assert "Vsense3 sense_src3 0 0.36\n" in deck
+
+
+# IN-SYSTEM SEARCH
+def node_probe(slope_v, trip_knob, offset_v, swapped=False):
+    """A node that moves SLOPE_V a knob unit from vmid at TRIP_KNOB, into a comparator of OFFSET_V."""
+    trip = -offset_v if swapped else offset_v
+
+    def probe(step, value):
+        reading = slope_v * (value - trip_knob)
+        return reading, reading > trip
+    return probe
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -2.5e-3])
+def test_knob_search_finds_the_reference_trip(offset):
+    slope_v = 0.35 / 400                          # volts an ohm at the reference pin
+    trip = zq.knob_search(zq.SYSTEM_RANGE, node_probe(slope_v, 200.0, offset))
+    resolution = (zq.SYSTEM_RANGE[1] - zq.SYSTEM_RANGE[0]) / 2 ** zq.SYSTEM_STEPS * slope_v
+    assert abs(trip - offset) <= resolution
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -2.5e-3])
+def test_knob_search_finds_the_current_trip(offset):
+    slope_v = 100.0                               # volts an ampere into 100 ohm
+    trip = zq.knob_search(zq.SYSTEM_CURRENT, node_probe(slope_v, 20e-6, offset))
+    resolution = (zq.SYSTEM_CURRENT[1] - zq.SYSTEM_CURRENT[0]) / 2 ** zq.SYSTEM_STEPS * slope_v
+    assert abs(trip - offset) <= resolution
+
+
+def test_swapped_search_trips_at_the_negative_offset():
+    straight = zq.knob_search(zq.SYSTEM_CURRENT, node_probe(100.0, 0.0, 2e-3))
+    swapped = zq.knob_search(zq.SYSTEM_CURRENT, node_probe(100.0, 0.0, 2e-3, swapped=True))
+    assert straight == pytest.approx(2e-3, rel=0.1)
+    assert swapped == pytest.approx(-2e-3, rel=0.1)
+
+
+def test_knob_search_without_a_trip_fails():
+    with pytest.raises(zq.ZqError):
+        zq.knob_search(zq.SYSTEM_CURRENT, node_probe(100.0, 0.0, 30e-3))
+    with pytest.raises(zq.ZqError):
+        zq.knob_search(zq.SYSTEM_CURRENT, node_probe(100.0, 0.0, -30e-3))
+
+
+@pytest.mark.parametrize("reading", [math.nan, None, "1e-3"])
+def test_knob_search_of_a_garbled_reading_fails(reading):
+    with pytest.raises(zq.ZqError):
+        zq.knob_search(zq.SYSTEM_CURRENT, lambda step, value: (reading, True))
+
+
+def test_knob_search_of_a_falling_range_fails():
+    with pytest.raises(zq.ZqError):
+        zq.knob_search((200e-6, -200e-6), node_probe(100.0, 0.0, 0.0))
+
+
+# DECKS
+@pytest.fixture
+def deck_env(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+
+def test_pull_down_deck_drives_sel_high_with_both_codes(deck_env):
+    deck = zq._system_deck(VDD, 0b101010, 0b000111, 25e-6, False)
+    assert "Vsel sel 0 0.7\n" in deck
+    assert "Xrep vdd 0 vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd sel" in deck
+    assert "Inode 0 node 2.5e-05\n" in deck
+
+
+def test_pull_up_deck_bisects_the_reference(deck_env):
+    deck = zq._system_deck(VDD, 0b000011, None, 197.5, True)
+    assert "Vsel sel 0 0\n" in deck
+    assert "Rext rzq 0 197.5\n" in deck
+    assert "Vswap swap 0 0.7\n" in deck
+    assert "Inode" not in deck
+
+
+def test_source_offset_deck_moves_the_sense_side_alone(deck_env):
+    source = {"sense_ohm": 100.0, "vmid_ohm": 2625.0}
+    straight = zq._source_offset_deck(VDD, [2e-3, -1e-3], source, False)
+    assert "Vvmid vmid_src 0 0.35\n" in straight
+    assert "Vsense0 sense_src0 0 0.352\n" in straight
+    assert "Vsense1 sense_src1 0 0.349\n" in straight
+    assert "Vswap swap 0 0\n" in straight
+    assert "Sholdmid1 mid1 vmid_src hold 0 hold\n" in straight
+    assert "v(xcmp1.ip)=0.349 v(xcmp1.in)=0.35" in straight
+    swapped = zq._source_offset_deck(VDD, [2e-3, -1e-3], source, True)
+    assert "Vswap swap 0 0.7\n" in swapped
+    assert "v(xcmp1.ip)=0.35 v(xcmp1.in)=0.349" in swapped

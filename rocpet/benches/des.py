@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rocpet import lanecalc, measure, rxtiming, spice
+from rocpet import handoff, lanecalc, measure, rxtiming, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 LEVEL = ROOT / "spice" / "rx_lane.sp"
@@ -39,7 +39,7 @@ SAVED = ["v(pad_d)", "v(vref)", "v(pad_ck)", "v(rck)", "v(rckb)", "v(dec_e)", "v
          "v(xrx.outpe)", "v(xrx.outne)", "v(xrx.outpo)", "v(xrx.outno)",
          "v(xrx.de1)", "v(xrx.de0)", "v(xrx.do1)", "v(xrx.do0)",
          "v(xrx.xdes2e.inverted)", "v(xrx.xdes2o.inverted)",
-         "v(xrx.rck4q)", "v(xrx.rck4b)", "v(xrx.xdes4e.ckd)", "v(xrx.xdes4o.ckd)"]
+         "v(xrx.rck4q)", "v(xrx.rck4b)", "v(xrx.xdes4e.ckd)", "v(xrx.xdes4o.ckd)", "v(xrx.rck4)"]
 SAVED += [f"v({name})" for name in RD] + ["i(vrx)"]
 
 
@@ -253,6 +253,31 @@ def clock_figures(waves, vdd):
     }
 
 
+def port_timing(waves, vdd):
+    """rd against the rck2 edge that the word logic sees, and rck2's latency from the clock pad.
+
+    The latency adds the mean delay of each stage from the latest edge before it: pad to rck,
+    rck to rck4 and rck4 to rck2, all rising.
+    """
+    t = waves["time"]
+    rck2_rises = _edges(t, waves["v(rck2)"], vdd, SETTLE, 1)
+    changes = np.concatenate([_edges(t, waves[f"v({name})"], vdd, SETTLE) for name in RD])
+    rd_delays = handoff.delays_after(changes, rck2_rises, WORD_PERIOD)
+    pad = waves["v(pad_ck)"]
+    chain = [measure.crossings(t, pad, pad[t > SETTLE].mean(), 1),
+             _edges(t, waves["v(rck)"], vdd, SETTLE, 1),
+             _edges(t, waves["v(xrx.rck4)"], vdd, SETTLE, 1),
+             rck2_rises]
+    windows = [CK_PERIOD, CK_PERIOD, 2 * CK_PERIOD]
+    latency = sum(float(np.mean(handoff.delays_after(later, earlier, window)))
+                  for earlier, later, window in zip(chain, chain[1:], windows))
+    return {
+        "rd_clock_to_output_min_ps": float(rd_delays.min()) * 1e12,
+        "rd_clock_to_output_max_ps": float(rd_delays.max()) * 1e12,
+        "rck2_source_latency_ps": latency * 1e12,
+    }
+
+
 def rx_power(waves, vdd):
     """Mean power drawn from the receiver supply after SETTLE, terminations included."""
     t = waves["time"]
@@ -295,6 +320,7 @@ def main():
     waves = simulate("des", deck("des", stop, data, vdd, trim))
 
     figures = clock_figures(waves, vdd)
+    figures.update(port_timing(waves, vdd))
     received = words_at_rd(waves, vdd, SETTLE)
     shift, _, _ = measure.align(bits, received, min(120, len(bits) - len(received)))
     counts = rxtiming.errors_by_segment(bits, received, shift, [switch_bit])
@@ -323,6 +349,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError, rxtiming.TimingError,
-            lanecalc.LaneError, BenchError) as error:
+            lanecalc.LaneError, handoff.HandoffError, BenchError) as error:
         print(f"des: {error}", file=sys.stderr)
         sys.exit(1)

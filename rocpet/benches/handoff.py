@@ -30,6 +30,7 @@ SX = ["sx0", "sx1", "sx2", "sx3"]
 STAGE84 = {"x0": (0, 4), "x2": (2, 6), "x1": (1, 5), "x3": (3, 7)}   # output: bits sent first and second
 STAGE42 = {"de": (0, 2), "do": (1, 3)}                               # output: sx indices sent first and second
 SETTLE_WINDOW = 30e-12
+SETTLED_PERIOD = 15e-12   # largest error of a ck2q period once the dividers have settled
 COARSE_84 = np.arange(-80e-12, 26e-12, 15e-12)   # data change against the capture edge
 COARSE_42 = np.arange(-80e-12, 26e-12, 7e-12)
 COARSE_21 = np.arange(-10e-12, 141e-12, 10e-12)   # against the real de and do arrival after a CK rise
@@ -159,7 +160,10 @@ def _simulate(name, title, body, stop, vectors, level_text=None, stand_in=False)
 
 # PATTERN RUN
 def pattern_run(vdd, pattern=PATTERN):
-    stop = CLOCK_START + len(pattern) * HALF_WORD + LATENCY
+    # Two half-words more than the pattern, because the word at the power-up edge and any word
+    # launched less than a whole ck2q period after it are fill, and the last compared word needs
+    # its eight bits inside the run as well as the latency.
+    stop = CLOCK_START + (len(pattern) + 2) * HALF_WORD + LATENCY
     body = _clocks() + _launch_flops(pattern, vdd) + _tx_ser() + _output_load()
     vectors = (["ck", "ck2q", "ck1", "xser.de", "xser.do", "xser.ck2", "xser.ck4"]
                + [f"xser.x{i}" for i in range(4)] + HW + [f"dl{bit}" for bit in range(8)]
@@ -366,6 +370,32 @@ def capture_limits(vdd, fine=True):
     return result
 
 
+def source_latency(t, waves, vdd, settled):
+    """Latency of ck1 and ck2q at the word logic's ports from the bench phase ph0, after SETTLED.
+
+    Each stage adds the mean delay of its edges from the latest edge of its input before them:
+    ph0 at mid-ramp, the CK spine, then ck4, ck2 and ck1 rising for ck1, and ck4 falling and
+    ck2q rising for ck2q.
+    """
+    def rising(name):
+        return handoff.crossings(t, waves[name], vdd / 2, 1)
+
+    count = int(np.ceil(t[-1] / CK_PERIOD))
+    ph0 = CLOCK_START + SOURCE_EDGE / 2 + CK_PERIOD * np.arange(count)
+    ck4_fall = handoff.crossings(t, waves["xser.ck4"], vdd / 2, -1)
+    chains = {
+        "ck1_source_latency_ps": ([ph0, rising("ck"), rising("xser.ck4"), rising("xser.ck2"), rising("ck1")],
+                                  [CK_PERIOD, CK_PERIOD, 2 * CK_PERIOD, 4 * CK_PERIOD]),
+        "ck2q_source_latency_ps": ([ph0, rising("ck"), ck4_fall, rising("ck2q")],
+                                   [CK_PERIOD, CK_PERIOD, 2 * CK_PERIOD]),
+    }
+    latency = {}
+    for name, (chain, windows) in chains.items():
+        latency[name] = sum(float(np.mean(handoff.delays_after(later[later > settled], earlier, window)))
+                            for earlier, later, window in zip(chain, chain[1:], windows))
+    return latency
+
+
 def main():
     vdd = spice.corner().vdd
     fine = sweeps_requested()
@@ -379,22 +409,25 @@ def evaluate(vdd, waves, fine=False, pattern=PATTERN):
     t = waves["time"]
     edges = handoff.crossings(t, waves["ck2q"], vdd / 2, 1)
     edges = edges[edges + SETTLE_WINDOW < t[-1]]
+    # The power-up edge launches fill only, so its flop inputs, which may still be rising, are not checked.
+    first = handoff.settled_start(edges, HALF_WORD, SETTLED_PERIOD) - 1
+    edges = edges[1:]
     words = handoff.launched_words(t, edges, [waves[f"dl{bit}"] for bit in range(8)], vdd / 2, SETTLE_WINDOW)
     if len(words) < len(pattern):
         raise handoff.HandoffError(f"only {len(words)} half-words were launched")
 
     # serial outputs
     errors_e, bits_e, delay_e = handoff.serial_check(t, waves["xser.de"], edges, words, CK_PERIOD,
-                                                     [0, 2, 4, 6], vdd / 2, LATENCY)
+                                                     [0, 2, 4, 6], vdd / 2, LATENCY, first)
     errors_o, bits_o, _ = handoff.serial_check(t, waves["xser.do"], edges, words, CK_PERIOD,
-                                               [1, 3, 5, 7], vdd / 2, LATENCY)
+                                               [1, 3, 5, 7], vdd / 2, LATENCY, first)
     delays = {"hw_to_de_ps": delay_e}
     if full:
         errors, bits, delays["hw_to_q_ps"] = handoff.serial_check(t, waves["q"], edges, words, UI,
-                                                                  list(range(8)), vdd / 2, LATENCY)
+                                                                  list(range(8)), vdd / 2, LATENCY, first)
         pad = waves["pad"]
         _, _, delays["hw_to_pad_ps"] = handoff.serial_check(t, pad, edges, words, UI, list(range(8)),
-                                                            (pad.max() + pad.min()) / 2, LATENCY)
+                                                            (pad.max() + pad.min()) / 2, LATENCY, first)
     else:
         errors, bits = errors_e + errors_o, bits_e + bits_o
     if bits < 8 * (len(pattern) - 1):
@@ -411,13 +444,15 @@ def evaluate(vdd, waves, fine=False, pattern=PATTERN):
     ck4_fall = handoff.crossings(t, waves["xser.ck4"], vdd / 2, -1)
     hw_moves = np.concatenate([handoff.crossings(t, waves[net], vdd / 2, 0) for net in HW])
     x_moves = np.concatenate([handoff.crossings(t, waves[f"xser.x{i}"], vdd / 2, 0) for i in range(4)])
-    late_84, next_84 = handoff.around_captures(hw_moves, ck2_fall[ck2_fall > edges[1]], 2 * CK_PERIOD, HALF_WORD)
-    late_42, next_42 = handoff.around_captures(x_moves, ck4_fall[ck4_fall > edges[1]], CK_PERIOD, 2 * CK_PERIOD)
+    late_84, next_84 = handoff.around_captures(hw_moves, ck2_fall[ck2_fall > edges[first]], 2 * CK_PERIOD, HALF_WORD)
+    late_42, next_42 = handoff.around_captures(x_moves, ck4_fall[ck4_fall > edges[first]], CK_PERIOD, 2 * CK_PERIOD)
     launch = np.array([handoff.edge_after(hw_moves, edges[k]) - edges[k]
                        for k in range(1, len(words)) if words[k] != words[k - 1]])
     if launch.max() > CK_PERIOD:
         raise handoff.HandoffError(f"hw follows ck2q only after {launch.max() * 1e12:.0f} ps")
     print(f"launch_to_hw_ps = {launch.max() * 1e12:.1f}")
+    for name, latency in source_latency(t, waves, vdd, edges[first]).items():
+        print(f"{name} = {latency * 1e12:.1f}")
 
     # 8:4 and 4:2 capture sweeps on the real clocks
     (setup_84, hold_84), (setup_42, hold_42) = capture_limits(vdd, fine)
@@ -430,9 +465,9 @@ def evaluate(vdd, waves, fine=False, pattern=PATTERN):
     if full:
         ck_rise = handoff.crossings(t, waves["ck"], vdd / 2, 1)
         pair_moves = np.concatenate([handoff.crossings(t, waves[net], vdd / 2, 0) for net in ("xser.de", "xser.do")])
-        after = handoff.delays_after(pair_moves[pair_moves > edges[1]], ck_rise, CK_PERIOD)
-        de_change = edges[1] + delays["hw_to_de_ps"]
-        slot_delay = edges[1] + delays["hw_to_q_ps"] - handoff.edge_before(ck_rise, de_change)
+        after = handoff.delays_after(pair_moves[pair_moves > edges[first]], ck_rise, CK_PERIOD)
+        de_change = edges[first] + delays["hw_to_de_ps"]
+        slot_delay = edges[first] + delays["hw_to_q_ps"] - handoff.edge_before(ck_rise, de_change)
         setup_21, hold_21 = limits_21(vdd, ck_rise, after.max(), slot_delay, fine)
         print(f"ck_to_de_ps = {after.max() * 1e12:.1f}")
         print(f"setup_slack_21_ps = {(setup_21 - after.max()) * 1e12:.1f}")

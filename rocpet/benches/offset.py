@@ -16,8 +16,14 @@ WORKERS = 2
 
 # SEARCH
 SEARCH_RANGE = 64e-3           # volts either side of vref
-SEARCH_STEPS = 10              # bisection cycles after the two end cycles
-RESOLUTION = 2 * SEARCH_RANGE / 2 ** SEARCH_STEPS
+RESOLUTION = 2 * SEARCH_RANGE / 2 ** 10
+FIRST_TRIAL = 1                # after one cycle at the first probe, which sets the first history
+SEARCH_CYCLES = FIRST_TRIAL + 24   # the run's length; a search stops when both brackets close
+# The slicer's decision near its trip point depends on the decision before it, so the search keeps
+# one bracket for trials after a 0 and one for trials after a 1. A decision also moves the other
+# bracket, widened by GUARD, which must exceed the gap between the two trip points.
+GUARD = 0.75e-3
+FORCE = 2 * RESOLUTION         # step past a closed bracket that forces the other history
 FIRST_EDGE = PERIOD            # first rising edge of the clock source; the run starts from an operating point
 # The latch settles up to 20 ps after the clock falls at ss, and the pad then has 24 ps at ff to
 # settle before the next edge, so the read sits this late in the cycle.
@@ -30,7 +36,7 @@ MAX_STEP = "1p"
 
 # MEMORY RAMP
 MEMORY_SEED = SEEDS[0]
-MEMORY_SPAN = 2e-3             # about the bisected trip point
+MEMORY_SPAN = 2e-3             # about the draw's trip point
 MEMORY_CYCLES = 41
 
 
@@ -68,6 +74,33 @@ def draw_trip(inputs, decisions):
     return level, gap, True
 
 
+def search_trip(inputs, decisions, held):
+    """Trip points of one draw's search after a 0 and after a 1, and their mean.
+
+    HELD is the bit that the latch holds at each read, which is the decision except after a
+    balanced cycle. Every cycle from FIRST_TRIAL on is a trial of the bit held before it, and a
+    trial after a latch that had not resolved takes no part. Each history must show both
+    decisions, so a trip point outside the search range fails. Returns the mean and, for the
+    histories 0 and 1, the trip point, the gap of the last bracket and whether a cycle balanced.
+    """
+    inputs, decisions = _pairs(inputs, decisions, (0, 1, BALANCED))
+    _, held = _pairs(inputs, held, (0, 1, BALANCED))
+    if inputs.size < FIRST_TRIAL + 4:
+        raise OffsetError(f"{inputs.size} cycles, too few for a search")
+    resolved = decisions != BALANCED
+    if np.any(held[resolved] != decisions[resolved]):
+        raise OffsetError("the latch holds another bit than the slicer decided")
+    history = held[FIRST_TRIAL - 1:-1]
+    trials, decided = inputs[FIRST_TRIAL:], decisions[FIRST_TRIAL:]
+    after = {}
+    for before in (0, 1):
+        try:
+            after[before] = draw_trip(trials[history == before], decided[history == before])
+        except OffsetError as error:
+            raise OffsetError(f"after a {before}: {error}") from error
+    return (after[0][0] + after[1][0]) / 2, after[0], after[1]
+
+
 def memory_band(inputs, decisions):
     """Width and middle of the input band where a ramp's decisions depend on the one before.
 
@@ -103,6 +136,21 @@ def statistics(trips):
         raise OffsetError("a trip point is not a number")
     return {"mean": float(np.mean(trips)), "sigma": float(np.std(trips, ddof=1)),
             "worst": float(trips[np.argmax(np.abs(trips))]), "samples": int(trips.size)}
+
+
+def held_bits(t, latch, vdd, reads):
+    """Bit that the latch holds at each of READS, or BALANCED where it lies between the rails."""
+    try:
+        levels = np.interp(np.asarray(reads, dtype=float), t, latch)
+    except (TypeError, ValueError) as exc:
+        raise OffsetError("the latch waveform or the reads are not numbers") from exc
+    if not len(reads) or np.min(reads) < t[0] or np.max(reads) > t[-1]:
+        raise OffsetError("a read lies outside the run")
+    if not np.all(np.isfinite(levels)):
+        raise OffsetError("the latch waveform holds a value that is not a number")
+    bits = (levels > vdd / 2).astype(int)
+    bits[(levels > RESOLVED * vdd) & (levels < (1 - RESOLVED) * vdd)] = BALANCED
+    return bits
 
 
 def decisions(t, clock, pad, vref, latch, outp, outn, vdd, reads):
@@ -148,31 +196,77 @@ def read_times(cycles):
     return [FIRST_EDGE + k * PERIOD + READ for k in range(cycles)]
 
 
+def _narrow(history):
+    """Control lines that move the bracket of HISTORY to the last probe and the other within GUARD."""
+    other = 1 - history
+    return ["if decision > 0.5",
+            f"  if probe < high{history}",
+            f"    let high{history} = probe",
+            "  end",
+            f"  if probe + {GUARD:.6e} < high{other}",
+            f"    let high{other} = probe + {GUARD:.6e}",
+            "  end",
+            "else",
+            f"  if probe > low{history}",
+            f"    let low{history} = probe",
+            "  end",
+            f"  if probe - {GUARD:.6e} > low{other}",
+            f"    let low{other} = probe - {GUARD:.6e}",
+            "  end",
+            "end"]
+
+
 def _search(corner):
-    """Control lines that bisect after the two end cycles, one clock cycle a step."""
+    """Control lines of the trials after the first cycle, one clock cycle each.
+
+    Each trial probes the middle of the bracket of the decision before it. Once that bracket is
+    closed, the probe goes FORCE past it, which gives the other decision. The run stops when
+    both brackets are closed.
+    """
     centre, gain = bias(0.0, corner), bias(1.0, corner) - bias(0.0, corner)
-    times = read_times(SEARCH_STEPS + 2)
-    lines = [f"alter vbias dc = {bias(SEARCH_RANGE, corner):.6g}",
-             f"stop when time > {times[1]:.6e}",
-             "resume",
-             "delete all",
-             f"let low = {-SEARCH_RANGE:.6e}",
-             f"let high = {SEARCH_RANGE:.6e}",
+    closed = 1.01 * RESOLUTION
+    times = read_times(SEARCH_CYCLES)
+    lines = ["let running = 1",
              "let probe = 0",
-             f"alter vbias dc = {centre:.6g}"]
-    for read in times[2:]:
-        lines += [f"stop when time > {read:.6e}",
-                  "resume",
-                  "delete all",
-                  "let level = v(dec)[length(v(dec)) - 1]",
-                  f"if level > {corner.vdd / 2:.6g}",
-                  "  let high = probe",
-                  "else",
-                  "  let low = probe",
-                  "end",
-                  "let probe = (low + high) / 2",
-                  f"let source = {centre:.6g} + probe * {gain:.6g}",
-                  "alter vbias dc = $&source"]
+             "let prior = 0",
+             f"if v(dec)[length(v(dec)) - 1] > {corner.vdd / 2:.6g}",
+             "  let prior = 1",
+             "end"]
+    for history in (0, 1):
+        lines += [f"let low{history} = {-SEARCH_RANGE:.6e}", f"let high{history} = {SEARCH_RANGE:.6e}"]
+
+    # TRIALS
+    step = ["stop when time > {read:.6e}",
+            "resume",
+            "delete all",
+            "let decision = 0",
+            f"if v(dec)[length(v(dec)) - 1] > {corner.vdd / 2:.6g}",
+            "  let decision = 1",
+            "end",
+            "if prior > 0.5"] + [f"  {line}" for line in _narrow(1)] + ["else"] + \
+           [f"  {line}" for line in _narrow(0)] + \
+           ["end",
+            "let prior = decision",
+            f"if high0 - low0 < {closed:.6e}",
+            f"  if high1 - low1 < {closed:.6e}",
+            "    let running = 0",
+            "  end",
+            "end",
+            "if prior > 0.5",
+            "  let probe = (low1 + high1) / 2",
+            f"  if high1 - low1 < {closed:.6e}",
+            f"    let probe = low1 - {FORCE:.6e}",
+            "  end",
+            "else",
+            "  let probe = (low0 + high0) / 2",
+            f"  if high0 - low0 < {closed:.6e}",
+            f"    let probe = high0 + {FORCE:.6e}",
+            "  end",
+            "end",
+            f"let source = {centre:.6g} + probe * {gain:.6g}",
+            "alter vbias dc = $&source"]
+    for read in times[FIRST_TRIAL:]:
+        lines += ["if running > 0.5"] + [f"  {line}".format(read=read) for line in step] + ["end"]
     return lines
 
 
@@ -189,12 +283,11 @@ def _ramp(corner, levels):
 def deck(seed, corner, levels=None):
     """One draw of the slicer with its latch on the RX pad and vref, one level a clock cycle.
 
-    Without LEVELS the first cycle sits at the bottom of the search range and the second at
-    its top, so every draw shows both decisions, and the control loop then bisects. With
-    LEVELS the cycles take those levels in turn.
+    Without LEVELS the run starts at the middle of the search range and the control loop
+    searches. With LEVELS the cycles take those levels in turn.
     """
-    cycles = SEARCH_STEPS + 2 if levels is None else len(levels)
-    first = -SEARCH_RANGE if levels is None else levels[0]
+    cycles = SEARCH_CYCLES if levels is None else len(levels)
+    first = 0.0 if levels is None else levels[0]
     stop = FIRST_EDGE + cycles * PERIOD
     edges = []
     for k in range(cycles):
@@ -233,40 +326,51 @@ def deck(seed, corner, levels=None):
              f"stop when time > {read_times(cycles)[0]:.6e}",
              f"tran {TIME_STEP} {stop:.6e} 0 {MAX_STEP}",
              "delete all"]
-    lines += _search(corner) if levels is None else _ramp(corner, levels)
-    lines += ["resume",
-              f"write {{name}}.raw v(ck) v(pad) v(vref) v(dec) v(outp) v(outn)",
+    # The search pauses after its last read, which is where its waveforms end.
+    lines += _search(corner) if levels is None else _ramp(corner, levels) + ["resume"]
+    lines += [f"write {{name}}.raw v(ck) v(pad) v(vref) v(dec) v(outp) v(outn)",
               ".endc", ".end"]
     return text + "\n".join(lines) + "\n"
 
 
 # RUNS
 def _run(name, seed, corner, folder, levels=None):
-    cycles = SEARCH_STEPS + 2 if levels is None else len(levels)
     run = spice.run(name, deck(seed, corner, levels).replace("{name}", name), folder)
     waves = spice.read_raw(run.raw)
-    return decisions(waves["time"], waves["v(ck)"], waves["v(pad)"], waves["v(vref)"], waves["v(dec)"],
-                     waves["v(outp)"], waves["v(outn)"], corner.vdd, read_times(cycles))
+    reads = read_times(SEARCH_CYCLES if levels is None else len(levels))
+    if levels is None:
+        reads = [read for read in reads if read < waves["time"][-1]]
+    inputs, decided = decisions(waves["time"], waves["v(ck)"], waves["v(pad)"], waves["v(vref)"], waves["v(dec)"],
+                                waves["v(outp)"], waves["v(outn)"], corner.vdd, reads)
+    return inputs, decided, held_bits(waves["time"], waves["v(dec)"], corner.vdd, reads)
 
 
 def draw(seed, folder, name="seed"):
-    """Trip point of one seed's draw and the gap that holds it, in volts, or the reason for none."""
+    """Trip point of one seed's draw, its hysteresis and the wider gap of its two brackets, in volts,
+    or the reason for none."""
     corner = spice.corner()
     try:
-        inputs, decided = _run(f"offset_{seed}", seed, corner, folder / f"{name}_{seed}")
-        trip, gap, balanced = draw_trip(inputs, decided)
-        if gap > 1.5 * RESOLUTION and not balanced:
-            raise OffsetError(f"the search ended with a gap of {gap * 1e3:.3f} mV")
+        inputs, decided, held = _run(f"offset_{seed}", seed, corner, folder / f"{name}_{seed}")
+        trip, after_zero, after_one = search_trip(inputs, decided, held)
+        for before, (_, gap, balanced) in enumerate((after_zero, after_one)):
+            if gap > 1.5 * RESOLUTION and not balanced:
+                raise OffsetError(f"the search after a {before} ended with a gap of {gap * 1e3:.3f} mV")
+        hysteresis = after_zero[0] - after_one[0]
+        if abs(hysteresis) > GUARD:
+            raise OffsetError(f"the trip points after a 0 and after a 1 lie {hysteresis * 1e3:.3f} mV apart, "
+                              f"more than the search's guard of {GUARD * 1e3:.3f} mV")
     except (spice.SimulationError, clocking.WaveformError, OffsetError) as error:
         return {"seed": seed, "error": str(error)}
-    return {"seed": seed, "trip": trip, "gap": gap, "balanced": balanced}
+    gaps = [gap for _, gap, balanced in (after_zero, after_one) if not balanced]
+    return {"seed": seed, "trip": trip, "hysteresis": hysteresis, "gap": max(gaps, default=0.0),
+            "balanced": after_zero[2] or after_one[2], "cycles": len(inputs)}
 
 
 def memory(seed, trip, folder):
     """Band and middle of the decisions that depend on the one before, from a ramp about TRIP."""
     corner = spice.corner()
     levels = list(trip + np.linspace(-MEMORY_SPAN / 2, MEMORY_SPAN / 2, MEMORY_CYCLES))
-    inputs, decided = _run(f"memory_{seed}", seed, corner, folder / "memory", levels)
+    inputs, decided, _ = _run(f"memory_{seed}", seed, corner, folder / "memory", levels)
     return memory_band(inputs, decided)
 
 
@@ -314,16 +418,24 @@ def main():
     print(f"worst_seed = {worst_seed}")
     print(f"distinct = {distinct}")
     print(f"repeat_shift_mv = {repeat_shift * 1e3:.4g}")
-    print(f"resolution_mv = {max(result['gap'] for result in results if not result['balanced']) * 1e3:.4g}")
+    print(f"resolution_mv = {max(result['gap'] for result in results) * 1e3:.4g}")
     print(f"balanced_draws = {sum(result['balanced'] for result in results)}")
+    hysteresis = {result["seed"]: result["hysteresis"] for result in results}
+    widest = statistics(list(hysteresis.values()))["worst"]
+    print(f"hysteresis_mv = {hysteresis[MEMORY_SEED] * 1e3:.4g}")
+    print(f"hysteresis_widest_mv = {widest * 1e3:.4g}")
+    print(f"hysteresis_widest_seed = {min(seed for seed in hysteresis if hysteresis[seed] == widest)}")
+    print(f"cycles_mean = {np.mean([result['cycles'] for result in results]):.1f}")
+    print(f"cycles_max = {max(result['cycles'] for result in results)}")
     print(f"memory_band_mv = {band * 1e3:.4g}")
     print(f"memory_shift_mv = {(middle - trips[MEMORY_SEED]) * 1e3:.4g}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     print(f"wall_s = {time.monotonic() - start:.1f}")
     print(f"note: sigma_mv is the sample standard deviation (n - 1) of {len(trips)} trip points, "
-          f"seeds {SEEDS[0]} to {SEEDS[-1]}, each bisected to {RESOLUTION * 1e3:.3f} mV; memory_band_mv is "
-          f"the band where seed {MEMORY_SEED} decides by its previous decision, from a ramp of "
-          f"{MEMORY_CYCLES} cycles", file=sys.stderr)
+          f"seeds {SEEDS[0]} to {SEEDS[-1]}; each trip point is the mean of the draw's trip points after a 0 "
+          f"and after a 1 decision, each bracketed to {RESOLUTION * 1e3:.3f} mV; hysteresis_mv is the first "
+          f"less the second for seed {MEMORY_SEED}; memory_band_mv is the band where seed {MEMORY_SEED} "
+          f"decides by its previous decision, from a ramp of {MEMORY_CYCLES} cycles", file=sys.stderr)
     return 0
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rocpet import channel, clocking, impedance, margin, params, spice, stepresp, zq
+from rocpet import channel, clocking, impedance, margin, params, pe, spice, stepresp, zq
 from rocpet.benches import channel as channel_bench
 from rocpet.benches import clkpath, driver, serpe
 
@@ -40,6 +40,11 @@ STEP_FIRST = 200e-12           # first source edge
 STEP_GAP = 1.7e-9              # between the two source edges of a run
 STEP_TAIL = 100e-12            # settling is judged over the last 100 ps of a table
 SETTLE_FRACTION = 0.01
+
+# EMPHASIS
+TAP1_CODES = 16
+BANK_CODES = 8                 # taps 2 and 3
+TAIL_BITS = 4                  # two pairs, one period of the lane's divider on ck
 
 # CLOCK DELAY
 CLOCK_PERIODS = 14
@@ -155,22 +160,16 @@ def receiver_loads():
             "Xdiv2 rck4 rck2 rck2b vdd_rx 0 div2\n")
 
 
-def clock_delay_deck(vdd, power_up=False, name="clock_delay"):
-    """Bench phases to RCK at select 0 and fine 0, through the forwarded-clock line.
+def clock_delay_deck(vdd, name="clock_delay"):
+    """Bench phases to RCK at select 0 and fine 0, through the forwarded-clock line, from power-up.
 
-    With POWER_UP the deck starts from zero with its supplies ramped, as the lane does, instead
-    of from an operating point.
+    The supplies ramp from zero as in the lane, and vref and the clock buffer's self-biased nodes
+    start at half the supply.
     """
     stop = (CLOCK_PERIODS + 1) * PERIOD
     deck = spice.deck_head("forwarded clock delay", [CHANNEL_NETLIST]) + SOLVER_OPTIONS
-    if power_up:
-        deck += "".join(f"V{name} {supply} 0 pwl(0 0 {RAMP:.3e} {{vdd}})\n"
-                        for name, supply in (("clk", "vdd_clk"), ("rx", "vdd_rx"), ("bench", "vbench")))
-    else:
-        deck += SOURCE_STEPPING
-        deck += ("Vclk vdd_clk 0 {vdd}\n"
-                 "Vrx vdd_rx 0 {vdd}\n"
-                 "Vbench vbench 0 {vdd}\n")
+    deck += "".join(f"V{label} {supply} 0 pwl(0 0 {RAMP:.3e} {{vdd}})\n"
+                    for label, supply in (("clk", "vdd_clk"), ("rx", "vdd_rx"), ("bench", "vbench")))
 
     # BENCH PHASES
     for phase in range(PHASES):
@@ -208,11 +207,10 @@ def clock_delay_deck(vdd, power_up=False, name="clock_delay"):
     # The slicers see a data pad held about 30 mV above vref, so their decisions resolve at once.
     deck += "Rload_data vbench pad_d 500\n"
     deck += receiver_loads()
-    if power_up:
-        deck += ".ic " + " ".join(f"v({node})={{vdd/2}}" for node in
-                                  ("vref", "vref_ck", "xclkbuf.x1", "xclkbuf.a1", "xclkbuf.x2", "xclkbuf.a")) + "\n"
+    deck += ".ic " + " ".join(f"v({node})={{vdd/2}}" for node in
+                              ("vref", "vref_ck", "xclkbuf.x1", "xclkbuf.a1", "xclkbuf.x2", "xclkbuf.a")) + "\n"
     deck += (".control\n"
-             f"tran 0.5p {stop:.5e} 0 1p{' uic' if power_up else ''}\n"
+             f"tran 0.5p {stop:.5e} 0 1p uic\n"
              f"write {name}.raw v(ph0) v(ckd) v(near_ck) v(far_ck) v(rck)\n"
              ".endc\n.end\n")
     return deck
@@ -413,38 +411,47 @@ def _piece(start, stop, first):
     return float(np.mean(delays))
 
 
-def clock_delay():
-    """ph0 at the tx_clkin input to RCK at the slicer's clock pin, select 0 and fine 0.
+def clock_delay_figures(waves, vdd):
+    """Delay from ph0 to RCK in pieces: ph0 to the fine delay's output, to the TX pad, to the RX pad and to RCK.
 
-    The path is timed in pieces that are each shorter than a period, so no edge is
-    paired with the wrong one: ph0 to the fine delay's output, to the TX pad, to the
-    RX pad and to RCK. Each pad is timed where it crosses its mean level.
+    Each piece is shorter than a period, so no edge is paired with the wrong one. Each pad is timed
+    where it crosses its mean level, the logic nets at VDD/2.
     """
-    corner = spice.corner()
-
-    # The deck's MOS-capacitor loads and the clock buffer's self-biased stages leave its operating
-    # point near-singular, and it failed at tt, ss and ff for some orders of the threshold draws,
-    # so a failed run is repeated once from power-up.
-    try:
-        run = spice.run("clock_delay", clock_delay_deck(corner.vdd))
-    except spice.SimulationError as error:
-        print(f"note: clock_delay repeated from power-up after: {error}", file=sys.stderr)
-        run = spice.run("clock_delay_power_up", clock_delay_deck(corner.vdd, power_up=True, name="clock_delay_power_up"))
-    waves = spice.read_raw(run.raw)
+    names = ("v(ph0)", "v(ckd)", "v(near_ck)", "v(far_ck)", "v(rck)")
+    missing = [name for name in ("time",) + names if name not in waves]
+    if missing:
+        raise spice.SimulationError(f"the clock-delay run has no {', '.join(missing)}")
     t = waves["time"]
     settled = CLOCK_SKIP * PERIOD
     stop = t[-1] - PERIOD / 2
+    if stop <= settled + PERIOD:
+        raise spice.SimulationError(f"the clock-delay run ends at {t[-1] * 1e12:.0f} ps, before a whole period "
+                                    f"after its {settled * 1e12:.0f} ps of start-up")
     whole = settled + PERIOD * np.floor((stop - settled) / PERIOD)
     edges = []
-    for name in ("v(ph0)", "v(ckd)", "v(near_ck)", "v(far_ck)", "v(rck)"):
+    for name in names:
         v = waves[name]
+        if not (np.all(np.isfinite(v)) and np.all(np.isfinite(t))):
+            raise spice.SimulationError(f"{name} of the clock-delay run holds a value that is not finite")
         if name in ("v(near_ck)", "v(far_ck)"):
             level = stepresp.mean_level(t, v, settled, whole)
         else:
-            level = corner.vdd / 2
+            level = vdd / 2
         edges.append(clocking.crossings(t, v, level, 1))
     pieces = [_piece(a, b, settled) for a, b in zip(edges, edges[1:])]
     return {"clock_delay": sum(pieces), "pieces": pieces}
+
+
+def clock_delay():
+    """ph0 at the tx_clkin input to RCK at the slicer's clock pin, select 0 and fine 0.
+
+    The deck powers up from zero at every corner. Its operating point, with the MOS-capacitor loads
+    and the clock buffer's self-biased stages, failed source stepping at ss and ff, and the repeat
+    from power-up cost a second run there.
+    """
+    corner = spice.corner()
+    run = spice.run("clock_delay", clock_delay_deck(corner.vdd))
+    return clock_delay_figures(spice.read_raw(run.raw), corner.vdd)
 
 
 # SLICER
@@ -470,11 +477,99 @@ def channel_loss():
     return {"loss_db": channel.loss_db(freq, s21, channel_bench.NYQUIST_HZ)}
 
 
-# OTHER BLOCK TABLES
+# EMPHASIS TAP TABLE
+# Tap 1 is swept over its 16 codes with taps 2 and 3 at 0, and taps 2 and 3 together over their 8
+# codes with tap 1 at 0, each in a deck of its own with its own code-0 block. The edge just before
+# a tap-1 example is always one that tap 2 moves as well, so a sweep that raised every tap at once
+# would charge tap 1 with the shift of its neighbour, and pe1 moves every edge that it does not
+# select by about 0.03 ps a code, which a shared sweep would charge to taps 2 and 3.
+
+def tap1_codes(code):
+    return (code, 0, 0)
+
+
+def bank_codes(code):
+    return (0, code, code)
+
+
+SWEEPS = {"tap1": (tap1_codes, TAP1_CODES), "banks": (bank_codes, BANK_CODES)}
+
+
+def sweep_blocks(kind):
+    """Code blocks of one sweep, in code order."""
+    codes_of, count = SWEEPS[kind]
+    return [serpe.Block(serpe.TAPS, codes_of(code)) for code in range(count)]
+
+
+def tail_block(blocks):
+    """Head of the pattern after the last block at its codes, so that its edges see the same next bits as every other block's."""
+    return serpe.Block(serpe.TAPS[:TAIL_BITS], blocks[-1].codes)
+
+
+def blocks_by_code(blocks, kind):
+    """The blocks of sweep KIND among BLOCKS, in code order."""
+    codes_of, count = SWEEPS[kind]
+    found = {}
+    for block in blocks:
+        for code in range(count):
+            if tuple(block.codes) == codes_of(code):
+                if code in found:
+                    raise pe.MeasureError(f"two blocks of the {kind} sweep at code {code}")
+                found[code] = block
+    missing = [code for code in range(count) if code not in found]
+    if missing:
+        raise pe.MeasureError(f"the {kind} sweep has no block at code {', '.join(map(str, missing))}")
+    return [found[code] for code in range(count)]
+
+
+def sweep_shifts(bits, blocks, waves, decoded, vdd, kind):
+    """Shift of each example edge against code 0 over the blocks of sweep KIND, in seconds: tap name to (edges x codes)."""
+    return serpe.example_table(bits, blocks_by_code(blocks, kind), waves, decoded, vdd)
+
+
+def tap_sweep(kind):
+    """One sweep deck of tx_pe: its shift table and the clock-to-output of its code-0 block."""
+    vdd = spice.corner().vdd
+    blocks = sweep_blocks(kind)
+    name = f"emphasis_{kind}"
+    try:
+        bits, _, waves = serpe.simulate(name, blocks + [tail_block(blocks)], vdd, None, serpe.TAP_TABLE_STEP)
+    except spice.SimulationError as error:
+        print(f"note: {name} repeated at a {serpe.MAX_STEP * 1e12:.0f} ps step after: {error}", file=sys.stderr)
+        bits, _, waves = serpe.simulate(name, blocks + [tail_block(blocks)], vdd, None, serpe.MAX_STEP)
+    decoded = serpe.decode(bits, waves, vdd)
+    if decoded.errors:
+        raise pe.MeasureError(f"{decoded.errors} bit errors in the {kind} sweep")
+    return {"shifts": sweep_shifts(bits, blocks, waves, decoded, vdd, kind),
+            "ck_to_q": serpe.clock_to_q(bits, blocks_by_code(blocks, kind)[0], waves, decoded, vdd)}
+
+
+def emphasis_figures(tap1, banks):
+    """Tap table in ps from the tap-1 sweep (tap 1 and clock-to-output) and the sweep of taps 2 and 3."""
+    for kind, sweep, taps in (("tap-1", tap1, ["tap1"]), ("tap-2 and tap-3", banks, ["tap2", "tap3"])):
+        missing = [tap for tap in taps if tap not in sweep.get("shifts", {})]
+        if missing or "ck_to_q" not in sweep:
+            raise pe.MeasureError(f"the {kind} sweep holds no {', '.join(missing) or 'clock-to-output'}")
+    result = serpe.tap_figures({"tap1": tap1["shifts"]["tap1"], "tap2": banks["shifts"]["tap2"],
+                                "tap3": banks["shifts"]["tap3"]})
+    result.update(tap1["ck_to_q"])
+    return result
+
+
+def emphasis_tap1():
+    return tap_sweep("tap1")
+
+
+def emphasis_banks():
+    return tap_sweep("banks")
+
 
 def emphasis():
-    return serpe.tap_table()
+    """Tap shifts per code and clock-to-output at code 0, in ps, from both sweeps one after the other."""
+    return emphasis_figures(emphasis_tap1(), emphasis_banks())
 
+
+# OTHER BLOCK TABLES
 
 def clock_path():
     return clkpath.delay_table()
@@ -492,35 +587,42 @@ def zq_comparator():
     return zq.comparator_offset()
 
 
-# Longest first, so the three workers finish close together. The comparator's offset search
-# is ten runs in a row and sets the bench's wall time.
-JOBS = [zq_comparator, emphasis, clock_path, clock_delay, zq_replica, slicer_instant, driver_table,
-        pad_victim, pad_xtalk, channel_loss]
+# Longest first, so the three workers finish close together.
+JOBS = [emphasis_tap1, clock_path, slicer_instant, emphasis_banks, zq_comparator, clock_delay, driver_table,
+        zq_replica, pad_victim, pad_xtalk, channel_loss]
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_job(job, folder):
-    """One block deck in its own folder; runs in a worker process."""
+    """One block deck in its own folder; runs in a worker process.
+
+    Returns the result, the wall time and the CPU time of the simulations that the job ran.
+    """
     os.environ["SIGNOFF_DIR"] = str(folder)
     Path(folder).mkdir(parents=True, exist_ok=True)
-    start = time.monotonic()
+    start, cpu = time.monotonic(), child_cpu_seconds()
     result = job()
-    return result, time.monotonic() - start
+    return result, time.monotonic() - start, child_cpu_seconds() - cpu
 
 
 def run_blocks(jobs):
     """Every job side by side, WORKERS at a time; the first failure cancels the jobs not yet begun."""
     base = spice.workdir()
-    results, walls = {}, {}
+    results, walls, cpus = {}, {}, {}
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         futures = {pool.submit(run_job, job, base / job.__name__): job.__name__ for job in jobs}
         for future in as_completed(futures):
             name = futures[future]
             try:
-                results[name], walls[name] = future.result()
+                results[name], walls[name], cpus[name] = future.result()
             except Exception as error:
                 pool.shutdown(wait=True, cancel_futures=True)
                 raise spice.SimulationError(f"block deck {name} failed: {type(error).__name__}: {error}") from error
-    return results, walls
+    return results, walls, cpus
 
 
 # PARAMETER FILE
@@ -644,7 +746,8 @@ def main():
     folder = spice.workdir()
 
     # BLOCK DECKS
-    results, walls = run_blocks(JOBS)
+    results, walls, cpus = run_blocks(JOBS)
+    results["emphasis"] = emphasis_figures(results.pop("emphasis_tap1"), results.pop("emphasis_banks"))
     blocks_done = time.monotonic()
 
     # PARAMETER FILE
@@ -691,14 +794,14 @@ def main():
     show("model_eye_width_ui", margin.width_ui(eye))
     show("model_eye_height_mv", margin.height_mv(eye))
 
-    # WALL TIMES
+    # WALL AND CPU TIMES
     for name, wall in walls.items():
         show(f"wall_{name}_s", wall)
+        show(f"cpu_{name}_s", cpus[name])
     show("wall_blocks_s", blocks_done - start)
     show("wall_model_s", model_done - blocks_done)
     show("wall_total_s", time.monotonic() - start)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    show("cpu_total_s", usage.ru_utime + usage.ru_stime)
+    show("cpu_total_s", child_cpu_seconds())
     return 0
 
 
@@ -706,6 +809,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimulationError, stepresp.StepError, params.ParamsError, margin.EyeFileError,
-            clocking.WaveformError, channel.MeasurementError) as error:
+            clocking.WaveformError, channel.MeasurementError, pe.MeasureError) as error:
         print(f"train: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,7 @@
 import sys
 
 from rocpet import spice, zq
-from rocpet.benches import driver
+from rocpet.benches import driver, zqcal
 
 
 def tracking(tables, driver_table, vdd):
@@ -46,13 +46,22 @@ def main():
         "sys_offset_swapped_mv": system["offset_swapped_mv"],
         "sys_swap_residual_mv": system["residual_mv"],
     })
+    system_pd = zq.system_offset(pu_code, pd_code)
+    figures.update({
+        "sys_pd_offset_mv": system_pd["offset_mv"],
+        "sys_pd_offset_swapped_mv": system_pd["offset_swapped_mv"],
+        "sys_pd_swap_residual_mv": system_pd["residual_mv"],
+    })
 
     # DISABLED
     figures["off_current_na"] = zq.off_current() * 1e9
 
-    # COMPARATOR
-    offset = zq.comparator_offset()
+    # COMPARATOR ON THE REPLICA'S SOURCE IMPEDANCE
+    source = zq.source_networks(tables, vdd, pu_code, corner.rscale)
+    offset = zq.comparator_offset(source=source)
     figures.update({
+        "comp_sense_source_ohm": source["sense_ohm"],
+        "comp_vmid_source_ohm": source["vmid_ohm"],
         "comp_offset_mv": offset["offset_mv"],
         "comp_offset_swapped_mv": offset["offset_swapped_mv"],
         "comp_swap_residual_mv": offset["residual_mv"],
@@ -60,6 +69,16 @@ def main():
         "comp_draws": offset["draws"],
         "comp_resolution_mv": offset["resolution_mv"],
         "comp_decision_ps": offset["decision_ps"],
+    })
+
+    # MODEL'S CALIBRATION
+    cal_zpu, cal_zpd = zqcal.calibrated_codes(corner, tables, offset, spice.workdir())
+    cal_zpu_ohm, cal_zpd_ohm = zqcal.impedance_at_codes(driver_table, cal_zpu, cal_zpd)
+    figures.update({
+        "cal_zpu_code": cal_zpu,
+        "cal_zpd_code": cal_zpd,
+        "cal_zpu_ohm": cal_zpu_ohm,
+        "cal_zpd_ohm": cal_zpd_ohm,
     })
 
     for name, value in figures.items():

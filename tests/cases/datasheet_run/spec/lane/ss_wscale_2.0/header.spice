@@ -1,0 +1,1 @@
+* ss wscale=2.0

@@ -2,7 +2,7 @@
 
 ROCPET is a 16 Gb/s single-ended transmit and receive slice for chiplets on a silicon interposer, pre-layout on the ASAP7 predictive FinFET kit at 0.7 V ±5% and 0 to 105 °C. The transmitter serialises a 16-bit word at 1 GHz through an RTL 16:8 stage, a transistor 8:4 and 4:2 serialiser of five-latch cells and a half-rate 2:1 serialiser with phase emphasis, and drives the pad through a segmented source-series-terminated driver. An 8 GHz clock is forwarded beside the data on its own line. The receiver terminates the line with 100 ohm to each rail, buffers the forwarded clock, samples with two half-rate StrongARM slicers against the decoupled termination midpoint and deserialises to 8 bits.
 
-Every block of the data path is a hand-written transistor subcircuit, and PRBS7 with two aggressors crosses pads and channel in ngspice. The calibration replica and comparator are transistor blocks too. The logic (rtl/) holds the APB-style registers, the PRBS7 generator and checker, the impedance calibration, the training sequencer and the 16:8 and 8:16 stages. A real-number model in SystemVerilog (model/) stands in for the blocks and the channel, with parameters from block runs at each corner, and C training code (sw/) drives the registers over it. Verilator builds the three into one program. The flow, the faults and the datasheet are not built yet; signoff/pending lists each of them.
+Every block of the data path is a hand-written transistor subcircuit, and PRBS7 with two aggressors crosses pads and channel in ngspice. The calibration replica and comparator are transistor blocks too. The logic (rtl/) holds the APB-style registers, the PRBS7 generator and checker, the impedance calibration, the training sequencer and the 16:8 and 8:16 stages. A real-number model in SystemVerilog (model/) stands in for the blocks and the channel, with parameters from block runs at each corner, and C training code (sw/) drives the registers over it. Verilator builds the three into one program. The logic goes through the kit's stock OpenROAD flow, four planted faults test the benches that must catch them, and `make datasheet` writes doc/datasheet.md from the last sign-off.
 
 ## Block diagram
 
@@ -106,6 +106,23 @@ Run: `signoff sim signoff/rocpet.toml logic --corner tt`, RTL with the C trainin
 
 The emphasis case also prints whether training picks exactly the tap-1 code nearest the known shift; it did not at 9 of 9 points, and signoff/pending lists that as a miss. `make rtl` lints the logic with Verilator and reads and synthesises it with Yosys (read_slang), and `make rtl-test` runs the RTL's own unit benches in Icarus.
 
+### Planted faults
+
+The sign-off's faults check plants each fault below in a copy of the project, rebuilds what it names and reruns one row at tt, which must then fail. Each is a patch under tests/faults/ whose first lines say that it is a deliberate test bug. The figures come from `signoff sim signoff/rocpet.toml BENCH --corner tt` on a copy with the patch applied, transistors unless marked.
+
+| Fault | Slip | Row | Clean | With the fault |
+|---|---|---|---|---|
+| circuit, block row | pe_delay's code bit 2 drives bit 1's 12-fin load instead of its own 24 fins | petaps_tap1_monotonic | 1 | 0 (code 3 to 4 goes from 1.498 to 1.005 ps) |
+| circuit, model row | zq_replica's base leg on rzq takes the 333.76 ohm of the 32-unit leg instead of 222.48 ohm | zq_cal_zpu, tx_driver at the model's calibrated code | code 32, 49.95 ohm | code 44, 43.43 ohm |
+| logic | zq_cal repeats each search with the comparator inputs unswapped, rebuilt with `make build` | logic_failures (model and logic) | 0 | 44 |
+| wire load | ser2_pe's slow stage of the clock gating chain carries a 2 fF spine load instead of 0.15 fF | petaps_tap1_shift | 7.062 ps | −0.723 ps |
+
+The petaps bench is the tap-1 sweep of tx_pe alone at tt (2.3 to 2.7 min of CPU), and the zq bench runs the model's calibration on its own replica tables and comparator offset before it measures tx_driver at the codes found. The four faults together took about 10 CPU-min in these runs.
+
+### Sixteen-lane bundle (model)
+
+`make bundle` places sixteen lanes of the model beside one forwarded clock, each with its own logic, a seeded skew within ±1 UI and a copy of clk_finedly on its receive clock for deskew (doc/bundle.md). Lane 0 trains the shared phase and the emphasis, and every other lane takes its fine code from a scan. At tt, ss and ff all 16 lanes linked with 0 errors in 1,048,576 bits, with a smallest sampling margin of 11.8, 16.3 and 11.0 ps (model, seed 1, committed parameter files). Only lane 0 is word-aligned, because the training sequencer has no mode that holds the phase (signoff/pending, bundle_slip). With the forwarded clock shared, a lane costs 0.453 pJ/bit at tt, from the transistor lane's energy per domain in the clean-clone sign-off at commit a8665bf with vdd_clk divided by 16 and the deskew copies' switched capacitance added.
+
 ### Blocks
 
 | Figure | Bench | Target | tt | ss | ff |
@@ -120,13 +137,14 @@ Runs: `signoff sim signoff/rocpet.toml hwlaunch --corner C` and `zq --corner C`,
 
 ### Slicer offset
 
-The offset bench draws the slicer 100 times with fixed seeds (1001 to 1100). The slicer runs with its srlatch and the des_1to2 input load, its inputs on the RX pad behind 50 ohm and on rx_term's vref at vdd/2, and its clock through a kit buffer. Each draw's trip point is bisected one 8 GHz cycle a step to 0.125 mV, and sigma is the sample standard deviation. A repeated seed and a slow ramp show a band of 0.05 to 0.25 mV in which a decision depends on the one before. Run: `signoff sim signoff/rocpet.toml offset --corner C`, transistors, schematic.
+The offset bench draws the slicer 100 times with fixed seeds (1001 to 1100). The slicer runs with its srlatch and the des_1to2 input load, its inputs on the RX pad behind 50 ohm and on rx_term's vref at vdd/2, and its clock through a kit buffer. A decision near the trip point depends on the one before it, so each draw keeps two brackets, one for trials after a 0 and one for trials after a 1, and closes both to 0.125 mV, one 8 GHz cycle a trial (14 to 21 cycles a draw). The draw's trip point is the mean of the two, and sigma is the sample standard deviation over the draws. The two trip points of a draw lie 0.05 to 0.53 mV apart, and the bench prints the widest of them (hysteresis_widest_mv). Run: `signoff sim signoff/rocpet.toml offset --corner C`, transistors, schematic.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| offset sigma over 100 draws | ≤ 9 mV | 5.95 mV | 5.98 mV | 5.96 mV |
-| mean / largest draw | | 0.17 / 14.6 mV | 0.07 / −15.3 mV | 0.26 / 14.7 mV |
-| CPU time of a run | 3 min | 2.0 min | 2.1 min | 2.6 min |
+| offset sigma over 100 draws | ≤ 9 mV | 5.945 mV | 5.976 mV | 5.954 mV |
+| draws with a trip point found | 100 | 100 | 100 | 100 |
+| widest gap between the two trip points of a draw | | 0.33 mV | 0.46 mV | 0.27 mV |
+| CPU time of a run | 3 min | 2.6 to 3.2 min | 3.3 min | 3.2 min |
 
 The input pair sets most of the sigma (5.2 mV with it alone drawn, against 1.5 mV for the latch's n pair and 0.8 mV for its p pair, at tt).
 
@@ -149,11 +167,17 @@ make split CORNER=ss       # the lane with vdd_tx and vdd_rx at opposite ends of
 make sweeps CORNER=ss      # the long sweeps of the hand-off, serialiser and deserialiser benches
 make params CORNER=ss      # the train bench at one corner, writing model/params/ss.txt
 make test                  # the pytest cases and the quick decks (channel and driver at tt)
+make flow                  # the logic through the stock OpenROAD flow, slow and fast corners, into build/flow
+make flow-plot             # the routed logic of the last make flow as doc/plots/flow_routed.png
+make signoff               # the whole sign-off, as CI runs it
+make datasheet             # doc/datasheet.md and its plots from the last sign-off (SIGNOFF_RUN=folder for another)
+make wireload-plot         # doc/plots/wireload_scan.png from the runs of make wireload
+make bundle                # sixteen lanes on the model sharing one forwarded clock (CORNER=ss or ff)
 ```
 
-Every target sets up the Python environment (.venv, from requirements.txt) on a fresh clone. `make flow` and `make datasheet` report that their parts are not built yet and fail. The lane prints progress lines to its log (which deck, simulated time reached, wall time) every two minutes.
+Every target sets up the Python environment (.venv, from requirements.txt) on a fresh clone. `make datasheet` and the energy of `make bundle` read the run folder of the last sign-off (build/signoff/rocpet), so on a fresh clone they need `make signoff` first, and they stop with a message when it is missing. The lane prints progress lines to its log (which deck, simulated time reached, wall time) every two minutes.
 
-The project needs `signoff`, its sign-off command, installed on the path, together with ngspice 45, Verilator, Yosys with read_slang, Icarus Verilog and the ASAP7 kit under `PDK_ROOT`. `signoff run signoff/rocpet.toml` runs every check; its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `.ci/run` installs what it uses, builds the program, runs `make test`, then the whole sign-off, and prints the wall time of every bench run.
+The project needs `signoff`, its sign-off command, installed on the path, together with ngspice 45, Verilator, Yosys with read_slang, Icarus Verilog, OpenROAD with its flow scripts under `FLOW_HOME`, and the ASAP7 kit under `PDK_ROOT`. `make flow-plot` also needs the klayout Python module of `$PYTHON_EXE`. `signoff run signoff/rocpet.toml` runs every check; its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `.ci/run` installs what it uses, builds the program, runs `make test`, then the whole sign-off with its four planted faults, prints the wall time of every bench run, and writes the datasheet from that sign-off.
 
 ### Sign-off runs and their cost
 
@@ -176,10 +200,11 @@ The lane dominates. In the run of .ci/run on a clean clone at commit a8665bf the
 - spice/: leaf blocks and levels
 - bench/: the channel model and the bench models of the bring-up (bench/behavioural/)
 - rtl/: the logic in SystemVerilog
+- flow/: the OpenROAD flow of the logic (configuration, constraints, run and report scripts)
 - model/: the real-number model and its parameter files (model/params/, written by `make params`)
 - sw/: the C training code
 - tb/: the Verilator harness, the bench cases and the Icarus reset test
 - rocpet/: the lane bench (rocpet/lane.py), block benches (rocpet/benches/) and the measurement code
-- tests/: pytest cases of the measurement code, with their inputs in tests/cases/
+- tests/: pytest cases of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/
 - signoff/: the sign-off configuration, the locked limits and the pending list
-- doc/: block rules, registers, model, lane bench and cost, sweeps, doubled wire loads, crossed corners, bring-up log, design review, failures, plots
+- doc/: datasheet, block rules, registers, model, flow, bundle, lane bench and cost, sweeps, doubled wire loads, crossed corners, bring-up log, design review, failures, plots

@@ -17,7 +17,7 @@ Every figure in this note comes from ngspice on the transistor schematics with t
 
 ## Results
 
-The locked-corner columns give the same bench at ss and ff for reference. For handoff, des, serpe, hwlaunch, zq and train they come from the sign-off of .ci/run on a clean clone at commit a8c141e. The driver, clock-path and channel benches have no row in the sign-off, and the offset bench came later than that commit, so their ss and ff columns come from our own runs on the current tree (commands below).
+The locked-corner columns give the same bench at ss and ff for reference. For des, serpe, hwlaunch, zq and train they come from the sign-off of .ci/run on a clean clone at commit a8c141e. The driver, clock-path and channel benches have no row in the sign-off, so their ss and ff columns come from our own runs on the current tree (commands below). The hand-off and offset benches were mended after the first crossed runs, and their locked columns come from the mended benches.
 
 ### Train bench
 
@@ -102,12 +102,14 @@ The tap-1 example edge at code 0 misses its 0.5 ps window at crossings 1 and 3 a
 
 | Figure | Limit or target | 1, ss 0 °C | 2, ff 105 °C 0.665 V | 3, ss low R and C | 4, ff high R and C | ss, locked | ff, locked |
 |---|---|---|---|---|---|---|---|
-| setup slack 8:4 / 4:2 / 2:1 | ≥ 0 at ss | 40.4 / 54.1 / 57.2 ps | 70.0 / 66.6 / 71.5 ps | 42.4 / 45.4 / 58.7 ps | 73.6 / 76.6 / 78.6 ps | 37.8 / 43.1 / 59.0 ps | 73.8 / 77.7 / 78.4 ps |
-| hold slack 8:4 / 4:2 / 2:1 | ≥ 0 at ff | 429.9 / 178.0 / 32.2 ps | 415.7 / 165.5 / 28.5 ps | 429.0 / 178.9 / 40.8 ps | 411.0 / 162.1 / 22.0 ps | 434.4 / 189.3 / 40.5 ps | 410.4 / 160.8 / 22.2 ps |
-| bit errors / bits, launch flops to pad | 0 | 0 / 24 | 0 / 24 | 0 / 24 | 0 / 24 | 0 / 24 | 0 / 24 |
-| half-word to pad delay |  | 796.1 ps | 785.0 ps | 797.0 ps | 780.5 ps | 800.2 ps | 779.4 ps |
+| setup slack 8:4 / 4:2 / 2:1 | ≥ 0 at ss | 40.4 / 54.1 / 57.2 ps | 70.0 / 66.6 / 71.5 ps | 42.4 / 45.4 / 58.7 ps | 73.6 / 76.6 / 78.6 ps | 38.0 / 43.1 / 59.0 ps | 73.8 / 77.7 / 78.4 ps |
+| hold slack 8:4 / 4:2 / 2:1 | ≥ 0 at ff | 430.4 / 178.7 / 32.5 ps | 415.7 / 165.5 / 28.5 ps | 429.0 / 178.9 / 40.8 ps | 411.0 / 162.1 / 22.0 ps | 434.4 / 189.3 / 40.5 ps | 410.8 / 160.8 / 22.2 ps |
+| bit errors / bits, launch flops to pad | 0 | 0 / 24 | 0 / 32 | 0 / 24 | 0 / 24 | 0 / 24 | 0 / 24 |
+| half-word to pad delay |  | 794.7 ps | 784.7 ps | 797.0 ps | 780.5 ps | 799.4 ps | 778.5 ps |
 
-The bench itself stopped at crossings 2, 3 and 4 before it printed its slacks. Each stop comes from the bench's pattern run at power-up, and the serial lines carried the right bits in every case from the first half-word launched on a settled clock. The causes are under "What failed" below. The figures of those three columns come from trial copies of the bench under /tmp, which change only the pattern run's length and the words that it compares, not the deck's circuit or the capture sweeps.
+The first runs of the bench stopped at crossings 2, 3 and 4 before they printed their slacks, each for the bench's own power-up (under "What failed" below). The mended bench compares the serial lines from the first half-word launched a whole ck2q period or more after the power-up edge, and the words before it only fill the pipeline. The power-up edge launches fill, so its flop inputs are not checked. A word is compared only when its last bit would still lie inside the run at the longest delay that the check looks for (1.3 ns), and the pattern run is two half-words longer than the pattern. The launch-to-pad delay comes from the compared words after the first. At crossing 2 the dividers power up in their other state, the first compared word is launched 520 ps after the power-up edge, and four words fit in the run. The deck's circuit and the capture sweeps are unchanged.
+
+Every column comes from the mended bench. At the locked corners it moves two slacks by 0.2 and 0.4 ps against the clean-clone sign-off (8:4 setup at ss from 37.8 ps, 8:4 hold at ff from 410.4 ps), because the arrivals are now taken around the captures after the first compared word, and the pad delay by 0.8 and 0.9 ps, because the first compared word no longer counts. At crossing 1, where the first bench passed, the hold slacks moved by 0.3 to 0.7 ps (from 429.9 / 178.0 / 32.2 ps) and the pad delay by 1.4 ps (from 796.1 ps). At crossings 2, 3 and 4 it prints the figures of the trial copies that this note recorded before, except at crossing 2, where it compares 32 bits and puts the pad delay at 784.7 ps (24 bits and 785.0 ps in the copy, which compared from the next word).
 
 ### Deserialiser (short deck)
 
@@ -146,10 +148,24 @@ The channel model takes only rscale and cscale, so crossings 1 and 4 repeat the 
 
 | Figure | Limit or target | 1, ss 0 °C | 2, ff 105 °C 0.665 V | 3, ss low R and C | 4, ff high R and C | ss, locked | ff, locked |
 |---|---|---|---|---|---|---|---|
-| slicer offset sigma before trim | ≤ 9 mV | none printed | 6.034 mV | 5.998 mV | none printed | 5.983 mV | 5.955 mV |
-| draws with a trip point | ≥ 100 | 99, bench stopped | 100 | 100 | 96, bench stopped | 100 | 100 |
+| slicer offset sigma before trim | ≤ 9 mV | 5.936 mV | 6.008 mV | 5.979 mV | 5.944 mV | 5.976 mV | 5.954 mV |
+| draws with a trip point | ≥ 100 | 100 | 100 | 100 | 100 | 100 | 100 |
+| sigma from the earlier bisection |  | none printed | 6.034 mV | 5.998 mV | none printed | 5.983 mV | 5.955 mV |
+| mean trip point |  | 0.074 mV | 0.161 mV | 0.025 mV | 0.263 mV | 0.048 mV | 0.261 mV |
+| largest trip point (seed) |  | −14.26 mV (1061) | −15.19 mV (1044) | −15.27 mV (1044) | 14.57 mV (1073) | −15.34 mV (1044) | 14.64 mV (1073) |
+| trip point after a 0 less after a 1, seed 1001 / widest |  | −0.111 / −0.252 mV | −0.457 / −0.502 mV | −0.348 / −0.528 mV | −0.244 / −0.274 mV | −0.350 / −0.464 mV | −0.245 / −0.275 mV |
+| band of seed 1001's ramp |  | 0.049 mV | 0.344 mV | 0.344 mV | 0.050 mV | 0.248 mV | 0.049 mV |
+| draws with a balanced cycle |  | 5 | 0 | 3 | 0 | 5 | 0 |
+| cycles a draw, mean / most |  | 17.1 / 20 | 17.2 / 20 | 17.0 / 20 | 17.3 / 21 | 17.2 / 20 | 17.2 / 20 |
+| CPU time of the bench | ≤ 180 s | 153.7 s | 175.4 s | 142.2 s | 209.4 s | 200.0 s | 191.2 s |
 
-The offset bench stopped at crossings 1 and 4 because 1 and 4 of its 100 draws gave no trip point. In those draws a decision near the trip point depends on the decision before it by more than the search's last bracket of 0.125 mV. At crossing 4, seed 1021 decided 0 at +0.549 mV just after the +63 mV end cycle and 1 at +0.553 mV later in the search. At crossing 1, seed 1029 balanced at −12.967 mV while −12.843 mV decided 0. The bench's ramp of seed 1001 shows this memory as a band 0.34 mV wide at crossings 2 and 3, 0.25 mV at ss and 0.05 mV at ff. Where the bench printed a sigma, it is 6.0 mV against the 9 mV limit.
+The first offset runs stopped at crossings 1 and 4 because 1 and 4 of the 100 draws gave no trip point. The bench bisected each draw one 8 GHz cycle a step, and a decision near the trip point depends on the decision before it by more than the search's last bracket of 0.125 mV. At crossing 4, seed 1021 decided 0 at +0.549 mV just after the +63 mV end cycle and 1 at +0.553 mV later in the search. At crossing 1, seed 1029 balanced at −12.967 mV while −12.843 mV decided 0.
+
+The mended bench keeps two brackets for each draw, one for trials that follow a 0 and one for trials that follow a 1, where the history is the bit that the latch holds from the cycle before. Each trial probes the middle of the bracket that its history selects, and its decision also narrows the other bracket, widened by a guard of 0.75 mV. Once the selected bracket is within 0.125 mV, the probe goes 0.25 mV past it, which forces the other decision. The run stops when both brackets are within 0.125 mV, after 14 to 21 cycles (17.0 to 17.3 on average) against 12 before. A draw's trip point is the mean of its two trip points, so sigma is the spread of the offset with the memory of the last decision averaged out. The range is still ±64 mV. The end cycles are gone, since each history must show both decisions anyway, and the first cycle at 0 mV only sets the first history. A draw fails when a history lacks a decision on either side, when a last bracket is wider than 0.19 mV, or when the two trip points lie further apart than the guard. Against a Python model of the search with the two trip points 0.8 to 1.5 mV apart either way (2,000 draws, outside the bench), every draw either failed or found the right trip point.
+
+The two trip points of a draw lie 0.05 to 0.53 mV apart in these runs (0.15 to 0.33 mV at tt), with the one after a 1 always the higher, so a slicer that has just decided 1 needs a little more input to decide 1 again. The ramp of seed 1001, still printed as before, moves 0.05 mV a cycle and shows a band of 0.25 to 0.34 mV at ss and at crossings 2 and 3 but only 0.05 mV at ff and at crossings 1 and 4, where the two trip points of the same draw lie 0.11 to 0.24 mV apart. The cause of that difference was not analysed. The widest difference, 0.53 mV at crossing 3, leaves 0.22 mV to the guard. Sigma moved by 0.03 mV at most against the bisection where both printed, and sits between 5.94 and 6.01 mV against the 9 mV limit at every crossing. At tt the mended bench gave 5.945 mV (5.954 mV in the clean-clone sign-off).
+
+The CPU time follows the machine's load more than the bench. The earlier bench took 128.9 s at tt between the mended one's runs, against 116.3 s in the clean-clone sign-off, and the mended bench took 153.4 and 191.8 s at tt at loads of about 7 and 10. It costs about 1.2 to 1.5 times as much as the bisection, which puts it at 140 to 175 s under the conditions of the clean-clone sign-off, near the plan's 3 CPU-minutes. The runs at crossing 4, ss and ff went over 180 s on the loaded machine.
 
 ## Split supplies
 
@@ -180,18 +196,18 @@ Until vref follows the line, the error goes into the eye budget. The eye height 
 
 ## What failed
 
-| Crossing | Bench | What failed | Cause | Proposed fix |
+| Crossing | Bench | What failed | Cause | Fix |
 |---|---|---|---|---|
-| 2 | handoff | The bench stopped with "hw_to_pad_ps has no value, because the line carries wrong bits". q carried all 24 bits right, and every pad edge follows a q edge by 29 to 35 ps. | The divider chain powered up in its other state, so the launch edges sit 227 ps later in the run than at the locked ff corner (second ck2q edge at 610.3 ps against 347.8 ps). The last half-word that serial_check compares then lands its last bit on the pad 89 ps before the end of the run, and serial_check samples one bit fewer than the run holds, so the alignment that q passes with cannot be tried on the pad. | In rocpet.handoff.serial_check, compare only words whose last bit lies inside the run (launch edge plus the latency plus the word's bits) and sample every whole bit, and lengthen the pattern run by one half-word. A copy with both changes printed 0 errors in 24 bits and the slacks above. A copy with the longer run alone failed the same way, because the longer run admits one more word into the comparison. |
-| 3 | handoff | The bench stopped with "hw_to_de_ps has no value, because the line carries wrong bits": 4 of 24 bits wrong at q, 2 of 8 on each of de and do. | The first compared half-word is launched while the dividers are still settling from power-up. ck2q's first periods are 343.0 and 445.6 ps before the steady 500 ps (291.5 and 500.9 ps at the locked ss corner), so that word misses the 8:4 capture. Every later word is right on de, do, q and the pad. | Compare from the first half-word launched after a whole ck2q period, so the power-up word is fill as well. A copy that does so, with the two changes for crossing 2, a run two half-words longer, and the launch-to-pad delay taken from the words after the first compared one, printed 0 errors in 24 bits and the slacks above. The lane deck also starts from power-up, so its first compared bits at this crossing should be checked for the same start-up. |
-| 4 | handoff | The bench stopped with "launch flop D0 moves within 30 ps of the edge at 89.6 ps". | The first ck2q edge, during power-up, comes 30.0 ps after the launch flops' inputs reach their first level (59.6 ps), on the edge of the check's 30 ps window. The locked ff corner clears it by 0.1 ps (89.7 ps). | Leave the power-up edge out of the launch check, since it launches only the fill word, or start the inputs at their first level. A copy that drops that edge (with the changes above) printed 0 errors in 24 bits and the slacks above. |
+| 2 | handoff | The bench stopped with "hw_to_pad_ps has no value, because the line carries wrong bits". q carried all 24 bits right, and every pad edge follows a q edge by 29 to 35 ps. | The divider chain powered up in its other state, so the launch edges sit 227 ps later in the run than at the locked ff corner (second ck2q edge at 610.3 ps against 347.8 ps). The last half-word that serial_check compares then lands its last bit on the pad 89 ps before the end of the run, and serial_check samples one bit fewer than the run holds, so the alignment that q passes with cannot be tried on the pad. | Built: rocpet.handoff.serial_check samples every whole bit and compares only words whose last bit lies inside the run at the 1.3 ns latency bound, and the pattern run is two half-words longer. The mended bench printed 0 errors in 32 bits and the slacks above. A trial copy with the longer run alone had failed the same way, because the longer run admits one more word into the comparison. |
+| 3 | handoff | The bench stopped with "hw_to_de_ps has no value, because the line carries wrong bits": 4 of 24 bits wrong at q, 2 of 8 on each of de and do. | The first compared half-word is launched while the dividers are still settling from power-up. ck2q's first periods are 343.0 and 445.6 ps before the steady 500 ps (291.5 and 500.9 ps at the locked ss corner), so that word misses the 8:4 capture. Every later word is right on de, do, q and the pad. | Built: the comparison starts at the first half-word launched a whole ck2q period or more after the power-up edge (rocpet.handoff.settled_start), so the power-up word is fill as well, and the launch-to-pad delay comes from the words after the first compared one. The mended bench printed 0 errors in 24 bits and the slacks above. The lane deck also starts from power-up, so its first compared bits at this crossing should be checked for the same start-up. The lane was not run at a crossing. |
+| 4 | handoff | The bench stopped with "launch flop D0 moves within 30 ps of the edge at 89.6 ps". | The first ck2q edge, during power-up, comes 30.0 ps after the launch flops' inputs reach their first level (59.6 ps), on the edge of the check's 30 ps window. The locked ff corner clears it by 0.1 ps (89.7 ps). | Built: the power-up edge is left out of the launch check, since it launches only fill. The mended bench printed 0 errors in 24 bits and the slacks above. |
 | 1, 3 | serpe | pe_tap1_code0 at −0.658 and −0.677 ps against ±0.5 ps. | The mismatch of the early and late pe_delay copies, as at the locked ss corner (−0.720 ps in the clean-clone sign-off), where the row already stands open. | None new. |
 | 2, 3 | train | Exit status 1 from the channel_loss row, 2.704 dB against 3.0 dB. | The row is held at tt alone, and `signoff sim --corner` judges it at the corner given. These crossings carry the ff corner's passives. | None needed. |
 | 1, 3 | des | The even line's 1:2 capture at 20 mV sits 11.9 and 10.2 ps before mid-bit, against the plan's 10 ps (8.0 ps at the locked ss corner). No bit error. | At crossing 1, most likely the slower resolution of the slicer at ss and 0 °C (20.2 ps against 16.9 ps at 20 mV). At crossing 3, not analysed. | A plan target, not a limit. Moving rck4q later by 2 to 4 ps would centre it, with room at ff (5.2 ps early there). Not tried. |
-| 1, 4 | offset | The bench stopped: 1 and 4 of 100 draws gave no trip point. | The slicer's decision near its trip point depends on the one before it by more than the last bracket of the bisection (0.125 mV), so the search's decisions are not monotonic in the input. | A search that tolerates the memory band, for example one that stops at a bracket wider than the band or takes the trip point as the middle of the band where decisions disagree and prints the band. Not tried. |
+| 1, 4 | offset | The bench stopped: 1 and 4 of 100 draws gave no trip point. | The slicer's decision near its trip point depends on the one before it by more than the last bracket of the bisection (0.125 mV), so the search's decisions are not monotonic in the input. A step from the +64 mV end cycle also left the pad 0.55 mV high at the next trial at crossing 4. | Built: one bracket for trials after a 0 and one for trials after a 1, each to 0.125 mV, and the trip point as their mean (Slicer offset, above). The mended bench found a trip point for all 100 draws at every crossing and at tt, ss and ff. |
 | split, ss | split | vref 15.7 to 16.0 mV from the line's mid level against rx_term's 5 mV. | vref follows vdd_rx alone while the line's levels follow both dies (design review case L3). | Carry the error in the eye budget for now. A vref from the forwarded clock's mean was tried and does not help (above). A vref that follows the line, for example one set during training, needs an architecture change and its review. |
 
-No block missed a limit at a crossing that it meets at the locked corners, and the calibration codes stay well inside the trim range at every crossing. One plan target, the 1:2 capture within 10 ps of mid-bit, is missed by up to 1.9 ps at the two ss crossings. Three hand-off runs and two offset runs stopped before they printed their figures. The hand-off stops come from the bench's power-up, and every compared bit after it was right. The offset stops come from a search finer than the slicer's memory band. The split supplies miss rx_term's 5 mV target by a factor of three.
+No block missed a limit at a crossing that it meets at the locked corners, and the calibration codes stay well inside the trim range at every crossing. One plan target, the 1:2 capture within 10 ps of mid-bit, is missed by up to 1.9 ps at the two ss crossings. The three hand-off runs and two offset runs that stopped before they printed their figures stopped for faults of the benches themselves. Mended, the hand-off bench compared every bit right at crossings 2, 3 and 4, and the offset bench found all 100 trip points at every crossing with sigma between 5.94 and 6.01 mV. The split supplies miss rx_term's 5 mV target by a factor of three.
 
 ## Runs
 
@@ -212,6 +228,21 @@ signoff sim signoff/rocpet.toml split --corner C --out build/crossed/C/split    
 signoff sim signoff/rocpet.toml driver --corner ss --at vdd=0.735 --out build/crossed/ss_vdd735/driver
 ```
 
-The split runs at ss with fixed codes and the forwarded-clock trial ran through configurations under /tmp that include signoff/rocpet.toml and add one bench each (`python -m rocpet.benches.split --zpu 53 --zpd 50`, the same with `--zpu 50 --zpd 49`, and the trial deck). The hand-off copies of crossings 2, 3 and 4 ran the same way, at the crossing's `--corner` and `--at` options.
+The split runs at ss with fixed codes and the forwarded-clock trial ran through configurations under /tmp that include signoff/rocpet.toml and add one bench each (`python -m rocpet.benches.split --zpu 53 --zpd 50`, the same with `--zpu 50 --zpd 49`, and the trial deck). The hand-off copies of crossings 2, 3 and 4, which the mended bench replaced, ran the same way, at the crossing's `--corner` and `--at` options.
+
+The mended hand-off and offset benches ran at tt, ss and ff and at the crossings, a hand-off run beside one other hand-off run and each offset run (two ngspice runs) alone. The earlier offset bench ran once more at tt for its CPU time, just before a second run of the mended one, through a configuration under /tmp that runs the committed version as a bench of its own.
+
+```
+signoff sim signoff/rocpet.toml handoff --corner C --out build/benchfix/C/handoff    # C = tt, ss, ff
+signoff sim signoff/rocpet.toml handoff --corner ss --at temp=0 --out build/benchfix/ss_cold/handoff
+signoff sim signoff/rocpet.toml handoff --corner ff --at temp=105 --at vdd=0.665 --out build/benchfix/ff_hot_low/handoff
+signoff sim signoff/rocpet.toml handoff --corner ss --at rscale=0.85 --at cscale=0.90 --out build/benchfix/ss_fast_rc/handoff
+signoff sim signoff/rocpet.toml handoff --corner ff --at rscale=1.15 --at cscale=1.10 --out build/benchfix/ff_slow_rc/handoff
+signoff sim signoff/rocpet.toml offset --corner C --out build/benchfix/C/offset    # C = tt, ss, ff
+signoff sim signoff/rocpet.toml offset --corner ss --at temp=0 --out build/benchfix/ss_cold/offset
+signoff sim signoff/rocpet.toml offset --corner ff --at temp=105 --at vdd=0.665 --out build/benchfix/ff_hot_low/offset
+signoff sim signoff/rocpet.toml offset --corner ss --at rscale=0.85 --at cscale=0.90 --out build/benchfix/ss_fast_rc/offset
+signoff sim signoff/rocpet.toml offset --corner ff --at rscale=1.15 --at cscale=1.10 --out build/benchfix/ff_slow_rc/offset
+```
 
 No more than two ngspice runs of ours shared the machine at a time, except the train bench, which runs three and ran alone. The train bench took 628 to 688 s of CPU a crossing. The runs were made in the shared checkout while commits 4dd9dd6 and 6b19fd0 landed. The train run of crossing 1 started on the train bench as it stood before 4dd9dd6, and the other three on the later bench that 4dd9dd6 committed. The hwlaunch runs used the sweep of ten coarse cycles that 6b19fd0 lengthened to twelve. The lane was not run at any crossing or with split supplies.

@@ -74,4 +74,11 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 - **Model start-up.** The program dereferenced a null pointer before reading its parameters, because the model object is built at the first evaluation. The harness evaluates once before loading.
 - **Trace counts.** The first training trace counted each bit against its nominal window, which counted a clean but shifted stream as errors. The trace now takes the best of three alignments, as a locked checker does.
 - **Clock-delay deck operating point.** After the serialiser's receivers moved to spines of their own, the train bench's clock-delay deck failed its operating point at tt for one order of the threshold draws ("singular matrix" at the MOS-capacitor loads, then "timestep too small" at a kit phase buffer), and at ss and ff after the dummy receivers went in ("trouble with node xclkbuf.x2"), with and without gmin stepping (`make params CORNER=ss`). A failed run is now repeated once from power-up, with the supplies ramped and vref and the clock buffer's self-biased nodes started at vdd/2, as the lane does. ss and ff take that path; tt passes on the first run.
-- **Emphasis that did not pay at tt.** On the lane at trained codes (`make lane CORNER=tt`, transistors) training picked pe1 = 2 and pe2 = 2, and the crossing spread at the RX pad over the same bits grew from 1.93 ps at code 0 to 3.03 ps (`emphasis_pays = 0`); over the whole run it was 4.30 ps, against 2.80 ps in the earlier run at pe1 = 2 and pe2 = 0. A least-squares fit of the crossings by tap pattern puts the tap-2 edges 1.51 ps late at pe2 = 2 and 0.03 ps late at pe2 = 0, so tap 2 was already lined up. The model at code 0 puts the tap-2 edges only 0.28 ps early, but its errors at the band's late end fall from 721 to 229 between pe2 = 0 and 2 while the clean point stays clean, and the search keeps the middle of the run of least errors. That rule resolves a shift to about half a fine step (1.7 ps at tt), coarser than the lane's whole data-dependent jitter. Not fixed yet: the search needs a criterion finer than a fine step, so emphasis_pays stays in signoff/pending.
+- **Emphasis that did not pay at tt.** On the lane at trained codes (`make lane CORNER=tt`, transistors) training picked pe1 = 2 and pe2 = 2, and the crossing spread at the RX pad over the same bits grew from 1.93 ps at code 0 to 3.03 ps (`emphasis_pays = 0`); over the whole run it was 4.30 ps, against 2.80 ps in the earlier run at pe1 = 2 and pe2 = 0. A least-squares fit of the crossings by tap pattern puts the tap-2 edges 1.51 ps late at pe2 = 2 and 0.03 ps late at pe2 = 0, so tap 2 was already lined up. The model at code 0 puts the tap-2 edges only 0.28 ps early, but its errors at the band's late end fall from 721 to 229 between pe2 = 0 and 2 while the clean point stays clean, and the search keeps the middle of the run of least errors. That rule resolves a shift to about half a fine step (1.7 ps at tt), coarser than the lane's whole data-dependent jitter. The cause was the search's floor test. A floor of errors at the late end counted only when the least sum was at least a quarter of the sum at code 0, and tap 2's floor at tt was about a fifth (209 of 882 errors on the model), so the search kept the middle of its run. Fix: the floor test takes an eighth (rtl/train_seq.sv). On the model with the sign-off run's parameter files, ss, ff and ss with doubled wire loads keep their codes, and tt trains to pe1, pe2, pe3 = 2, 0, 0. The lane at tt then narrowed the spread over the same 10 edges from 1.93 to 1.46 ps, with emphasis_pays = 1 and 0 errors in 266 bits (`make lane CORNER=tt`, transistors). The margin is small (0.47 ps) and depends on the clock shift that the 32-bit run gives the model.
+
+- **zq_comp's swap residual from stepped sources.** The first bench of zq_comp behind zq_replica's own source impedance kept one run with both strobes and stepped the sources, and comp_swap_residual_mv came out at +0.977 mV against ±0.5 mV (`signoff sim signoff/rocpet.toml zq --corner tt`, transistors). Cause: the run starts from .ic with uic, and the first precharge kicks the inputs by about 15 mV. The vmid node (2.6 kohm and 500 fF, about 1.3 ns) still held that kick and the swap feedthrough at the swapped strobe 1 ns later. Separate straight and swapped decks from an operating point failed theirs with 16 comparators and swap high. Fix: separate straight and swapped decks with uic, a bench switch that holds each divider and reference node at its source until 550 ps (standing in for the logic's settle cycles, outside every block) and one strobe at 600 ps. The residual is now 0.039 / 0.039 / 0.078 mV at tt / ss / ff, within one 0.078 mV search step of the ideal-source figures.
+
+- **The tap table of the train bench at doubled wire loads.** At ss with wscale 2 the train bench gave a tap-1 shift of 4.23 ps at full code, not monotonic, while the serpe sweeps gave 5.60 ps (`make wireload LANE=0`, transistors). Cause: two faults of the bench's pattern, not of the circuit. Taps 2 and 3 followed tap 1 up to code 7, and from there they delayed the even edge just before the odd path's rising tap-1 example by a further 11.8 ps, which cut the bit before the example short. The code-15 block was also the last of the pattern, so the end of the run followed it. Fix: tap 1 is swept with taps 2 and 3 at 0, taps 2 and 3 together with tap 1 at 0, each sweep with its own code-0 block and a tail after its last block. At ss with wscale 2 the table now gives 6.116 ps, monotonic, with a largest step of 0.510 ps (`signoff sim signoff/rocpet.toml train --corner ss --at wscale=2`). Taps 2 and 3 read 0.23 to 0.29 ps lower than before at every corner, because the old sweep counted tap 1's move of their examples as theirs.
+
+- **Setup of the routed logic.** The first routed run of the logic missed setup by −1583 ps at the slow corner and −498 ps at the fast corner, with hold, routing and the 5% derate met (`make flow`, ORFS routed layout with its own extraction). Cause: the training sequencer formed its emphasis decision (about 2.1 ns of logic) and its scan decision in one ck1 cycle, and the PRBS popcount with the error count and the receive counter of the training took more than one rck2 cycle. Synthesis on the generic library had shown no timing. Fix: the decisions and counts are pipelined over more cycles of the same clocks, with the same decisions on the same counts.
+

@@ -123,3 +123,23 @@ The lane on trained codes was run once at each corner with `signoff sim signoff/
 The segments advanced about 7.5 ps of simulated time per CPU second. On an idle machine the bench's longest chain (calibration, 32-bit run, one segment) comes to about 38 minutes, within the 40 minutes that we aim at, but we have not run it on an idle machine. The CPU time, 73 to 82 minutes over the three corners, is above the 65 minutes of the plan, because the 2 ps step was not taken (above), each segment simulates its own power-up and latency (about 3.6 ns), and the model's block decks (about 12 CPU-min) now run inside the lane bench as well as in the train bench.
 
 In the clean-clone sign-off (.ci/run at commit a8665bf), with four lane runs and the other benches sharing the 8 cores, the 32-bit run took 10.4 to 13.2 min of wall time (8.0 to 8.7 min of CPU), each segment 31.0 to 32.5 min (29.9 to 31.1 min of CPU), and a whole lane run 46.7 to 49.6 min and 77.0 to 81.7 CPU-min. The README gives the figures of these runs and of the sign-off.
+
+## Train bench
+
+The train bench runs the model's block decks three at a time and then the model program. The decks start longest first: the tap-1 sweep of tx_pe, the clock path, the slicer's sampling instant, the sweep of taps 2 and 3, the zq_comp offset, the clock delay, the driver table, the zq_replica tables, the two pad step decks and the channel. It prints the wall and CPU time of each deck (`wall_NAME_s`, `cpu_NAME_s`) and of the whole run (`wall_total_s`, `cpu_total_s`). The lane runs the same decks beside its 32-bit run, with both tap sweeps in one job one after the other.
+
+The clock-delay deck now powers up from zero at every corner. Its operating point failed at ss and ff in every run we have, after 27 to 49 s of wall time in the clean-clone sign-off, and the deck was then run again from power-up. At tt the power-up run gives the delay of the operating-point run to within 0.001 ps (172.687 ps), and at ss and ff it is the same run as before (234.193 and 132.746 ps).
+
+The tap table is now two decks, because one sweep of every tap at once charged tap 1 and taps 2 and 3 with each other's moves (Doubled wire loads, What moves). The second deck costs 80 to 165 CPU-s. At ff both tap decks stop at a 2 ps step during the power-up (a singular matrix in the kit buffer on ck, at 0.52 ns, with KLU and with SPARSE) and are run again at 1 ps, which wastes about 8 CPU-s each. A 1.5 ps step stopped the same way.
+
+We ran the bench before and after these changes back to back at each corner with `signoff sim signoff/rocpet.toml train --corner C`, on this machine shared with other runs (load average 3 to 7). The run before used the bench's script as at commit b77cd85, with only the per-deck CPU print added, in a copy of the same tree. Transistor schematics.
+
+| Corner | Wall time, before / after | CPU time, before / after | Tap decks, CPU before / after | Clock delay, CPU before / after |
+|---|---|---|---|---|
+| tt | 4.65 / 4.22 min | 10.6 / 12.6 min | 136 / 149 + 82 s | 61 / 50 s |
+| ss | 4.86 / 3.99 min | 12.6 / 11.8 min | 173 / 134 + 89 s | 86 / 56 s |
+| ff | 5.30 / 5.67 min | 14.1 / 16.6 min | 266 / 268 + 164 s | 66 / 69 s |
+
+The clock-path deck, which did not change, took 118 to 164 CPU-s at ss from run to run, so differences of 15% in a deck's CPU time are within the spread of this machine. The zq module was being changed while these runs were made, so the zq decks did not run the same code before and after. Earlier single runs at a load average of 7 to 11 gave 4.0 to 5.6 min before and 5.3 to 7.1 min after, and the sign-off's runs, which shared the cores with four lane runs, took 10.8 to 11.3 min for 9.9 to 11.7 CPU-min.
+
+The bench stays above the plan's 12 CPU-min at ff, and its wall time in the sign-off depends on how many lane runs share the cores with it. Of the decks that come from the other benches the largest are the clock path (118 to 164 CPU-s), the zq_comp offset search (75 to 118 CPU-s, ten runs in a row) and the driver table (38 to 60 CPU-s).

@@ -146,12 +146,14 @@ TRAIN_START runs the calibration first when CAL_DONE is clear. If that calibrati
 A tap's edges arrive early on the lossy line, and each code of the tap delays them. Errors at the band's late end stop once the tap's edges pass it, and errors at the clean point after it start once they pass that point, so the codes whose summed errors are least place the tap's edges between the two points, and the middle of that run of codes is kept. The run spans one fine step of tap shift, so its middle lies within half a fine step and one tap code of the shift that lines the tap's edges up with the others.
 
 - The run is the first one at the least sum. A sum within half and 4 errors of the least counts as a tie, and a sum that is lower than the least by more than half of itself and 4 errors starts a new run. The middle is rounded down.
-- When the undelayed edges cross right at the late end, they leave a floor of errors there that no code removes. A least sum of at least a quarter of the sum at code 0 marks this case. The tap's edges then line up where they reach the late end, so the code kept is the run's last code when the run ends on a rise at the late end (more than half and 4 errors above its count in the run), and otherwise the code before the run.
+- When the undelayed edges cross right at the late end, they leave a floor of errors there that no code removes. A least sum of at least an eighth of the sum at code 0 marks this case. The tap's edges then line up where they reach the late end, so the code kept is the run's last code when the run ends on a rise at the late end (more than half and 4 errors above its count in the run), and otherwise the code before the run.
 - When the first scan's band reaches fine 7, there is no clean point after it. The late end is then counted twice, and the first code of the run is kept, which lies up to one fine step short.
 - After a widened scan, all edges at codes 0 lie between the band's first point and the clean point before it. The band's first point is then both points of the search, and the middle of the run from code 0 is kept.
 - A run that reaches the tap's highest code is cut short, and the shift kept may then be up to one fine step short of the true one.
 
 The search takes two points a code, 64 points in all, the same as a search at both ends of the band. Tap 2 and tap 3 are searched the same way once tap 1 is set, and a tap whose edges are already lined up keeps a run from code 0, whose middle lies within half a fine step of 0.
+
+The floor test took a quarter of the sum at code 0 at first. On the lane bench's parameter file at tt with its clock shift of −0.76 ps (model, from the sign-off run at commit a8665bf), the late end kept 209 to 242 errors at every tap-2 code from 1 up, against 882 at code 0. That floor is about a fifth of the edges that tap 2 does not move, so the sampling point sat inside them, but it fell below a quarter. The middle of the run (codes 1 to 3) was kept, and pe2 = 2 put the tap-2 edges about 1.5 ps late in the lane. With an eighth, taps 2 and 3 keep code 0 there, and the lane at tt, trained to pe1, pe2, pe3 = 2, 0, 0, narrowed the crossing spread at the RX pad over the same 10 edges from 1.93 ps at code 0 to 1.46 ps (`make lane CORNER=tt`, transistors, schematic). On the parameter files and clock shifts of the same run at ss, ff and ss with doubled wire loads, the search picks the codes it picked before (3, 0, 0 at ss and 0, 0, 0 at the other two), and at tt it keeps pe2 and pe3 at 0 at every clock shift that we tried from −2 to +0.5 ps. In the logic bench (model, the train bench's parameter files as they stand), the emphasis_pick case picked the same codes with either test. The eye_positions case kept the same phase codes at all 48 points, and its emphasis codes changed at 11, where the sampling point then lay up to 0.95 ps nearer the model's eye centre or at most 0.08 ps farther from it.
 
 We checked the search and the centring on the real-number model (model, not transistors) with the train bench's parameter files at tt, ss and ff, each copied with select_ps set to equal steps of 15.625 ps. The emphasis_pick case ran at known tap-1 shifts of 0 to 6 ps in 1-ps steps, each at clock shifts of 0, 2, 5, 9 and 13 times 3.90625 ps (35 runs a corner), and the eye_positions case at the 16 clock shifts k × 3.90625 ps, k = 0 to 15.
 
@@ -161,7 +163,7 @@ We checked the search and the centring on the real-number model (model, not tran
 | ss | 4.98 ps | 1.48 (3) | 3.08 | 23.6 to 28.0 µs |
 | ff | 2.52 ps | 0.55 (1) | 1.16 | 23.8 to 57.4 µs |
 
-Every pick lay within half a fine step of the known shift and every sampling point within one fine step of the model's eye centre. The runs above 50 µs are the ones in which both fallbacks of the phase scan ran. With the select_ps tables as the train bench wrote them, whose steps are uneven, the eye_positions case missed one fine step at 1 of 16 shifts at tt, 4 at ss and 5 at ff, which the logic does not correct.
+Every pick lay within half a fine step of the known shift and every sampling point within one fine step of the model's eye centre. A later repeat of the emphasis_pick runs (105 runs at the same shifts and clock shifts with the committed parameter files, equal select steps, after the floor test moved to an eighth) picked pe1 = 0 in 16 runs at known shifts of 2 to 6 ps, with either floor test, so this sentence no longer holds for the present logic. The cause has not been analysed, and signoff/pending lists it as emphasis_pick_sweep. The runs above 50 µs are the ones in which both fallbacks of the phase scan ran. With the select_ps tables as the train bench wrote them, whose steps are uneven, the eye_positions case missed one fine step at 1 of 16 shifts at tt, 4 at ss and 5 at ff, which the logic does not correct.
 
 ### Timing
 

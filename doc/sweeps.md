@@ -8,16 +8,18 @@ Every figure below comes from ngspice on the transistor schematics with the fixe
 
 | Bench | Corners | What the short deck runs | Rows |
 |---|---|---|---|
-| handoff | ss, ff | a pattern run of three half-words (0x96, 0x69, 0x96) from the launch flops through tx_ser, tx_pe, pre-driver, driver and pad; one coarse capture sweep of the 8:4 and 4:2 stages, with a kit flop on each of de and do; one coarse 2:1 sweep into tx_pe, whose q drives a copy of the pre-driver's input pair | handoff_setup_84, _42, _21 at ss, handoff_hold_84, _42, _21 at ff, handoff_bit_errors at both |
+| handoff | ss, ff | a pattern run of three half-words (0x96, 0x69, 0x96) and two half-words more, from the launch flops through tx_ser, tx_pe, pre-driver, driver and pad, compared from the first half-word launched a whole ck2q period after the power-up edge (24 bits at ss and ff); one coarse capture sweep of the 8:4 and 4:2 stages, with a kit flop on each of de and do; one coarse 2:1 sweep into tx_pe, whose q drives a copy of the pre-driver's input pair | handoff_setup_84, _42, _21 at ss, handoff_hold_84, _42, _21 at ff, handoff_bit_errors at both |
 | serpe | ss, ff | all 32 five-bit histories on both half-rate paths at code 0 and at full code (140 bits compared), with the lane's loads on ck and ckb | pe_min_gap, pe_runts, pe_bit_errors, pe_run_shift, pe_tap1_code0 |
 | des | ss, ff | two 1.5 ns clock previews for the source trim, then 32 bits at 20 mV and 44 at 250 mV after the 2 ns settling time (44 and 28 bits compared at ss, 46 and 34 at ff) | des_errors_20mv, des_errors_250mv |
 
-Without its fine sweeps the hand-off deck takes as its limit the coarse point next to the edge of capture on the safe side, so each slack comes out short of the fine sweep's by up to one coarse step (15 ps at 8:4, 7 ps at 4:2, 10 ps at 2:1). The arrivals come from the shorter pattern and the stand-in load, which moved one figure the other way by 1.1 ps (8:4 hold at ff, 410.4 ps short against 409.3 ps long).
+Without its fine sweeps the hand-off deck takes as its limit the coarse point next to the edge of capture on the safe side, so each slack comes out short of the fine sweep's by up to one coarse step (15 ps at 8:4, 7 ps at 4:2, 10 ps at 2:1). The arrivals come from the shorter pattern and the stand-in load, which moved one figure the other way by 1.5 ps (8:4 hold at ff, 410.8 ps short against 409.3 ps long).
 
 | Short deck against long sweeps | ss setup 8:4 / 4:2 / 2:1 | ff hold 8:4 / 4:2 / 2:1 |
 |---|---|---|
-| short deck | 37.8 / 43.1 / 59.0 ps | 410.4 / 160.8 / 22.2 ps |
+| short deck | 38.0 / 43.1 / 59.0 ps | 410.8 / 160.8 / 22.2 ps |
 | long sweeps | 49.1 / 46.9 / 61.0 ps | 409.3 / 163.1 / 26.2 ps |
+
+The short deck's figures come from `signoff sim signoff/rocpet.toml handoff --corner ss` and `--corner ff` on the bench as it now compares (transistors, schematic). The words launched before the first whole ck2q period only fill the pipeline, because the dividers may still be settling there (doc/crossed_corners.md, "What failed"), and a word counts only when its last bit would lie inside the run at the 1.3 ns latency bound. The clean-clone sign-off, which compared from the word after the power-up edge, printed 37.8 ps for the 8:4 setup at ss and 410.4 ps for the 8:4 hold at ff, and every other slack the same. The pad delay moved from 800.2 to 799.4 ps at ss and from 779.4 to 778.5 ps at ff, since the first compared word no longer counts toward it.
 
 The serpe rows moved from every corner to ss and ff. The sampling clocks come closest at ss, and the select reset is fastest against the clock at ff, where the runt of the design review's case R7 would appear. The tap rows of the specification are held by the train bench through the tap table below, at every corner.
 
@@ -25,12 +27,12 @@ CPU time of the short decks (`signoff sim signoff/rocpet.toml BENCH --corner C`,
 
 | Bench | ss | ff |
 |---|---|---|
-| handoff | 377 s | 431 s |
+| handoff | 415 s | 423 s |
 | serpe | 174 s | 202 s |
 | des | 308 s | 344 s |
-| all six runs | | 1836 s (30.6 min) |
+| all six runs | | 1866 s (31.1 min) |
 
-These were measured while eight to ten other ngspice runs shared the eight cores, so they carry the slowdown of a busy machine, as CI does. The total sits at the 30 CPU-minute budget of the own block rows, 0.6 min over it.
+These were measured while eight to ten other ngspice runs shared the eight cores, so they carry the slowdown of a busy machine, as CI does. The hand-off figures were measured again after its pattern run grew from 2.95 to 3.95 ns of simulated time, with a load of about eight on the machine. That run now holds 4,313 time points against 3,225, and it took about half of the bench's time before, so the bench should cost about 16% more. The runs took 10% more at ss and 2% less at ff than before, which lies within the spread that the machine's load causes. The total is 1.1 min over the 30 CPU-minute budget of the own block rows.
 
 The short des deck also shortens its two clock previews from 2 ns to 1.5 ns. The source trim they find moved by 0.02 ps at ss and 0.01 ps at ff against the 2 ns previews.
 
@@ -72,7 +74,7 @@ The 2:4 captures were later moved near mid-bit: the even line's des_2to4 now tak
 
 `make sweeps CORNER=ss` exits with status 1, because the serpe row pe_tap1_code0 misses there (below). At tt and ff every bench passed.
 
-The long hand-off sweeps with tx_pe on de and do give the same slacks within 1.0 ps as the first lane's runs with a kit flop on each (48.1 / 46.8 / 61.0 ps setup at ss and 409.6 / 163.2 / 26.2 ps hold at ff), so the stand-in of the short deck is kept there.
+The long hand-off sweeps with tx_pe on de and do give the same slacks within 1.0 ps as the first lane's runs with a kit flop on each (48.1 / 46.8 / 61.0 ps setup at ss and 409.6 / 163.2 / 26.2 ps hold at ff), so the stand-in of the short deck is kept there. The long sweeps above ran before the hand-off bench compared from the first half-word launched a whole ck2q period after the power-up edge, so their bit counts and pad delays count the word after the power-up edge, which at the locked corners is the pattern's first word (0x00), now fill. The long hand-off run at tt was repeated with the mended comparison (`ROCPET_SWEEPS=1 signoff sim signoff/rocpet.toml handoff --corner tt`, 896 s of CPU), and it printed every slack of the table, 0 errors in 48 bits and the same 786.0 ps pad delay. The long runs at ss and ff were not repeated.
 
 With the lane's loads on ck and ckb the tap-1 example edge at code 0 sits 0.715 ps early against an edge after a run at ss, against 0.53 ps without them, and misses its 0.5 ps. The figure follows the threshold draws of the early and late pe_delay copies. A short serpe run at ss with the same loads written ahead of tx_pe in the deck, which gives its devices other draws (`signoff sim signoff/rocpet.toml serpe --corner ss`, before the loads were moved behind tx_pe), printed −1.146 ps: −0.99 to −1.14 ps on the even path and +0.57 to +0.64 ps on the odd path. The code-0 copy of pe_delay therefore matches the late clock only to within its mismatch, which is of the order of the 0.5 ps window at ss.
 
