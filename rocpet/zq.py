@@ -85,12 +85,17 @@ def check_tables(tables):
     return vnode, currents[0], currents[1]
 
 
-def interpolate(vnode, currents, voltage):
-    """Current at VOLTAGE from the three-point table, quadratic in voltage."""
+def _quadratic(vnode, currents):
     vnode = _finite(vnode, "vnode")
     currents = _finite(currents, "currents")
     if vnode.shape != (3,) or currents.shape[-1] != 3:
         raise ZqError("a quadratic needs three voltages and three currents")
+    return vnode, currents
+
+
+def interpolate(vnode, currents, voltage):
+    """Current at VOLTAGE from the three-point table, quadratic in voltage."""
+    vnode, currents = _quadratic(vnode, currents)
     result = np.zeros(currents.shape[:-1])
     for i in range(3):
         weight = 1.0
@@ -103,10 +108,7 @@ def interpolate(vnode, currents, voltage):
 
 def slope(vnode, currents, voltage):
     """Derivative of the three-point quadratic at VOLTAGE, current per volt."""
-    vnode = _finite(vnode, "vnode")
-    currents = _finite(currents, "currents")
-    if vnode.shape != (3,) or currents.shape[-1] != 3:
-        raise ZqError("a quadratic needs three voltages and three currents")
+    vnode, currents = _quadratic(vnode, currents)
     result = np.zeros(currents.shape[:-1])
     for i in range(3):
         others = [vnode[j] for j in range(3) if j != i]

@@ -40,17 +40,11 @@ module prbs7 #(
     state_of = s;
   endfunction
 
-  // Written as a tree of adds so that synthesis starts from a short path
-  function automatic logic [3:0] count_ones(input logic [7:0] b);
-    logic [1:0] p0, p1, p2, p3;
-    logic [2:0] q0, q1;
-    p0 = {1'b0, b[0]} + {1'b0, b[1]};
-    p1 = {1'b0, b[2]} + {1'b0, b[3]};
-    p2 = {1'b0, b[4]} + {1'b0, b[5]};
-    p3 = {1'b0, b[6]} + {1'b0, b[7]};
-    q0 = {1'b0, p0} + {1'b0, p1};
-    q1 = {1'b0, p2} + {1'b0, p3};
-    count_ones = {1'b0, q0} + {1'b0, q1};
+  function automatic logic [2:0] count_ones(input logic [3:0] b);
+    logic [1:0] low, high;
+    low        = {1'b0, b[0]} + {1'b0, b[1]};
+    high       = {1'b0, b[2]} + {1'b0, b[3]};
+    count_ones = {1'b0, low} + {1'b0, high};
   endfunction
 
   // GENERATOR
@@ -70,12 +64,13 @@ module prbs7 #(
   end
 
   // CHECKER
-  // The compare runs as a pipeline over three rck2 cycles: the difference from the
-  // prediction, the ones of each byte, then their sum. Lock and burst follow from
-  // the registered sum. The prediction of the next word is made in the cycle after
-  // each word, which is free because rx_valid never comes two cycles in a row. The
-  // state runs free from its own prediction, so a single wrong bit counts once, and
-  // a burst seeds the state again from the next word.
+  // The compare runs as a pipeline over three rck2 cycles: the ones of each nibble
+  // of the difference from the prediction, the ones of each byte, then their sum.
+  // Lock and burst follow from the registered sum. The prediction of the next word
+  // is made in the cycle after each word, which is free because rx_valid never
+  // comes two cycles in a row. The state runs free from its own prediction, so a
+  // single wrong bit counts once, and a burst seeds the state again from the next
+  // word.
   typedef enum logic [1:0] {SEED, NORMAL, DEAD} kind_t;
 
   logic [6:0]  rx_state;            // last seven bits of the last word
@@ -84,7 +79,7 @@ module prbs7 #(
   logic [3:0]  clean_words;
   logic [15:0] prediction;
   logic [15:0] expected;            // prediction of the next word
-  logic [15:0] difference;
+  logic [3:0][2:0] nibble_ones;
   kind_t       kind_difference;
   logic        stage_count;
   kind_t       kind_count;
@@ -95,11 +90,15 @@ module prbs7 #(
   logic [4:0]  count;
   logic        burst;
   logic        seed_now;
-  logic [7:0]  errors_low;
-  logic [7:0]  errors_high;
+  logic [4:0]  errors_low;
+  logic [10:0] errors_high;
+  logic [10:0] high_next;           // each field of errors_high + 1, a cycle old
+  logic        low_field_top;       // errors_high[4:0] is at its top, a cycle old
+  logic        high_top;            // errors_high is at its top, a cycle old
+  logic [10:0] high_carried;        // errors_high after a carry
   logic        errors_carry;
   logic        errors_full;
-  logic [8:0]  low_sum;
+  logic [5:0]  low_sum;
 
   assign prediction = 16'(next_word(rx_state));
 
@@ -113,9 +112,10 @@ module prbs7 #(
     endcase
   end
 
-  assign burst      = checked && kind_sum == NORMAL && mismatches >= 5'(BURST_BITS);
-  assign seed_now   = !seeded || reseed || burst;
-  assign low_sum    = {1'b0, errors_low} + {4'd0, mismatches};
+  assign burst        = checked && kind_sum == NORMAL && mismatches >= 5'(BURST_BITS);
+  assign seed_now     = !seeded || reseed || burst;
+  assign low_sum      = {1'b0, errors_low} + {1'b0, mismatches};
+  assign high_carried = {low_field_top ? high_next[10:5] : errors_high[10:5], high_next[4:0]};
 
   always_ff @(posedge rx_clk or negedge rx_rst_n) begin
     if (!rx_rst_n) begin
@@ -125,7 +125,7 @@ module prbs7 #(
       reseed          <= 1'b0;
       clean_words     <= '0;
       locked          <= 1'b0;
-      difference      <= '0;
+      nibble_ones     <= '0;
       kind_difference <= SEED;
       stage_count     <= 1'b0;
       kind_count      <= SEED;
@@ -137,6 +137,9 @@ module prbs7 #(
       checked         <= 1'b0;
       errors_low      <= '0;
       errors_high     <= '0;
+      high_next       <= '0;
+      low_field_top   <= 1'b0;
+      high_top        <= 1'b0;
       errors_carry    <= 1'b0;
       errors_full     <= 1'b0;
       errors          <= '0;
@@ -146,7 +149,8 @@ module prbs7 #(
       checked     <= stage_sum;
 
       if (rx_valid) begin
-        difference <= rx_word ^ expected;
+        for (int n = 0; n < 4; n++)
+          nibble_ones[n] <= count_ones(rx_word[4*n +: 4] ^ expected[4*n +: 4]);
         if (seed_now || rx_state == 7'd0) begin
           rx_state <= state_of(rx_word);
           seeded   <= 1'b1;
@@ -168,8 +172,8 @@ module prbs7 #(
         reseed <= 1'b1;
 
       if (stage_count) begin
-        ones_low   <= count_ones(difference[7:0]);
-        ones_high  <= count_ones(difference[15:8]);
+        ones_low   <= {1'b0, nibble_ones[0]} + {1'b0, nibble_ones[1]};
+        ones_high  <= {1'b0, nibble_ones[2]} + {1'b0, nibble_ones[3]};
         kind_count <= kind_difference;
       end
 
@@ -191,25 +195,41 @@ module prbs7 #(
         end
       end
 
-      // The error count is two bytes, and the carry reaches the upper byte one
-      // cycle later; checked never comes two cycles in a row. The output copy
-      // skips the cycle in which a carry is on its way.
-      if (!errors_carry)
-        errors <= errors_full ? 16'hFFFF : {errors_high, errors_low};
+      // The error count is a low part of five bits, as wide as a word's count, and a
+      // high part of eleven, so the add on checked stays short. The carry reaches the
+      // high part one cycle later; checked never comes two cycles in a row. The
+      // output copy takes the carried high part in that cycle. The high part's
+      // increment is made a cycle ahead, which holds because a carry comes at least
+      // two cycles after the last change of the high part. It is made in two fields
+      // of five and six bits, since synthesis builds an increment as a ripple of
+      // half adders and eleven of them miss the cycle.
+      if (errors_full || (errors_carry && high_top))
+        errors <= 16'hFFFF;
+      else if (errors_carry)
+        errors <= {high_carried, errors_low};
+      else
+        errors <= {errors_high, errors_low};
 
-      errors_carry <= 1'b0;
+      high_next     <= {errors_high[10:5] + 6'd1, errors_high[4:0] + 5'd1};
+      low_field_top <= &errors_high[4:0];
+      high_top      <= &errors_high;
+      errors_carry  <= 1'b0;
       if (clear) begin
-        errors_low  <= '0;
+        errors_low <= '0;
+      end else if (checked && !errors_full) begin
+        errors_low   <= low_sum[4:0];
+        errors_carry <= low_sum[5];
+      end
+
+      // A carry never meets checked, so the high part does not wait for it.
+      if (clear) begin
         errors_high <= '0;
         errors_full <= 1'b0;
-      end else if (checked && !errors_full) begin
-        errors_low   <= low_sum[7:0];
-        errors_carry <= low_sum[8];
       end else if (errors_carry) begin
-        if (errors_high == 8'hFF)
+        if (high_top)
           errors_full <= 1'b1;
         else
-          errors_high <= errors_high + 8'd1;
+          errors_high <= high_carried;
       end
     end
   end

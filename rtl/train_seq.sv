@@ -100,6 +100,19 @@ module train_seq #(
     find_run = {found, lo, hi};
   endfunction
 
+  // SUM AND HALF PLUS FOUR
+  // A 17-bit ripple sum misses a ck1 cycle at the slow corner, so x + x/2 + 4 is
+  // taken in two steps: the low ten bits first, then the upper bits with their carry.
+  function automatic logic [11:0] reach_low(input logic [10:0] lower);
+    reach_low = {2'b0, lower[9:0]} + {2'b0, lower[10:1]} + 12'd4;
+  endfunction
+
+  function automatic logic [17:0] reach_high(input logic [6:0] upper, input logic [11:0] low);
+    logic [7:0] sum;
+    sum        = {1'b0, upper} + {2'b0, upper[6:1]} + {6'b0, low[11:10]};
+    reach_high = {sum, low[9:0]};
+  endfunction
+
   // MEASUREMENT HANDSHAKE, CK1 SIDE
   logic        request;               // toggles to start a count
   logic        acknowledge;           // rck2 side, toggles when the count is ready
@@ -124,7 +137,7 @@ module train_seq #(
   end
 
   // SEQUENCE
-  typedef enum logic [2:0] {IDLE, CAL_KICK, CAL_WAIT, MEASURE, WAIT, RESULT} state_t;
+  typedef enum logic [2:0] {IDLE, CAL_KICK, CAL_WAIT, MEASURE, WAIT, DECIDE, RESULT} state_t;
   typedef enum logic [1:0] {FIRST_SCAN, EMPHASIS, SECOND_SCAN, ALIGN} step_t;
 
   state_t      state;
@@ -152,27 +165,47 @@ module train_seq #(
   logic [2:0]  spare_phase;
   logic [2:0]  spare_lo;
   logic [2:0]  spare_hi;
+  logic [2:0]  decide_cycles;
 
-  logic [7:0]  flags_now;
-  logic [6:0]  band;
+  // DECISION PIPELINE
+  // Every stage registers each cycle from registers that change only in RESULT, so
+  // the whole decision is valid eight cycles after the count is sampled, and DECIDE
+  // waits seven cycles after WAIT. The count is sampled from the rck2 side once the
+  // acknowledge shows it is held.
+  localparam logic [2:0] DECIDE_CYCLES = 3'd7;
+
+  logic [15:0] count;                 // stage 1
+  logic [7:0]  flags_now;             // stage 2
+  logic [9:0]  end_low;
+  logic [11:0] best_reach_low;
+  logic [11:0] late_reach_low;
+  logic [6:0]  band;                  // stage 3
   logic [6:0]  run;
+  logic [16:0] end_sum;
+  logic [18:0] best_reach;
+  logic [17:0] late_reach;
+  logic [11:0] end_reach_low;         // stage 4
+  logic        end_less;
+  logic        end_within;
+  logic        late_rise;
+  logic [18:0] end_reach;             // stage 5, end_sum and its margin
+  logic        better;                // stage 6
+  logic        tied;                  // stage 7
+  logic        improved;
+  logic [16:0] next_best;
+  logic        next_rise_late;
+  logic [3:0]  next_lo;
+  logic [3:0]  next_hi;
+  logic        floor_seen;            // stage 8, the least sum keeps an eighth of the sum at code 0
+  logic [3:0]  run_middle;
+  logic [3:0]  before_run;
+
+  logic [7:0]  flags_seen;
+  logic        tied_now;
   logic [2:0]  centre;
   logic [2:0]  first_centre;
   logic        run_bounded;
   logic        take_run;
-  logic [16:0] end_sum;
-  logic [18:0] end_reach;             // end_sum and its margin
-  logic [18:0] best_reach;
-  logic        better;
-  logic        tied;
-  logic [16:0] next_best;
-  logic        next_rise_late;
-  logic [17:0] late_reach;
-  logic [3:0]  before_run;
-  logic        floor_seen;            // the least sum keeps an eighth of the sum at code 0
-  logic [3:0]  next_lo;
-  logic [3:0]  next_hi;
-  logic [3:0]  run_middle;
   logic [3:0]  winner;
   logic [3:0]  last_code;
   logic        open_end;              // no clean point after the band in this scan
@@ -180,31 +213,79 @@ module train_seq #(
   logic [2:0]  neighbour;
 
   always_comb begin
-    flags_now       = flags;
-    flags_now[fine] = result != 16'd0;
+    flags_seen       = flags;
+    flags_seen[fine] = count != 16'd0;
   end
 
-  assign band         = find_band(flags_now);
-  assign run          = find_run(flags_now);
+  assign tied_now = !better && run_open && end_within;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count          <= '0;
+      flags_now      <= '0;
+      end_low        <= '0;
+      best_reach_low <= '0;
+      late_reach_low <= '0;
+      end_sum        <= '0;
+      best_reach     <= '0;
+      late_reach     <= '0;
+      band           <= '0;
+      run            <= '0;
+      end_reach_low  <= '0;
+      end_reach      <= '0;
+      end_less       <= 1'b0;
+      end_within     <= 1'b0;
+      late_rise      <= 1'b0;
+      better         <= 1'b0;
+      tied           <= 1'b0;
+      improved       <= 1'b0;
+      next_best      <= '0;
+      next_rise_late <= 1'b0;
+      next_lo        <= '0;
+      next_hi        <= '0;
+      floor_seen     <= 1'b0;
+      run_middle     <= '0;
+      before_run     <= '0;
+    end else begin
+      count <= result;
+
+      flags_now      <= flags_seen;
+      end_low        <= {1'b0, late_errors[8:0]} + {1'b0, count[8:0]};
+      best_reach_low <= reach_low(best_sum[10:0]);
+      late_reach_low <= reach_low(best_late[10:0]);
+
+      band       <= find_band(flags_now);
+      run        <= find_run(flags_now);
+      end_sum    <= {{1'b0, late_errors[15:9]} + {1'b0, count[15:9]} + {7'b0, end_low[9]}, end_low[8:0]};
+      best_reach <= {1'b0, reach_high(best_sum[16:10], best_reach_low)};
+      late_reach <= reach_high({1'b0, best_late[15:10]}, late_reach_low);
+
+      end_reach_low <= reach_low(end_sum[10:0]);
+      end_less      <= end_sum < best_sum;
+      end_within    <= {2'b0, end_sum} <= best_reach;
+      late_rise     <= {2'b0, late_errors} > late_reach;
+
+      end_reach <= {1'b0, reach_high(end_sum[16:10], end_reach_low)};
+
+      better <= (try_code == 4'd0) || (end_reach < {2'b0, best_sum});
+
+      tied           <= tied_now;
+      improved       <= better || (tied_now && end_less);
+      next_best      <= (better || (tied_now && end_less)) ? end_sum : best_sum;
+      next_rise_late <= better ? 1'b0 : (run_open && !tied_now) ? late_rise : rise_late;
+      next_lo        <= better ? try_code : run_lo;
+      next_hi        <= (better || tied_now) ? try_code : run_hi;
+
+      floor_seen <= next_best != 17'd0 && {next_best, 3'b000} >= {3'b000, zero_sum};
+      run_middle <= next_lo + ((next_hi - next_lo) >> 1);
+      before_run <= (next_lo == 4'd0) ? 4'd0 : next_lo - 4'd1;
+    end
+  end
+
   assign centre       = band[5:3] + ((band[2:0] - band[5:3]) >> 1);
   assign first_centre = widened ? band_lo : band_lo + ((band_hi - band_lo) >> 1);
   assign run_bounded  = widened ? run[5:3] != 3'd0 : run[2:0] != 3'd7;
   assign take_run     = run[6] && (!spare_found || (!spare_bounded && run_bounded));
-  assign end_sum      = {1'b0, late_errors} + {1'b0, result};
-  assign end_reach    = {2'b0, end_sum} + {3'b0, end_sum[16:1]} + 19'd4;
-  assign best_reach   = {2'b0, best_sum} + {3'b0, best_sum[16:1]} + 19'd4;
-  assign better       = (try_code == 4'd0) || (end_reach < {2'b0, best_sum});
-  assign tied         = !better && run_open && {2'b0, end_sum} <= best_reach;
-  assign next_best    = (better || (tied && end_sum < best_sum)) ? end_sum : best_sum;
-  assign floor_seen   = next_best != 17'd0 && {next_best, 3'b000} >= {3'b000, zero_sum};
-  assign next_lo      = better ? try_code : run_lo;
-  assign next_hi      = (better || tied) ? try_code : run_hi;
-  assign run_middle   = next_lo + ((next_hi - next_lo) >> 1);
-  assign late_reach   = {2'b0, best_late} + {3'b0, best_late[15:1]} + 18'd4;
-  assign next_rise_late = better ? 1'b0
-                        : (run_open && !tied) ? {2'b0, late_errors} > late_reach
-                        : rise_late;
-  assign before_run   = (next_lo == 4'd0) ? 4'd0 : next_lo - 4'd1;
   assign winner       = floor_seen ? (next_rise_late ? next_hi : before_run)
                       : open_end ? next_lo : run_middle;
   assign last_code    = (tap == 2'd1) ? 4'd15 : 4'd7;
@@ -248,6 +329,7 @@ module train_seq #(
       spare_phase    <= '0;
       spare_lo       <= '0;
       spare_hi       <= '0;
+      decide_cycles  <= '0;
       cal_request    <= 1'b0;
       pe1            <= '0;
       pe2            <= '0;
@@ -333,7 +415,15 @@ module train_seq #(
         end
 
         WAIT: begin
-          if (idle)
+          if (idle) begin
+            decide_cycles <= '0;
+            state         <= DECIDE;
+          end
+        end
+
+        DECIDE: begin
+          decide_cycles <= decide_cycles + 3'd1;
+          if (decide_cycles == DECIDE_CYCLES - 3'd1)
             state <= RESULT;
         end
 
@@ -427,7 +517,7 @@ module train_seq #(
             // of the run then put the tap's edges most of a fine step late.
             EMPHASIS: begin
               if (!at_neighbour) begin
-                late_errors  <= result;
+                late_errors  <= count;
                 at_neighbour <= 1'b1;
                 fine         <= neighbour;
               end else begin
@@ -438,7 +528,7 @@ module train_seq #(
                 run_open     <= better || tied;
                 rise_late    <= next_rise_late;
                 best_sum     <= next_best;
-                if (better || (tied && end_sum < best_sum))
+                if (improved)
                   best_late <= late_errors;
                 if (try_code == 4'd0)
                   zero_sum <= end_sum;
@@ -467,7 +557,7 @@ module train_seq #(
             end
 
             default: begin
-              if (result == 16'd0) begin
+              if (count == 16'd0) begin
                 send_align <= 1'b0;
                 link_up    <= 1'b1;
                 done       <= 1'b1;
@@ -487,73 +577,101 @@ module train_seq #(
 
   // MEASUREMENT, RCK2 SIDE
   // The count settings are stable from the request toggle until the acknowledge.
+  // measure_align is taken into an rck2 flop, which has sampled it twice by the
+  // time the synchronised request starts a count.
   // Words come at most every other cycle, so each 16-bit count is two bytes whose
   // carry or borrow reaches the upper byte one cycle later, and the word's errors
-  // and both zero tests are registered. No carry chain then spans more than a byte
-  // in one 2 GHz cycle.
+  // and both zero tests are registered. A word seen while counting is added one
+  // cycle later, from a registered sum of the lower nibble and a registered
+  // decrement of the word count, and the word count steps with it. The settle count
+  // and the upper byte of the sum also step to registered values, which are ready
+  // because each changes at most every other cycle, and the zero test of the lower
+  // word byte is kept as a flag written with it. No carry chain then spans more
+  // than a nibble of the sum in one 2 GHz cycle.
   typedef enum logic [1:0] {RX_IDLE, RX_LOAD, RX_SETTLE, RX_COUNT} rx_state_t;
 
   rx_state_t   rx_state;
   logic        req_meta;
   logic        req_sync;
+  logic        align_count;           // measure_align on the rck2 side
   logic [7:0]  settle_left;
+  logic [7:0]  settle_next;
   logic        settle_zero;
   logic [7:0]  words_low;
+  logic        low_zero;              // words_low is 0
   logic [7:0]  words_high;
   logic        words_borrow;
   logic        words_zero;
   logic        word_seen;
+  logic        word_added;            // one cycle after a word seen while counting
   logic [4:0]  seen_errors;
   logic [7:0]  total_low;
   logic [7:0]  total_high;
+  logic [7:0]  high_next;
+  logic        high_full;
   logic        total_carry;
   logic        total_full;
   logic        word_done;
   logic [4:0]  word_errors;
-  logic [8:0]  low_sum;
+  logic [5:0]  nibble_sum;            // lower nibble of total_low and the word's errors
+  logic [4:0]  upper_sum;
   logic [8:0]  low_difference;
 
-  assign word_done      = measure_align ? rx_valid : checked;
-  assign word_errors    = measure_align ? {4'd0, rx_word != ALIGN_WORD} : mismatches;
-  assign low_sum        = {1'b0, total_low} + {4'd0, seen_errors};
-  assign low_difference = {1'b0, words_low} - 9'd1;
+  assign word_done      = align_count ? rx_valid : checked;
+  assign word_errors    = align_count ? {4'd0, rx_word != ALIGN_WORD} : mismatches;
+  assign upper_sum      = {1'b0, total_low[7:4]} + {3'b0, nibble_sum[5:4]};
 
   always_ff @(posedge rck2 or negedge rx_rst_n) begin
     if (!rx_rst_n) begin
       rx_state     <= RX_IDLE;
       req_meta     <= 1'b0;
       req_sync     <= 1'b0;
+      align_count  <= 1'b0;
       acknowledge  <= 1'b0;
       settle_left  <= '0;
+      settle_next  <= '0;
       settle_zero  <= 1'b1;
       words_low    <= '0;
+      low_zero     <= 1'b1;
       words_high   <= '0;
       words_borrow <= 1'b0;
       words_zero   <= 1'b1;
       word_seen    <= 1'b0;
+      word_added   <= 1'b0;
       seen_errors  <= '0;
+      nibble_sum   <= '0;
+      low_difference <= '0;
       total_low    <= '0;
       total_high   <= '0;
+      high_next    <= 8'd1;
+      high_full    <= 1'b0;
       total_carry  <= 1'b0;
       total_full   <= 1'b0;
       result       <= '0;
     end else begin
       req_meta     <= request;
       req_sync     <= req_meta;
+      align_count  <= measure_align;
       word_seen    <= word_done;
+      word_added   <= word_seen && rx_state == RX_COUNT;
       seen_errors  <= word_errors;
+      nibble_sum   <= {2'b0, total_low[3:0]} + {1'b0, seen_errors};
+      low_difference <= {1'b0, words_low} - 9'd1;
       settle_zero  <= settle_left == 8'd0;
-      words_zero   <= words_low == 8'd0 && words_high == 8'd0 && !words_borrow;
+      settle_next  <= settle_left - 8'd1;
+      high_next    <= total_high + 8'd1;
+      high_full    <= total_high == 8'hFF;
+      words_zero   <= low_zero && words_high == 8'd0 && !words_borrow;
       total_carry  <= 1'b0;
       words_borrow <= 1'b0;
 
       // Upper bytes, one cycle after the word
       if (total_carry) begin
-        if (total_high == 8'hFF) begin
+        if (high_full) begin
           total_full <= 1'b1;
           total_low  <= 8'hFF;
         end else begin
-          total_high <= total_high + 8'd1;
+          total_high <= high_next;
         end
       end
       if (words_borrow)
@@ -564,6 +682,7 @@ module train_seq #(
           if (req_sync != acknowledge) begin
             settle_left <= measure_settle;
             words_low   <= measure_words[7:0];
+            low_zero    <= measure_words[7:0] == 8'd0;
             words_high  <= measure_words[15:8];
             total_low   <= '0;
             total_high  <= '0;
@@ -578,7 +697,7 @@ module train_seq #(
           if (settle_zero)
             rx_state <= RX_COUNT;
           else if (word_seen)
-            settle_left <= settle_left - 8'd1;
+            settle_left <= settle_next;
         end
 
         default: begin
@@ -586,12 +705,13 @@ module train_seq #(
             result      <= total_full ? 16'hFFFF : {total_high, total_low};
             acknowledge <= ~acknowledge;
             rx_state    <= RX_IDLE;
-          end else if (word_seen) begin
+          end else if (word_added) begin
             if (!total_full) begin
-              total_low   <= low_sum[7:0];
-              total_carry <= low_sum[8];
+              total_low   <= {upper_sum[3:0], nibble_sum[3:0]};
+              total_carry <= upper_sum[4];
             end
             words_low    <= low_difference[7:0];
+            low_zero     <= low_difference[7:0] == 8'd0;
             words_borrow <= low_difference[8];
           end
         end

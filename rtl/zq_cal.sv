@@ -55,22 +55,24 @@ module zq_cal (
   assign trial     = keep ? code : (code & ~bit_mask);
 
   // PAIR CHECKS
+  // The pair is checked against first + code without forming that sum first: the
+  // distance test is pair_sum - first - code + 2 <= 4 as one three-input add.
   logic [6:0] search_sum;
   logic [5:0] search_diff;
-  logic [6:0] pair_diff;
+  logic [8:0] pair_offset;
   logic [5:0] average;
 
   assign search_sum  = {1'b0, first} + {1'b0, code};
   assign search_diff = (first > code) ? first - code : code - first;
-  assign pair_diff   = (pair_sum > search_sum) ? pair_sum - search_sum : search_sum - pair_sum;
-  assign average     = 6'(({1'b0, pair_sum} + {1'b0, search_sum} + 8'd2) >> 2);
+  assign pair_offset = {2'b00, pair_sum} + 9'd2 - {3'b000, first} - {3'b000, code};
+  assign average     = 6'(({1'b0, pair_sum} + {2'b00, first} + {2'b00, code} + 8'd2) >> 2);
 
   logic search_ok;
   logic pair_ok;
   logic average_ok;
 
   assign search_ok  = search_diff <= {2'b00, budget};
-  assign pair_ok    = pair_diff <= 7'd2;
+  assign pair_ok    = pair_offset <= 9'd4;
   assign average_ok = (average != 6'd0) && (average != 6'd63);
 
   // The checks are registered in CHECK and acted on in DECIDE
@@ -119,6 +121,9 @@ module zq_cal (
       average_q    <= '0;
       search_sum_q <= '0;
     end else if (state == IDLE) begin
+      // The time-out count is held clear while idle, which keeps start off its path.
+      prescale <= '0;
+      units    <= '0;
       if (start) begin
         state      <= SETTLE;
         replica    <= 1'b0;
@@ -127,8 +132,6 @@ module zq_cal (
         bit_index  <= 3'd5;
         code       <= MID_CODE;
         wait_count <= settle;
-        prescale   <= '0;
-        units      <= '0;
         busy       <= 1'b1;
         done       <= 1'b0;
         timed_out  <= 1'b0;

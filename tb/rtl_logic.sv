@@ -501,10 +501,11 @@ module rtl_logic;
     for (int i = 0; i < positions; i++)
       training_case(0.7 + i * (UI / positions + 1.37), 4.0);
     training_case(20.0, 1.5);
-    // Listed miss: here the undelayed edges cross right at the band's late end,
-    // whose count then swings by more than the search's tie margin of half from
-    // code to code, so the run at the least sum breaks after two codes.
-    training_case(33.3, 6.0, 1'b1);
+    // Here the undelayed edges cross right at the band's late end, whose count can
+    // swing by more than the search's tie margin of half from code to code. With one
+    // point 8 ns shorter the run at the least sum broke after two codes and this was
+    // a listed miss; with the decision pipeline the counts land within the margin.
+    training_case(33.3, 6.0);
     training_narrow_case();
     training_timeout_case();
     training_open_reference_case();

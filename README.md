@@ -89,7 +89,7 @@ The train bench measures the blocks at its corner side by side, writes the model
 
 The horizontal margin is an estimate from one PRBS7 period of the model's eye with 0.3 ps rms random jitter on data and on the clock, added in quadrature, and no voltage noise; ngspice's devices are silent in transient. The wall time of one train run was about 5 minutes.
 
-`make train` runs the program at the committed tt parameter file and prints the codes, the link-up time (23.844 µs) and the path of the training-trace PNG. `make train CASE=rref_open` ends in cal_timeout with cal_done clear after 51.4 µs of simulated time and a non-zero exit.
+`make train` runs the program at the committed tt parameter file and prints the codes, the link-up time (24.568 µs) and the path of the training-trace PNG. `make train CASE=rref_open` ends in cal_timeout with cal_done clear after 51.4 µs of simulated time and a non-zero exit.
 
 ### Logic
 
@@ -105,6 +105,20 @@ Run: `signoff sim signoff/rocpet.toml logic --corner tt`, RTL with the C trainin
 | outputs unknown after reset (Icarus) | | 0 |
 
 The emphasis case also prints whether training picks exactly the tap-1 code nearest the known shift; it did not at 9 of 9 points, and signoff/pending lists that as a miss. `make rtl` lints the logic with Verilator and reads and synthesises it with Yosys (read_slang), and `make rtl-test` runs the RTL's own unit benches in Icarus.
+
+### Flow of the logic
+
+The logic goes through the kit's stock OpenROAD flow (ORFS, asap7 platform) by flow/run.sh, with a constraint file in ps and fF, both corners in repair, and a 5% derate early and late on cells and nets (doc/flow.md). Clock source latencies and the port budgets come from the transistor benches: hw_next's output delay is hw_launch's setup (12.7 ps) and hold (6.1 ps) from `signoff sim signoff/rocpet.toml hwlaunch --corner ss` and `--corner ff`, and rd's input delay is des_2to4's clock-to-output, 219.9 to 328.1 ps after the rck2 edge at the port, from the des bench at ss and ff. Run: `make flow`, routed layout with ORFS's own extraction, each corner timed in its own session.
+
+| Figure | Limit | Slow (WC library) | Fast (BC library) |
+|---|---|---|---|
+| worst setup slack | ≥ 0 | 7.48 ps | 144 ps |
+| worst hold slack | ≥ 0 | 30.82 ps | 15.88 ps |
+| hw_next setup / hold slack at hw_launch | | 258.92 / 170.83 ps | 378.84 / 82.51 ps |
+| rd setup / hold slack at des8to16 | | 225.09 / 88.50 ps | 208.14 / 143.22 ps |
+| route violations, derate | 0, ≥ 5 % | 0, 5 % | |
+
+The routed logic holds 7410 cells (1129 flops) on 990 µm², and the flow took 13.98 min of wall time and 24.43 min of CPU on two cores. The first routed run missed setup by 1583 ps at slow, because the training sequencer's decisions and the PRBS checker's count were deeper than one clock period. They are now pipelined over more cycles with the same decisions (doc/failures.md). doc/plots/flow_routed.png shows the routed layout.
 
 ### Planted faults
 

@@ -80,5 +80,5 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 
 - **The tap table of the train bench at doubled wire loads.** At ss with wscale 2 the train bench gave a tap-1 shift of 4.23 ps at full code, not monotonic, while the serpe sweeps gave 5.60 ps (`make wireload LANE=0`, transistors). Cause: two faults of the bench's pattern, not of the circuit. Taps 2 and 3 followed tap 1 up to code 7, and from there they delayed the even edge just before the odd path's rising tap-1 example by a further 11.8 ps, which cut the bit before the example short. The code-15 block was also the last of the pattern, so the end of the run followed it. Fix: tap 1 is swept with taps 2 and 3 at 0, taps 2 and 3 together with tap 1 at 0, each sweep with its own code-0 block and a tail after its last block. At ss with wscale 2 the table now gives 6.116 ps, monotonic, with a largest step of 0.510 ps (`signoff sim signoff/rocpet.toml train --corner ss --at wscale=2`). Taps 2 and 3 read 0.23 to 0.29 ps lower than before at every corner, because the old sweep counted tap 1's move of their examples as theirs.
 
-- **Setup of the routed logic.** The first routed run of the logic missed setup by −1583 ps at the slow corner and −498 ps at the fast corner, with hold, routing and the 5% derate met (`make flow`, ORFS routed layout with its own extraction). Cause: the training sequencer formed its emphasis decision (about 2.1 ns of logic) and its scan decision in one ck1 cycle, and the PRBS popcount with the error count and the receive counter of the training took more than one rck2 cycle. Synthesis on the generic library had shown no timing. Fix: the decisions and counts are pipelined over more cycles of the same clocks, with the same decisions on the same counts.
+- **Setup of the routed logic.** The first routed run of the logic missed setup by −1583 ps at the slow corner and −498 ps at the fast corner, with hold, routing and the 5% derate met (`make flow`, ORFS routed layout with its own extraction). Cause: the training sequencer formed its emphasis decision (about 2.1 ns of logic) and its scan decision in one ck1 cycle, and the PRBS popcount with the error count and the receive counter of the training took more than one rck2 cycle. Synthesis on the generic library had shown no timing. Fix: the decisions and counts are pipelined over more cycles of the same clocks (doc/flow.md), with the same decisions on the same counts. The next routed run met setup with 7.48 ps at slow and 144 ps at fast, hold with 30.82 and 15.88 ps, and 0 route violations (`make flow`). The model trains to the same codes on the lane's parameter files at every lane corner, and the link comes up 0.7 to 0.8 µs later.
 

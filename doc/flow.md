@@ -20,7 +20,7 @@ flow/config.mk sets the design, the RTL files and the constraint file, and the f
 - Synthesis reads the SystemVerilog with the slang frontend built into Yosys (SYNTH_HDL_FRONTEND = slang), at the slow library (CORNER = WC), for a 500 ps clock.
 - Placement, clock tree, repair and routing see two corners, CORNERS = slow fast, with the kit's WC and BC NLDM libraries.
 - The floorplan is sized by utilization (40 %, square, 2 µm margin) with a placement density of 0.45, and detailed placement leaves one free site beside each cell. Global routing keeps half the M2 and M3 tracks free (flow/fastroute.tcl). Pin access on the ASAP7 cells is slow where cells abut: a first try at 45 % and 0.60 without these settings routed clean too, but its ORFS stages took 20.2 min, with 78 s of pin access and 13.3 min of detailed route.
-- Setup and hold repair aim at 10 ps of margin. Every repair_timing of the flow gets an iteration limit of 300 (flow/repair.tcl, a hook before floorplan, clock tree and global route), so paths that sizing cannot mend end the repair within about a minute. Without it the repair after the clock tree was still working on the paths listed under Results after 3 min.
+- Setup and hold repair aim at 10 ps of margin. Every repair_timing of the flow gets an iteration limit of 300 (flow/repair.tcl, a hook before floorplan, clock tree and global route), so paths that sizing cannot mend end the repair within about a minute. Without it the repair after the clock tree was still working on the paths listed under Setup before the pipelining after 3 min.
 - Two cores (NUM_CORES = 2). The grid drop analysis of the final report and the metrics reports of each stage are left out.
 
 The timing sessions (flow/report.tcl) load one corner's Liberty files at a time, the routed database, the SDC with the clock tree marked as built (propagated clocks) and the SPEF. Each writes the worst setup and hold slack, the total negative slacks, the slack at the hw_next and rd boundaries, the cell usage, the derates as the timer holds them (read back by write_sdc) and check_setup, to reports/.../rocpet_timing_CORNER.rpt, and its worst paths to rocpet_paths_CORNER.rpt.
@@ -67,43 +67,43 @@ No path is false in both checks, and no clock group is declared, so every other 
 
 ## Results
 
-All figures come from the routed logic of ORFS with its own extraction (OpenRCX, 6_final.spef), timed by OpenSTA on the kit's NLDM libraries, slow (WC, 0.63 V, 100 °C) and fast (BC, 0.77 V, 25 °C). Run: `make flow`, which is `signoff sim signoff/rocpet.toml flow --corner tt --out build/flow`, on a machine shared with four ngspice runs.
+All figures come from the routed logic of ORFS with its own extraction (OpenRCX, 6_final.spef), timed by OpenSTA on the kit's NLDM libraries, slow (WC, 0.63 V, 100 °C) and fast (BC, 0.77 V, 25 °C). Run: `make flow`, which is `signoff sim signoff/rocpet.toml flow --corner tt --out build/flow`, on the RTL with its decisions pipelined (below), on a machine with little other load.
 
 | Figure | Limit | Slow | Fast |
 |---|---|---|---|
-| worst setup slack | ≥ 0 | −1583.04 ps | −498.17 ps |
-| worst hold slack | ≥ 0 | 24.64 ps | 18.06 ps |
-| total negative setup slack | | −112672.91 ps | −23238.28 ps |
-| hw_next setup / hold slack at hw_launch | | 269.06 / 170.00 ps | 381.96 / 81.89 ps |
-| rd setup / hold slack at des8to16 | | 224.44 / 92.64 ps | 206.87 / 145.64 ps |
+| worst setup slack | ≥ 0 | 7.48 ps | 144 ps |
+| worst hold slack | ≥ 0 | 30.82 ps | 15.88 ps |
+| total negative setup / hold slack | | 0 / 0 ps | 0 / 0 ps |
+| hw_next setup / hold slack at hw_launch | | 258.92 / 170.83 ps | 378.84 / 82.51 ps |
+| rd setup / hold slack at des8to16 | | 225.09 / 88.50 ps | 208.14 / 143.22 ps |
 | unconstrained endpoints, other check_setup warnings | | 0, 0 | 0, 0 |
 
 | Figure | Limit | Value |
 |---|---|---|
 | detailed-route DRC violations | 0 | 0 |
-| derate read back from the timer | ≥ 5 % | 5.00 % |
-| cells, fill and tap cells left out | | 7485, of which 900 flops |
-| design area, utilization | | 941 µm², 49 % |
-| wall time / CPU time of the bench | ≤ 20 min wall | 15.36 min / 26.78 min |
+| derate read back from the timer | ≥ 5 % | 5 % |
+| cells, fill and tap cells left out | | 7410, of which 1129 flops |
+| design area, utilization | | 990 µm², 46 % |
+| wall time / CPU time of the bench | ≤ 20 min wall | 13.98 min / 24.43 min |
 
-Of the wall time, the ORFS stages took 880 s, and the detailed route 598 s of that. An earlier run with the slow ck1 latency at 161.2 ps took 14.85 min and gave the same figures. doc/plots/flow_routed.png shows metal layers M1 to M7 of the routed layout of this run (6_final.gds, drawn by flow/plot.py through `make flow-plot`). Hold is met at both corners, the route is clean, and both boundaries to the transistor lane hold with margin. Setup is not met at either corner.
+doc/plots/flow_routed.png shows metal layers M1 to M7 of the routed layout of this run (6_final.gds, drawn by flow/plot.py through `make flow-plot`). Both boundaries to the transistor lane hold with margin. The slow corner's setup margin is thin: its library sits at 0.63 V, below the 0.665 V end of the specification's supply range.
 
-### Paths that fail setup
+### Setup before the pipelining
 
-The failing paths are logic deeper than one clock period, not constraints or placement. Repair cannot mend them, and the RTL must change, so the two setup rows stay pending.
+The first routed run missed setup by −1583.04 ps at slow and −498.17 ps at fast, with hold, routing and derate met (the same command, 15.36 min of wall time). The failing paths were logic deeper than one clock period, not constraints or placement, so the RTL was changed and no exception was added.
 
-| Logic | Clock | Worst slack, slow | Worst slack, fast |
-|---|---|---|---|
-| train_seq, emphasis decision of the RESULT step (end_sum, end_reach, better, tied, next_best, floor_seen, winner into pe1 to pe3, best_sum, best_late, run_lo, run_hi, run_open, rise_late, zero_sum) | ck1, and from result across the 500 ps crossing bound | −1101 ps within ck1, −1583 ps from result | −498 ps |
-| train_seq, scan decision of the RESULT step (flags_now, find_band and find_run into fine, phsel, band_lo, band_hi, the spare scan, scanned, tap, try_code, step) | ck1 | −619 ps | −55 ps |
-| prbs7 checker (count_ones into ones_low and ones_high, the error count) | rck2 | −155 ps | met |
-| train_seq receive count (seen_errors, total_low and its carry, words_low, settle_left) | rck2 | −110 ps | met |
-| zq_cal decision flags (first, pair_ok_q, code, average_ok_q), train_seq state, busy, done, slip | ck1 | −80 ps | met |
+| Logic | Clock | Worst slack, slow | Worst slack, fast | Change |
+|---|---|---|---|---|
+| train_seq, emphasis decision of the RESULT step (end_sum, end_reach, better, tied, next_best, floor_seen, winner) | ck1, and from result across the 500 ps crossing bound | −1101 ps within ck1, −1583 ps from result | −498 ps | a DECIDE state of 7 ck1 cycles registers each stage, and the 17-bit sums are split in two |
+| train_seq, scan decision (flags_now, find_band, find_run) | ck1 | −619 ps | −55 ps | registered flags and band before the RESULT step |
+| prbs7 checker (count_ones, the error count) | rck2 | −155 ps | met | ones counted by nibble and added over two cycles; the count split into a 5-bit and an 11-bit part with the increment registered ahead |
+| train_seq receive count (total_low, words_low, settle_left) | rck2 | −110 ps | met | each word added one cycle after it arrives, decrements and zero tests registered |
+| zq_cal decision flags, train_seq state, busy, done | ck1 | −80 ps | met | zq_cal's pair check and average as one three-input add each; the time-out prescaler cleared while idle |
 
-The emphasis decision chains a 17-bit add, a 19-bit add, two 17-bit compares, a multiplexer, another compare and a 4-bit add in one cycle, about 2.1 ns at the slow library. The slow library is at 0.63 V, below the 0.665 V end of the specification's supply range.
+Training makes the same decisions on the same counts. On the lane's parameter files of the clean-clone sign-off at tt, ss, ff and ss with doubled wire loads, with the lane's clock shifts, the model trains to the same codes as before, and the link comes up 0.7 to 0.8 µs later (24.6, 28.8, 26.9 and 26.5 µs). The emphasis search now decides 8 ck1 cycles after a count is taken.
 
 ### What was not run
 
 - The flow's `make lvs` fails as installed and was not run, and KLayout DRC of the GDS was not run. The route violations are the detailed router's own count.
-- No multicycle path is declared. The RESULT step of train_seq comes at least three ck1 cycles after its inputs settle, but the RTL documents single-cycle timing, so we report the paths instead of relaxing them.
+- No multicycle path is declared.
 - The signoff tool's own timing check (kind block) does not apply to this configuration of kind models, so the flow's figures are the only timing of the logic.

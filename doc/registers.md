@@ -167,7 +167,7 @@ Every pick lay within half a fine step of the known shift and every sampling poi
 
 ### Timing
 
-Each point changes its codes, then asks the receive side for a count. The receive side skips DWELL.SETTLE words (or one more, depending on where the word enable falls) and counts over exactly DWELL.WORDS words (eight words at the alignment step), then hands back the sum. The request and the answer are toggles synchronised by two flops, and a code changes only while no count is running. A point takes DWELL.SETTLE + DWELL.WORDS words plus about 6 ns of handshake, about 278 ns at the reset values. When the band is at least one fine step wide, one of the first five scans holds it, because the fine range exceeds one phase step plus the band's width. Training then takes 8 to 40 points of phase scan, 64 points of emphasis search, 8 points of re-centring and at most 16 short alignment points, so TRAIN_START from reset links up in about 23 to 35 µs by count of cycles when a scan of the first five phases holds the band, and within about 60 µs when both fallbacks run. The unit bench of the logic (`make rtl-test`, Icarus, with a behavioural link in place of the model) linked up in 23.6 to 30.3 µs at its eye positions. The real-number model (model, not transistors) linked up in 23.8, 25.8 and 26.1 µs with the tt, ss and ff parameter files of the train bench (`build/rocpet_model --params model/params/CORNER.txt`), and in the times of the table below at 16 clock shifts across one UI.
+Each point changes its codes, then asks the receive side for a count. The receive side skips DWELL.SETTLE words (or one more, depending on where the word enable falls) and counts over exactly DWELL.WORDS words (eight words at the alignment step), then hands back the sum. The request and the answer are toggles synchronised by two flops, and a code changes only while no count is running. A point takes DWELL.SETTLE + DWELL.WORDS words plus about 14 ns of handshake and decision, about 286 ns at the reset values. The decision after each count is a pipeline of registers, one short adder or compare a stage, and the codes change eight ck1 cycles after the count is sampled. The receive side adds each word one rck2 cycle after it arrives. When the band is at least one fine step wide, one of the first five scans holds it, because the fine range exceeds one phase step plus the band's width. Training then takes 8 to 40 points of phase scan, 64 points of emphasis search, 8 points of re-centring and at most 16 short alignment points, so TRAIN_START from reset links up in about 24 to 36 µs by count of cycles when a scan of the first five phases holds the band, and within about 60 µs when both fallbacks run. The unit bench of the logic (`make rtl-test`, Icarus, with a behavioural link in place of the model) linked up in 24.3 to 31.2 µs at its eye positions. The real-number model (model, not transistors) linked up in 24.6, 26.5 and 26.9 µs with the tt, ss and ff parameter files of the train bench (`build/rocpet_model --params model/params/CORNER.txt`), 0.72 to 0.79 µs later than before the decision was pipelined, with the same codes. The times of the table above at 16 clock shifts across one UI were taken before that change.
 
 The time-out is TIMEOUT.TRAIN × 256 cycles from TRAIN_START, 153.6 µs at the reset value, and includes the calibration that training starts. It sets TRAIN_TIMEOUT, clears TRAIN_BUSY and returns the training codes and the bit slip to 0. A phase scan that shows no error even at full emphasis, or an alignment that never matches, ends in the time-out.
 
@@ -186,12 +186,12 @@ The time-out is TIMEOUT.TRAIN × 256 cycles from TRAIN_START, 153.6 µs at the r
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make rtl` | Verilator 5 lint with -Wall on every file, no waivers; Yosys with read_slang, `check -assert`, no latch cells before or after `synth` | clean, 4481 generic cells of which 900 flops |
+| `make rtl` | Verilator 5 lint with -Wall on every file, no waivers; Yosys with read_slang, `check -assert`, no latch cells before or after `synth` | clean, 4677 generic cells |
 | `make reset-test` | tb/reset_test.sv in Icarus: every input driven, reset with all three clocks running, release, then every output bit counted that is x or z, in reset and after release | `reset_unknowns = 0` |
-| `make rtl-test` | tb/rtl_prbs7.sv against the lane bench's PRBS7 bits, and tb/rtl_logic.sv around rocpet_logic with behavioural replicas, comparator and link | 0 failures in both; 1 listed miss in rtl_logic |
+| `make rtl-test` | tb/rtl_prbs7.sv against the lane bench's PRBS7 bits, and tb/rtl_logic.sv around rocpet_logic with behavioural replicas, comparator and link | 0 failures in both, no listed miss |
 
 The reset test was also run once on copies of the logic with one output's reset removed (hw_next in ser16to8, zq_strobe in zq_cal). They printed `reset_unknowns = 8` and `reset_unknowns = 2` and exited with status 1. The copies are not kept.
 
 rtl_logic checks the register map and its errors, calibration at comparator offsets from −3 to +3 codes (±4 sigma of a 0.75-code sigma, each within one code of the ideal), the open reference, training at seven eye positions and with a band narrower than the gaps of the whole grid, the training time-out and training with an open reference. Its link crosses every edge at a multiple of one UI, less a known early shift for the tap-1 edges (4 ps at five positions, 1.5 and 6 ps at the other two) and less 0.5, 0.72 and 0.77 ps for each code of taps 1 to 3, with 0.1 ps of uniform jitter. Each training checks that the tap-1 shift lands within half a fine step and one code of the known shift, and the shifts of taps 2 and 3 as near 0.
 
-Its listed miss is the emphasis check with the tap-1 edges 6 ps early. There the undelayed edges cross right at the band's late end, whose count swings by more than the tie margin of half from code to code. The run at the least sum then breaks after two codes and the search keeps code 1 (0.5 ps). A wider margin of twice the least keeps this run whole but merges a real drop of a third in the model at ss, where tap 1 then fell to code 0 at a 6 ps shift, so the margin stays at half.
+The emphasis check with the tap-1 edges 6 ps early was a listed miss until the decisions were pipelined. There the undelayed edges cross right at the band's late end, whose count can swing by more than the tie margin of half from code to code, and the run at the least sum broke after two codes, so the search kept code 1 (0.5 ps). With each point 8 ns longer the bench's counts change and the search now keeps code 11 (5.5 ps against 6 ps), so the case is an ordinary check again. The weakness of the tie margin is unchanged. A wider margin of twice the least keeps such a run whole but merges a real drop of a third in the model at ss, where tap 1 then fell to code 0 at a 6 ps shift, so the margin stays at half.
