@@ -15,6 +15,24 @@ def tracking(tables, driver_table, vdd):
             "tracking_pd_pct": down, "tracking_pd_code": down_code}
 
 
+def in_system(prefix, pu_code, pd_code=None):
+    """Straight and swapped trip points of zq_comp on the replica's own outputs.
+
+    A replica that no longer tracks the driver can put the trip outside the search range. Its
+    figures are then left out, so their rows fail for want of a value, and the bench goes on to
+    print the rest (the calibrated impedance among them)."""
+    try:
+        system = zq.system_offset(pu_code, pd_code)
+    except zq.ZqError as error:
+        print(f"note: {prefix}: {error}; its figures are not printed")
+        return {}
+    return {
+        f"{prefix}_offset_mv": system["offset_mv"],
+        f"{prefix}_offset_swapped_mv": system["offset_swapped_mv"],
+        f"{prefix}_swap_residual_mv": system["residual_mv"],
+    }
+
+
 def main():
     corner = spice.corner()
     vdd = corner.vdd
@@ -40,18 +58,8 @@ def main():
     })
 
     # COMPARATOR ON THE REPLICA
-    system = zq.system_offset(pu_code)
-    figures.update({
-        "sys_offset_mv": system["offset_mv"],
-        "sys_offset_swapped_mv": system["offset_swapped_mv"],
-        "sys_swap_residual_mv": system["residual_mv"],
-    })
-    system_pd = zq.system_offset(pu_code, pd_code)
-    figures.update({
-        "sys_pd_offset_mv": system_pd["offset_mv"],
-        "sys_pd_offset_swapped_mv": system_pd["offset_swapped_mv"],
-        "sys_pd_swap_residual_mv": system_pd["residual_mv"],
-    })
+    figures.update(in_system("sys", pu_code))
+    figures.update(in_system("sys_pd", pu_code, pd_code))
 
     # DISABLED
     figures["off_current_na"] = zq.off_current() * 1e9

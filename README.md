@@ -29,65 +29,65 @@ Every figure below comes from ngspice on the transistor schematics (no layout ex
 
 PRBS7 with two aggressors through pads and channel, every block in transistors, hw_launch launching the half-word, at the codes that the logic finds on the model. The lane bench first runs the zq decks and the model's calibration, then a 32-bit run of the lane deck at the calibrated codes and emphasis code 0 beside the model's other block decks, then training on the model with the clock-to-data offset of that run, then the full run at the trained codes as two segments of 18 half-words side by side, and last compares the model's eye at the same codes with the lane's. No code is chosen from the transistor waveforms. doc/lane_cost.md gives the steps, the aggressor drivers and the cost.
 
-Runs: `signoff sim signoff/rocpet.toml lane --corner C --at wscale=1`, which is `make lane CORNER=C`, at tt, ss and ff with the present blocks; transistors, schematic, with the model's figures marked. The ss run stopped in its report on a rounding error in the eye window's bounds (since mended in measure.eye), and its figures were printed again from its own waveforms, model eye and parameter file by the mended report code.
+Runs: the lane runs of the clean-clone sign-off at commit 5f9a37f (`signoff run signoff/rocpet.toml`; one corner alone is `make lane CORNER=C`); transistors, schematic, with the model's figures marked.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | bit errors / bits compared at rd | 0, ≥ 254 bits | 0 / 266 | 0 / 280 | 0 / 266 |
 | latch decisions wrong / compared, pad bits wrong | 0 | 0 / 262, 0 | 0 / 262, 0 | 0 / 262, 0 |
-| eye width at the RX pad, trained codes | ≥ 0.60 UI at ss | 0.928 UI | 0.915 UI | 0.969 UI |
-| eye height at the RX pad, trained codes | ≥ 80 mV at ss | 255.8 mV | 239.6 mV | 256.5 mV |
-| model's eye width / height at the same codes (model) | | 0.948 UI / 220.3 mV | 0.929 UI / 200.4 mV | 0.968 UI / 229.4 mV |
-| model against transistors, width / height | ≤ 20 % | 2.1 % / 13.9 % | 1.5 % / 16.4 % | 0.1 % / 10.6 % |
+| eye width at the RX pad, trained codes | ≥ 0.60 UI at ss | 0.954 UI | 0.915 UI | 0.969 UI |
+| eye height at the RX pad, trained codes | ≥ 80 mV at ss | 255.9 mV | 239.6 mV | 256.5 mV |
+| model's eye width / height at the same codes (model) | | 0.962 UI / 220.3 mV | 0.929 UI / 200.4 mV | 0.968 UI / 229.4 mV |
+| model against transistors, width / height | ≤ 20 % | 0.9 % / 13.9 % | 1.5 % / 16.4 % | 0.1 % / 10.6 % |
 | clock shift given to the model from the 32-bit run | | −0.76 ps | −6.20 ps | +0.79 ps |
-| crossing spread over the same bits, code 0 / trained codes | lower where a tap is trained | 1.93 / 2.99 ps | 3.65 / 2.24 ps | 1.29 / 1.28 ps (no tap trained) |
+| crossing spread over the same bits, code 0 / trained codes | lower where a tap is trained | 1.93 / 1.46 ps | 3.65 / 2.24 ps | 1.29 / 1.28 ps (no tap trained) |
 | near-pad 20-80 % edge, victim / worst aggressor, rise and fall | within 1 ps | 9.56, 9.58 / 9.35, 10.10 ps | 11.21, 11.58 / 10.72, 12.00 ps | 8.24, 8.30 / 8.14, 8.52 ps |
-| vref against the line's mid level | | −0.6 mV | −0.4 mV | −0.9 mV |
+| vref against the line's mid level | | −0.5 mV | −0.4 mV | −0.9 mV |
 | latency, loaded ck2q edge at hw_launch to first bit at the RX latch | ≤ 1.2 ns at ss | 0.844 ns | 0.858 ns | 0.835 ns |
-| energy, vdd_tx + vdd_clk + vdd_rx | ≤ 1.6 pJ/bit at tt | 0.581 pJ/bit | 0.494 pJ/bit | 0.702 pJ/bit |
-| of which vdd_tx / vdd_clk / vdd_rx | | 0.109 / 0.142 / 0.331 pJ/bit | 0.098 / 0.134 / 0.262 pJ/bit | 0.121 / 0.155 / 0.427 pJ/bit |
+| energy, vdd_tx + vdd_clk + vdd_rx | ≤ 1.6 pJ/bit at tt | 0.580 pJ/bit | 0.494 pJ/bit | 0.702 pJ/bit |
+| of which vdd_tx / vdd_clk / vdd_rx | | 0.108 / 0.142 / 0.331 pJ/bit | 0.098 / 0.134 / 0.262 pJ/bit | 0.121 / 0.155 / 0.427 pJ/bit |
 | aggressor supply (not counted) | | 0.482 pJ/bit | 0.399 pJ/bit | 0.592 pJ/bit |
-| trained codes zpu, zpd, pe1, pe2, pe3, phsel, fine | | 32, 32, 2, 2, 0, 2, 2 | 53, 50, 3, 0, 0, 4, 3 | 17, 17, 0, 0, 0, 3, 4 |
-| link-up on the model (model) | ≤ 200 µs | 23.8 µs | 28.0 µs | 26.1 µs |
+| trained codes zpu, zpd, pe1, pe2, pe3, phsel, fine | | 32, 32, 2, 0, 0, 2, 2 | 53, 50, 3, 0, 0, 4, 3 | 17, 17, 0, 0, 0, 3, 4 |
+| link-up on the model (model) | ≤ 200 µs | 24.6 µs | 28.8 µs | 26.9 µs |
 
-The sign-off of .ci/run on a clean clone (`signoff run signoff/rocpet.toml` at commit a8665bf) ran the lane at every corner from scratch and gave the same figures at tt, ss and ff, since the runs are repeatable with their fixed draws. It also printed the margins at the slicer's decision instant and the doubled wire-load run:
+The same sign-off also printed the margins at the slicer's decision instant and the doubled wire-load run. The ss and ff runs repeat the figures of the sign-off at commit a8665bf exactly, since their codes did not change and the runs are repeatable with their fixed draws:
 
 | Figure | tt | ss | ff | ss, wscale 2 |
 |---|---|---|---|---|
 | bit errors / bits compared, pad bit errors | 0 / 266, 0 | 0 / 280, 0 | 0 / 266, 0 | 0 / 280, 0 |
-| eye width / height at trained codes | 0.928 UI / 255.8 mV | 0.915 UI / 239.6 mV | 0.969 UI / 256.5 mV | 0.888 UI / 236.9 mV |
-| model against transistors, width / height | 2.1 % / 13.9 % | 1.5 % / 16.4 % | 0.1 % / 10.6 % | 0.1 % / 12.5 % |
-| sampling margins left / right, even; odd | 27.8 / 30.2; 29.6 / 28.4 ps | 26.4 / 30.8; 28.6 / 28.6 ps | 31.1 / 29.5; 32.7 / 27.9 ps | 27.4 / 28.2; 30.3 / 25.2 ps |
-| model's margins left / right | 27.9 / 31.3 ps | 26.0 / 32.1 ps | 31.3 / 29.2 ps | 27.9 / 27.6 ps |
-| latency / energy | 0.844 ns / 0.581 pJ/bit | 0.858 ns / 0.494 pJ/bit | 0.835 ns / 0.702 pJ/bit | 0.861 ns / 0.518 pJ/bit |
-| largest aggressor edge difference | 0.52 ps | 0.49 ps | 0.22 ps | 0.76 ps |
-| trained pe1, pe2, phsel, fine | 2, 2, 2, 2 | 3, 0, 4, 3 | 0, 0, 3, 4 | 0, 0, 3, 4 |
-| wall time of the run (CPU) | 49.1 min (79.2) | 49.3 min (78.6) | 49.6 min (81.7) | 46.7 min (77.0) |
+| eye width / height at trained codes | 0.954 UI / 255.9 mV | 0.915 UI / 239.6 mV | 0.969 UI / 256.5 mV | 0.888 UI / 236.9 mV |
+| model against transistors, width / height | 0.9 % / 13.9 % | 1.5 % / 16.4 % | 0.1 % / 10.6 % | 0.1 % / 12.5 % |
+| sampling margins left / right, even; odd | 29.4 / 30.2; 31.2 / 28.4 ps | 26.4 / 30.8; 28.6 / 28.6 ps | 31.1 / 29.5; 32.7 / 27.9 ps | 27.4 / 28.2; 30.3 / 25.2 ps |
+| model's margins left / right | 29.1 / 31.1 ps | 26.0 / 32.1 ps | 31.3 / 29.2 ps | 27.9 / 27.6 ps |
+| latency / energy | 0.844 ns / 0.580 pJ/bit | 0.858 ns / 0.494 pJ/bit | 0.835 ns / 0.702 pJ/bit | 0.861 ns / 0.518 pJ/bit |
+| largest aggressor edge difference | 0.51 ps | 0.49 ps | 0.22 ps | 0.76 ps |
+| trained pe1, pe2, phsel, fine | 2, 0, 2, 2 | 3, 0, 4, 3 | 0, 0, 3, 4 | 0, 0, 3, 4 |
+| wall time of the run (CPU) | 62.4 min (90.8) | 62.1 min (89.4) | 62.6 min (94.3) | 57.2 min (86.3) |
 
-At tt the trained emphasis widened the crossing spread instead of narrowing it (signoff/pending, emphasis_pays, and doc/failures.md). An earlier run at tt, with the aggressors still driven by one INVx8 per polarity, took 41.3 min of wall time on a machine shared with other runs (load 6 to 9) and 73.2 min of CPU time, of which the 32-bit run took 8.6 min and each segment 31.7 min.
+Emphasis pays at every corner where training picks a tap. At tt the search's floor test now keeps taps 2 and 3 at 0, where it had picked pe2 = 2 and widened the spread to 2.99 ps (doc/failures.md). An earlier run at tt, with the aggressors still driven by one INVx8 per polarity, took 41.3 min of wall time on a machine shared with other runs (load 6 to 9) and 73.2 min of CPU time, of which the 32-bit run took 8.6 min and each segment 31.7 min.
 
 With the dies at opposite ends of the supply range the lane at ss still carried its bits without error (`make split CORNER=ss`, transistors). vdd_tx at 0.735 V with vdd_rx at 0.665 V gave an eye of 0.852 UI and 239.9 mV and vref 16.4 mV below the line's mid level, and the reverse gave 0.924 UI and 214.8 mV with vref 15.3 mV above it. The first of these runs had the earlier aggressor drivers and deserialiser. doc/crossed_corners.md holds these with the block benches at the crossed corners.
 
 ### Calibration and training
 
-The train bench measures the blocks at its corner side by side, writes the model's parameter file, runs calibration and training on the model (RTL, C and model in one Verilator program), and measures tx_driver at the calibrated codes and at the reset code. Run: `make params CORNER=C`, which is `signoff sim signoff/rocpet.toml train --corner C` and copies the parameter file to model/params/C.txt.
+The train bench measures the blocks at its corner side by side, writes the model's parameter file, runs calibration and training on the model (RTL, C and model in one Verilator program), and measures tx_driver at the calibrated codes and at the reset code. Run: `make params CORNER=C`, which is `signoff sim signoff/rocpet.toml train --corner C` and copies the parameter file to model/params/C.txt. The table gives the train runs of the clean-clone sign-off at commit 5f9a37f.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| tap-1 shift at full code | ≥ 5 ps | 7.06 ps | 6.24 ps | 7.38 ps | schematic |
+| tap-1 shift at full code | ≥ 5 ps | 7.08 ps | 6.24 ps | 7.39 ps | schematic |
 | tap-1 largest code step, monotonic | ≤ 1 ps | 0.53 ps, yes | 0.54 ps, yes | 0.53 ps, yes | schematic |
-| tap-2 / tap-3 shift at full code | ≥ 3 ps | 5.06 / 5.23 ps | 6.03 / 6.36 ps | 4.46 / 4.65 ps | schematic |
+| tap-2 / tap-3 shift at full code | ≥ 3 ps | 4.80 / 4.94 ps | 5.80 / 6.12 ps | 4.21 / 4.41 ps | schematic |
 | pull-up / pull-down impedance at the calibrated codes | 45 to 55 ohm | 49.95 / 50.01 ohm | 50.88 / 51.15 ohm | 49.79 / 50.57 ohm | schematic at the model's codes |
 | calibrated codes zpu / zpd | | 32 / 32 | 53 / 50 | 17 / 17 | model |
 | impedance at the reset code 32, pull-up / pull-down | reported | 49.95 / 50.01 ohm | 64.24 / 62.66 ohm | 40.47 / 41.08 ohm | schematic |
 | fine-delay range | ≥ 15.6 ps | 24.29 ps | 34.80 ps | 17.64 ps | schematic |
 | channel loss at 8 GHz, 50 ohm ports | ≥ 3.0 dB at tt | 3.05 dB | 3.41 dB | 2.70 dB | channel model |
-| reset to link-up | ≤ 200 µs | 23.8 µs | 25.8 µs | 26.1 µs | model |
+| reset to link-up | ≤ 200 µs | 24.6 µs | 26.5 µs | 26.9 µs | model |
 | horizontal margin at 1e-12, 0.3 ps rms jitter on data and clock | ≥ 0.25 UI (stretch) | 0.851 UI | 0.838 UI | 0.873 UI | model estimate |
 | trained pe1, pe2, pe3, phsel, fine | | 0, 0, 0, 2, 2 | 4, 0, 0, 3, 5 | 0, 0, 0, 3, 4 | model |
 | slicer offset of the lane's draw | | 8.70 mV | 9.32 mV | 8.41 mV | schematic, one draw |
 
-The horizontal margin is an estimate from one PRBS7 period of the model's eye with 0.3 ps rms random jitter on data and on the clock, added in quadrature, and no voltage noise; ngspice's devices are silent in transient. The wall time of one train run was about 5 minutes.
+The horizontal margin is an estimate from one PRBS7 period of the model's eye with 0.3 ps rms random jitter on data and on the clock, added in quadrature, and no voltage noise; ngspice's devices are silent in transient. The tap table comes from two tx_pe decks, one that steps tap 1 with taps 2 and 3 at 0 and one that steps taps 2 and 3 with tap 1 at 0 (doc/failures.md). In the clean-clone sign-off one train run took 14.7 to 17.4 min of wall time and 14.1 to 17.6 min of CPU, sharing the cores with four lane runs and the flow.
 
 `make train` runs the program at the committed tt parameter file and prints the codes, the link-up time (24.568 µs) and the path of the training-trace PNG. `make train CASE=rref_open` ends in cal_timeout with cal_done clear after 51.4 µs of simulated time and a non-zero exit.
 
@@ -195,19 +195,22 @@ The project needs `signoff`, its sign-off command, installed on the path, togeth
 
 ### Sign-off runs and their cost
 
-CPU time of one run of each bench, measured with `signoff sim` on a machine shared with other runs; the sign-off starts one bench run a core.
+Wall time of each bench run in the clean-clone sign-off at commit 5f9a37f (rocpet.walltime in the CI log), with CPU time where the bench prints its own; the sign-off starts one bench run a core, and the lane and train benches start several ngspice runs each, so the cores were oversubscribed for most of the run.
 
-| Bench | Corners in the sign-off | CPU a run | Plan's budget |
-|---|---|---|---|
-| lane | tt, ss, ff, ss at wscale 2 | 77.0 to 81.7 min | 65 min |
-| train | tt, ss, ff | 9.9 to 11.7 min | 12 min |
-| offset | tt, ss, ff | 2.0 to 2.6 min | 3 min |
-| handoff, serpe, des (short decks) | ss, ff | 30.6 min for all six | 30 min |
-| zq | tt, ss, ff | 3.1 min | |
-| hwlaunch | ss, ff | 1.3 to 1.4 min of wall time | |
-| logic | no corners | 0.5 min | 5 min |
+| Bench | Corners in the sign-off | Wall time a run | CPU a run | Plan's budget |
+|---|---|---|---|---|
+| lane | tt, ss, ff, ss at wscale 2 | 57.2 to 62.6 min | 86.3 to 94.3 min | 40 min wall, 65 CPU-min |
+| train | tt, ss, ff | 14.7 to 17.5 min | 14.1 to 17.6 min | 8 min wall, 12 CPU-min |
+| flow | no corners | 13.9 min | 23.9 min on two cores | 20 min wall |
+| handoff, serpe, des (short decks) | ss, ff | 4.6 to 13.1 min | | 30 CPU-min for all six |
+| zq | tt, ss, ff | 6.0 to 6.6 min | | |
+| offset | tt, ss, ff | 4.9 to 5.9 min | | 3 CPU-min |
+| hwlaunch | ss, ff | 3.2 to 3.3 min | | |
+| petaps | tt | 3.1 min | 2.5 min | |
+| logic | no corners | 0.5 min | | 5 CPU-min |
+| faults | tt, four planted faults | 2.8 min for the check | | 25 CPU-min |
 
-The lane dominates. In the run of .ci/run on a clean clone at commit a8665bf the four lane runs took 46.7 to 49.6 min of wall time and 77.0 to 81.7 min of CPU time each, the train runs 10.8 to 11.3 min, and the whole of .ci/run 3,136 s (52.3 min) on 8 cores, against the aim of 30 minutes (signoff/pending, ci_time). The lane's figures come from its own log, the train bench's CPU time from its cpu_total_s, and the other wall times from rocpet.walltime in the CI log. The driver, clock-path, channel and split-supply benches have no row, so the sign-off does not run them. The CPU figures of zq and of the hand-off, serialiser and deserialiser short decks come from earlier `signoff sim` runs and were not taken again.
+The whole of .ci/run took 4,097 s (68.3 min) on 8 cores, of which the sign-off took 3,925 s, against the aim of 30 minutes and the 60 minutes that CI must stay within (signoff/pending, ci_time). The lane sets the length: its two 12.6 ns segments took 37.7 min each beside the other runs. The driver, clock-path, channel and split-supply benches have no row, so the sign-off does not run them.
 
 ## Layout of the repository
 
