@@ -131,7 +131,7 @@ The sign-off's faults check plants each fault below in a copy of the project, re
 | logic | zq_cal repeats each search with the comparator inputs unswapped, rebuilt with `make build` | logic_failures (model and logic) | 0 | 44 |
 | wire load | ser2_pe's slow stage of the clock gating chain carries a 2 fF spine load instead of 0.15 fF | petaps_tap1_shift | 7.062 ps | −0.723 ps |
 
-The petaps bench is the tap-1 sweep of tx_pe alone at tt (2.3 to 2.7 min of CPU), and the zq bench runs the model's calibration on its own replica tables and comparator offset before it measures tx_driver at the codes found. The four faults together took about 10 CPU-min in these runs.
+The petaps bench is the tap-1 sweep of tx_pe alone at tt (2.3 to 2.7 min of CPU), and the zq bench runs the model's calibration on its own replica tables and comparator offset before it measures tx_driver at the codes found. The four faults together took about 10 CPU-min in these runs. In the clean-clone sign-off at commit 5f9a37f the faults check caught three of the four in 169 s. With the zq_replica fault the zq bench stopped in its pull-down in-system search before it printed anything, which the check counts as no catch. The bench now leaves out the figures of a search that finds no trip point and prints the rest, and on a copy with the fault `signoff sim signoff/rocpet.toml zq --corner tt` then printed zq_cal_zpu = 43.43 ohm, a miss (doc/failures.md). The faults check itself has not been run again since, because on its own it first reruns the whole specification on two cores.
 
 ### Sixteen-lane bundle (model)
 

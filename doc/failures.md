@@ -82,3 +82,5 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 
 - **Setup of the routed logic.** The first routed run of the logic missed setup by −1583 ps at the slow corner and −498 ps at the fast corner, with hold, routing and the 5% derate met (`make flow`, ORFS routed layout with its own extraction). Cause: the training sequencer formed its emphasis decision (about 2.1 ns of logic) and its scan decision in one ck1 cycle, and the PRBS popcount with the error count and the receive counter of the training took more than one rck2 cycle. Synthesis on the generic library had shown no timing. Fix: the decisions and counts are pipelined over more cycles of the same clocks (doc/flow.md), with the same decisions on the same counts. The next routed run met setup with 7.48 ps at slow and 144 ps at fast, hold with 30.82 and 15.88 ps, and 0 route violations (`make flow`). The model trains to the same codes on the lane's parameter files at every lane corner, and the link comes up 0.7 to 0.8 µs later.
 
+- **A planted fault that stopped its bench.** In the clean-clone sign-off at commit 5f9a37f the faults check caught three of the four faults. With the zq_replica leg resistor planted, the zq bench stopped in its pull-down in-system search ("no trip point between -0.0002 and 0.0002", the ±200 µA range of the bench current) before it printed anything, and the check counts a stopped bench as no catch. Cause: a replica that no longer tracks the driver moves the pull-down trip point out of the search range, and the bench let that error end the run. Fix: each in-system search that finds no trip point prints a note and leaves its three figures out, so their row fails for want of a value, and the bench prints the rest. On a copy with the fault the bench then printed zq_cal_zpu = 43.43 ohm (missed) and zq_tracking = 32.29 % (missed), and zq_sys_swap_pd was not measured; the clean design met every zq row (`signoff sim signoff/rocpet.toml zq --corner tt`).
+
