@@ -421,14 +421,17 @@ def _offset_deck(vdd, probes):
                  f"Cload{index} out{index} 0 {{0.6f*cscale}}\n")
         initial += [f"v(xcmp{index}.q)=0", f"v(xcmp{index}.qb)={vdd:.4g}",
                     f"v(xcmp{index}.ip)={vcm + straight / 2:.6g}", f"v(xcmp{index}.in)={vcm - straight / 2:.6g}"]
-    deck += ".ic " + " ".join(initial) + "\n"
-    stop = STROBES[-1] + READ_AFTER + 50e-12
-    outs = " ".join(f"v(out{index})" for index in range(len(probes)))
-    deck += (".control\n"
-             f"tran 1p {stop:.5e} 0 {COMPARATOR_MAX_STEP} uic\n"
-             f"write {{name}}.raw v(strobe) {outs}\n"
-             ".endc\n.end\n")
-    return deck
+    return deck + _comparator_run(initial, STROBES[-1] + READ_AFTER, len(probes))
+
+
+def _comparator_run(initial, last_read, count):
+    """Initial conditions, the transient to 50 ps past the last read and the outputs to keep."""
+    outs = " ".join(f"v(out{index})" for index in range(count))
+    return (".ic " + " ".join(initial) + "\n"
+            ".control\n"
+            f"tran 1p {last_read + 50e-12:.5e} 0 {COMPARATOR_MAX_STEP} uic\n"
+            f"write {{name}}.raw v(strobe) {outs}\n"
+            ".endc\n.end\n")
 
 
 def _source_offset_deck(vdd, probes, source, swapped):
@@ -468,14 +471,7 @@ def _source_offset_deck(vdd, probes, source, swapped):
                     f"v(xcmp{index}.ip)={(vcm if swapped else sense):.6g}",
                     f"v(xcmp{index}.in)={(sense if swapped else vcm):.6g}",
                     f"v(xcmp{index}.q)=0", f"v(xcmp{index}.qb)={vdd:.4g}"]
-    deck += ".ic " + " ".join(initial) + "\n"
-    stop = SOURCE_STROBE + STROBE_READ_AFTER + 50e-12
-    outs = " ".join(f"v(out{index})" for index in range(len(probes)))
-    deck += (".control\n"
-             f"tran 1p {stop:.5e} 0 {COMPARATOR_MAX_STEP} uic\n"
-             f"write {{name}}.raw v(strobe) {outs}\n"
-             ".endc\n.end\n")
-    return deck
+    return deck + _comparator_run(initial, SOURCE_STROBE + STROBE_READ_AFTER, len(probes))
 
 
 def _strobe_source(vdd, rises=STROBES):

@@ -204,7 +204,7 @@ Wall time of each bench run in the clean-clone sign-off at commit 5f9a37f (rocpe
 | flow | no corners | 13.9 min | 23.9 min on two cores | 20 min wall |
 | handoff, serpe, des (short decks) | ss, ff | 4.6 to 13.1 min | | 30 CPU-min for all six |
 | zq | tt, ss, ff | 6.0 to 6.6 min | | |
-| offset | tt, ss, ff | 4.9 to 5.9 min | | 3 CPU-min |
+| offset | tt, ss, ff | 4.9 to 5.9 min | 3.6 to 3.7 min | 3 CPU-min |
 | hwlaunch | ss, ff | 3.2 to 3.3 min | | |
 | petaps | tt | 3.1 min | 2.5 min | |
 | logic | no corners | 0.5 min | | 5 CPU-min |
