@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rocpet import aggressor, clocking, eyeplot, lanecalc, margin, measure, params, spice
+from rocpet import aggressor, clocking, eyeplot, lanecalc, margin, measure, params, sources, spice
 from rocpet.benches import train
 
 UI = 62.5e-12
@@ -92,6 +92,11 @@ def launch_data(words, change_times, vdd):
     return lines
 
 
+def phase_source(name, node, delay, high, period):
+    """A bench phase that rises through vdd/2 at DELAY + EDGE/2 and stays above it for HIGH, as the pulse source it replaces."""
+    return sources.clock(name, node, delay + EDGE / 2, high, period, EDGE)
+
+
 def bench_delays(vdd, directory=None):
     """Delays of the bench's own kit cells at the corner.
 
@@ -106,7 +111,7 @@ Vdd vdd 0 {{vdd}}
 Vd ds 0 pwl(0 0 450p 0 {450 + EDGE * 1e12:.1f}p {vdd})
 Xpb 0 vdd_bench ds p BUFx2_ASAP7_75t_R
 Cp p 0 {{0.5f*cscale}}
-Vph phs 0 pulse(0 {{vdd}} 100p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p {(UI - EDGE) * 1e12:.3f}p {2 * UI * 1e12:.3f}p)
+{phase_source("ph", "phs", 100e-12, UI, 2 * UI)}
 Xphb 0 vdd_bench phs ph BUFx4_ASAP7_75t_R
 Xclkin ph spine vdd 0 tx_clkin
 .meas tran buffer_delay trig at=450p targ v(p) val='vdd/2' rise=1
@@ -144,8 +149,7 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
     lines.append("* BENCH PHASES")
     for k in range(8):
         delay = PHASES_ON + k * PHASE_STEP
-        lines.append(f"Vph{k} phs{k} 0 pulse(0 {{vdd}} {delay * 1e12:.3f}p {EDGE * 1e12:.1f}p "
-                     f"{EDGE * 1e12:.1f}p {(UI - EDGE - phase_skew) * 1e12:.3f}p {2 * UI * 1e12:.3f}p)")
+        lines.append(phase_source(f"ph{k}", f"phs{k}", delay, UI - phase_skew, 2 * UI))
         lines.append(f"Xphb{k} 0 vdd_bench phs{k} ph{k} BUFx4_ASAP7_75t_R")
 
     lines.append("* NEXT HALF-WORD")

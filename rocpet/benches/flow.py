@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "flow" / "run.sh"
 PLATFORM = "asap7"
 DESIGN = "rocpet_logic"
-TIMEOUT_S = 35 * 60       # inside the bench's 40 minutes, so a stalled flow still reports
+TIMEOUT_S = 70 * 60       # inside the bench's 75 minutes, so a stalled flow still reports; the flow takes 14 min alone and 35 min or more when it shares the cores with the lane runs
 LOG_TAIL = 30
 
 

@@ -3,33 +3,30 @@ import sys
 import time
 
 from rocpet import pe, spice
-from rocpet.benches import serpe
+from rocpet.benches import serpe, train
 
-ROW_FIGURES = ("tap1_shift_ps", "tap1_monotonic", "tap1_step_ps", "tap2_shift_ps", "tap3_shift_ps")
-CODE_TABLES = ("tap1_ps", "tap2_ps", "tap3_ps")
+ROW_FIGURES = ("tap1_shift_ps", "tap1_monotonic", "tap1_step_ps")
 
 
-def report(table):
-    """Row figures, clock-to-output at code 0 and the mean shift of every code, from a tap table."""
-    missing = [key for key in ROW_FIGURES + CODE_TABLES if key not in table]
-    if missing:
-        raise pe.MeasureError(f"the tap table holds no {', '.join(missing)}")
-    lines = []
-    for key in ROW_FIGURES:
-        value = table[key]
-        lines.append(f"{key} = {int(value)}" if key == "tap1_monotonic" else f"{key} = {float(value):.3f}")
-    for key in sorted(name for name in table if name.startswith("ck_to_q_")):
-        lines.append(f"{key} = {float(table[key]):.3f}")
-    for key in CODE_TABLES:
-        tap = key.removesuffix("_ps")
-        lines += [f"{tap}_code{code}_ps = {float(value):.3f}" for code, value in enumerate(table[key])]
+def report(sweep):
+    """Row figures, code-0 clock-to-output and the mean shift of every code, from the train bench's tap-1 sweep."""
+    shifts = sweep.get("shifts", {})
+    missing = [tap for tap in ("tap1", "tap2", "tap3") if tap not in shifts]
+    if missing or not sweep.get("ck_to_q"):
+        raise pe.MeasureError(f"the tap-1 sweep holds no {', '.join(missing) or 'clock-to-output'}")
+
+    # The deck's tap-2 and tap-3 examples are reduced as well, but no row reads them.
+    table = serpe.tap_figures(shifts)
+    lines = [f"{key} = {int(table[key])}" if key == "tap1_monotonic" else f"{key} = {table[key]:.3f}"
+             for key in ROW_FIGURES]
+    lines += [f"{key} = {float(value):.3f}" for key, value in sorted(sweep["ck_to_q"].items())]
+    lines += [f"tap1_code{code}_ps = {value:.3f}" for code, value in enumerate(table["tap1_ps"])]
     return lines
 
 
 def main():
     start = time.monotonic()
-    table = serpe.tap_table()
-    for line in report(table):
+    for line in report(train.emphasis_tap1()):
         print(line)
 
     # COST

@@ -1,0 +1,157 @@
+import re
+
+import numpy as np
+import pytest
+
+from rocpet import lane, sources, spice
+from rocpet.benches import clkpath, offset, train
+
+VDD = 0.7
+PERIOD = 125e-12
+EDGE = 10e-12
+LINE = re.compile(r"B\S+ \S+ 0 V = time < (\S+) \? (\S+) : \((\S+)\)\+\(\((\S+)\)-\((\S+)\)\)\*\(0\.5\+0\.5\*tanh\((\S+)\*"
+                  r"\(sin\((\S+)\*\(time-(\S+)\)\)-\((\S+)\)\)\)\)")
+
+
+def level(text):
+    return VDD if text == "{vdd}" else float(text)
+
+
+def wave(line, times):
+    """Evaluate the B source of LINE at TIMES, with {vdd} at VDD."""
+    match = LINE.fullmatch(line)
+    assert match, line
+    start, hold, first, second, first_again, k, omega, tm, c = match.groups()
+    assert hold == first == first_again
+    low, high = level(first), level(second)
+    k, omega, tm, c = map(float, (k, omega, tm, c))
+    values = low + (high - low) * (0.5 + 0.5 * np.tanh(k * (np.sin(omega * (times - tm)) - c)))
+    return np.where(times < float(start), low, values)
+
+
+def crossings(times, values, direction):
+    above = values > VDD / 2
+    index = np.flatnonzero(above[1:] != above[:-1])
+    index = index[(values[index + 1] > values[index]) == (direction > 0)]
+    return times[index] + (VDD / 2 - values[index]) * (times[index + 1] - times[index]) / (values[index + 1] - values[index])
+
+
+TIMES = np.arange(0, 800e-12, 0.01e-12)
+
+
+def test_clock_crosses_mid_level_first_at_the_given_time_then_every_period():
+    rises = crossings(TIMES, wave(sources.clock("ph3", "phs3", 305e-12, 59.7e-12, PERIOD, EDGE), TIMES), +1)
+    assert rises[0] == pytest.approx(305e-12, rel=1e-4)
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, PERIOD), rel=1e-4)
+
+
+def test_clock_stays_high_for_the_given_time():
+    for high in (59.7e-12, 65.0e-12):
+        values = wave(sources.clock("ph0", "phs0", 305e-12, high, PERIOD, EDGE), TIMES)
+        rises, falls = crossings(TIMES, values, +1), crossings(TIMES, values, -1)
+        assert falls[0] - rises[0] == pytest.approx(high, rel=1e-3)
+        assert rises[1] - falls[0] == pytest.approx(PERIOD - high, rel=1e-3)
+
+
+def test_inverted_clock_falls_first_and_stays_low_for_the_given_time():
+    values = wave(sources.clock("ckb", "ckb_source", 305e-12, 62.5e-12, PERIOD, EDGE, "{vdd}", "0"), TIMES)
+    assert values[0] == VDD
+    falls, rises = crossings(TIMES, values, -1), crossings(TIMES, values, +1)
+    assert falls[0] == pytest.approx(305e-12, rel=1e-4)
+    assert rises[0] - falls[0] == pytest.approx(62.5e-12, rel=1e-3)
+
+
+def test_slope_at_mid_level_is_that_of_the_edge_ramp():
+    for edge in (10e-12, 5e-12):
+        line = sources.clock("ph0", "phs0", 305e-12, 59.7e-12, PERIOD, edge)
+        times = np.array([305e-12 - 0.02e-12, 305e-12 + 0.02e-12])
+        slope = np.diff(wave(line, times))[0] / 0.04e-12
+        assert slope == pytest.approx(VDD / edge, rel=0.02)
+
+
+def test_clock_is_held_at_its_first_level_until_it_starts():
+    line = sources.clock("ph0", "phs0", 305e-12, 59.7e-12, PERIOD, EDGE)
+    start = float(LINE.fullmatch(line).group(1))
+    assert 250e-12 < start < 300e-12
+    times = np.arange(0, start + 0.5e-12, 0.1e-12)
+    assert np.max(wave(line, times)) < 0.2e-3
+
+
+def test_clock_that_would_start_before_zero_is_refused():
+    with pytest.raises(ValueError):
+        sources.clock("ph0", "phs0", 15e-12, 59.7e-12, PERIOD, EDGE)
+
+
+def test_clock_with_no_time_at_either_level_is_refused():
+    for second in (0.0, PERIOD, 2 * PERIOD):
+        with pytest.raises(ValueError):
+            sources.clock("ph0", "phs0", 305e-12, second, PERIOD, EDGE)
+
+
+def test_lane_phase_rises_as_the_pulse_it_replaced():
+    values = wave(lane.phase_source("ph1", "phs1", 315.625e-12, 59.711e-12, PERIOD), TIMES)
+    rises, falls = crossings(TIMES, values, +1), crossings(TIMES, values, -1)
+    assert rises[0] == pytest.approx(315.625e-12 + lane.EDGE / 2, rel=1e-4)
+    assert falls[0] == pytest.approx(315.625e-12 + lane.EDGE / 2 + 59.711e-12, rel=1e-4)
+    assert "pulse" not in lane.phase_source("ph1", "phs1", 315.625e-12, 59.711e-12, PERIOD)
+
+
+# BENCH CLOCKS
+def source_lines(deck, prefix):
+    return [line for line in deck.splitlines() if line.startswith(prefix)]
+
+
+def first_rise_and_high(line):
+    values = wave(line, TIMES)
+    rises, falls = crossings(TIMES, values, +1), crossings(TIMES, values, -1)
+    return rises[0], falls[falls > rises[0]][0] - rises[0]
+
+
+@pytest.fixture
+def deck_env(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+
+def test_clock_delay_phases_rise_as_the_pulses_they_replaced(deck_env):
+    deck = train.clock_delay_deck(VDD)
+    lines = source_lines(deck, "Bph")
+    assert len(lines) == train.PHASES
+    assert "pulse" not in deck
+    for phase, line in enumerate(lines):
+        rise, high = first_rise_and_high(line)
+        assert rise == pytest.approx(62.5e-12 + phase * 15.625e-12 + 5e-12, rel=1e-4)
+        assert high == pytest.approx(62.5e-12, rel=1e-3)
+
+
+def test_clock_path_phases_rise_as_the_pulses_they_replaced(deck_env):
+    deck = clkpath._deck(clkpath.schedule(), VDD)
+    lines = source_lines(deck, "Bsrc")
+    assert len(lines) == clkpath.PHASES
+    assert "pulse" not in deck
+    for phase, line in enumerate(lines):
+        rise, high = first_rise_and_high(line)
+        assert rise == pytest.approx(125e-12 + phase * 15.625e-12 + 5e-12, rel=1e-4)
+        assert high == pytest.approx(62.5e-12, rel=1e-3)
+
+
+def test_slicer_clock_rises_as_the_pulse_it_replaced(deck_env):
+    corner = spice.Corner("tt", VDD, 25.0, 1.0, 1.0, 1.0, 0.0)
+    deck = train.slicer_deck("slicer_offset", corner, 8, [(0.0, 0.35), (1e-9, 0.35)], [(400e-12, 1)])
+    [line] = source_lines(deck, "Bck_in")
+    assert "pulse" not in deck
+    assert "Xbuf_ck_in 0 vbench ck_in_src ck_in" in deck
+    rise, high = first_rise_and_high(line)
+    assert rise == pytest.approx(67.5e-12, rel=1e-4)
+    assert high == pytest.approx(62.5e-12, rel=1e-3)
+
+
+def test_offset_clock_rises_at_each_cycle_as_the_ramps_it_replaced(deck_env):
+    corner = spice.Corner("tt", VDD, 25.0, 1.0, 1.0, 1.0, 0.0)
+    deck = offset.deck(1001, corner)
+    [line] = source_lines(deck, "Bck ")
+    values = wave(line, TIMES)
+    rises, falls = crossings(TIMES, values, +1), crossings(TIMES, values, -1)
+    assert rises.size >= 5
+    assert rises == pytest.approx(offset.FIRST_EDGE + offset.PERIOD * np.arange(rises.size), rel=1e-4)
+    assert falls == pytest.approx(rises[:falls.size] + offset.PERIOD / 2, rel=1e-4)

@@ -54,6 +54,9 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 - **ck2q edges move with the data.** The first lane run with hw_launch in the deck (`make lane CORNER=tt`) stopped with "ck2q is not periodic in the short run". The eight flops load ck2q differently in each state, so its edges move by up to 1.0 ps with the data, and the bench allowed 1 ps. The tolerance is now 5 ps, small against the 250 ps that hw_next keeps from either edge, and each segment's latency is timed from its own loaded edge.
 - **hw_launch bench aim.** The hw_launch check run aimed its data about 2 ps off at first, because the ck2q edge moves by about ±2.5 ps with the state of the eight flops. The check run now gives odd bits the opposite direction of d, as the sweep does. A 2 ps maximum step also aborted at ff in the kit clock buffer, so the bench keeps 1 ps.
 
+- **The flow's time-out in a shared sign-off.** The landing CI of commit fe45e78 ended SIGNOFF FAIL with the spec check failed and the faults check at 4 of 4, after 4,243 s. The flow bench's wall time was 35.0 minutes, its own time-out, against 13.9 minutes in the clean-clone run of commit 5f9a37f, and the flow is missing from the sign-off's list of commands whose figures were read; the part of that CI output that we have does not show the failed item itself. The flow shares the 8 cores with the four lane runs and the three train runs and gets well under the two cores it asks for. Fix: the flow's time-out is 70 minutes inside a 75-minute bench, and the lane's bench phases no longer cut the simulator's time step (below), which frees cores for the flow.
+- **Bench phases that cut the time step.** The lane's eight bench phases were pulse sources, and ngspice sets four breakpoints a period on each and cuts its time step after every one, so at 8 GHz they made about a third of the lane deck's time points. On the first 1.6 ns of the 32-bit deck at tt (hand copy of the bench's deck from the sign-off run at commit 5f9a37f, `ngspice -b`, one thread) the deck took 164 s of CPU and 2,659 time points; with each phase a B source of a tanh-shaped edge with the same mid-level slope and crossing times (rocpet/sources.py) it took 111 s and 1,642 points, and every clock and pad crossing moved by a constant 0.12 to 0.26 ps, the kit buffer's delay with the new input shape, with a spread under 0.06 ps.
+
 - **Slow aggressor edges.** The aggressors' legs were driven by one INVx8 per polarity, which drives 390 to 618 fins of leg gates, so their pad edges were 2.6 / 5.4 ps (rise / fall) slower than the victim's at tt, 4.7 / 10.6 ps at ss and 1.2 / 3.5 ps at ff, and their crosstalk at the victim's far end 20 to 40 % low. Each enabled leg now has its own group of low-threshold kit inverters. Sized to the n fins of tx_predrv's output stage they still fell 0.8 / 1.1 / 0.6 ps slower than the victim at tt / ss / ff, because a kit inverter has equal p and n fins where the pre-driver has 1.5 times as many p fins; the pull-up groups now carry the p fins. Shown by hand decks of victim, aggressor and a tx_predrv copy on the channel at the lane's codes (doc/lane_cost.md).
 
 ## Calibration blocks
