@@ -113,6 +113,18 @@ module train_seq #(
     reach_high = {sum, low[9:0]};
   endfunction
 
+  // SUM AND A QUARTER PLUS FOUR
+  // x + x/4 + 4 in the same two steps as the half above.
+  function automatic logic [11:0] quarter_low(input logic [11:0] lower);
+    quarter_low = {2'b0, lower[9:0]} + {2'b0, lower[11:2]} + 12'd4;
+  endfunction
+
+  function automatic logic [17:0] quarter_high(input logic [5:0] upper, input logic [11:0] low);
+    logic [7:0] sum;
+    sum          = {2'b0, upper} + {4'b0, upper[5:2]} + {6'b0, low[11:10]};
+    quarter_high = {sum, low[9:0]};
+  endfunction
+
   // MEASUREMENT HANDSHAKE, CK1 SIDE
   logic        request;               // toggles to start a count
   logic        acknowledge;           // rck2 side, toggles when the count is ready
@@ -156,6 +168,11 @@ module train_seq #(
   logic [3:0]  run_hi;
   logic        run_open;              // the last code tried is in that run
   logic        rise_late;             // the run ended on a rise at the late end
+  logic        peak_found;            // a late end count a quarter above the floor inside the run
+  logic        peak_fell;             // a later count in the run below the mean of that peak and the least
+  logic [3:0]  rise_code;             // the code before the first such count
+  logic [3:0]  peak_code;
+  logic [15:0] peak_late;
   logic [7:0]  prescale;
   logic [15:0] units;
   logic [2:0]  scanned;               // phases of the first scan so far, up to 7
@@ -189,6 +206,18 @@ module train_seq #(
   logic        end_within;
   logic        late_rise;
   logic [18:0] end_reach;             // stage 5, end_sum and its margin
+  logic [11:0] bump_reach_low;        // stage 2, best_late and a quarter
+  logic [17:0] bump_reach;            // stage 3
+  logic        late_bump;             // stage 4
+  logic        late_above_peak;
+  logic [10:0] fall_low;              // stage 2, peak and least late end counts summed
+  logic [16:0] fall_sum;              // stage 3
+  logic        late_fell;             // stage 4, the late end below their mean
+  logic        next_peak_found;       // stage 7
+  logic        next_peak_fell;
+  logic [3:0]  next_rise_code;
+  logic [3:0]  next_peak_code;
+  logic [15:0] next_peak_late;
   logic        better;                // stage 6
   logic        tied;                  // stage 7
   logic        improved;
@@ -246,6 +275,18 @@ module train_seq #(
       floor_seen     <= 1'b0;
       run_middle     <= '0;
       before_run     <= '0;
+      bump_reach_low <= '0;
+      bump_reach     <= '0;
+      late_bump      <= 1'b0;
+      late_above_peak <= 1'b0;
+      fall_low       <= '0;
+      fall_sum       <= '0;
+      late_fell      <= 1'b0;
+      next_peak_found <= 1'b0;
+      next_peak_fell <= 1'b0;
+      next_rise_code <= '0;
+      next_peak_code <= '0;
+      next_peak_late <= '0;
     end else begin
       count <= result;
 
@@ -253,17 +294,24 @@ module train_seq #(
       end_low        <= {1'b0, late_errors[8:0]} + {1'b0, count[8:0]};
       best_reach_low <= reach_low(best_sum[10:0]);
       late_reach_low <= reach_low(best_late[10:0]);
+      bump_reach_low <= quarter_low(best_late[11:0]);
+      fall_low       <= {1'b0, peak_late[9:0]} + {1'b0, best_late[9:0]};
 
       band       <= find_band(flags_now);
       run        <= find_run(flags_now);
       end_sum    <= {{1'b0, late_errors[15:9]} + {1'b0, count[15:9]} + {7'b0, end_low[9]}, end_low[8:0]};
       best_reach <= {1'b0, reach_high(best_sum[16:10], best_reach_low)};
       late_reach <= reach_high({1'b0, best_late[15:10]}, late_reach_low);
+      bump_reach <= quarter_high(best_late[15:10], bump_reach_low);
+      fall_sum   <= {{1'b0, peak_late[15:10]} + {1'b0, best_late[15:10]} + {6'b0, fall_low[10]}, fall_low[9:0]};
 
       end_reach_low <= reach_low(end_sum[10:0]);
       end_less      <= end_sum < best_sum;
       end_within    <= {2'b0, end_sum} <= best_reach;
       late_rise     <= {2'b0, late_errors} > late_reach;
+      late_bump     <= {2'b0, late_errors} > bump_reach;
+      late_above_peak <= late_errors > peak_late;
+      late_fell     <= {late_errors, 1'b0} < fall_sum;
 
       end_reach <= {1'b0, reach_high(end_sum[16:10], end_reach_low)};
 
@@ -275,6 +323,11 @@ module train_seq #(
       next_rise_late <= better ? 1'b0 : (run_open && !tied_now) ? late_rise : rise_late;
       next_lo        <= better ? try_code : run_lo;
       next_hi        <= (better || tied_now) ? try_code : run_hi;
+      next_peak_found <= !better && (peak_found || (tied_now && late_bump));
+      next_peak_fell <= !better && (peak_fell || (peak_found && tied_now && late_fell));
+      next_rise_code <= (!better && tied_now && late_bump && !peak_found) ? try_code - 4'd1 : rise_code;
+      next_peak_code <= (!better && tied_now && late_bump && (!peak_found || late_above_peak)) ? try_code : peak_code;
+      next_peak_late <= (!better && tied_now && late_bump && (!peak_found || late_above_peak)) ? late_errors : peak_late;
 
       floor_seen <= next_best != 17'd0 && {next_best, 3'b000} >= {3'b000, zero_sum};
       run_middle <= next_lo + ((next_hi - next_lo) >> 1);
@@ -286,7 +339,9 @@ module train_seq #(
   assign first_centre = widened ? band_lo : band_lo + ((band_hi - band_lo) >> 1);
   assign run_bounded  = widened ? run[5:3] != 3'd0 : run[2:0] != 3'd7;
   assign take_run     = run[6] && (!spare_found || (!spare_bounded && run_bounded));
-  assign winner       = floor_seen ? (next_rise_late ? next_hi : before_run)
+  assign winner       = floor_seen ? (next_rise_late ? next_hi
+                                    : (next_lo == 4'd0 && next_peak_found) ? (next_peak_fell ? next_peak_code : next_rise_code)
+                                    : before_run)
                       : open_end ? next_lo : run_middle;
   assign last_code    = (tap == 2'd1) ? 4'd15 : 4'd7;
 
@@ -320,6 +375,11 @@ module train_seq #(
       run_hi         <= '0;
       run_open       <= 1'b0;
       rise_late      <= 1'b0;
+      peak_found     <= 1'b0;
+      peak_fell      <= 1'b0;
+      rise_code      <= '0;
+      peak_code      <= '0;
+      peak_late      <= '0;
       prescale       <= '0;
       units          <= '0;
       scanned        <= '0;
@@ -515,6 +575,12 @@ module train_seq #(
             // code when the run ends on a rise there, else the code before the run.
             // A quarter missed a floor of a fifth of the other edges, and the middle
             // of the run then put the tap's edges most of a fine step late.
+            // A late end among the untapped edges keeps its floor from code 0, and
+            // the tap's edges passing it raise the count for a code or two by less
+            // than the tie margin. A run from code 0 then keeps the code of that
+            // bump (a count a quarter and 4 above the least, back below its mean
+            // with the least later in the run), or the code before a rise that
+            // does not come back down.
             EMPHASIS: begin
               if (!at_neighbour) begin
                 late_errors  <= count;
@@ -527,6 +593,11 @@ module train_seq #(
                 run_hi       <= next_hi;
                 run_open     <= better || tied;
                 rise_late    <= next_rise_late;
+                peak_found   <= next_peak_found;
+                peak_fell    <= next_peak_fell;
+                rise_code    <= next_rise_code;
+                peak_code    <= next_peak_code;
+                peak_late    <= next_peak_late;
                 best_sum     <= next_best;
                 if (improved)
                   best_late <= late_errors;

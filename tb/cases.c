@@ -220,6 +220,20 @@ static void case_emphasis_pick(const char *argument)
         emphasis_pick_at(model_tap_ps(1, codes[index]));
 }
 
+/* The same pick at the clock shift given on the command line. Where the
+   band's late end falls among the untapped edges, it keeps a floor at every
+   tap-1 code, and the passing tap-1 edges raise its count for only a code
+   or two, by less than the tie margin. */
+static void case_emphasis_sweep(const char *argument)
+{
+    char *end = NULL;
+    double shift_ps = argument ? strtod(argument, &end) : NAN;
+
+    if (check(argument && end != argument && *end == '\0' && isfinite(shift_ps), "shift_given", "argument %s",
+              argument ? argument : "none"))
+        emphasis_pick_at(shift_ps);
+}
+
 /* REGISTER AND CHECKER CASES */
 static void case_apb_bad_address(const char *argument)
 {
@@ -334,6 +348,7 @@ static const struct bench_entry bench_cases[] = {
     {"rref_open", case_rref_open},
     {"eye_positions", case_eye_positions},
     {"emphasis_pick", case_emphasis_pick},
+    {"emphasis_sweep", case_emphasis_sweep},
     {"apb_bad_address", case_apb_bad_address},
     {"checker_count", case_checker_count},
     {"reset_midway", case_reset_midway},

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from rocpet import params
 from rocpet.benches import logic
 
 VDD = 0.7
@@ -169,3 +170,74 @@ def test_sweep_covers_every_case_and_point():
     assert picks == [(0.9, 0.9), (3.15, 3.15), (5.4, 5.4)]
     assert [p.options for p in by_case["rref_open"]] == [["--rref-open"]] * 3
     assert all(len(by_case[case]) == 1 for case in logic.SINGLE_CASES)
+
+
+# EQUAL SELECT STEPS
+def test_equal_select_copy_changes_select_ps_alone(tmp_path):
+    source = logic.PARAMS_DIR / "tt.txt"
+    copy = tmp_path / "tt_equal_select.txt"
+    steps = logic.equal_select_copy(source, copy)
+    assert steps == pytest.approx([15.625 * code for code in range(8)], rel=1e-12)
+
+    before, after = params.read(source), params.read(copy)
+    assert after["clock_path"].values["select_ps"] == pytest.approx(steps, rel=1e-12)
+    assert before["clock_path"].values["select_ps"][1] != pytest.approx(15.625, rel=1e-4)
+    for block, table in before.items():
+        for key, values in table.values.items():
+            if (block, key) != ("clock_path", "select_ps"):
+                assert after[block].values[key] == values, f"{block}.{key}"
+        assert (after[block].corner, after[block].run) == (table.corner, table.run)
+
+
+def test_equal_select_copy_of_a_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(logic.LogicBenchError):
+        logic.equal_select_copy(tmp_path / "tt.txt", tmp_path / "copy.txt")
+    text = (logic.PARAMS_DIR / "ff.txt").read_text()
+    for name, garbled in (("bad_number", text.replace("clock_delay_ps ", "clock_delay_ps x", 1)),
+                          ("no_clock_path", text.replace("block clock_path", "block clock_paths", 1))):
+        path = tmp_path / f"{name}.txt"
+        path.write_text(garbled)
+        with pytest.raises(logic.LogicBenchError):
+            logic.equal_select_copy(path, tmp_path / f"{name}_copy.txt")
+        assert not (tmp_path / f"{name}_copy.txt").exists()
+
+
+def test_clock_shift_points_come_last_on_the_copies(tmp_path):
+    blocks = replica_blocks(0.1, 0.2)
+    blocks["tx_pe"] = {"tap1_ps": [0.45 * code for code in range(16)]}
+    parameters = {corner: blocks for corner in logic.CORNERS}
+    copies = {corner: tmp_path / f"{corner}_equal_select.txt" for corner in logic.CORNERS}
+    plain = logic.sweep(parameters)
+    points = logic.sweep(parameters, copies)
+
+    assert points[:len(plain)] == plain
+    added = points[len(plain):]
+    assert {p.case for p in added} == {"emphasis_sweep"} and len(added) == 15
+    ff = [p for p in added if p.corner == "ff"]
+    assert all(p.params_file == copies["ff"] and p.argument == "4.0000" for p in ff)
+    assert [p.options[:2] for p in ff] == [["--ddj-tap1-ps", "4.0000"]] * 5
+    assert all(p.options[2] == "--clock-shift-ps" for p in ff)
+    clocks = [float(p.options[3]) for p in ff]
+    assert clocks == pytest.approx([0.0, 7.8125, 19.53125, 35.15625, 50.78125], abs=1e-4)
+
+
+def test_point_runs_on_its_own_parameter_file(tmp_path):
+    program = tmp_path / "rocpet_model"
+    program.write_text("#!/bin/sh\necho \"$@\" > arguments.txt\n"
+                       "echo 'check emphasis_sweep shift_given pass'\n"
+                       "echo 'listed emphasis_sweep tap1_within_resolution MISS (pe1 0)'\n"
+                       "echo 'case emphasis_sweep checks 1 failed 0'\n")
+    program.chmod(0o755)
+    copy = tmp_path / "ss_equal_select.txt"
+    point = logic.Point("sweep ss", "emphasis_sweep", "ss", argument="4.0000", params_file=copy,
+                        options=["--clock-shift-ps", "7.8125"])
+    outcome = logic.run_point(point, 7, program, tmp_path / "params", tmp_path / "point")
+    arguments = (tmp_path / "point" / "arguments.txt").read_text().split()
+    assert arguments[:4] == ["--params", str(copy), "--case", "emphasis_sweep:4.0000"]
+    assert arguments[4:] == ["--seed", "7", "--clock-shift-ps", "7.8125"]
+    assert (outcome.checks, outcome.failures) == (1, 0)
+    assert outcome.listed_misses == ["listed emphasis_sweep tap1_within_resolution MISS (pe1 0)"]
+
+    plain = logic.Point("pick ss", "emphasis_sweep", "ss", argument="4.0000")
+    logic.run_point(plain, 8, program, tmp_path / "params", tmp_path / "plain")
+    assert (tmp_path / "plain" / "arguments.txt").read_text().split()[1] == str(tmp_path / "params" / "ss.txt")

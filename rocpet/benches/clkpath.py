@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from rocpet import clocking, impedance, spice
+from rocpet import clocking, impedance, sources, spice
 
 PERIOD = 125e-12
 PHASES = 8
@@ -20,6 +20,9 @@ LEAD_WINDOWS = 1
 # Leakage-only branches keep ngspice cutting the time step at the default 1 pA
 # current tolerance, so the decks relax it to 100 pA.
 SOLVER_OPTIONS = ".option abstol=1e-10\n"
+# Gmin stepping fails on this deck every time, at the MOS-capacitor loads, before source stepping
+# finds the operating point, so the deck skips it.
+SOURCE_STEPPING = ".option gminsteps=0\n"
 TIME_STEP = "0.5p"
 MAX_STEP = "1p"
 LEG_GATES = ["gpb", "gp5", "gp4", "gp3", "gp2", "gp1", "gp0", "gnb", "gn5", "gn4", "gn3", "gn2", "gn1", "gn0"]
@@ -109,17 +112,15 @@ def _code_pwl(values, vdd, window):
 
 def _deck(rows, vdd):
     window = WINDOW_PERIODS * PERIOD
-    deck = spice.deck_head("forwarded clock phase mux and fine delay") + SOLVER_OPTIONS
+    deck = spice.deck_head("forwarded clock phase mux and fine delay") + SOLVER_OPTIONS + SOURCE_STEPPING
     deck += ("Vdd vdd 0 {vdd}\n"
              "Vclock vdd_clock 0 {vdd}\n"
              "Vbench bench 0 {vdd}\n")
 
     # bench phases
     for phase in range(PHASES):
-        delay = PERIOD + phase * PHASE_STEP
-        width = PERIOD / 2 - SOURCE_EDGE
-        deck += (f"Vsrc{phase} src{phase} 0 pulse(0 {{vdd}} {delay:.5e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} "
-                 f"{width:.5e} {PERIOD:.5e})\n"
+        rise = PERIOD + phase * PHASE_STEP + SOURCE_EDGE / 2
+        deck += (sources.clock(f"src{phase}", f"src{phase}", rise, PERIOD / 2, PERIOD, SOURCE_EDGE) + "\n"
                  f"Xbuf{phase} 0 bench src{phase} pad{phase} {PHASE_BUFFER}\n"
                  f"Cpad{phase} pad{phase} 0 {{0.15f*cscale*wscale}}\n"
                  f"Xrx{phase} pad{phase} ph{phase} vdd 0 tx_clkin\n")

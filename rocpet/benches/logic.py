@@ -23,8 +23,10 @@ RESET_TEST_TIMEOUT_S = 300
 EYE_POSITIONS = 16
 OFFSET_SIGMAS = 4.0
 EMPHASIS_CODES = (2, 7, 12)
+SWEEP_SHIFT_PS = 4.0
+SWEEP_CLOCK_STEPS = (0, 2, 5, 9, 13)          # sixteenths of a UI
 SINGLE_CASES = ("apb_bad_address", "checker_count", "reset_midway")
-CASE_NAMES = ("cal_offset", "rref_open", "eye_positions", "emphasis_pick") + SINGLE_CASES
+CASE_NAMES = ("cal_offset", "rref_open", "eye_positions", "emphasis_pick") + SINGLE_CASES + ("emphasis_sweep",)
 
 CHECK_LINE = re.compile(r"^check (\S+) (\S+) (pass|FAIL)\b(.*)$")
 SUMMARY_LINE = re.compile(r"^case (\S+) checks (\d+) failed (\d+)\s*$")
@@ -57,6 +59,21 @@ def parameter(blocks, block, key, count=None):
     if count is not None and len(values) != count:
         raise LogicBenchError(f"{block} {key} should hold {count} numbers")
     return values
+
+
+def equal_select_copy(source, destination):
+    """Write SOURCE to DESTINATION with select_ps in equal steps of a quarter UI; return the steps."""
+    try:
+        tables = params.read(source)
+        ui = tables["lane"].values["ui_ps"][0]
+        steps = [code * ui / 4.0 for code in range(8)]
+        tables["clock_path"].values["select_ps"] = steps
+        params.write(destination, list(tables.values()),
+                     comments=[f"{Path(source).name} with select_ps in equal steps of {ui / 4.0:g} ps, "
+                               "written by the logic bench"])
+    except (OSError, params.ParamsError) as error:
+        raise LogicBenchError(f"no copy of {source} with equal select steps: {error}") from None
+    return steps
 
 
 # REPLICA CODE STEP
@@ -181,9 +198,11 @@ class Point:
     corner: str
     argument: str | None = None
     options: list = field(default_factory=list)
+    params_file: Path | None = None
 
 
-def sweep(parameters):
+def sweep(parameters, equal_select=None):
+    """Points of every case; EQUAL_SELECT maps a corner to its copy with equal select steps."""
     points = []
 
     # CALIBRATION OVER COMPARATOR OFFSET
@@ -220,14 +239,25 @@ def sweep(parameters):
     # REGISTERS, CHECKER AND RESET
     for case in SINGLE_CASES:
         points.append(Point(f"{case} tt", case, "tt"))
+
+    # EMPHASIS PICK OVER CLOCK SHIFT
+    # These points come last, so the seeds of the points above stay as they were.
+    for corner, path in (equal_select or {}).items():
+        ui = parameter(parameters[corner], "lane", "ui_ps", 1)[0]
+        shift = f"{SWEEP_SHIFT_PS:.4f}"
+        for step in SWEEP_CLOCK_STEPS:
+            clock = step * ui / 16
+            points.append(Point(f"emphasis_sweep {corner} ddj {shift} ps clock {clock:.3f} ps", "emphasis_sweep",
+                                corner, argument=shift, params_file=Path(path),
+                                options=["--ddj-tap1-ps", shift, "--clock-shift-ps", f"{clock:.4f}"]))
     return points
 
 
 def run_point(point, seed, program, params_dir, folder):
     folder.mkdir(parents=True, exist_ok=True)
     name = f"{point.case}:{point.argument}" if point.argument is not None else point.case
-    command = [str(program), "--params", str(params_dir / f"{point.corner}.txt"), "--case", name,
-               "--seed", str(seed)] + point.options
+    parameter_file = point.params_file or params_dir / f"{point.corner}.txt"
+    command = [str(program), "--params", str(parameter_file), "--case", name, "--seed", str(seed)] + point.options
     (folder / "command.txt").write_text(" ".join(command) + "\n")
     try:
         result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -272,15 +302,20 @@ def main(argv=None):
     if not (args.program.is_file() and os.access(args.program, os.X_OK)):
         print(f"logic: no program {args.program}; run make build first", file=sys.stderr)
         return 1
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="rocpet-logic-"))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "params").mkdir(exist_ok=True)
+
     try:
         parameters = {corner: load_parameters(args.params_dir / f"{corner}.txt") for corner in CORNERS}
-        points = sweep(parameters)
+        equal_select = {}
+        for corner in CORNERS:
+            equal_select[corner] = folder / "params" / f"{corner}_equal_select.txt"
+            equal_select_copy(args.params_dir / f"{corner}.txt", equal_select[corner])
+        points = sweep(parameters, equal_select)
     except LogicBenchError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
-
-    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="rocpet-logic-"))
-    folder.mkdir(parents=True, exist_ok=True)
 
     # Seeds follow the point's place in the sweep, so the receive dividers
     # start in both states across it and every rerun draws the same.

@@ -32,7 +32,10 @@ INPUT_READ = 3e-12             # input read this long before each rising edge at
 RESOLVED = 0.1                 # a decision must lie this close to a rail, fraction of vdd
 BALANCED = -1                  # a cycle whose slicer outputs had not split when the clock fell
 TIME_STEP = "0.5p"
-MAX_STEP = "1p"
+# The deck takes a 2 ps maximum step, which needs about 60% of the run time of 1 ps. Against 1 ps,
+# which agrees with 0.5 ps, trip points moved by 0.07 mV at most, inside the search's 0.125 mV
+# bracket, but at ff the gap between a draw's two trip points moved by up to 0.12 mV.
+MAX_STEP = "2p"
 
 # MEMORY RAMP
 MEMORY_SEED = SEEDS[0]
@@ -289,9 +292,6 @@ def deck(seed, corner, levels=None):
     cycles = SEARCH_CYCLES if levels is None else len(levels)
     first = 0.0 if levels is None else levels[0]
     stop = FIRST_EDGE + cycles * PERIOD
-    edges = []
-    for k in range(cycles):
-        edges += [(FIRST_EDGE + k * PERIOD, 1), (FIRST_EDGE + (k + 0.5) * PERIOD, 0)]
 
     # ngspice keeps the first seed option that it reads, and the corner header carries one, so the
     # draw's own seed goes above the header.
@@ -301,7 +301,7 @@ def deck(seed, corner, levels=None):
              "Vbench vbench 0 {vdd}\n")
 
     # CLOCK
-    text += train.bench_source("ck", edges, corner.vdd)
+    text += train.bench_clock("ck", FIRST_EDGE)
     text += "Cspine ck 0 {2f*cscale*wscale}\n"
 
     # PAD AND REFERENCE

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rocpet import channel, clocking, impedance, margin, params, pe, spice, stepresp, zq
+from rocpet import channel, clocking, impedance, margin, params, pe, sources, spice, stepresp, zq
 from rocpet.benches import channel as channel_bench
 from rocpet.benches import clkpath, driver, serpe
 
@@ -67,6 +67,10 @@ MARK_UP = 3.25 * PERIOD        # the step buffer's rise and fall in the lead, wh
 MARK_DOWN = 6.25 * PERIOD
 RAMP = 100e-12                 # supply ramp of the slicer deck
 DECISION_READ = 10e-12         # decisions are read this long before the next rising edge
+# The slicer decks take a 2 ps maximum step, which halves their time points. Against 1 ps the offset
+# moved by 0.04 mV and the sampling instant by 0.07 ps at most, inside the 0.75 mV and 1 ps that the
+# cases resolve.
+SLICER_MAX_STEP = 2e-12
 
 
 def code_ties(code, supply="vdd"):
@@ -107,6 +111,14 @@ def bench_source(name, edges, vdd, initial=0):
         level = value
     text = " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
     return (f"V{name} {name}_src 0 pwl({text})\n"
+            f"Xbuf_{name} 0 vbench {name}_src {name} {INPUT_BUFFER}\n"
+            f"C{name} {name} 0 {{0.15f*cscale*wscale}}\n")
+
+
+def bench_clock(name, first, high=PERIOD / 2):
+    """Bench clock through a kit buffer onto NAME, its source rising through vdd/2 at FIRST and
+    staying above it for HIGH of each period."""
+    return (sources.clock(name, f"{name}_src", first, high, PERIOD, SOURCE_EDGE) + "\n"
             f"Xbuf_{name} 0 vbench {name}_src {name} {INPUT_BUFFER}\n"
             f"C{name} {name} 0 {{0.15f*cscale*wscale}}\n")
 
@@ -173,13 +185,8 @@ def clock_delay_deck(vdd, name="clock_delay"):
 
     # BENCH PHASES
     for phase in range(PHASES):
-        delay = PERIOD / 2 + phase * PERIOD / PHASES
-        width = PERIOD / 2 - SOURCE_EDGE
-        deck += (f"Vph{phase} ph{phase}_src 0 pulse(0 {{vdd}} {delay:.5e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} "
-                 f"{width:.5e} {PERIOD:.5e})\n"
-                 f"Xbuf_ph{phase} 0 vbench ph{phase}_src ph{phase} {INPUT_BUFFER}\n"
-                 f"Cph{phase} ph{phase} 0 {{0.15f*cscale*wscale}}\n"
-                 f"Xclkin{phase} ph{phase} sp{phase} vdd_clk 0 tx_clkin\n")
+        rise = PERIOD / 2 + phase * PERIOD / PHASES + SOURCE_EDGE / 2
+        deck += bench_clock(f"ph{phase}", rise) + f"Xclkin{phase} ph{phase} sp{phase} vdd_clk 0 tx_clkin\n"
 
     # DATA-PATH SPINES
     # In the lane ph0 and ph4 also feed the serialiser's own receivers, whose spines clock the
@@ -251,10 +258,7 @@ def slicer_deck(name, corner, cycles, bias_points, step_edges):
     # The forwarded clock's own pre-driver and driver drive the clock pad, because a kit buffer
     # into the 50 ohm termination leaves rx_clkbuf too little swing at ss. The line is left out,
     # and both of its pads load the one node.
-    deck += (f"Vck ck_src 0 pulse(0 {{vdd}} {PERIOD / 2:.5e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} "
-             f"{PERIOD / 2 - SOURCE_EDGE:.5e} {PERIOD:.5e})\n"
-             f"Xbuf_ck 0 vbench ck_src ck_in {INPUT_BUFFER}\n"
-             "Cck_in ck_in 0 {0.15f*cscale*wscale}\n")
+    deck += bench_clock("ck_in", PERIOD / 2 + SOURCE_EDGE / 2)
     deck += transmitter("ck", "ck_in", "pad_ck", "vdd_clk")
     deck += ("Cfar_ck pad_ck 0 {150f*cscale}\n"
              "Xterm_ck pad_ck vref_ck vdd_rx 0 rx_term\n"
@@ -270,7 +274,7 @@ def slicer_deck(name, corner, cycles, bias_points, step_edges):
     deck += ".ic " + " ".join(f"v({node})={{vdd/2}}" for node in
                               ("vref", "vref_ck", "xclkbuf.x1", "xclkbuf.a1", "xclkbuf.x2", "xclkbuf.a")) + "\n"
     deck += (".control\n"
-             f"tran 0.5p {stop:.5e} 0 1p uic\n"
+             f"tran 0.5p {stop:.5e} 0 {SLICER_MAX_STEP:.1e} uic\n"
              f"write {name}.raw v(rck) v(pad_d) v(vref) v(dec_e) v(step_src) v(step)\n"
              ".endc\n.end\n")
     return deck
