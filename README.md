@@ -93,7 +93,7 @@ The horizontal margin is an estimate from one PRBS7 period of the model's eye wi
 
 ### Logic
 
-Run: `signoff sim signoff/rocpet.toml logic --corner tt`, RTL with the C training on the model at the tt, ss and ff parameter files, and the Icarus reset test.
+Run: `signoff sim signoff/rocpet.toml logic --corner tt` at commit 761d1ee, RTL with the C training on the model at the tt, ss and ff parameter files, and the Icarus reset test.
 
 | Case | Points | Failed checks |
 |---|---|---|
@@ -101,10 +101,11 @@ Run: `signoff sim signoff/rocpet.toml logic --corner tt`, RTL with the C trainin
 | open reference ends in cal_timeout | 3 | 0 |
 | training within one fine step of the eye centre, eye moved to 16 positions across one UI | 48 | 0 |
 | emphasis search within half a fine step plus one code of a known tap-1 shift | 9 | 0 |
+| the same at a 4 ps shift and five clock shifts a corner, parameter files with equal select steps | 15 | 0 |
 | bad APB address and read-only write answer PSLVERR and change nothing; injected errors counted exactly; reset in the middle of training | 3 | 0 |
 | outputs unknown after reset (Icarus) | | 0 |
 
-The emphasis case also prints whether training picks exactly the tap-1 code nearest the known shift; it did not at 9 of 9 points, and signoff/pending lists that as a miss. `make rtl` lints the logic with Verilator and reads and synthesises it with Yosys (read_slang), and `make rtl-test` runs the RTL's own unit benches in Icarus.
+The emphasis cases also print whether training picks exactly the tap-1 code nearest the known shift; it did not at 17 of the 24 points, and signoff/pending lists that as a miss. The 15 points at five clock shifts hold the search's rule for a late end that sits among the edges tap 1 does not move (doc/registers.md, doc/failures.md). `make rtl` lints the logic with Verilator and reads and synthesises it with Yosys (read_slang), and `make rtl-test` runs the RTL's own unit benches in Icarus.
 
 ### Flow of the logic
 
@@ -112,13 +113,13 @@ The logic goes through the kit's stock OpenROAD flow (ORFS, asap7 platform) by f
 
 | Figure | Limit | Slow (WC library) | Fast (BC library) |
 |---|---|---|---|
-| worst setup slack | ≥ 0 | 7.48 ps | 144 ps |
-| worst hold slack | ≥ 0 | 30.82 ps | 15.88 ps |
-| hw_next setup / hold slack at hw_launch | | 258.92 / 170.83 ps | 378.84 / 82.51 ps |
-| rd setup / hold slack at des8to16 | | 225.09 / 88.50 ps | 208.14 / 143.22 ps |
+| worst setup slack | ≥ 0 | 10.74 ps | 143.82 ps |
+| worst hold slack | ≥ 0 | 30.04 ps | 20.08 ps |
+| hw_next setup / hold slack at hw_launch | | 259.73 / 173.44 ps | 378.79 / 83.52 ps |
+| rd setup / hold slack at des8to16 | | 223.01 / 91.74 ps | 205.77 / 145.51 ps |
 | route violations, derate | 0, ≥ 5 % | 0, 5 % | |
 
-The routed logic holds 7410 cells (1129 flops) on 990 µm², and the flow took 13.98 min of wall time and 24.43 min of CPU on two cores. The first routed run missed setup by 1583 ps at slow, because the training sequencer's decisions and the PRBS checker's count were deeper than one clock period. They are now pipelined over more cycles with the same decisions (doc/failures.md). doc/plots/flow_routed.png shows the routed layout.
+The routed logic holds 8111 cells (1241 flops) on 1086 µm², and the flow took 16.59 min of wall time and 28.3 min of CPU on two cores (`make flow` at the logic of commit 761d1ee, with the training's bump rule of the emphasis search). The run before that rule, at commit 5f9a37f, gave 7.48 / 30.82 ps at slow and 144 / 15.88 ps at fast with 7410 cells. The first routed run missed setup by 1583 ps at slow, because the training sequencer's decisions and the PRBS checker's count were deeper than one clock period. They are now pipelined over more cycles with the same decisions (doc/failures.md). doc/plots/flow_routed.png shows the routed layout.
 
 ### Planted faults
 
@@ -126,12 +127,12 @@ The sign-off's faults check plants each fault below in a copy of the project, re
 
 | Fault | Slip | Row | Clean | With the fault |
 |---|---|---|---|---|
-| circuit, block row | pe_delay's code bit 2 drives bit 1's 12-fin load instead of its own 24 fins | petaps_tap1_monotonic | 1 | 0 (code 3 to 4 goes from 1.498 to 1.005 ps) |
+| circuit, block row | pe_delay's code bit 2 drives bit 1's 12-fin load instead of its own 24 fins | petaps_tap1_monotonic | 1 | 0 (code 3 to 4 goes from 1.500 to 1.008 ps) |
 | circuit, model row | zq_replica's base leg on rzq takes the 333.76 ohm of the 32-unit leg instead of 222.48 ohm | zq_cal_zpu, tx_driver at the model's calibrated code | code 32, 49.95 ohm | code 44, 43.43 ohm |
 | logic | zq_cal repeats each search with the comparator inputs unswapped, rebuilt with `make build` | logic_failures (model and logic) | 0 | 44 |
-| wire load | ser2_pe's slow stage of the clock gating chain carries a 2 fF spine load instead of 0.15 fF | petaps_tap1_shift | 7.062 ps | −0.723 ps |
+| wire load | ser2_pe's slow stage of the clock gating chain carries a 2 fF spine load instead of 0.15 fF | petaps_tap1_shift | 7.078 ps | −0.660 ps |
 
-The petaps bench is the tap-1 sweep of tx_pe alone at tt (2.3 to 2.7 min of CPU), and the zq bench runs the model's calibration on its own replica tables and comparator offset before it measures tx_driver at the codes found. The four faults together took about 10 CPU-min in these runs. In the clean-clone sign-off at commit 5f9a37f the faults check caught three of the four in 169 s. With the zq_replica fault the zq bench stopped in its pull-down in-system search before it printed anything, which the check counts as no catch. The bench now leaves out the figures of a search that finds no trip point and prints the rest, and on a copy with the fault `signoff sim signoff/rocpet.toml zq --corner tt` then printed zq_cal_zpu = 43.43 ohm, a miss (doc/failures.md). The faults check itself has not been run again since, because on its own it first reruns the whole specification on two cores.
+The petaps bench is the train bench's tap-1 sweep of tx_pe, tap 1 alone with taps 2 and 3 at 0, at tt (2.2 min of CPU on the clean design, 1.6 and 3.1 min with the two circuit faults, in runs on this machine beside other runs), and the zq bench runs the model's calibration on its own replica tables and comparator offset before it measures tx_driver at the codes found. The four faults together took about 10 CPU-min in these runs. In the clean-clone sign-off at commit 5f9a37f the faults check caught three of the four in 169 s. With the zq_replica fault the zq bench stopped in its pull-down in-system search before it printed anything, which the check counts as no catch. The bench now leaves out the figures of a search that finds no trip point and prints the rest, and on a copy with the fault `signoff sim signoff/rocpet.toml zq --corner tt` then printed zq_cal_zpu = 43.43 ohm, a miss (doc/failures.md). In the landing CI of commit fe45e78 the faults check then caught all four in 247 s. The petaps figures in the table come from the bench as it now stands, which sweeps tap 1 alone.
 
 ### Sixteen-lane bundle (model)
 

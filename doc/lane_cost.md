@@ -87,6 +87,21 @@ We kept the 1 ps maximum step. A 2 ps step was compared with it on the short run
 
 The 2 ps step moves the sampling clocks and the latch decisions about 0.3 ps later on average. It fails the comparison that we set before the runs (every crossing within 0.5 ps, pad voltage within 3 mV): the rd outputs miss it during power-up and at the start of the clocks, and the RX pad voltage misses it during power-up. The pad voltages are compared point by point, so on the TX pad's fast edges they mostly show the small shift in time. The 2 ps step would have saved 17% of the CPU time.
 
+## Bench phases
+
+The eight bench phases were pulse sources into kit buffers. ngspice sets a breakpoint at each of a pulse's four corners and shortens its time step after every breakpoint, and at 8 GHz the eight phases set one every 4 ps on average. On the segment of the first lane at tt in the sign-off of commit 5f9a37f, 5,925 of the 24,675 time points fell within 0.3 ps after a phase corner, against about 1,850 for points spread evenly.
+
+Each phase is now a B source, vdd/2 · (1 + tanh(K · (sin(ω(t − t0)) − c))), held at 0 until the trough of its sine (rocpet/sources.py). c sets the time above vdd/2, which is the pulse's high time less the phase buffer's skew, and K gives the mid-level slope of the 10 ps ramp that it replaces, so the wave crosses vdd/2 at the same times with the same slope. It has no breakpoints.
+
+| Run | Pulse phases | B-source phases |
+|---|---|---|
+| first 1.6 ns of the 32-bit deck at tt, hand copy run with `ngspice -b` | 164 s CPU, 2,659 points | 111 s, 1,642 points |
+| lane at tt, 32-bit run | 10.1 min CPU (sign-off of 5f9a37f) | 6.3 min (`make lane CORNER=tt`) |
+| lane at tt, each segment | 33.4 to 33.5 min CPU | 22.2 to 22.3 min |
+| lane at tt, every simulation | 90.8 min CPU | 62.4 min |
+
+In the hand comparison every clock and pad crossing moved by a constant 0.12 to 0.26 ps, the kit buffer's delay with the new input shape, with a spread under 0.06 ps. The lane at tt trained to the same codes, and its eye moved from 0.9538 to 0.9530 UI and 255.88 to 255.74 mV, its latency from 0.8440 to 0.8441 ns and its crossing spreads from 1.930 / 1.460 ps to 1.973 / 1.492 ps at code 0 and trained codes. The runs of the two columns did not share the machine in the same way, so the CPU figures of the lane compare runs at different loads.
+
 ## Length of the 32-bit run
 
 The 32-bit run launches 4 half-words and stops 1.0 ns after the last launch, which is enough for its bits to reach the RX pad (4.2 ns of lane deck, against 4.7 ns when the run ended 1.5 ns after the last launch). It gives the model its clock-to-data offset and the crossings at code 0. Its tap fit of the data-dependent jitter (`ddj_tap1_code0_ps` and so on) rests on about 15 edges and is printed for reference only. On the earlier 1 ps waveforms of the first lane at tt, cutting the run from 10 to 4 half-words moved the sampling phase by 0.4 ps at most.
