@@ -71,7 +71,7 @@ The plan was reviewed before any design work. Each finding below was worked as a
      - The channel leaves 3 to 4 ps of data-dependent jitter at ss, finer than a fine step, so an emphasis search by eye width in whole steps mostly sees ties.
      - margin (eye width)
      - The emphasis search counts errors per code at the band's late end and at the first clean point after it, and takes the middle of the run of codes with the fewest errors, which resolves the shift to half a fine step plus one code (doc/registers.md, training).
-     - The ``logic`` bench's case emphasis_pick at known shifts of codes 2, 7 and 12 at the tt, ss and ff parameter files must pick a code within that resolution; whether it picks exactly the nearest code is printed as a listed miss. The lane still picks its own codes from its short run until it runs on trained codes.
+     - The ``logic`` bench's case emphasis_pick at known shifts of codes 2, 7 and 12 at the tt, ss and ff parameter files must pick a code within that resolution; whether it picks exactly the nearest code is printed as a listed miss. The lane still picks its own codes from its short run until it runs on trained codes. A sweep over clock shifts later found the search keeping code 0 where the late end sits among the edges that tap 1 does not move; a run from code 0 under the floor test now keeps the code of the bump that the tap-1 edges make there, and the case emphasis_sweep holds a 4 ps shift at five clock shifts a corner (doc/failures.md).
    * - C1
      - The plan states the emphasis sense two ways. Built from the sentence "every tap delays the edge that follows a run", a detector that is inverted passes every tap-shift row, emphasis then widens the jitter, and training settles near code 0.
      - binding (eye width)

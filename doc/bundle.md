@@ -82,12 +82,12 @@ We also ran seeds 1 to 8 at each corner (24 runs of build/rocpet_bundle, model).
 
 ## Energy per lane
 
-The energy comes from the transistor lane (schematic) at tt in the clean-clone sign-off at commit a8665bf, as its lane bench printed it: vdd_tx 0.1088, vdd_clk 0.1418 and vdd_rx 0.3305 pJ/bit, 0.5811 pJ/bit in all. rocpet/bundle.py forms the energy per lane as the data share, plus the clock share over 16 lanes, plus the per-lane stage.
+The energy comes from the transistor lane (schematic) at tt in the clean-clone sign-off at commit 0e7103f, as its lane bench printed it: vdd_tx 0.1081, vdd_clk 0.1417 and vdd_rx 0.3306 pJ/bit, 0.5805 pJ/bit in all (`make bundle CORNER=C BUNDLE_LANE_LOG=` that run's lane log). rocpet/bundle.py forms the energy per lane as the data share, plus the clock share over 16 lanes, plus the per-lane stage.
 
 | Split | Data share | Clock share | Stage | Per lane |
 |---|---|---|---|---|
-| by domain, vdd_clk shared | 0.4393 | 0.1418 / 16 | 0.0049 | 0.453 pJ/bit |
-| with the clock line's receive termination shared too | 0.2862 | 0.2949 / 16 | 0.0049 | 0.310 pJ/bit |
+| by domain, vdd_clk shared | 0.4387 | 0.1417 / 16 | 0.0049 | 0.453 pJ/bit |
+| with the clock line's receive termination shared too | 0.2856 | 0.2948 / 16 | 0.0049 | 0.309 pJ/bit |
 
 The figures behind the two estimates are these.
 
@@ -95,7 +95,7 @@ The figures behind the two estimates are these.
 - The stage is two copies of clk_finedly switching 10.07 fF each at full code, the capacitors of its netlist (banks, node wires and output spine), once per 8 GHz cycle. The devices' own capacitance is left out, so this is a lower bound. Four times the figure would add 0.015 pJ/bit.
 - vdd_clk also feeds clocking that stays per lane (the ph0 and ph4 spine receivers and the serialiser's dividers), which the first split counts as shared. rx_clkbuf stays in the data share in both. The lane prints no figure per block, so neither is split out.
 
-At ss and ff, with the lane bench's ss and ff runs of the same sign-off and the corner's vdd, the two splits give 0.373 and 0.243 pJ/bit at ss and 0.563 and 0.404 pJ/bit at ff.
+At ss and ff, with the lane bench's ss and ff runs of the same sign-off and the corner's vdd, the two splits give 0.374 and 0.245 pJ/bit at ss and 0.563 and 0.404 pJ/bit at ff.
 
 ## Use
 

@@ -137,7 +137,7 @@ The lane on trained codes was run once at each corner with `signoff sim signoff/
 
 The segments advanced about 7.5 ps of simulated time per CPU second. On an idle machine the bench's longest chain (calibration, 32-bit run, one segment) comes to about 38 minutes, within the 40 minutes that we aim at, but we have not run it on an idle machine. The CPU time, 73 to 82 minutes over the three corners, is above the 65 minutes of the plan, because the 2 ps step was not taken (above), each segment simulates its own power-up and latency (about 3.6 ns), and the model's block decks (about 12 CPU-min) now run inside the lane bench as well as in the train bench.
 
-In the clean-clone sign-off (.ci/run at commit a8665bf), with four lane runs and the other benches sharing the 8 cores, the 32-bit run took 10.4 to 13.2 min of wall time (8.0 to 8.7 min of CPU), each segment 31.0 to 32.5 min (29.9 to 31.1 min of CPU), and a whole lane run 46.7 to 49.6 min and 77.0 to 81.7 CPU-min. The README gives the figures of these runs and of the sign-off.
+In the clean-clone sign-off at commit 0e7103f, with breakpoint-free bench phases and four lane runs beside the other benches, the 32-bit run took 13.5 to 15.3 min of wall time (7.3 to 7.6 min of CPU), each segment 27.8 to 29.7 min (22.9 to 24.6 min of CPU), and a whole lane run 46.5 to 49.8 min and 63.4 to 70.1 CPU-min. In the clean-clone sign-off (.ci/run at commit a8665bf), with four lane runs and the other benches sharing the 8 cores, the 32-bit run took 10.4 to 13.2 min of wall time (8.0 to 8.7 min of CPU), each segment 31.0 to 32.5 min (29.9 to 31.1 min of CPU), and a whole lane run 46.7 to 49.6 min and 77.0 to 81.7 CPU-min. The README gives the figures of these runs and of the sign-off.
 
 ## Train bench
 
