@@ -136,7 +136,7 @@ The petaps bench is the train bench's tap-1 sweep of tx_pe, tap 1 alone with tap
 
 ### Sixteen-lane bundle (model)
 
-`make bundle` places sixteen lanes of the model beside one forwarded clock, each with its own logic, a seeded skew within ±1 UI and a copy of clk_finedly on its receive clock for deskew (doc/bundle.md). Lane 0 trains the shared phase and the emphasis, and every other lane takes its fine code from a scan. At tt, ss and ff all 16 lanes linked with 0 errors in 1,048,576 bits, with a smallest sampling margin of 11.8, 16.3 and 11.0 ps (model, seed 1, committed parameter files, the logic of commit 0e7103f). Only lane 0 is word-aligned, because the training sequencer has no mode that holds the phase (signoff/pending, bundle_slip). With the forwarded clock shared, a lane costs 0.453 pJ/bit at tt, from the transistor lane's energy per domain in the clean-clone sign-off at commit 0e7103f with vdd_clk divided by 16 and the deskew copies' switched capacitance added.
+`make bundle` places sixteen lanes of the model beside one forwarded clock, each with its own logic, a seeded skew within ±1 UI and a copy of clk_finedly on its receive clock for deskew (doc/bundle.md). Lane 0 trains the shared phase and the emphasis, and every other lane takes its fine code from a scan. At tt, ss and ff all 16 lanes linked with 0 errors in 1,048,576 bits, with a smallest sampling margin of 11.9, 17.5 and 10.7 ps (model, seed 1, the parameter files of `make params` at commit 0e7103f, the logic of that commit). Only lane 0 is word-aligned, because the training sequencer has no mode that holds the phase (signoff/pending, bundle_slip). With the forwarded clock shared, a lane costs 0.453 pJ/bit at tt, from the transistor lane's energy per domain in the clean-clone sign-off at commit 0e7103f with vdd_clk divided by 16 and the deskew copies' switched capacitance added.
 
 ### Blocks
 

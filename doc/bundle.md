@@ -49,36 +49,36 @@ The program exits with 1 when a lane is not linked or the bundle counts an error
 
 ## Results
 
-Run: `make bundle`, which is corner tt, seed 1 and a spread of ±1 UI, on the model with the parameters of model/params/tt.txt. The bundle's phase came out at 4, the emphasis codes at 3, 1, 0 and zpu / zpd at 32 / 32. All 16 lanes linked with 0 errors in 1,048,576 bits, and lane 0 alone is word-aligned. The bundle was up 35.5 µs after the first reset release, and lane 0's LINKTIME read 28.6 µs. The eye width is that of the model's eye at the shared codes, so it is the same for every lane. The height and the margins are taken at each lane's own sampling instant.
+Run: `make bundle`, which is corner tt, seed 1 and a spread of ±1 UI, on the model with the parameters of model/params/tt.txt (`make params` at commit 0e7103f) and the logic of that commit. The bundle's phase came out at 4, the emphasis codes at 3, 1, 0 and zpu / zpd at 32 / 32. All 16 lanes linked with 0 errors in 1,048,576 bits, and lane 0 alone is word-aligned. The bundle was up 36.3 µs after the first reset release, and lane 0's LINKTIME read 29.5 µs. The eye width is that of the model's eye at the shared codes, so it is the same for every lane. The height and the margins are taken at each lane's own sampling instant.
 
 | Lane | Skew, ps | Fine | Slip | Eye width, UI | Height at the sampling instant, mV | Margins left / right, ps | Errors / bits |
 |---|---|---|---|---|---|---|---|
-| 0 | −16.5 | 6 | 6 | 0.952 | 220.0 | 28.1 / 31.4 | 0 / 65536 |
-| 1 | +3.3 | 7 | not trained | 0.952 | 146.4 | 11.8 / 47.7 | 0 / 65536 |
-| 2 | +29.7 | 3 | not trained | 0.952 | 234.4 | 34.0 / 25.6 | 0 / 65536 |
-| 3 | +24.1 | 3 | not trained | 0.952 | 246.1 | 39.6 / 19.9 | 0 / 65536 |
-| 4 | +46.4 | 3 | not trained | 0.952 | 181.0 | 17.3 / 42.2 | 0 / 65536 |
-| 5 | −4.4 | 7 | not trained | 0.952 | 191.2 | 19.5 / 40.0 | 0 / 65536 |
-| 6 | −38.8 | 3 | not trained | 0.952 | 246.7 | 39.9 / 19.6 | 0 / 65536 |
-| 7 | −37.6 | 3 | not trained | 0.952 | 244.4 | 38.7 / 20.8 | 0 / 65536 |
-| 8 | −40.9 | 3 | not trained | 0.952 | 250.5 | 42.1 / 17.4 | 0 / 65536 |
-| 9 | −29.9 | 3 | not trained | 0.952 | 227.5 | 31.1 / 28.5 | 0 / 65536 |
-| 10 | +32.9 | 3 | not trained | 0.952 | 226.8 | 30.8 / 28.7 | 0 / 65536 |
-| 11 | +52.4 | 7 | not trained | 0.952 | 212.2 | 25.3 / 34.2 | 0 / 65536 |
-| 12 | −45.2 | 0 | not trained | 0.952 | 238.9 | 36.0 / 23.5 | 0 / 65536 |
-| 13 | +58.0 | 7 | not trained | 0.952 | 191.8 | 19.6 / 39.9 | 0 / 65536 |
-| 14 | −33.2 | 3 | not trained | 0.952 | 235.4 | 34.4 / 25.1 | 0 / 65536 |
-| 15 | −5.8 | 7 | not trained | 0.952 | 197.0 | 20.9 / 38.6 | 0 / 65536 |
+| 0 | −16.5 | 6 | 6 | 0.953 | 220.2 | 28.2 / 31.3 | 0 / 65536 |
+| 1 | +3.3 | 7 | not trained | 0.953 | 146.8 | 11.9 / 47.7 | 0 / 65536 |
+| 2 | +29.7 | 3 | not trained | 0.953 | 234.5 | 34.1 / 25.5 | 0 / 65536 |
+| 3 | +24.1 | 3 | not trained | 0.953 | 246.3 | 39.7 / 19.8 | 0 / 65536 |
+| 4 | +46.4 | 3 | not trained | 0.953 | 181.3 | 17.4 / 42.1 | 0 / 65536 |
+| 5 | −4.4 | 7 | not trained | 0.953 | 191.3 | 19.6 / 40.0 | 0 / 65536 |
+| 6 | −38.8 | 3 | not trained | 0.953 | 246.8 | 40.0 / 19.5 | 0 / 65536 |
+| 7 | −37.6 | 3 | not trained | 0.953 | 244.5 | 38.8 / 20.7 | 0 / 65536 |
+| 8 | −40.9 | 3 | not trained | 0.953 | 250.6 | 42.2 / 17.3 | 0 / 65536 |
+| 9 | −29.9 | 3 | not trained | 0.953 | 227.7 | 31.2 / 28.4 | 0 / 65536 |
+| 10 | +32.9 | 3 | not trained | 0.953 | 227.0 | 30.9 / 28.7 | 0 / 65536 |
+| 11 | +52.4 | 7 | not trained | 0.953 | 212.4 | 25.4 / 34.2 | 0 / 65536 |
+| 12 | −45.2 | 0 | not trained | 0.953 | 239.1 | 36.1 / 23.4 | 0 / 65536 |
+| 13 | +58.0 | 7 | not trained | 0.953 | 191.9 | 19.7 / 39.8 | 0 / 65536 |
+| 14 | −33.2 | 3 | not trained | 0.953 | 235.5 | 34.5 / 25.0 | 0 / 65536 |
+| 15 | −5.8 | 7 | not trained | 0.953 | 197.2 | 21.0 / 38.5 | 0 / 65536 |
 
 The same run at the other corners (`make bundle CORNER=ss` and `CORNER=ff`, model, with model/params/ss.txt and ff.txt) gave these figures.
 
 | Corner | Phase, emphasis | Lanes linked, errors / bits | Smallest margin | Lowest height at the sampling instant | Bundle up after |
 |---|---|---|---|---|---|
-| tt | 4; 3, 1, 0 | 16, 0 / 1,048,576 | 11.8 ps | 146.4 mV | 35.5 µs |
-| ss | 2; 3, 2, 0 | 16, 0 / 1,048,576 | 16.3 ps | 140.7 mV | 30.6 µs |
-| ff | 2; 1, 1, 0 | 16, 0 / 1,048,576 | 11.0 ps | 208.6 mV | 31.2 µs |
+| tt | 4; 3, 1, 0 | 16, 0 / 1,048,576 | 11.9 ps | 146.8 mV | 36.3 µs |
+| ss | 2; 3, 0, 0 | 16, 0 / 1,048,576 | 17.5 ps | 141.5 mV | 31.5 µs |
+| ff | 2; 2, 0, 0 | 16, 0 / 1,048,576 | 10.7 ps | 208.9 mV | 32.0 µs |
 
-We also ran seeds 1 to 8 at each corner (24 runs of build/rocpet_bundle, model). Every run linked all 16 lanes with 0 errors. The smallest margin of a run lay between 10.3 and 14.6 ps at tt, 14.9 and 17.1 ps at ss, and 7.8 and 15.5 ps at ff, close to the bound that the fine range sets. That bound is a half-eye of about 30 ps less half of the UI that the range leaves uncovered, 10.9 ps at tt, 16.1 ps at ss and 7.6 ps at ff. The bundle was up after 30.6 to 46.4 µs. The model has no noise or jitter here, so these counts prove no error rate.
+With the logic of the bundle's first commit, bc8100a, and the parameter files of `make params` at commit a7e4cfc, we also ran seeds 1 to 8 at each corner (24 runs of build/rocpet_bundle, model). Every run linked all 16 lanes with 0 errors. The smallest margin of a run lay between 10.3 and 14.6 ps at tt, 14.9 and 17.1 ps at ss, and 7.8 and 15.5 ps at ff, close to the bound that the fine range sets. That bound is a half-eye of about 30 ps less half of the UI that the range leaves uncovered, 10.9 ps at tt, 16.1 ps at ss and 7.6 ps at ff. The bundle was up after 30.6 to 46.4 µs. The model has no noise or jitter here, so these counts prove no error rate.
 
 ## Energy per lane
 

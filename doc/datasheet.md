@@ -263,8 +263,8 @@ The pending list of the sign-off gives these reasons:
 
 Parts and figures of the project that are not done yet, from the same list:
 
-- ci_time: still open: .ci/run on a clean clone at commit 5f9a37f took 4,097 s (68.3 min) on 8 cores, above the 60 minutes that CI must stay within and the 30-minute aim; the four lane runs took 57.2 to 62.6 min of wall time and 86.3 to 94.3 CPU-min each against the plan's 40 min and 65 CPU-min, because a 2 ps step missed the accuracy that it had to meet (doc/lane_cost.md), each segment simulates its own power-up and latency, the model's block decks run in the lane bench as well as in the train bench, and the lane's tap table is now two tx_pe decks; the flow (13.9 min), the train runs (14.7 to 17.5 min) and the faults check (2.8 min, after every other check) ran beside or after them
-- train_cpu: still open: in the clean-clone sign-off at commit 5f9a37f the train bench took 14.7 to 17.5 min of wall time and 14.1 to 17.6 CPU-min (cpu_total_s) against the plan's 8 min and 12 CPU-min; its clock-delay deck now runs once from power-up, but its tap table is two tx_pe decks (tap 1 alone, then taps 2 and 3 with tap 1 at 0), which adds 80 to 165 CPU-s, and its slowest decks (slicer instant, tap-1 sweep, clock path) take 166 to 176 CPU-s each
+- ci_time: still open: .ci/run on a clean clone at commit 0e7103f took 3,426 s (57.1 min) on 8 cores, within the 60 minutes that CI must stay within but above the 30-minute aim; the sign-off took 3,259 s, of which the spec check 2,990 s and the faults check 268 s; the four lane runs took 46.5 to 49.8 min of wall time and 63.4 to 70.1 CPU-min each (32-bit run 7.3 to 7.6 CPU-min in 13.5 to 15.3 min of wall time while every bench started at once, each 12.6 ns segment 22.9 to 24.6 CPU-min in 27.8 to 29.7 min), the train runs 10.9 to 14.8 CPU-min, the flow 27.8 CPU-min on two cores, the hand-off runs 12.4 and 14.1 min of wall time; the lane's model decks run again in the train bench at tt, ss and ff, and each segment simulates its own power-up and latency (about 3.6 ns of its 12.6 ns)
+- train_cpu: still open at ff: in the clean-clone sign-off at commit 0e7103f the train bench took 11.6 CPU-min at tt, 10.9 at ss and 14.8 at ff (cpu_total_s) against the plan's 12 CPU-min, and 12.3 to 14.8 min of wall time against 8; at ff both tx_pe tap sweeps stop at a 2 ps step during power-up (a singular matrix in the kit buffer on ck at 0.52 ns, with pulse and with breakpoint-free clocks alike) and run again at 1 ps, and the two sweeps took 488 CPU-s of 989 in a `signoff sim signoff/rocpet.toml train --corner ff` beside other runs; the clock-delay, clock-path and slicer decks went from 401 to 222 CPU-s at tt with breakpoint-free bench clocks and a 2 ps step in the slicer decks
 - emphasis_nearest_code: listed miss: the logic bench's emphasis_pick and emphasis_sweep cases also print whether training picks exactly the tap-1 code nearest the known shift, and it did not at 17 of their 24 points; the search sees the shift through a grid of fine steps and resolves it to half a fine step plus one code, which is the counted check, met at all 24 (signoff sim logic)
 - test_eye_width_of_ideal_prbs7_as_settled_top: listed miss: the case expected the settled top of the eye (0.8 UI); the eye code measures the crossing-free opening at vref (a full UI)
 - test_eye_width_with_late_edge_as_settled_top: listed miss: the case expected the settled top of the eye (0.7 UI); the eye code measures the crossing-free opening at vref (0.9 UI)
@@ -272,7 +272,6 @@ Parts and figures of the project that are not done yet, from the same list:
 - rx_term_split_vref: still open: with the two dies at opposite ends of the supply range vref sits 15.8 and 16.0 mV from the line's mid level at ss (vdd_tx 0.735 V with vdd_rx 0.665 V and the reverse; 14.4 / 15.2 mV at tt, 13.2 / 14.2 mV at ff), against rx_term's 5 mV, because vref follows vdd_rx alone (design review case L3); the lane at ss still carried its bits without error with vref_error_mv = -16.4 and +15.3 mV in the two splits (signoff sim split and make split CORNER=ss, transistors); a vref that follows the line needs a change of rx_term and a review
 - bundle_slip: still open: on the model's sixteen-lane bundle (make bundle, model at the tt, ss and ff parameter files) every lane links with 0 errors, but only lane 0 is word-aligned, because train_seq has no mode that holds the shared phase and trains a lane's fine code and bit slip; lanes 1 to 15 take their fine code from a search in the bundle's harness and keep slip 0; the fix is such a mode of train_seq (doc/bundle.md)
 - bundle_review: still open: the bundle puts a receive-side clk_finedly copy on each lane's clock, a change of the architecture that has had no design review; no transistor deck of the bundle exists
-- offset_cpu: still open: the offset bench's search now keeps one bracket for each previous decision (14 to 21 cycles a draw instead of 12), and in the clean-clone sign-off at commit 5f9a37f it took 213.5 to 221.0 s of CPU at tt, ss and ff (its cpu_s) against the plan's 3 CPU-min
 
 ## Lane at trained codes
 

@@ -163,9 +163,9 @@ We checked the search and the centring on the real-number model (model, not tran
 | ss | 4.98 ps | 1.48 (3) | 3.08 | 23.6 to 28.0 µs |
 | ff | 2.52 ps | 0.55 (1) | 1.16 | 23.8 to 57.4 µs |
 
-Every pick lay within half a fine step of the known shift and every sampling point within one fine step of the model's eye centre. A later repeat of the emphasis_pick runs with the committed parameter files (105 runs at the same shifts and clock shifts, equal select steps, model) picked pe1 = 0 in 16 runs at known shifts of 2 to 6 ps, and the logic of the first sweep's own commit did the same on these files, so the first sweep's result does not hold for them. In every one of the 16 the band's late end lay among the edges that tap 1 does not move, whose even and odd, rising and falling arrivals spread over 1.0 ps at tt, 1.8 ps at ss and 0.65 ps at ff. The late end then kept a floor of about 590 errors at every tap-1 code, and the tap-1 edges passing it raised the checker's count to only 1.44 to 1.50 times the floor for a code or two, inside the tie margin of a half plus 4. The run of least errors started at code 0, the floor test fired, and the code before the run was 0.
+Every pick lay within half a fine step of the known shift and every sampling point within one fine step of the model's eye centre. A later repeat of the emphasis_pick runs with the parameter files then committed (`make params` at commit a7e4cfc; 105 runs at the same shifts and clock shifts, equal select steps, model) picked pe1 = 0 in 16 runs at known shifts of 2 to 6 ps, and the logic of the first sweep's own commit did the same on these files, so the first sweep's result does not hold for them. In every one of the 16 the band's late end lay among the edges that tap 1 does not move, whose even and odd, rising and falling arrivals spread over 1.0 ps at tt, 1.8 ps at ss and 0.65 ps at ff. The late end then kept a floor of about 590 errors at every tap-1 code, and the tap-1 edges passing it raised the checker's count to only 1.44 to 1.50 times the floor for a code or two, inside the tie margin of a half plus 4. The run of least errors started at code 0, the floor test fired, and the code before the run was 0.
 
-A run from code 0 under the floor test, with no rise at its late end, now keeps the code of such a bump: the largest late-end count in the run, when it is a quarter plus 4 above the least and a later count in the run falls below the mean of the two. A count that rises by a quarter plus 4 and stays up gives the code before it. The 105 runs then picked pe1 = 0 only at a known shift of 0 and failed no check (`build/rocpet_model --case emphasis_pick:SHIFT` over the same points, model). The logic bench runs 15 of these points as counted checks (emphasis_sweep, 4 ps at the five clock shifts of each corner, on copies of the parameter files with equal select steps). On the lane's parameter files and clock shifts of the clean-clone sign-off at commit 5f9a37f the codes stay as they were at tt, ss and ff, and at ss with doubled wire loads pe1 goes from 0 to 1.
+A run from code 0 under the floor test, with no rise at its late end, now keeps the code of such a bump: the largest late-end count in the run, when it is a quarter plus 4 above the least and a later count in the run falls below the mean of the two. A count that rises by a quarter plus 4 and stays up gives the code before it. The 105 runs then picked pe1 = 0 only at a known shift of 0 and failed no check (`build/rocpet_model --case emphasis_pick:SHIFT` over the same points, model), on those files and on the files of `make params` at commit 0e7103f alike. The logic bench runs 15 of these points as counted checks (emphasis_sweep, 4 ps at the five clock shifts of each corner, on copies of the parameter files with equal select steps). On the lane's parameter files and clock shifts of the clean-clone sign-off at commit 5f9a37f the codes stay as they were at tt, ss and ff, and at ss with doubled wire loads pe1 goes from 0 to 1.
 
 The runs above 50 µs are the ones in which both fallbacks of the phase scan ran. With the select_ps tables as the train bench wrote them, whose steps are uneven, the eye_positions case missed one fine step at 1 of 16 shifts at tt, 4 at ss and 5 at ff, which the logic does not correct.
 
