@@ -158,3 +158,14 @@ We ran the bench before and after these changes back to back at each corner with
 The clock-path deck, which did not change, took 118 to 164 CPU-s at ss from run to run, so differences of 15% in a deck's CPU time are within the spread of this machine. The zq module was being changed while these runs were made, so the zq decks did not run the same code before and after. Earlier single runs at a load average of 7 to 11 gave 4.0 to 5.6 min before and 5.3 to 7.1 min after, and the sign-off's runs, which shared the cores with four lane runs, took 10.8 to 11.3 min for 9.9 to 11.7 CPU-min.
 
 The bench stays above the plan's 12 CPU-min at ff, and its wall time in the sign-off depends on how many lane runs share the cores with it. Of the decks that come from the other benches the largest are the clock path (118 to 164 CPU-s), the zq_comp offset search (75 to 118 CPU-s, ten runs in a row) and the driver table (38 to 60 CPU-s).
+
+The clock-delay, clock-path and slicer decks now take their bench clocks from breakpoint-free sources, the slicer decks a 2 ps maximum step, and the clock-path deck skips gmin stepping, which failed before source stepping found its operating point in every run. Against the same decks at 1 ps, the slicer's offset moved by 0.04 mV and its sampling instant by 0.07 ps at most (0.11 ps on the falling edge at ff), and the clock-path figures stayed within 0.06 ps. A 2 ps step aborted the clock-path deck at tt, and moved the clock delay by 1 ps with no gain. The CPU of each deck in `signoff sim signoff/rocpet.toml train --corner C`, before in the clean-clone sign-off at commit 5f9a37f and after in runs beside other runs on this machine (transistors, schematic):
+
+| Deck | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|
+| slicer instant | 166 / 67 s | 158 / 51 s | 178 / 89 s |
+| clock path | 175 / 100 s | 152 / 69 s | 177 / 125 s |
+| clock delay | 61 / 55 s | 57 / 37 s | 58 / 57 s |
+| whole bench | 893 / 734 s | 848 / 533 s | 1057 / 989 s |
+
+In the clean-clone sign-off at commit 0e7103f the bench took 698, 656 and 887 CPU-s at tt, ss and ff. At ff both tap sweeps still stop at a 2 ps step and run again at 1 ps, with breakpoint-free clocks as with pulses, so ff stays above the plan's 12 CPU-min.
