@@ -66,7 +66,7 @@ The same sign-off also printed the margins at the slicer's decision instant and 
 
 Emphasis pays at every corner where training picks a tap. At tt the search's floor test now keeps taps 2 and 3 at 0, where it had picked pe2 = 2 and widened the spread to 2.99 ps (doc/failures.md). The bench's eight clock phases are now breakpoint-free sources (doc/lane_cost.md, Bench phases), which took a lane run from 86 to 94 CPU-min in the sign-off of commit 5f9a37f to 63 to 70 CPU-min here: 7.3 to 7.6 CPU-min for the 32-bit run and 22.9 to 24.6 for each segment.
 
-With the dies at opposite ends of the supply range the lane at ss still carried its bits without error (`make split CORNER=ss` with the benches and logic of commit 0e7103f, the two runs side by side, transistors). vdd_tx at 0.735 V with vdd_rx at 0.665 V gave 0 errors in 280 bits, an eye of 0.840 UI and 242.2 mV and vref 16.4 mV below the line's mid level, and the reverse 0 errors in 280 bits, 0.923 UI and 213.8 mV with vref 15.3 mV above it. In the first, training picked pe1, pe2 = 6, 1 and the crossing spread over the same bits grew from 7.00 ps at code 0 to 7.48 ps, so emphasis did not pay there; in the second it picked pe1 = 1 and the spread fell from 3.43 to 3.21 ps. The code-0 spread of the first is about twice that of the lane at ss with equal supplies (3.63 ps), which fits rising and falling crossings moved apart by vref's offset, a part that no tap removes; this has not been analysed further (signoff/pending, rx_term_split_vref). doc/crossed_corners.md holds these with the block benches at the crossed corners.
+With the dies at opposite ends of the supply range the lane at ss still carried its bits without error (`make split CORNER=ss` with the benches and logic of commit 0e7103f, the two runs side by side, transistors). vdd_tx at 0.735 V with vdd_rx at 0.665 V gave 0 errors in 280 bits, an eye of 0.840 UI and 242.2 mV and vref 16.4 mV below the line's mid level, and the reverse 0 errors in 280 bits, 0.923 UI and 213.8 mV with vref 15.3 mV above it. In the first, training picked pe1, pe2 = 6, 1 and the crossing spread over the same bits grew from 7.00 ps at code 0 to 7.48 ps, so emphasis did not pay there; in the second it picked pe1 = 1 and the spread fell from 3.43 to 3.21 ps. The code-0 spread of the first is about twice that of the lane at ss with equal supplies (3.63 ps). In its 32-bit run the rising crossings at vref sat 4.0 ps before the falling ones on average, against 1.0 ps with equal supplies and 2.2 ps the other way with vdd_rx high, so much of that spread is vref's offset, which no tap removes, and the model, whose block decks run at one supply, does not see it (signoff/pending, rx_term_split_vref). doc/crossed_corners.md holds these with the block benches at the crossed corners.
 
 ### Calibration and training
 

@@ -192,7 +192,7 @@ With the supplies split, vref sits 15.7 to 16.0 mV from the line's mid level at 
 
 We tried one cheap alternative in a hand deck (forwarded clock on its own driver and line, split supplies, ss): taking vref as the mean of the forwarded clock's RX pad instead of the vdd_rx divider. The clock pad's mean sits 18.6 to 23.5 mV above the data line's mid level, because the 8 GHz clock never reaches its settled levels and its edges are not symmetric. It follows vdd_tx (the spread between the two splits falls from 31.5 mV to 4.9 mV) but its offset is larger than the error it removes, so it is no fix as it stands.
 
-Until vref follows the line, the error goes into the eye budget. The eye height is twice the smaller opening about vref, so a 16 mV error takes about 32 mV from it, against the 237.3 mV that the lane showed at ss with codes chosen by its bench (clean-clone sign-off at commit a8c141e) and the 80 mV limit. The lane at ss with split supplies (`make split CORNER=ss` with the benches and logic of commit 0e7103f, transistors, at the codes trained on the model) carried its bits without error both ways, 280 bits each: vdd_tx 0.735 V with vdd_rx 0.665 V gave an eye of 0.840 UI and 242.2 mV and vref_error_mv = −16.44, and the reverse 0.923 UI and 213.8 mV with +15.27. In the first, training picked pe1, pe2 = 6, 1, and the crossing spread over the same bits grew from 7.00 ps at code 0 to 7.48 ps (emphasis_pays = 0), with the model's eye width 8.4 % from the lane's; in the second it picked pe1 = 1 and the spread fell from 3.43 to 3.21 ps. The first run's code-0 spread is about twice that of the lane at ss with equal supplies (3.63 ps in the clean-clone sign-off at commit 0e7103f), which fits rising and falling crossings moved apart by vref's offset, a part that no tap removes. We have not analysed it further. Earlier runs of the same two cases gave 0.852 UI and 239.9 mV, before the aggressor drivers and the deserialiser's capture clock were changed, and 0.924 UI and 214.8 mV.
+Until vref follows the line, the error goes into the eye budget. The eye height is twice the smaller opening about vref, so a 16 mV error takes about 32 mV from it, against the 237.3 mV that the lane showed at ss with codes chosen by its bench (clean-clone sign-off at commit a8c141e) and the 80 mV limit. The lane at ss with split supplies (`make split CORNER=ss` with the benches and logic of commit 0e7103f, transistors, at the codes trained on the model) carried its bits without error both ways, 280 bits each: vdd_tx 0.735 V with vdd_rx 0.665 V gave an eye of 0.840 UI and 242.2 mV and vref_error_mv = −16.44, and the reverse 0.923 UI and 213.8 mV with +15.27. In the first, training picked pe1, pe2 = 6, 1, and the crossing spread over the same bits grew from 7.00 ps at code 0 to 7.48 ps (emphasis_pays = 0), with the model's eye width 8.4 % from the lane's; in the second it picked pe1 = 1 and the spread fell from 3.43 to 3.21 ps. The first run's code-0 spread is about twice that of the lane at ss with equal supplies (3.63 ps in the clean-clone sign-off at commit 0e7103f). In the 32-bit runs the mean offset of the rising crossings at vref from the UI grid was −2.66 ps against +1.36 ps for the falling ones with vdd_tx high (5 and 4 edges), +1.14 against −1.01 ps with vdd_rx high, and −0.92 against +0.12 ps with equal supplies. vref's offset moves rising and falling crossings apart, no tap removes that part, and the model, whose block decks run at one supply, does not see it. Earlier runs of the same two cases gave 0.852 UI and 239.9 mV, before the aggressor drivers and the deserialiser's capture clock were changed, and 0.924 UI and 214.8 mV.
 
 ## What failed
 

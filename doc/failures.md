@@ -84,7 +84,7 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 - **The tap table of the train bench at doubled wire loads.** At ss with wscale 2 the train bench gave a tap-1 shift of 4.23 ps at full code, not monotonic, while the serpe sweeps gave 5.60 ps (`make wireload LANE=0`, transistors). Cause: two faults of the bench's pattern, not of the circuit. Taps 2 and 3 followed tap 1 up to code 7, and from there they delayed the even edge just before the odd path's rising tap-1 example by a further 11.8 ps, which cut the bit before the example short. The code-15 block was also the last of the pattern, so the end of the run followed it. Fix: tap 1 is swept with taps 2 and 3 at 0, taps 2 and 3 together with tap 1 at 0, each sweep with its own code-0 block and a tail after its last block. At ss with wscale 2 the table now gives 6.116 ps, monotonic, with a largest step of 0.510 ps (`signoff sim signoff/rocpet.toml train --corner ss --at wscale=2`). Taps 2 and 3 read 0.23 to 0.29 ps lower than before at every corner, because the old sweep counted tap 1's move of their examples as theirs.
 
 - **Tap-1 training kept code 0 at some clock phases.** A sweep of known tap-1 shifts of 0 to 6 ps at five clock shifts a corner on the committed parameter files with equal select steps (model, 105 runs of `build/rocpet_model --case emphasis_pick:SHIFT`) picked pe1 = 0 in 16 runs at 2 to 6 ps, 15 of them outside the search's resolution. Cause: at those clock shifts the band's late end lay among the edges that tap 1 does not move, so it kept a floor of about 590 errors at every code, and the tap-1 edges passing it raised the count by only 1.44 to 1.50 times for a code or two, inside the tie margin. The run of least errors then started at code 0 and the floor rule kept the code before it, 0. Fix: under the floor test a run from code 0 keeps the code of such a bump, or the code before a rise that stays up (rtl/train_seq.sv, doc/registers.md). The same 105 runs then picked the nearest code or one within the resolution in every run, and the logic bench counts 15 such points (emphasis_sweep).
-- **Emphasis that did not pay with split supplies.** The lane at ss with vdd_tx at 0.735 V and vdd_rx at 0.665 V (`make split CORNER=ss` with the benches and logic of commit 0e7103f, transistors) trained to pe1, pe2 = 6, 1, and the crossing spread at the RX pad over the same bits grew from 7.00 ps at code 0 to 7.48 ps, with 0 errors in 280 bits and an eye of 0.840 UI and 242.2 mV. The code-0 spread was about twice that of the equal-supply lane at ss, which fits rising and falling crossings moved apart by vref's 16 mV offset, and the model's eye width was 8.4 % from the lane's against 1.6 % with equal supplies. Cause not analysed and no fix yet; signoff/pending lists it under rx_term_split_vref. The reverse split trained to pe1 = 1 and narrowed the spread from 3.43 to 3.21 ps.
+- **Emphasis that did not pay with split supplies.** The lane at ss with vdd_tx at 0.735 V and vdd_rx at 0.665 V (`make split CORNER=ss` with the benches and logic of commit 0e7103f, transistors) trained to pe1, pe2 = 6, 1, and the crossing spread at the RX pad over the same bits grew from 7.00 ps at code 0 to 7.48 ps, with 0 errors in 280 bits and an eye of 0.840 UI and 242.2 mV. The code-0 spread was about twice that of the equal-supply lane at ss. In the 32-bit run the rising crossings at vref sat 4.0 ps before the falling ones on average, against 1.0 ps with equal supplies, because vref's 16 mV offset moves them apart. No tap removes that part, and the model, whose block decks run at one supply, does not see it; its eye width was 8.4 % from the lane's against 1.6 % with equal supplies. No fix yet: it goes with a vref that follows the line, which signoff/pending lists under rx_term_split_vref. The reverse split trained to pe1 = 1 and narrowed the spread from 3.43 to 3.21 ps.
 - **Setup of the routed logic.** The first routed run of the logic missed setup by −1583 ps at the slow corner and −498 ps at the fast corner, with hold, routing and the 5% derate met (`make flow`, ORFS routed layout with its own extraction). Cause: the training sequencer formed its emphasis decision (about 2.1 ns of logic) and its scan decision in one ck1 cycle, and the PRBS popcount with the error count and the receive counter of the training took more than one rck2 cycle. Synthesis on the generic library had shown no timing. Fix: the decisions and counts are pipelined over more cycles of the same clocks (doc/flow.md), with the same decisions on the same counts. The next routed run met setup with 7.48 ps at slow and 144 ps at fast, hold with 30.82 and 15.88 ps, and 0 route violations (`make flow`). The model trains to the same codes on the lane's parameter files at every lane corner, and the link comes up 0.7 to 0.8 µs later.
 
 - **A planted fault that stopped its bench.** In the clean-clone sign-off at commit 5f9a37f the faults check caught three of the four faults. With the zq_replica leg resistor planted, the zq bench stopped in its pull-down in-system search ("no trip point between -0.0002 and 0.0002", the ±200 µA range of the bench current) before it printed anything, and the check counts a stopped bench as no catch. Cause: a replica that no longer tracks the driver moves the pull-down trip point out of the search range, and the bench let that error end the run. Fix: each in-system search that finds no trip point prints a note and leaves its three figures out, so their row fails for want of a value, and the bench prints the rest. On a copy with the fault the bench then printed zq_cal_zpu = 43.43 ohm (missed) and zq_tracking = 32.29 % (missed), and zq_sys_swap_pd was not measured; the clean design met every zq row (`signoff sim signoff/rocpet.toml zq --corner tt`).
