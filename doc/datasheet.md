@@ -269,7 +269,7 @@ Parts and figures of the project that are not done yet, from the same list:
 - test_eye_width_of_ideal_prbs7_as_settled_top: listed miss: the case expected the settled top of the eye (0.8 UI); the eye code measures the crossing-free opening at vref (a full UI)
 - test_eye_width_with_late_edge_as_settled_top: listed miss: the case expected the settled top of the eye (0.7 UI); the eye code measures the crossing-free opening at vref (0.9 UI)
 - test_eye_height_takes_worst_one_and_worst_zero_in_either_order: listed miss: the case expected the gap between the lowest one and the highest zero (0.45 V); the eye height is now twice the smaller opening either side of vref (0.4 V)
-- rx_term_split_vref: still open: with the two dies at opposite ends of the supply range vref sits 15.8 and 16.0 mV from the line's mid level at ss (vdd_tx 0.735 V with vdd_rx 0.665 V and the reverse; 14.4 / 15.2 mV at tt, 13.2 / 14.2 mV at ff), against rx_term's 5 mV, because vref follows vdd_rx alone (design review case L3); the lane at ss still carried its bits without error with vref_error_mv = -16.4 and +15.3 mV in the two splits (signoff sim split and make split CORNER=ss, transistors); a vref that follows the line needs a change of rx_term and a review
+- rx_term_split_vref: still open: with the two dies at opposite ends of the supply range vref sits 15.8 and 16.0 mV from the line's mid level at ss (vdd_tx 0.735 V with vdd_rx 0.665 V and the reverse; 14.4 / 15.2 mV at tt, 13.2 / 14.2 mV at ff), against rx_term's 5 mV, because vref follows vdd_rx alone (design review case L3); the lane at ss still carried its bits without error in both splits (make split CORNER=ss with the benches and logic of commit 0e7103f, transistors: 0 errors in 280 bits each, vref_error_mv = -16.44 and +15.27, eyes 0.840 UI / 242.2 mV and 0.923 UI / 213.8 mV), but with vdd_tx high training picked pe1, pe2 = 6, 1 and the crossing spread grew from 7.00 to 7.48 ps (emphasis_pays = 0), where the code-0 spread was twice the equal-supply run's because vref's offset put the rising crossings 4.0 ps before the falling ones (1.0 ps with equal supplies), which no tap removes; a vref that follows the line needs a change of rx_term and a review
 - bundle_slip: still open: on the model's sixteen-lane bundle (make bundle, model at the tt, ss and ff parameter files) every lane links with 0 errors, but only lane 0 is word-aligned, because train_seq has no mode that holds the shared phase and trains a lane's fine code and bit slip; lanes 1 to 15 take their fine code from a search in the bundle's harness and keep slip 0; the fix is such a mode of train_seq (doc/bundle.md)
 - bundle_review: still open: the bundle puts a receive-side clk_finedly copy on each lane's clock, a change of the architecture that has had no design review; no transistor deck of the bundle exists
 
