@@ -82,6 +82,12 @@ def test_clock_that_would_start_before_zero_is_refused():
         sources.clock("ph0", "phs0", 15e-12, 59.7e-12, PERIOD, EDGE)
 
 
+def test_clock_without_an_edge_time_is_refused():
+    for edge in (0.0, -10e-12):
+        with pytest.raises(ValueError):
+            sources.clock("ph0", "phs0", 305e-12, 59.7e-12, PERIOD, edge)
+
+
 def test_clock_with_no_time_at_either_level_is_refused():
     for second in (0.0, PERIOD, 2 * PERIOD):
         with pytest.raises(ValueError):
@@ -113,25 +119,18 @@ def deck_env(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
 
 
-def test_clock_delay_phases_rise_as_the_pulses_they_replaced(deck_env):
-    deck = train.clock_delay_deck(VDD)
-    lines = source_lines(deck, "Bph")
-    assert len(lines) == train.PHASES
+@pytest.mark.parametrize("make_deck, prefix, count, first", [
+    (lambda: train.clock_delay_deck(VDD), "Bph", train.PHASES, 62.5e-12),
+    (lambda: clkpath._deck(clkpath.schedule(), VDD), "Bsrc", clkpath.PHASES, 125e-12),
+], ids=["clock_delay", "clock_path"])
+def test_bench_phases_rise_as_the_pulses_they_replaced(deck_env, make_deck, prefix, count, first):
+    deck = make_deck()
+    lines = source_lines(deck, prefix)
+    assert len(lines) == count
     assert "pulse" not in deck
     for phase, line in enumerate(lines):
         rise, high = first_rise_and_high(line)
-        assert rise == pytest.approx(62.5e-12 + phase * 15.625e-12 + 5e-12, rel=1e-4)
-        assert high == pytest.approx(62.5e-12, rel=1e-3)
-
-
-def test_clock_path_phases_rise_as_the_pulses_they_replaced(deck_env):
-    deck = clkpath._deck(clkpath.schedule(), VDD)
-    lines = source_lines(deck, "Bsrc")
-    assert len(lines) == clkpath.PHASES
-    assert "pulse" not in deck
-    for phase, line in enumerate(lines):
-        rise, high = first_rise_and_high(line)
-        assert rise == pytest.approx(125e-12 + phase * 15.625e-12 + 5e-12, rel=1e-4)
+        assert rise == pytest.approx(first + phase * 15.625e-12 + 5e-12, rel=1e-4)
         assert high == pytest.approx(62.5e-12, rel=1e-3)
 
 

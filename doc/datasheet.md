@@ -272,6 +272,8 @@ Parts and figures of the project that are not done yet, from the same list:
 - rx_term_split_vref: still open: with the two dies at opposite ends of the supply range vref sits 15.8 and 16.0 mV from the line's mid level at ss (vdd_tx 0.735 V with vdd_rx 0.665 V and the reverse; 14.4 / 15.2 mV at tt, 13.2 / 14.2 mV at ff), against rx_term's 5 mV, because vref follows vdd_rx alone (design review case L3); the lane at ss still carried its bits without error in both splits (make split CORNER=ss with the benches and logic of commit 0e7103f, transistors: 0 errors in 280 bits each, vref_error_mv = -16.44 and +15.27, eyes 0.840 UI / 242.2 mV and 0.923 UI / 213.8 mV), but with vdd_tx high training picked pe1, pe2 = 6, 1 and the crossing spread grew from 7.00 to 7.48 ps (emphasis_pays = 0), where the code-0 spread was twice the equal-supply run's because vref's offset put the rising crossings 4.0 ps before the falling ones (1.0 ps with equal supplies), which no tap removes; a vref that follows the line needs a change of rx_term and a review
 - bundle_slip: still open: on the model's sixteen-lane bundle (make bundle, model at the tt, ss and ff parameter files) every lane links with 0 errors, but only lane 0 is word-aligned, because train_seq has no mode that holds the shared phase and trains a lane's fine code and bit slip; lanes 1 to 15 take their fine code from a search in the bundle's harness and keep slip 0; the fix is such a mode of train_seq (doc/bundle.md)
 - bundle_review: still open: the bundle puts a receive-side clk_finedly copy on each lane's clock, a change of the architecture that has had no design review; no transistor deck of the bundle exists
+- lane_cpu: still open: in the clean-clone sign-off at commit 0e7103f the lane took 66.2 CPU-min at tt and 70.1 at ff against the plan's 65 (63.5 at ss, 63.4 at ss with doubled wire loads) and 46.5 to 49.8 min of wall time against 40; each 12.6 ns segment takes 22.9 to 24.6 CPU-min, of which about 3.6 ns is its own power-up and latency, and the model's block decks, which the train bench runs as well, take about 10 CPU-min a run
+- short_rows_cpu: still open: the six short-deck runs of the hand-off, serialiser and deserialiser benches took 33.3 CPU-min in all against the plan's 30 (handoff 7.6 / 8.4, des 5.6 / 5.9, serpe 2.7 / 3.1 CPU-min at ss / ff; signoff sim of each, all six side by side on 8 cores, /usr/bin/time user plus system of the whole command, with the benches of commit 0e7103f); the bench clocks of the hand-off and deserialiser decks stay pulse sources, because breakpoint-free ones saved 3 to 9 % there and moved the source latencies that the flow's constraints carry
 
 ## Lane at trained codes
 
