@@ -25,3 +25,38 @@ def clock(name, node, first, second_time, period, edge, first_level="0", second_
     swing = f"(({second_level})-({first_level}))"
     return (f"B{name} {node} 0 V = time < {start:.6e} ? {first_level} : "
             f"({first_level})+{swing}*(0.5+0.5*tanh({k:.5f}*(sin({omega:.8e}*(time-{tm:.6e}))-({c:.6f}))))")
+
+
+def data(name, node, changes, edge, low="0", high="{vdd}", initial=0):
+    """A bench data source as a B source with pwl(time, ...), which sets no breakpoints.
+
+    CHANGES are (time, bit) pairs; each change is a linear EDGE-long ramp centred on its
+    time, so the wave crosses the mid level exactly at the given times. Bits equal to the
+    level already held are skipped.
+    """
+    if edge <= 0:
+        raise ValueError(f"data {name}: edge time {edge} s")
+    if initial not in (0, 1):
+        raise ValueError(f"data {name}: initial bit {initial!r}")
+    levels = {0: low, 1: high}
+    points = [(0.0, initial)]
+    level = initial
+    for at, bit in changes:
+        if bit not in (0, 1):
+            raise ValueError(f"data {name}: bit {bit!r} at {at} s")
+        if bit == level:
+            continue
+        begin = at - edge / 2
+        if begin <= points[-1][0]:
+            raise ValueError(f"data {name}: change at {at} s starts before the one before it ends")
+        points += [(begin, level), (at + edge / 2, bit)]
+        level = bit
+    pairs = ", ".join(f"{t:.6e}, {levels[bit]}" for t, bit in points)
+    return f"B{name} {node} 0 V = pwl(time, {pairs})"
+
+
+def through(name, source, node, ohms):
+    """The resistor that gives a bench source its output impedance."""
+    if not ohms > 0:
+        raise ValueError(f"source resistance {ohms} ohm of {name}")
+    return f"R{name} {source} {node} {ohms:.6g}"

@@ -154,3 +154,55 @@ def test_offset_clock_rises_at_each_cycle_as_the_ramps_it_replaced(deck_env):
     assert rises.size >= 5
     assert rises == pytest.approx(offset.FIRST_EDGE + offset.PERIOD * np.arange(rises.size), rel=1e-4)
     assert falls == pytest.approx(rises[:falls.size] + offset.PERIOD / 2, rel=1e-4)
+
+
+# DATA SOURCES
+DATA = re.compile(r"B(\S+) (\S+) 0 V = pwl\(time, (.*)\)")
+
+
+def data_wave(line, times):
+    match = DATA.fullmatch(line)
+    assert match, line
+    values = [float(VDD if v.strip() == "{vdd}" else v) for v in match.group(3).split(",")]
+    return np.interp(times, values[0::2], values[1::2])
+
+
+def test_data_crosses_mid_level_at_each_change_in_its_direction():
+    changes = [(100e-12, 1), (162.5e-12, 1), (225e-12, 0), (350e-12, 1)]
+    values = data_wave(sources.data("d0", "ds0", changes, EDGE), TIMES)
+    assert crossings(TIMES, values, +1) == pytest.approx([100e-12, 350e-12], rel=1e-4)
+    assert crossings(TIMES, values, -1) == pytest.approx([225e-12], rel=1e-4)
+
+
+def test_data_edge_is_the_given_ramp():
+    for edge in (10e-12, 4e-12):
+        values = data_wave(sources.data("d0", "ds0", [(100e-12, 1)], edge), TIMES)
+        low, high = np.interp([0.2 * VDD, 0.8 * VDD], values[(TIMES > 80e-12) & (TIMES < 120e-12)],
+                              TIMES[(TIMES > 80e-12) & (TIMES < 120e-12)])
+        assert high - low == pytest.approx(0.6 * edge, rel=1e-3)
+
+
+def test_data_starting_high_falls_first():
+    values = data_wave(sources.data("d0", "ds0", [(100e-12, 0)], EDGE, initial=1), TIMES)
+    assert values[0] == VDD
+    assert crossings(TIMES, values, -1) == pytest.approx([100e-12], rel=1e-4)
+
+
+def test_data_sets_no_breakpoints():
+    line = sources.data("d0", "ds0", [(100e-12, 1)], EDGE)
+    assert "pwl(time," in line and not line.startswith("V")
+
+
+def test_data_refuses_overlapping_changes_a_bad_bit_and_no_edge():
+    with pytest.raises(ValueError):
+        sources.data("d0", "ds0", [(100e-12, 1), (104e-12, 0)], EDGE)
+    with pytest.raises(ValueError):
+        sources.data("d0", "ds0", [(100e-12, 2)], EDGE)
+    with pytest.raises(ValueError):
+        sources.data("d0", "ds0", [(100e-12, 1)], 0.0)
+
+
+def test_source_resistor_refuses_no_resistance():
+    assert sources.through("ph0", "phs0", "ph0", 1500.0) == "Rph0 phs0 ph0 1500"
+    with pytest.raises(ValueError):
+        sources.through("ph0", "phs0", "ph0", 0.0)
