@@ -2,12 +2,45 @@ CORNER ?= tt
 PYTHON := .venv/bin/python
 SIGNOFF := signoff
 CONFIG := signoff/rocpet.toml
+LIMITS := signoff/rocpet.limits.toml
 export TMPDIR := /tmp
 export MPLCONFIGDIR := /tmp/rocpet-matplotlib
+MODEL_SV := model/rocpet_params.sv model/rocpet_lane.sv model/rocpet_model.sv model/rocpet_top.sv
+MODEL_RTL = $(sort $(wildcard rtl/*.sv))
+MODEL_C = $(sort $(wildcard sw/*.c)) tb/cases.c
+MODEL_BUILD := build/model
+MODEL_OBJECTS = $(MODEL_C:%.c=$(MODEL_BUILD)/%.o)
+MODEL_PROGRAM := build/rocpet_model
 
 .PHONY: all setup lane blocks test pytest quick train wireload flow datasheet plots signoff clean
 
 all: test
+
+# INPUT CHECKS
+# CORNER and CASE are checked when the makefile is read, so a wrong value stops make before any run.
+CORNERS := $(shell awk '/^\[/ { inside = ($$0 == "[[corner]]") } inside && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(LIMITS))
+CASES := $(sort rref_open $(shell sed -n '/bench_cases\[\] = {/,/^};/s/^ *{"\([a-z0-9_]*\)".*/\1/p' tb/cases.c))
+CORNER_GOALS := lane blocks split sweeps params train bundle
+
+ifneq ($(filter $(CORNER_GOALS),$(MAKECMDGOALS)),)
+ifeq ($(CORNERS),)
+$(error no corners could be read from $(LIMITS))
+endif
+ifneq ($(words $(CORNER)),1)
+$(error CORNER must be one of the sign-off corners: $(CORNERS))
+endif
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error CORNER=$(CORNER) is not a corner of the sign-off; the corners are: $(CORNERS))
+endif
+endif
+
+ifneq ($(CASE),)
+ifneq ($(filter train,$(MAKECMDGOALS)),)
+ifeq ($(filter $(firstword $(subst :, ,$(CASE))),$(CASES)),)
+$(error CASE=$(CASE) is not a case of the model program; the cases are: $(CASES))
+endif
+endif
+endif
 
 # SET-UP
 setup: .venv/ready
@@ -19,20 +52,34 @@ setup: .venv/ready
 
 # LANE AND BLOCK BENCHES
 # The doubled wire-load row would add a wscale 2 run to every lane run, so --at names the one wanted.
-lane: setup
-	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wscale=1
+# Each corner has its own run folder, so two corners can run at once. The bench's progress lines are
+# followed from its log while it runs, and every figure is printed from the log at the end.
+LANE_OUT = build/lane/$(CORNER)
+LANE_LOG = $(LANE_OUT)/spec/lane/$(CORNER)_wscale_1.0/command.log
+
+lane: setup $(MODEL_PROGRAM)
+	@rm -rf $(LANE_OUT) $(LANE_OUT).out; mkdir -p $(dir $(LANE_OUT))
+	@echo "make lane: corner $(CORNER), log $(LANE_LOG)"
+	@$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wscale=1 --out $(LANE_OUT) > $(LANE_OUT).out 2>&1 & \
+	pid=$$!; \
+	tail -F -n +1 --pid=$$pid $(LANE_LOG) 2>/dev/null | grep --line-buffered -E '^(lane|note|warning):'; \
+	wait $$pid; status=$$?; \
+	cat $(LANE_OUT).out; \
+	if [ -f $(LANE_LOG) ]; then echo "make lane: figures of $(LANE_LOG)"; grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $(LANE_LOG); \
+	else echo "make lane: the bench wrote no log at $(LANE_LOG)"; status=1; fi; \
+	echo "make lane: signoff sim exited $$status"; exit $$status
 
 # SPLIT SUPPLIES
 # The transmit and receive dies at opposite ends of the supply range, one lane run each, outside CI.
 .PHONY: split
 SPLIT_OUT = build/split/$(CORNER)
 
-split: setup
+split: setup $(MODEL_PROGRAM)
 	ROCPET_SUPPLY=tx=0.735,rx=0.665 $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wscale=1 --out $(SPLIT_OUT)/tx_high
 	ROCPET_SUPPLY=tx=0.665,rx=0.735 $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wscale=1 --out $(SPLIT_OUT)/rx_high
 
 # The serpe bench runs its code sweep here, so the emphasis steps print; the other benches run the short decks of CI.
-blocks: setup build
+blocks: setup $(MODEL_PROGRAM)
 	$(SIGNOFF) sim $(CONFIG) driver --corner $(CORNER)
 	ROCPET_SWEEPS=1 $(SIGNOFF) sim $(CONFIG) serpe --corner $(CORNER) --out build/blocks/serpe
 	$(SIGNOFF) sim $(CONFIG) clkpath --corner $(CORNER)
@@ -62,7 +109,7 @@ sweeps: setup
 # TESTS
 test: pytest quick
 
-pytest: setup
+pytest: setup $(MODEL_PROGRAM)
 	$(PYTHON) -m pytest -q tests
 
 quick: setup
@@ -104,7 +151,7 @@ WIRELOAD_OUT := build/wireload
 WIRELOAD_BENCHES := handoff hwlaunch serpe clkpath des train $(if $(filter 0,$(LANE)),,lane)
 WIRELOAD_LANE = $(if $(LANE_RUNS),--lane $(LANE_RUNS),$(if $(filter 0,$(LANE)),--no-lane,--lane $(WIRELOAD_OUT)/lane/spec/lane/ss_wscale_1.0 $(WIRELOAD_OUT)/lane/spec/lane/ss_wscale_2.0))
 
-wireload: setup
+wireload: setup $(MODEL_PROGRAM)
 	@mkdir -p $(WIRELOAD_OUT)
 	@for bench in $(WIRELOAD_BENCHES); do \
 	    echo "make wireload: $$bench at ss, wscale 1 and 2, log in $(WIRELOAD_OUT)/$$bench.log"; \
@@ -123,23 +170,26 @@ wireload-plot: setup
 
 # MODEL PROGRAM
 .PHONY: build
-MODEL_SV := model/rocpet_params.sv model/rocpet_lane.sv model/rocpet_model.sv model/rocpet_top.sv
-MODEL_RTL = $(sort $(wildcard rtl/*.sv))
-MODEL_C = $(sort $(wildcard sw/*.c)) tb/cases.c
-MODEL_BUILD := build/model
-MODEL_OBJECTS = $(MODEL_C:%.c=$(MODEL_BUILD)/%.o)
-MODEL_PROGRAM := build/rocpet_model
 
-# The program is removed first, because Verilator's own make does not relink it when only an object changes.
-build: rtl $(MODEL_OBJECTS)
+# make build lints the logic and always relinks. Targets that only need the program depend on the file,
+# which is rebuilt when a source is newer. Verilator's own make does not relink when only an object
+# changes, so its output is removed first. The program is built beside its place and moved there, so a
+# run never finds it half-written, and a lock keeps two makes of one clone from building at once.
+MODEL_SOURCES = $(MODEL_SV) $(MODEL_RTL) tb/harness.cpp tb/harness.h $(MODEL_OBJECTS)
+
+build: rtl
+	@$(MAKE) --no-print-directory --always-make $(MODEL_PROGRAM)
+
+$(MODEL_PROGRAM): $(MODEL_SOURCES)
 	@mkdir -p $(MODEL_BUILD)
-	@rm -f $(MODEL_PROGRAM)
-	@verilator --cc --exe --build -j 2 --top-module rocpet_top -Mdir $(MODEL_BUILD)/verilated \
+	@flock $(MODEL_BUILD)/.lock sh -c 'rm -f $(MODEL_BUILD)/rocpet_model.new; \
+	verilator --cc --exe --build -j 2 --top-module rocpet_top -Mdir $(MODEL_BUILD)/verilated \
 	    --x-assign fast --x-initial fast -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
-	    -CFLAGS "-O2 -I$(CURDIR)/tb -I$(CURDIR)/sw" -o $(CURDIR)/$(MODEL_PROGRAM) \
+	    -CFLAGS "-O2 -I$(CURDIR)/tb -I$(CURDIR)/sw" -o $(CURDIR)/$(MODEL_BUILD)/rocpet_model.new \
 	    $(MODEL_SV) $(MODEL_RTL) tb/harness.cpp $(abspath $(MODEL_OBJECTS)) > $(MODEL_BUILD)/verilator.log 2>&1 \
-	    || { tail -n 40 $(MODEL_BUILD)/verilator.log; echo "make build: Verilator failed, log in $(MODEL_BUILD)/verilator.log"; exit 1; }
-	@echo "make build: $(MODEL_PROGRAM)"
+	    && mv -f $(MODEL_BUILD)/rocpet_model.new $(MODEL_PROGRAM)' \
+	    || { tail -n 40 $(MODEL_BUILD)/verilator.log; echo "make: Verilator failed, log in $(MODEL_BUILD)/verilator.log"; exit 1; }
+	@echo "make: built $(MODEL_PROGRAM)"
 
 $(MODEL_BUILD)/%.o: %.c tb/harness.h $(wildcard sw/*.h)
 	@mkdir -p $(dir $@)
@@ -150,7 +200,7 @@ $(MODEL_BUILD)/%.o: %.c tb/harness.h $(wildcard sw/*.h)
 # that names its generator. The bench's exit status also carries its rows (channel_loss misses off tt),
 # so the recipe judges the run by the file it wrote.
 .PHONY: params
-params: setup
+params: setup $(MODEL_PROGRAM)
 	rm -rf build/params/$(CORNER)
 	-$(SIGNOFF) sim $(CONFIG) train --corner $(CORNER) --out build/params/$(CORNER)
 	test -s build/params/$(CORNER)/spec/train/$(CORNER)/params.txt
@@ -163,7 +213,7 @@ params: setup
 TRAIN_BUILD := build/train
 TRAIN_PARAMS = $(if $(filter tt,$(CORNER)),model/params/tt.txt,$(firstword $(wildcard build/params_$(CORNER).txt model/params/$(CORNER).txt)))
 
-train: build setup
+train: setup $(MODEL_PROGRAM)
 	@mkdir -p $(TRAIN_BUILD)
 	@params="$(TRAIN_PARAMS)"; log=$(TRAIN_BUILD)/train_$(CORNER)$(if $(CASE),_$(CASE)).log; \
 	if [ -z "$$params" ] || [ ! -f "$$params" ]; then \
@@ -267,7 +317,7 @@ plots: setup
 	$(PYTHON) -m rocpet.channel_plot
 
 # SIGN-OFF
-signoff: setup
+signoff: setup $(MODEL_PROGRAM)
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

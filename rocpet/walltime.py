@@ -1,7 +1,9 @@
+import re
 import sys
 from pathlib import Path
 
 START_FILES = ("command.log.cmd", "header.spice")
+CPU_LINE = re.compile(r"^cpu_total_s = ([0-9]+(?:\.[0-9]*)?)\s*$", re.MULTILINE)
 
 
 class WallTimeError(RuntimeError):
@@ -20,8 +22,17 @@ def run_seconds(folder):
     return end - start
 
 
+def run_cpu_seconds(folder):
+    """The bench's own CPU figure from its log, or None when it printed none (a failed or older bench)."""
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        raise WallTimeError(f"{folder}: no command.log")
+    found = CPU_LINE.findall(log.read_text(errors="replace"))
+    return float(found[-1]) if found else None
+
+
 def bench_runs(report):
-    """(bench, corner, seconds) for every run folder beside a signoff report."""
+    """(bench, corner, wall seconds, CPU seconds or None) for every run folder beside a signoff report."""
     report = Path(report)
     if not report.is_file():
         raise WallTimeError(f"no report at {report}")
@@ -29,14 +40,20 @@ def bench_runs(report):
     folders = sorted(path.parent for path in spec.glob("*/*/command.log"))
     if not folders:
         raise WallTimeError(f"no bench runs under {spec}")
-    return [(folder.parent.name, folder.name, run_seconds(folder)) for folder in folders]
+    return [(folder.parent.name, folder.name, run_seconds(folder), run_cpu_seconds(folder)) for folder in folders]
 
 
 def main(argv):
     if len(argv) != 1:
         raise WallTimeError("usage: python -m rocpet.walltime build/signoff/NAME/report.json")
-    for bench, corner, seconds in bench_runs(argv[0]):
-        print(f"wall time {bench:10s} {corner:14s} {seconds / 60:7.1f} min")
+    runs = bench_runs(argv[0])
+    for bench, corner, seconds, cpu in runs:
+        cpu_text = f"{cpu / 60:7.1f} CPU-min" if cpu is not None else "    no CPU figure"
+        print(f"bench run {bench:10s} {corner:14s} {seconds / 60:7.1f} min wall {cpu_text}")
+    missing = [f"{bench} {corner}" for bench, corner, _, cpu in runs if cpu is None]
+    total = sum(cpu for *_, cpu in runs if cpu is not None)
+    print(f"bench runs of the spec check: {total / 60:.1f} CPU-min by their own figures"
+          + (f", without {', '.join(missing)}, which printed none" if missing else ""))
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from rocpet import flowreport
+from rocpet.cpu import figure as cpu_figure
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "flow" / "run.sh"
@@ -84,6 +85,7 @@ def main(argv):
     if wall is not None:
         print(f"wall_time_min = {wall / 60:.2f}")
         print(f"cpu_time_min = {cpu / 60:.2f}")
+    print(cpu_figure())
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rocpet import params
+from rocpet import cpu, params
 
 ROOT = Path(__file__).resolve().parents[2]
 PROGRAM = ROOT / "build" / "rocpet_model"
@@ -350,6 +350,7 @@ def main(argv=None):
     except LogicBenchError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
+    print(cpu.figure())
     return 0
 
 
