@@ -15,7 +15,7 @@ if {$rocpet_corner ni {slow fast}} {
 # Source latencies come from the transistor benches at ss (slow) and ff (fast): ck1 and ck2q from the
 # bench phase ph0 to the logic's ports (handoff), rck2 from the RX clock pad to its port (des).
 set source_latency {
-  slow {ck1 161.1 ck2q 109.2 rck2 136.9}
+  slow {ck1 161.1 ck2q 109.2 rck2 138.5}
   fast {ck1 99.2 ck2q 68.7 rck2 73.4}
 }
 
@@ -44,8 +44,8 @@ set_load 2.0 [all_outputs]
 
 # HALF-WORD TO HW_LAUNCH
 # hw_launch's setup at ss and the larger of its holds at ss and ff (hwlaunch bench).
-set_output_delay -clock ck2q -max 12.7 [get_ports {hw_next[*]}]
-set_output_delay -clock ck2q -min -6.1 [get_ports {hw_next[*]}]
+set_output_delay -clock ck2q -max 13.5 [get_ports {hw_next[*]}]
+set_output_delay -clock ck2q -min -6.9 [get_ports {hw_next[*]}]
 
 # HALF-WORD FROM DES_2TO4
 # rd settles this long after the rck2 edge at the port, latest at ss and earliest at ff (des bench).

@@ -2,101 +2,62 @@ import re
 
 import numpy as np
 
-from rocpet import clocking
+from rocpet import clocking, sources
 
 UI = 62.5e-12
-EDGE = 10e-12            # bench source edges into the kit inverters
-CODE_BITS = 6
-SUPPLY = "vdd_agg"
 FULL_STEP = 0.25         # smallest step of a counted edge, as a fraction of vdd
 MIN_EDGES = 4            # fewest counted edges of each direction
-
-# LEG DRIVERS
-# Kit inverters for each leg of tx_driver, base leg first, then trim legs 5 to 0. A kit
-# inverter has equal p and n fins, where the tx_predrv output stage has 1.5 times as many
-# p fins. The pull-up groups therefore carry the pre-driver's p fins, so that the falling
-# pad edge keeps pace with the victim's, and the pull-down groups carry its n fins. The
-# cells come from the kit's low-threshold library, whose devices tx_predrv uses, so that the
-# edges follow the pre-driver's over the corners.
-PULL_UP_CELLS = [
-    ["INVx13_ASAP7_75t_L", "INVx5_ASAP7_75t_L"],    # 54 fins, base leg
-    ["INVx8_ASAP7_75t_L", "INVx4_ASAP7_75t_L"],     # 36 fins
-    ["INVx6_ASAP7_75t_L"],
-    ["INVx3_ASAP7_75t_L"],
-    ["INVx2_ASAP7_75t_L"],
-    ["INVx1_ASAP7_75t_L"],
-    ["INVx1_ASAP7_75t_L"],
-]
-PULL_DOWN_CELLS = [
-    ["INVx8_ASAP7_75t_L"],                          # 24 fins, base leg
-    ["INVx5_ASAP7_75t_L"],
-    ["INVx3_ASAP7_75t_L"],
-    ["INVx1_ASAP7_75t_L"],
-    ["INVx1_ASAP7_75t_L"],
-    ["INVx1_ASAP7_75t_L"],
-    ["INVx1_ASAP7_75t_L"],
-]
-KIT_CELLS = sorted({cell for group in PULL_UP_CELLS + PULL_DOWN_CELLS for cell in group})
+TERMINATION = 50.0       # rx_term's split 100/100 ohm seen from the line, before rscale
 
 
 # DECK
 
-def pwl(changes, vdd, initial):
-    """A PWL source text from (time, bit) changes with bench edges."""
-    points = [(0.0, initial * vdd)]
-    level = initial
-    for at, bit in changes:
-        if bit == level:
-            continue
-        points.append((at, level * vdd))
-        points.append((at + EDGE, bit * vdd))
-        level = bit
-    return "pwl(" + " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points) + ")"
+def deck_lines(name, bits, first_edge, ohms, edge, ui=UI):
+    """An aggressor: a data source behind the victim driver's impedance OHMS, its changes EDGE long
+    on the UI grid from FIRST_EDGE, into the near pad, and rx_term at the channel's far end.
 
-
-def _enables(code, name):
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < (1 << CODE_BITS):
-        raise ValueError(f"{name} code {code!r} is not a whole number from 0 to {(1 << CODE_BITS) - 1}")
-    return [1] + [(int(code) >> bit) & 1 for bit in reversed(range(CODE_BITS))]
-
-
-def deck_lines(name, bits, first_edge, vdd, zpu, zpd, ui=UI):
-    """An aggressor on vdd_agg: tx_driver at codes zpu and zpd, each enabled leg driven by
-    its own kit inverters, into the near pad, and rx_term at the channel's far end."""
+    The bits must run past the end of the deck, because a pwl source carries its last ramp on.
+    """
     if not re.fullmatch(r"[a-z][a-z0-9_]*", str(name)):
         raise ValueError(f"aggressor name {name!r} is not a plain lower-case net prefix")
     bits = list(bits)
     if not bits or any(bit not in (0, 1) or isinstance(bit, bool) for bit in bits):
         raise ValueError("an aggressor needs a non-empty list of bits 0 and 1")
-    if not (ui > 0 and vdd > 0 and np.isfinite(first_edge)):
-        raise ValueError(f"unusable timing or supply: ui {ui}, vdd {vdd}, first edge {first_edge}")
+    if not (ui > 0 and np.isfinite(first_edge)):
+        raise ValueError(f"unusable timing: ui {ui}, first edge {first_edge}")
+    if not (np.isfinite(edge) and 0 < edge < ui):
+        raise ValueError(f"aggressor edge {edge} s does not fit in a UI of {ui} s")
 
     changes = [(first_edge + n * ui, bit) for n, bit in enumerate(bits)]
-    lines = [f"V{name} {name}_s 0 {pwl(changes, vdd, bits[0])}"]
-
-    # LEG GATES
-    # A disabled leg's gate is tied off, as tx_predrv holds it.
-    gates = []
-    for side, groups, enables, off in (("up", PULL_UP_CELLS, _enables(zpu, "zpu"), SUPPLY),
-                                       ("down", PULL_DOWN_CELLS, _enables(zpd, "zpd"), "0")):
-        for leg, (group, on) in enumerate(zip(groups, enables)):
-            if not on:
-                gates.append(off)
-                continue
-            net = f"{name}_{side}{leg}"
-            for number, cell in enumerate(group):
-                lines.append(f"X{name}_{side}{leg}_{number} 0 {SUPPLY} {name}_s {net} {cell}")
-            lines.append(f"C{name}_{side}{leg} {net} 0 {{0.15f*cscale*wscale}}")
-            gates.append(net)
-
-    # DRIVER, PADS AND FAR END
-    lines += [
-        f"X{name}x {' '.join(gates)} {name}_near {SUPPLY} 0 tx_driver",
+    return [
+        sources.data(name, f"{name}_s", changes, edge, initial=bits[0]),
+        sources.through(name, f"{name}_s", f"{name}_near", ohms),
         f"C{name}n {name}_near 0 {{150f*cscale}}",
-        f"X{name}t {name}_far {name}_vref {SUPPLY} 0 rx_term",
+        f"X{name}t {name}_far {name}_vref vdd_agg 0 rx_term",
         f"C{name}f {name}_far 0 {{150f*cscale}}",
     ]
-    return lines
+
+
+def driver_ohms(near, far, vdd, rscale=1.0):
+    """Pull-up and pull-down resistance of a driver from its settled pad levels on a terminated line.
+
+    NEAR and FAR are (low, high) levels at the near pad and at the far pad, where rx_term's
+    split termination holds the line at vdd/2 through TERMINATION * RSCALE. The line carries
+    no other DC path, so the far level gives the driver's current.
+    """
+    try:
+        (near_low, near_high), (far_low, far_high) = near, far
+        values = np.array([near_low, near_high, far_low, far_high, vdd, rscale], dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError("near and far must each be a (low, high) pair of levels") from exc
+    if not np.all(np.isfinite(values)) or not (vdd > 0 and rscale > 0):
+        raise ValueError(f"levels {values} are not usable")
+    termination = TERMINATION * rscale
+    if not 0 < near_low < far_low < vdd / 2 < far_high < near_high <= vdd:
+        raise ValueError(f"near {near} and far {far} levels are not those of a driver on a terminated line")
+    up = (vdd - near_high) / ((far_high - vdd / 2) / termination)
+    down = near_low / ((vdd / 2 - far_low) / termination)
+    return float(up), float(down)
 
 
 # EDGES
@@ -116,7 +77,7 @@ def _trace(t, v):
     return t, v
 
 
-def edge_times(t, v, vdd, ui=UI, after=0.0, fractions=(0.2, 0.8)):
+def edge_times(t, v, vdd, ui=UI, after=0.0, fractions=(0.2, 0.8), least=MIN_EDGES):
     """Median 20-80 % rise and fall times of the full-swing edges of a pad waveform.
 
     Every crossing of the mid level (halfway between the settled low and high, the medians
@@ -128,7 +89,8 @@ def edge_times(t, v, vdd, ui=UI, after=0.0, fractions=(0.2, 0.8)):
 
     Thresholds taken from the settled levels put the 80 % point at the knee where a near
     pad's fast step meets the slow charge of the line, and there ISI and crosstalk move the
-    crossing by several ps, so each edge is timed against its own step.
+    crossing by several ps, so each edge is timed against its own step. Fewer than LEAST
+    counted edges of either direction fail.
     """
     t, v = _trace(t, v)
     try:
@@ -169,8 +131,8 @@ def edge_times(t, v, vdd, ui=UI, after=0.0, fractions=(0.2, 0.8)):
             times[direction].append(second[0] - first[-1])
 
     rises, falls = np.array(times[1]), np.array(times[-1])
-    if rises.size < MIN_EDGES or falls.size < MIN_EDGES:
+    if rises.size < max(1, least) or falls.size < max(1, least):
         raise clocking.WaveformError(f"{rises.size} rising and {falls.size} falling full-swing edges, "
-                                     f"at least {MIN_EDGES} of each needed")
+                                     f"at least {max(1, least)} of each needed")
     return {"rise_s": float(np.median(rises)), "fall_s": float(np.median(falls)),
             "rises": int(rises.size), "falls": int(falls.size), "low_v": low, "high_v": high}

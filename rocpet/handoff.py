@@ -2,6 +2,8 @@ import re
 
 import numpy as np
 
+from rocpet import clocking
+
 
 class HandoffError(ValueError):
     pass
@@ -269,6 +271,66 @@ def _sweep(offsets, flags):
         raise HandoffError("sweep results must be true or false")
     order = np.argsort(offsets)
     return offsets[order], flags[order]
+
+
+# BENCH SOURCES
+def clock_timing(time, wave, level, low, high, first, period, skip, cycles):
+    """Delays of a clock's rises and falls at LEVEL from those of its source, and its 20-80 % edge.
+
+    The source rises through its mid level at FIRST and every PERIOD after it and falls half
+    a PERIOD after each rise. The first SKIP cycles are left to settle, and the next CYCLES
+    count; each edge must follow its source edge within a period. The edge is the mean
+    of the median rise and fall between LOW and HIGH. Returns medians.
+    """
+    time, wave = _trace(time, wave)
+    if cycles < 1 or skip < 0:
+        raise HandoffError(f"{cycles} cycles after {skip} skipped")
+    sent = first + period * np.arange(skip, skip + cycles)
+    if sent[-1] + period > time[-1]:
+        raise HandoffError(f"the run ends before {skip + cycles} whole cycles of the source")
+    delays = {}
+    for name, direction, shift in (("rise_delay", 1, 0.0), ("fall_delay", -1, period / 2)):
+        edges = crossings(time, wave, level, direction)
+        found = []
+        for edge in sent + shift:
+            after = edges[(edges > edge) & (edges < edge + period)]
+            if after.size == 0:
+                raise HandoffError(f"no {'rise' if direction > 0 else 'fall'} within a period of the source "
+                                   f"edge at {edge * 1e12:.1f} ps")
+            found.append(after[0] - edge)
+        delays[name] = float(np.median(found))
+    keep = (time > sent[0]) & (time < sent[-1] + period)
+    edges = [clocking.transition_times(time[keep], wave[keep], low, high, direction) for direction in (1, -1)]
+    if min(edge.size for edge in edges) < cycles - 1:
+        raise HandoffError("the clock shows no whole rise or fall between its levels in every cycle")
+    delays["edge"] = float(np.mean([np.median(edge) for edge in edges]))
+    return delays
+
+
+def fit_source(kit, trials, knobs, key):
+    """Setting of a bench source that gives the kit cell's KEY at the load, and the delays it adds.
+
+    TRIALS are clock_timing results of sources at KNOBS, in rising order, each on its own copy
+    of the load, and KIT that of the kit cell that the source replaces. KEY must move steadily
+    with the knob. The delays are those of the kit cell less those of the trials at the knob,
+    so the source moved by them reaches the load as the kit cell did.
+    """
+    knobs = np.asarray(knobs, dtype=float)
+    if len(trials) != knobs.size or knobs.size < 2 or np.any(np.diff(knobs) <= 0):
+        raise HandoffError(f"{len(trials)} trial sources for knobs {list(knobs)}")
+    values = np.array([trial[key] for trial in trials])
+    steps = np.diff(values)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise HandoffError(f"the {key} at the load does not move steadily with the source")
+    if not values.min() <= kit[key] <= values.max():
+        raise HandoffError(f"the kit cell's {key} of {kit[key]:.4g} lies outside the trials' "
+                           f"{values.min():.4g} to {values.max():.4g}")
+    order = np.argsort(values)
+    knob = float(np.interp(kit[key], values[order], knobs[order]))
+    fit = {"knob": knob}
+    for name in ("rise_delay", "fall_delay"):
+        fit[name] = kit[name] - float(np.interp(knob, knobs, [trial[name] for trial in trials]))
+    return fit
 
 
 # NETLIST

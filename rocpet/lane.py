@@ -12,17 +12,18 @@ from pathlib import Path
 
 import numpy as np
 
-from rocpet import aggressor, clocking, eyeplot, lanecalc, margin, measure, params, sources, spice
+from rocpet import aggressor, clocking, cpu, eyeplot, lanecalc, margin, measure, params, sources, spice, stepresp
 from rocpet.benches import train
 
 UI = 62.5e-12
 HALF_WORD = 8
 WORD_PERIOD = HALF_WORD * UI          # ck2q period
 PHASE_STEP = UI / 4                   # spacing of the eight bench phases
-EDGE = 10e-12                         # bench source edges before the kit buffers
+EDGE = 10e-12                         # source edges into the kit buffers of the bench-cell deck
 RAMP = 100e-12                        # supply ramp at power-up
 PHASES_ON = 300e-12                   # bench phases start
-START = 1.2e-9                        # dividers and ck2q settle before the first launch
+START = 0.7e-9                        # dividers and ck2q settle before the first launch
+RX_SETTLED = 1.2e-9                   # rck and rckb on their grid within 0.2 ps after the clock buffer's start-up
 LATENCY_BOUND = 1.6e-9                # words read before this much after the first launch are start-up
 LAUNCH_TOLERANCE = 5e-12              # ck2q edges against their grid
 AGGRESSOR_OFFSETS = (42, 85)          # PRBS7 offsets of the two aggressors
@@ -38,6 +39,10 @@ EDGE_WINDOW = 1.0e-9
 EDGE_HISTORY = 5                      # edges of the first bits follow the power-up state, not the pattern
 SEGMENTS = 2                          # full-run segments, run side by side
 PROGRESS_SECONDS = 120                # interval of progress lines on stderr
+LOAD_CURRENT = 20e-6                  # drawn from a held kit buffer for its output resistance
+PHASE_EDGES = np.arange(4, 17, 3) * 1e-12      # candidate edges of the phase sources
+DATA_EDGES = np.arange(2, 15, 3) * 1e-12       # candidate edges of the hw_next sources, one hw_launch input each
+AGGRESSOR_EDGES = np.arange(2, 26, 4) * 1e-12  # candidate edges of the aggressor sources
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/tx_pe.sp", "spice/tx_ser.sp", "spice/tx_lane.sp", "spice/rx_lane.sp",
           "spice/rocpet_lane.sp", "bench/channel.sp"]
@@ -81,14 +86,19 @@ def code_nets(codes, data_supply, clock_supply):
     return nets
 
 
-def launch_data(words, change_times, vdd):
-    """hw_next from kit buffers: word j appears at change_times[j], word 0 is there from the start."""
+def launch_data(words, change_times, stop, bench):
+    """hw_next from sources behind the data buffer's resistance: word j appears where the kit buffer
+    that the source stands for would pass it, bench["buffer_delay"] after change_times[j]."""
+    lag = bench["buffer_delay"] - bench["data_lag"]
     lines = []
     for bit in range(HALF_WORD):
         values = [word[bit] for word in words]
-        changes = [(change_times[j], values[j]) for j in range(1, len(words))]
-        lines.append(f"Vd{bit} ds{bit} 0 {aggressor.pwl(changes, vdd, values[0])}")
-        lines.append(f"Xdb{bit} 0 vdd_bench ds{bit} hw_next{bit} BUFx2_ASAP7_75t_R")
+        changes = [(change_times[j] + lag, values[j]) for j in range(1, len(words))]
+        # A pwl source carries its last ramp on, so one more change after the stop holds the level.
+        end = max([stop] + [at for at, _ in changes])
+        changes.append((end + 2 * bench["data_edge"], 1 - (changes[-1][1] if changes else values[0])))
+        lines.append(sources.data(f"d{bit}", f"ds{bit}", changes, bench["data_edge"], initial=values[0]))
+        lines.append(sources.through(f"d{bit}", f"ds{bit}", f"hw_next{bit}", bench["data_ohm"]))
     return lines
 
 
@@ -97,63 +107,153 @@ def phase_source(name, node, delay, high, period):
     return sources.clock(name, node, delay + EDGE / 2, high, period, EDGE)
 
 
-def bench_delays(vdd, directory=None):
-    """Delays of the bench's own kit cells at the corner.
+def bench_phase(k, bench):
+    """Bench phase k as a source behind the phase buffer's resistance, with that buffer's edge and delay.
 
-    buffer_delay is the data buffer, so the lane changes hw_next half a ck2q period
-    after each ck2q rise at hw_launch's inputs. phase_skew is how much later the
-    phase buffer passes a falling edge than a rising one; the phase sources are
-    made that much shorter so the phases reach tx_clkin at 50 %.
+    The kit buffer passed a phase source that rose through vdd/2 at PHASES_ON + k * PHASE_STEP + EDGE/2
+    and stayed high for a UI less the buffer's skew, so its output was high for a UI.
+    """
+    rise = PHASES_ON + k * PHASE_STEP + EDGE / 2 + bench["phase_delay"] - bench["phase_lag"]
+    return [sources.clock(f"ph{k}", f"phs{k}", rise, UI, 2 * UI, bench["phase_edge"]),
+            sources.through(f"ph{k}", f"phs{k}", f"ph{k}", bench["phase_ohm"])]
+
+
+def phase_load(node, label):
+    """What a bench phase drives in the lane: two tx_clkin, one for the phase mux and one for the serialiser or a dummy."""
+    return [f"X{label}_mux {node} {label}_mux_spine vdd 0 tx_clkin",
+            f"X{label}_serialiser {node} {label}_serialiser_spine vdd 0 tx_clkin"]
+
+
+def data_load(nodes, label):
+    """What the hw_next bits drive in the lane: the data inputs of hw_launch, here with its clock held low.
+
+    Up to eight NODES take one input each, and the inputs left over are tied low.
+    """
+    if not 0 < len(nodes) <= HALF_WORD:
+        raise lanecalc.LaneError(f"hw_launch has {HALF_WORD} data inputs, not {len(nodes)}")
+    inputs = list(nodes) + ["0"] * (HALF_WORD - len(nodes))
+    outputs = " ".join(f"{label}_q{bit}" for bit in reversed(range(HALF_WORD)))
+    return f"X{label} {' '.join(inputs)} 0 {outputs} vdd 0 hw_launch"
+
+
+def bench_delays(vdd, directory=None):
+    """Delays, edges and output resistance of the bench's kit buffers at the corner, and the sources that stand for them.
+
+    buffer_delay is the data buffer's delay from the start of its input ramp, so the lane changes
+    hw_next half a ck2q period after each ck2q rise at hw_launch's inputs. phase_delay is the
+    phase buffer's rising delay and phase_skew how much later it passes a falling edge. Each buffer
+    drives its load in the lane. Its resistance is the mean of its pull-up and pull-down at
+    LOAD_CURRENT, and a second deck finds the source edge that gives the buffer's mean 20-80 %
+    edge at the same load through that resistance, and the lag from the source to that load.
     """
     deck = spice.deck_head("bench cells", [ROOT / "spice/tx_clkin.sp"]) + f"""
 Vbench vdd_bench 0 {{vdd}}
 Vdd vdd 0 {{vdd}}
-Vd ds 0 pwl(0 0 450p 0 {450 + EDGE * 1e12:.1f}p {vdd})
+Vd ds 0 pwl(0 0 450p 0 {450 + EDGE * 1e12:.1f}p {vdd} 700p {vdd} {700 + EDGE * 1e12:.1f}p 0)
 Xpb 0 vdd_bench ds p BUFx2_ASAP7_75t_R
-Cp p 0 {{0.5f*cscale}}
+{data_load(["p"], "plaunch")}
 {phase_source("ph", "phs", 100e-12, UI, 2 * UI)}
 Xphb 0 vdd_bench phs ph BUFx4_ASAP7_75t_R
-Xclkin ph spine vdd 0 tx_clkin
-.meas tran buffer_delay trig at=450p targ v(p) val='vdd/2' rise=1
+{chr(10).join(phase_load("ph", "phload"))}
+* OUTPUT RESISTANCE
+Xdh 0 vdd_bench vdd_bench dh BUFx2_ASAP7_75t_R
+Idh dh 0 {LOAD_CURRENT:.3g}
+Xdl 0 vdd_bench 0 dl BUFx2_ASAP7_75t_R
+Idl 0 dl {LOAD_CURRENT:.3g}
+Xph 0 vdd_bench vdd_bench phh BUFx4_ASAP7_75t_R
+Iph phh 0 {LOAD_CURRENT:.3g}
+Xpl 0 vdd_bench 0 phl BUFx4_ASAP7_75t_R
+Ipl 0 phl {LOAD_CURRENT:.3g}
+.meas tran buffer_rise trig at=450p targ v(p) val='vdd/2' rise=1
+.meas tran buffer_fall trig at=700p targ v(p) val='vdd/2' fall=1
+.meas tran data_rise_edge trig v(p) val='0.2*vdd' rise=1 targ v(p) val='0.8*vdd' rise=1
+.meas tran data_fall_edge trig v(p) val='0.8*vdd' fall=1 targ v(p) val='0.2*vdd' fall=1
 .meas tran phase_rise trig v(phs) val='vdd/2' rise=4 targ v(ph) val='vdd/2' rise=4
 .meas tran phase_fall trig v(phs) val='vdd/2' fall=4 targ v(ph) val='vdd/2' fall=4
+.meas tran phase_rise_edge trig v(ph) val='0.2*vdd' rise=4 targ v(ph) val='0.8*vdd' rise=4
+.meas tran phase_fall_edge trig v(ph) val='0.8*vdd' fall=4 targ v(ph) val='0.2*vdd' fall=4
+.meas tran data_high find v(dh) at=950p
+.meas tran data_low find v(dl) at=950p
+.meas tran phase_high find v(phh) at=950p
+.meas tran phase_low find v(phl) at=950p
 .control
 tran 0.5p 1000p
 .endc
 .end
 """
-    result = spice.run("bench_cells", deck, directory, raw=False)
-    return {"buffer_delay": result.measure("buffer_delay"),
-            "phase_skew": result.measure("phase_fall") - result.measure("phase_rise")}
+    cells = spice.run("bench_cells", deck, directory, raw=False)
+    bench = {"buffer_delay": (cells.measure("buffer_rise") + cells.measure("buffer_fall")) / 2,
+             "phase_delay": cells.measure("phase_rise"),
+             "phase_skew": cells.measure("phase_fall") - cells.measure("phase_rise"),
+             "phase_buffer_edge": (cells.measure("phase_rise_edge") + cells.measure("phase_fall_edge")) / 2,
+             "data_buffer_edge": (cells.measure("data_rise_edge") + cells.measure("data_fall_edge")) / 2}
+    for kind in ("phase", "data"):
+        up = (vdd - cells.measure(f"{kind}_high")) / LOAD_CURRENT
+        down = cells.measure(f"{kind}_low") / LOAD_CURRENT
+        if not (up > 0 and down > 0):
+            raise lanecalc.LaneError(f"the {kind} buffer's output resistance came out {up:.4g} and {down:.4g} ohm")
+        bench[f"{kind}_ohm"] = (up + down) / 2
+    bench.update(bench_sources(bench, directory))
+    return bench
+
+
+def bench_sources(bench, directory=None):
+    """Edge and lag of the phase and hw_next sources, from candidate sources behind each buffer's resistance."""
+    stop = 800e-12
+    lines = [spice.deck_head("bench sources", [ROOT / "spice/tx_clkin.sp"]).rstrip("\n"), "Vdd vdd 0 {vdd}"]
+    for k, edge in enumerate(PHASE_EDGES):
+        lines += [sources.clock(f"pc{k}", f"pcs{k}", 100e-12, UI, 2 * UI, edge),
+                  sources.through(f"pc{k}", f"pcs{k}", f"pc{k}", bench["phase_ohm"])]
+        lines += phase_load(f"pc{k}", f"pc{k}")
+        lines += [f".meas tran pc{k}_lag trig v(pcs{k}) val='vdd/2' rise=4 targ v(pc{k}) val='vdd/2' rise=4",
+                  f".meas tran pc{k}_rise trig v(pc{k}) val='0.2*vdd' rise=4 targ v(pc{k}) val='0.8*vdd' rise=4",
+                  f".meas tran pc{k}_fall trig v(pc{k}) val='0.8*vdd' fall=4 targ v(pc{k}) val='0.2*vdd' fall=4"]
+    for k, edge in enumerate(DATA_EDGES):
+        changes = [(450e-12, 1), (700e-12, 0), (stop + edge, 1)]
+        lines += [sources.data(f"dc{k}", f"dcs{k}", changes, edge),
+                  sources.through(f"dc{k}", f"dcs{k}", f"dc{k}", bench["data_ohm"])]
+        lines += [f".meas tran dc{k}_lag trig v(dcs{k}) val='vdd/2' rise=1 targ v(dc{k}) val='vdd/2' rise=1",
+                  f".meas tran dc{k}_rise trig v(dc{k}) val='0.2*vdd' rise=1 targ v(dc{k}) val='0.8*vdd' rise=1",
+                  f".meas tran dc{k}_fall trig v(dc{k}) val='0.8*vdd' fall=1 targ v(dc{k}) val='0.2*vdd' fall=1"]
+    lines.append(data_load([f"dc{k}" for k in range(len(DATA_EDGES))], "dlaunch"))
+    lines += [".control", f"tran 0.5p {stop * 1e12:.0f}p", ".endc", ".end"]
+    run = spice.run("bench_sources", "\n".join(lines) + "\n", directory, raw=False)
+    found = {}
+    for kind, prefix, edges in (("phase", "pc", PHASE_EDGES), ("data", "dc", DATA_EDGES)):
+        measured = [(run.measure(f"{prefix}{k}_rise") + run.measure(f"{prefix}{k}_fall")) / 2
+                    for k in range(len(edges))]
+        lags = [run.measure(f"{prefix}{k}_lag") for k in range(len(edges))]
+        edge = lanecalc.matching_edge(edges, measured, bench[f"{kind}_buffer_edge"])
+        found[f"{kind}_edge"] = edge
+        found[f"{kind}_lag"] = float(np.interp(edge, edges, lags))
+    return found
 
 
 LAUNCHED = [f"v(xlane.xtx.hw{i})" for i in range(8)]
 SAVED = ["v(tx_pad_d)", "v(rx_pad_d)", "v(vref)", "v(rck)", "v(rckb)", "v(dec_e)", "v(dec_o)",
          "v(rck2)", "v(ck2q)", "v(rx_pad_ck)", "v(agga_near)", "v(aggb_near)"]
 SAVED += [f"v(rd{i})" for i in range(8)] + LAUNCHED
-SAVED += ["i(vtx)", "i(vclk)", "i(vrx)", "i(vagg)"]
+SAVED += ["i(vtx)", "i(vclk)", "i(vrx)", "i(vagg)", "v(agga_s)", "v(aggb_s)", "i(bagga)", "i(baggb)"]
 
 
-def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges, stop, vdd, netlist, behavioural,
-              phase_skew, supplies=None):
+def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges, stop, netlist, behavioural,
+              bench, drive, supplies=None):
     levels = [ROOT / p for p in LEVELS if Path(p).stem not in behavioural]
     lines = [spice.deck_head(f"ROCPET lane, {name}", levels, netlist).rstrip("\n")]
 
     # The lane powers up from zero, because a large deck of latches and dynamic
     # nodes has no operating point that ngspice can find reliably.
     lines.append("* SUPPLIES")
-    for domain in ["tx", "clk", "rx", "agg", "bench"]:
+    for domain in ["tx", "clk", "rx", "agg"]:
         level = f"{supplies[domain]:.4f}" if supplies and domain in supplies else "{vdd}"
         lines.append(f"V{domain} vdd_{domain} 0 pwl(0 0 {RAMP * 1e12:.0f}p {level})")
 
     lines.append("* BENCH PHASES")
     for k in range(8):
-        delay = PHASES_ON + k * PHASE_STEP
-        lines.append(phase_source(f"ph{k}", f"phs{k}", delay, UI - phase_skew, 2 * UI))
-        lines.append(f"Xphb{k} 0 vdd_bench phs{k} ph{k} BUFx4_ASAP7_75t_R")
+        lines += bench_phase(k, bench)
 
     lines.append("* NEXT HALF-WORD")
-    lines += launch_data(words, change_times, vdd)
+    lines += launch_data(words, change_times, stop, bench)
 
     lines.append("* LANE")
     phases = " ".join(f"ph{k}" for k in reversed(range(8)))
@@ -166,7 +266,7 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
     lines.append("* CHANNEL AND AGGRESSORS")
     lines.append("Xch agga_near tx_pad_d aggb_near tx_pad_ck agga_far rx_pad_d aggb_far rx_pad_ck 0 channel")
     for label, bits, first in zip(["agga", "aggb"], aggressor_bits, aggressor_edges):
-        lines += aggressor.deck_lines(label, bits, first, vdd, codes.zpu, codes.zpd, UI)
+        lines += aggressor.deck_lines(label, bits, first, drive["ohms"], drive["edge"], UI)
 
     # The replica reference and the clock buffer's self-biased inputs settle over
     # nanoseconds from zero, so they start at their own level.
@@ -317,10 +417,10 @@ def read_clocked(t, waves, names, clock_edges, vdd, period):
 
 def serial_decisions(t, waves, vdd):
     """Latch decisions in arrival order, with the sampling edge of each."""
-    # Edges before START include the clock buffer's start-up, which lies off the clock grid and
+    # Earlier edges include the clock buffer's start-up, which lies off the clock grid and
     # would set the quiet phase of the decisions against a wrong reference edge.
-    even_edges = rising(t, vector(waves, "v(rck)"), vdd, after=START)
-    odd_edges = rising(t, vector(waves, "v(rckb)"), vdd, after=START)
+    even_edges = rising(t, vector(waves, "v(rck)"), vdd, after=RX_SETTLED)
+    odd_edges = rising(t, vector(waves, "v(rckb)"), vdd, after=RX_SETTLED)
     _, even = read_clocked(t, waves, ["v(dec_e)"], even_edges, vdd, 2 * UI)
     _, odd = read_clocked(t, waves, ["v(dec_o)"], odd_edges, vdd, 2 * UI)
     edges = np.concatenate([even_edges[:len(even)], odd_edges[:len(odd)]])
@@ -347,13 +447,17 @@ def prbs_words(count, offset=0):
     return [bits[j * HALF_WORD:(j + 1) * HALF_WORD] for j in range(count)], bits
 
 
-def lane_job(step, name, codes, words, change_times, stop, vdd, netlist, aggressor_edges, behavioural, phase_skew,
+def lane_job(step, name, codes, words, change_times, stop, netlist, aggressor_edges, behavioural, bench, drive,
              offset=0, supplies=None):
     """A lane deck whose victim and aggressors start OFFSET bits into their PRBS7 patterns."""
     count = len(words) * HALF_WORD + 64
     aggressor_bits = [measure.prbs7(count + offset + start)[offset + start:] for start in AGGRESSOR_OFFSETS]
+    for bits, first in zip(aggressor_bits, aggressor_edges):
+        last = max(n for n in range(1, len(bits)) if bits[n] != bits[n - 1])
+        if first + last * UI < stop:
+            raise lanecalc.LaneError(f"an aggressor's last change comes before the end of {name}")
     deck = lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
-                     stop, vdd, netlist, behavioural, phase_skew, supplies)
+                     stop, netlist, behavioural, bench, drive, supplies)
     return Job(step, name, deck, spice.workdir() / name, stop)
 
 
@@ -411,6 +515,80 @@ def calibrate(corner, results, work):
     return int(values["zpu"]), int(values["zpd"])
 
 
+def aggressor_candidates(ohms, directory):
+    """Near-pad 20-80 % edges of data sources with every candidate edge behind OHMS on the channel.
+
+    Each candidate drives an outer line, as the aggressors do, and the other two lines hold
+    their pads low through the same resistance, with rx_term at every far end.
+    """
+    first = 200e-12
+    bits = ([0] * 4 + [1] * 4) * 3 + [0] * 2
+    stop = first + (len(bits) - 5) * UI
+    lines = [spice.deck_head("aggressor source edges", [ROOT / "bench/channel.sp"]).rstrip("\n"),
+             "Vagg vdd_agg 0 {vdd}"]
+    for k, edge in enumerate(AGGRESSOR_EDGES):
+        name = f"c{k}"
+        lines += aggressor.deck_lines(name, bits, first, ohms, edge)
+        for line in ("v", "b"):
+            lines += [f"R{name}{line} {name}{line}_near 0 {ohms:.6g}",
+                      f"C{name}{line}n {name}{line}_near 0 {{150f*cscale}}",
+                      f"X{name}{line}t {name}{line}_far {name}{line}_vref vdd_agg 0 rx_term",
+                      f"C{name}{line}f {name}{line}_far 0 {{150f*cscale}}"]
+        lines += [f"R{name}ckn {name}ck_near 0 50", f"R{name}ckf {name}ck_far 0 50",
+                  f"X{name}ch {name}_near {name}v_near {name}b_near {name}ck_near "
+                  f"{name}_far {name}v_far {name}b_far {name}ck_far 0 channel"]
+    saved = " ".join(f"v(c{k}_near)" for k in range(len(AGGRESSOR_EDGES)))
+    lines += [".control", f"save {saved}", f"tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p",
+              "write aggressor_source.raw", ".endc", ".end"]
+    run = spice.run("aggressor_source", "\n".join(lines) + "\n", directory)
+    waves = spice.read_raw(run.raw)
+    vdd = spice.corner().vdd
+    measured = []
+    for k in range(len(AGGRESSOR_EDGES)):
+        found = aggressor.edge_times(waves["time"], vector(waves, f"v(c{k}_near)"), vdd, UI, first - UI, least=2)
+        measured.append((found["rise_s"] + found["fall_s"]) / 2)
+    return measured
+
+
+def aggressor_drive(corner, victim_raw, directory):
+    """Impedance and source edge of the aggressors, from the victim's pad step deck at the calibrated codes.
+
+    The impedance is the mean of the victim driver's pull-up and pull-down resistance from its
+    settled pad levels, and the source edge the one that gives the victim's mean near-pad 20-80 %
+    edge through that resistance.
+    """
+    waves = spice.read_raw(victim_raw)
+    t = waves["time"]
+    vdd = corner.vdd
+    data = vector(waves, "v(d_v)")
+    rise = measure.crossings(t, data, vdd / 2, 1)
+    fall = measure.crossings(t, data, vdd / 2, -1)
+    if rise.size != 1 or fall.size != 1 or not rise[0] < fall[0]:
+        raise lanecalc.LaneError("the victim's pad step deck does not rise once and then fall once")
+    levels = {}
+    for pad in ("near_v", "far_v"):
+        wave = vector(waves, f"v({pad})")
+        levels[pad] = tuple(stepresp.mean_level(t, wave, at - 150e-12, at - 10e-12) for at in (rise[0], fall[0]))
+    up, down = aggressor.driver_ohms(levels["near_v"], levels["far_v"], vdd, corner.rscale)
+    victim = aggressor.edge_times(t, vector(waves, "v(near_v)"), vdd, UI, least=1)
+    target = (victim["rise_s"] + victim["fall_s"]) / 2
+    ohms = (up + down) / 2
+    edge = lanecalc.matching_edge(AGGRESSOR_EDGES, aggressor_candidates(ohms, directory), target)
+    print(f"victim_pull_up_ohm = {up:.2f}")
+    print(f"victim_pull_down_ohm = {down:.2f}")
+    print(f"victim_step_edge_ps = {target * 1e12:.2f}")
+    print(f"aggressor_source_ohm = {ohms:.2f}")
+    print(f"aggressor_source_edge_ps = {edge * 1e12:.2f}")
+    return {"ohms": ohms, "edge": edge}
+
+
+def victim_step(work, codes):
+    """The victim's pad step deck at CODES in a process of its own, which the aggressors wait for."""
+    with ProcessPoolExecutor(max_workers=1) as pool:
+        future = pool.submit(train.run_job, partial(train.pad_victim, codes.zpu, codes.zpd), work / "pad_victim")
+        return side_by_side([], [("pad_victim", waited(future))])["pad_victim"]
+
+
 def trained_short_run(corner, work, short_job):
     """Block decks, the model's calibration and the 32-bit run; returns codes, bench delays, results and the run."""
     results = {}
@@ -426,13 +604,14 @@ def trained_short_run(corner, work, short_job):
         codes = Codes(zpu=zpu, zpd=zpd)
         print(f"code_zpu_calibrated = {zpu}")
         print(f"code_zpd_calibrated = {zpd}")
-        for job in (train.pad_victim, train.pad_xtalk):
-            futures[job.__name__] = pool.submit(train.run_job, partial(job, zpu, zpd), work / job.__name__)
+        futures["pad_xtalk"] = pool.submit(train.run_job, partial(train.pad_xtalk, zpu, zpd), work / "pad_xtalk")
+        results["pad_victim"] = victim_step(work, codes)
+        drive = aggressor_drive(corner, work / "pad_victim" / "pad_victim.raw", work / "aggressor_source")
 
-        short = short_job(codes, bench)
+        short = short_job(codes, bench, drive)
         rest = [(name, waited(future)) for name, future in futures.items() if name not in results]
         results.update(side_by_side([short], rest))
-    return codes, bench, results, short
+    return codes, bench, drive, results, short
 
 
 def model_codes(corner, work, results, lane_phase):
@@ -491,21 +670,27 @@ def main(argv=None):
     times = [START + j * WORD_PERIOD for j in range(SHORT_WORDS)]
     short_sent = sum(words, []) + words[-1] * 40
 
-    def short_job(codes, bench):
-        return lane_job("32-bit run", "lane_short", codes, words, times, stop, vdd, netlist, [START, START],
-                        behavioural, bench["phase_skew"], supplies=supplies)
+    def short_job(codes, bench, drive):
+        return lane_job("32-bit run", "lane_short", codes, words, times, stop, netlist, [START, START],
+                        behavioural, bench, drive, supplies=supplies)
 
     model = None
     if fixed:
         codes = replace(Codes(), **{k: int(v) for k, v in fixed.items()})
         bench = side_by_side([], [("bench cell delays", lambda: bench_delays(vdd, work / "bench_cells"))])
         bench = bench["bench cell delays"]
-        short = short_job(codes, bench)
+        victim_step(work, codes)
+        drive = aggressor_drive(corner, work / "pad_victim" / "pad_victim.raw", work / "aggressor_source")
+        short = short_job(codes, bench, drive)
         side_by_side([short])
         results = None
     else:
-        codes, bench, results, short = trained_short_run(corner, work, short_job)
+        codes, bench, drive, results, short = trained_short_run(corner, work, short_job)
     print(f"phase_buffer_skew_ps = {bench['phase_skew'] * 1e12:.2f}")
+    for kind in ("phase", "data"):
+        print(f"{kind}_buffer_edge_ps = {bench[f'{kind}_buffer_edge'] * 1e12:.2f}")
+        print(f"{kind}_source_edge_ps = {bench[f'{kind}_edge'] * 1e12:.2f}")
+        print(f"{kind}_source_ohm = {bench[f'{kind}_ohm']:.1f}")
 
     waves = spice.read_raw(short.raw)
     t = waves["time"]
@@ -560,7 +745,7 @@ def main(argv=None):
         offset = number * count * HALF_WORD
         words, sent = prbs_words(count, offset)
         jobs.append(lane_job(f"full run, segment {number + 1} of {SEGMENTS}", f"lane_{number + 1}", codes, words,
-                             change_times, stop, vdd, netlist, aggressor_edges, behavioural, bench["phase_skew"],
+                             change_times, stop, netlist, aggressor_edges, behavioural, bench, drive,
                              offset, supplies))
         segments.append({"offset": offset, "words": words, "sent": sent})
     side_by_side(jobs)
@@ -573,6 +758,7 @@ def main(argv=None):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"lane: every simulation of this run took {elapsed_text(usage.ru_utime + usage.ru_stime)} of CPU time",
           file=sys.stderr, flush=True)
+    print(cpu.figure())
 
 
 def edges_by_bit(t, difference, grid, sent, start, max_shift):
@@ -728,6 +914,11 @@ def report(segments, vdd, codes, code0, model, trained, supplies=None, aperture=
                                                 supplies[domain] if supplies and domain in supplies else vdd,
                                                 first, first + bits_in_window * UI)
                   for domain in ["tx", "clk", "rx", "agg"]}
+        # The aggressor sources deliver what their drivers drew from vdd_agg; rx_term still draws from it.
+        for label in ("agga", "aggb"):
+            joules["agg"] += measure.supply_energy(t, vector(segment["waves"], f"i(b{label})"),
+                                                   vector(segment["waves"], f"v({label}_s)"),
+                                                   first, first + bits_in_window * UI)
         energy.append((joules, bits_in_window))
 
     pad_errors, _ = lanecalc.pool_counts(pad_counts)
@@ -851,4 +1042,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, lanecalc.LaneError, measure.MeasureError, clocking.WaveformError,
             margin.EyeFileError, params.ParamsError) as error:
         print(f"lane: {error}", file=sys.stderr)
+        print(cpu.figure())
         sys.exit(1)

@@ -266,3 +266,23 @@ def clock_shift(lane_phase, aperture, model_phase, period):
     if not period > 0:
         raise LaneError("period must be positive")
     return float(wrap(values[0] + values[1] - values[2], period))
+
+
+# BENCH SOURCES
+
+def matching_edge(edges, measured, target):
+    """The source edge whose measured edge is TARGET, interpolated in a table of candidate EDGES.
+
+    MEASURED must grow with the source edge, and a target outside the table fails.
+    """
+    edges = _times(edges, "candidate edges")
+    measured = _times(measured, "measured edges")
+    if edges.size < 2 or edges.shape != measured.shape:
+        raise LaneError("a table of two candidate edges or more, each with its measured edge, is needed")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(measured) <= 0):
+        raise LaneError("the measured edges do not grow with the candidate edges")
+    target = float(target)
+    if not measured[0] <= target <= measured[-1]:
+        raise LaneError(f"an edge of {target * 1e12:.2f} ps lies outside the candidates' "
+                        f"{measured[0] * 1e12:.2f} to {measured[-1] * 1e12:.2f} ps")
+    return float(np.interp(target, measured, edges))

@@ -33,6 +33,9 @@ def data(name, node, changes, edge, low="0", high="{vdd}", initial=0):
     CHANGES are (time, bit) pairs; each change is a linear EDGE-long ramp centred on its
     time, so the wave crosses the mid level exactly at the given times. Bits equal to the
     level already held are skipped.
+
+    ngspice carries a B source's pwl on past its last point along its last segment, so a last
+    point a second later holds the final level to the end of any run.
     """
     if edge <= 0:
         raise ValueError(f"data {name}: edge time {edge} s")
@@ -51,6 +54,7 @@ def data(name, node, changes, edge, low="0", high="{vdd}", initial=0):
             raise ValueError(f"data {name}: change at {at} s starts before the one before it ends")
         points += [(begin, level), (at + edge / 2, bit)]
         level = bit
+    points.append((points[-1][0] + 1.0, level))
     pairs = ", ".join(f"{t:.6e}, {levels[bit]}" for t, bit in points)
     return f"B{name} {node} 0 V = pwl(time, {pairs})"
 

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from rocpet import impedance, spice
+from rocpet import clocking, impedance, sources, spice
 
 CODE_BITS = impedance.CODE_BITS
 CODE_COUNT = impedance.CODE_COUNT
@@ -22,18 +22,31 @@ SETTLE_TOLERANCE = 1e-3
 COMPARATORS = 16                  # threshold draws in the offset deck
 SEARCH_RANGE = 20e-3              # volts either side of zero
 SEARCH_STEPS = 9
-STROBES = (200e-12, 1750e-12)     # straight, then swapped
-STROBE_HIGH = 500e-12             # half a ck1 period
-SWAP_AT = 750e-12
-READ_AFTER = 950e-12              # decision read this long after its strobe rises
 COMPARATOR_MAX_STEP = "3p"        # 5 ps stalls the time step at the strobe buffer
 RESOLVED_FRACTION = 0.1           # a decision must lie this close to a rail
 SYSTEM_RANGE = (176.0, 224.0)     # bench reference, ohm; about +-20 mV at the node
 SYSTEM_CURRENT = (-200e-6, 200e-6)  # current into node, A; about +-20 mV across 100 ohm
 SYSTEM_STEPS = 8
-STROBE_READ_AFTER = 450e-12       # one-strobe decks read inside the strobe's high phase
-SOURCE_STROBE = 600e-12           # strobe of the decks on the replica's output network
-SOURCE_RELEASE = 550e-12          # their divider and reference nodes are held until here
+
+# STROBE
+# Every comparator deck starts from an operating point, where the comparators sit precharged on
+# settled inputs as after the logic's settle cycles, and strobes once. The strobe is a source
+# behind a resistor with the rise and delay of the two kit buffers that drove it, taken at the
+# corner from a deck of the same run with the buffers on the same number of comparators.
+STROBE = 10e-12                   # rise at the buffers' input
+STROBE_READ_AFTER = 450e-12       # decision read inside the strobe's high phase
+STROBE_BUFFERS = ("BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R")
+STROBE_OHM = 600.0                # BUFx4's output resistance at its rails, 731 ohm high and 536 ohm low at tt
+STROBE_TRIAL_EDGES = (4e-12, 8e-12, 16e-12, 32e-12, 64e-12, 128e-12, 192e-12)
+TRIAL_DELAY = max(STROBE_TRIAL_EDGES) / 2   # mid-ramp of every trial after STROBE, so the longest starts after 0
+STROBE_TOLERANCE = 0.5e-12        # a deck's strobe against the buffers'
+# Every output within RESOLVED_FRACTION of a rail and every split beyond 1 - 2 RESOLVED_FRACTION,
+# in vdd^2, since the outputs lie within vdd/2 of the middle and the splits within vdd
+DECIDED = 0.5 - RESOLVED_FRACTION
+# The operating points of the decks with zq_replica or kit buffers start from a singular matrix.
+# Gmin stepping then took 300 to 460 Newton iterations, and source stepping takes 80 to 180 to
+# the same point, within 3 uV at the comparator's inputs and 0.1 fs at the strobe.
+SOURCE_STEPPING = ".option gminsteps=0\n"
 
 # REPLICA OUTPUT NETWORK
 DIVIDER_OHM = 5000.0              # each half of the midpoint divider
@@ -391,51 +404,202 @@ def _comparator_ic(names, vdd):
     return ".ic " + " ".join(f"v({name}.q)=0 v({name}.qb)={vdd:.4g}" for name in names) + "\n"
 
 
-def _strobe_pwl(vdd, rises=STROBES):
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        fall = rise + STROBE_HIGH
-        points += [(rise, 0.0), (rise + SOURCE_EDGE, vdd), (fall, vdd), (fall + SOURCE_EDGE, 0.0)]
-    return " ".join(f"{t:.5e} {v:.5g}" for t, v in points)
+def _buffered_strobe(vdd, node):
+    """The strobe as the kit buffers gave it: a 5 ps ramp at STROBE into BUFx2 and BUFx4."""
+    start = STROBE - SOURCE_EDGE / 2
+    return (f"Vstrobe_{node} {node}_pwl 0 pwl(0 0 {start:.5e} 0 {start + SOURCE_EDGE:.5e} {vdd:.4g})\n"
+            # The kit buffer's input gate stalls the time step when a source drives it directly.
+            f"Rstrobe_{node} {node}_pwl {node}_in 1k\n"
+            f"Cstrobe_{node}_in {node}_in 0 1f\n"
+            f"X{node}_in 0 vdd {node}_in {node}_mid {STROBE_BUFFERS[0]}\n"
+            f"C{node}_mid {node}_mid 0 {{0.15f*cscale*wscale}}\n"
+            f"X{node}_out 0 vdd {node}_mid {node} {STROBE_BUFFERS[1]}\n")
 
 
-def _step_pwl(first, second):
-    return f"0 {first:.6g} {SWAP_AT:.5e} {first:.6g} {SWAP_AT + SOURCE_EDGE:.5e} {second:.6g}"
+def _strobe_source(strobe, node="strobe", ohms=STROBE_OHM):
+    """The strobe onto NODE as a source behind OHMS, rising at STROBE plus its delay with its edge.
 
-
-def _offset_deck(vdd, probes):
-    """One strobe straight and one swapped, each draw at its own probe pair.
-
-    The run starts from the probe levels on the comparators' input
-    capacitors. The swapped strobe comes 1 ns after the inputs step, about
-    ten time constants of the pass gates and capacitors.
+    The dictionary is strobe_source's, or a trial's edge and delay in seconds.
     """
+    for key in ("edge", "delay"):
+        value = strobe.get(key) if isinstance(strobe, dict) else None
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ZqError(f"strobe {key} is {value}, not a positive number")
+    if STROBE + strobe["delay"] - strobe["edge"] / 2 <= 0:
+        raise ZqError(f"a {strobe['edge'] * 1e12:.1f} ps strobe edge would start before time 0")
+    ramp = sources.data(node, f"{node}_src", [(STROBE + strobe["delay"], 1)], strobe["edge"])
+    return ramp + "\n" + sources.through(node, f"{node}_src", node, ohms) + "\n"
+
+
+def _strobe_load(node, count, vdd, wire="2f"):
+    """COUNT comparators on the strobe NODE with their inputs 1 mV apart, and the strobe wire."""
     vcm = vdd / 2
-    deck = spice.deck_head("zq_comp offset search step")
-    deck += _strobe_source(vdd) + f"Vswap swap 0 pwl({_step_pwl(0.0, vdd)})\n"
-    initial = []
-    for index, (straight, swapped) in enumerate(probes):
-        deck += (f"Vinp{index} inp{index} 0 pwl({_step_pwl(vcm + straight / 2, vcm + swapped / 2)})\n"
-                 f"Vinn{index} inn{index} 0 pwl({_step_pwl(vcm - straight / 2, vcm - swapped / 2)})\n"
-                 f"Xcmp{index} inp{index} inn{index} swap strobe out{index} vdd 0 zq_comp\n"
-                 f"Cload{index} out{index} 0 {{0.6f*cscale}}\n")
-        initial += [f"v(xcmp{index}.q)=0", f"v(xcmp{index}.qb)={vdd:.4g}",
-                    f"v(xcmp{index}.ip)={vcm + straight / 2:.6g}", f"v(xcmp{index}.in)={vcm - straight / 2:.6g}"]
-    return deck + _comparator_run(initial, STROBES[-1] + READ_AFTER, len(probes))
+    deck = f"C{node} {node} 0 {{{wire}*cscale*wscale}}\n"
+    for index in range(count):
+        deck += (f"X{node}_cmp{index} {node}_inp {node}_inn 0 {node} {node}_out{index} vdd 0 zq_comp\n"
+                 f"C{node}_load{index} {node}_out{index} 0 {{0.6f*cscale}}\n")
+    return deck + (f"V{node}_inp {node}_inp 0 {vcm + 0.5e-3:.6g}\n"
+                   f"V{node}_inn {node}_inn 0 {vcm - 0.5e-3:.6g}\n")
 
 
-def _comparator_run(initial, last_read, count):
-    """Initial conditions, the transient to 50 ps past the last read and the outputs to keep."""
-    outs = " ".join(f"v(out{index})" for index in range(count))
-    return (".ic " + " ".join(initial) + "\n"
-            ".control\n"
-            f"tran 1p {last_read + 50e-12:.5e} 0 {COMPARATOR_MAX_STEP} uic\n"
-            f"write {{name}}.raw v(strobe) {outs}\n"
+def strobe_deck(vdd, count):
+    """The kit buffers on COUNT comparators, and a source for each of STROBE_TRIAL_EDGES on one.
+
+    A trial's one comparator sits behind COUNT times the source resistance with a COUNT-th of
+    the wire, which gives the node of COUNT equal comparators behind the source resistance.
+    """
+    trials = [f"trial{index}" for index in range(len(STROBE_TRIAL_EDGES))]
+    deck = spice.deck_head(f"zq_comp strobe on {count} comparators, kit buffers and sources") + SOURCE_STEPPING
+    deck += "Vdd vdd 0 {vdd}\n" + _buffered_strobe(vdd, "buffered") + _strobe_load("buffered", count, vdd)
+    for node, edge in zip(trials, STROBE_TRIAL_EDGES):
+        deck += (_strobe_source({"edge": edge, "delay": TRIAL_DELAY}, node, STROBE_OHM * count)
+                 + _strobe_load(node, 1, vdd, f"{2 / count:.6g}f"))
+    pairs = [(f"xbuffered_cmp{index}", f"buffered_out{index}") for index in range(count)]
+    pairs += [(f"x{node}_cmp0", f"{node}_out0") for node in trials]
+    stop = STROBE + max(STROBE_TRIAL_EDGES) + 50e-12
+    return (deck + _comparator_ic([instance for instance, _ in pairs], vdd) + _comparator_guess(vdd, pairs, False)
+            + ".control\n"
+            f"tran 1p {stop:.5e} 0 {COMPARATOR_MAX_STEP}\n"
+            f"write {{name}}.raw {' '.join(f'v({node})' for node in ['buffered'] + trials)}\n"
             ".endc\n.end\n")
 
 
-def _source_offset_deck(vdd, probes, source, swapped):
-    """Every draw on zq_replica's output network, one strobe from a settled start.
+def strobe_rise(t, strobe, vdd, sent=STROBE):
+    """Delay of a strobe's rise at vdd/2 from SENT and its 20-80 % rise time; one rise only."""
+    rises = clocking.crossings(t, strobe, vdd / 2, 1)
+    edges = clocking.transition_times(t, strobe, 0.0, vdd, 1)
+    if rises.size != 1 or len(edges) != 1:
+        raise ZqError(f"the strobe rises {rises.size} times, not once")
+    return float(rises[0] - sent), float(edges[0])
+
+
+def strobe_fit(buffered, trials, edges=STROBE_TRIAL_EDGES):
+    """Edge and delay of the source that copies the BUFFERED rise, from the TRIALS of EDGES.
+
+    BUFFERED and each trial are (delay, rise time) pairs, a trial's delay counted from its own
+    mid-ramp. The source's edge and the delay of its node are interpolated between the two
+    trials whose rise times bracket the buffers', the upper pair where more do. The trials'
+    rise must grow from there on; below it the shortest ramps give the rise of the resistor
+    and load alone, which may not grow.
+    """
+    if len(trials) != len(edges) or len(edges) < 2:
+        raise ZqError(f"{len(trials)} trial strobes for {len(edges)} source edges")
+    rise = np.array([trial[1] for trial in trials])
+    wanted = buffered[1]
+    brackets = [index for index in range(len(edges) - 1) if rise[index] <= wanted <= rise[index + 1]]
+    if not brackets:
+        raise ZqError(f"the buffers' {wanted * 1e12:.2f} ps rise lies outside the sources' "
+                      f"{rise.min() * 1e12:.2f} to {rise.max() * 1e12:.2f} ps")
+    low = brackets[-1]
+    if np.any(np.diff(rise[low:]) <= 0):
+        raise ZqError("the strobe's rise at the comparators does not grow with the source's")
+    share = (wanted - rise[low]) / (rise[low + 1] - rise[low])
+    edge = edges[low] + share * (edges[low + 1] - edges[low])
+    lag = trials[low][0] + share * (trials[low + 1][0] - trials[low][0])
+    return {"edge": float(edge), "delay": float(buffered[0] - lag), "buffered_delay": float(buffered[0]),
+            "buffered_rise": float(wanted)}
+
+
+def strobe_source(count, directory=None):
+    """The strobe source of decks with COUNT comparators at this corner, from the kit buffers' deck."""
+    vdd = spice.corner().vdd
+    name = f"zq_strobe_{count}"
+    run = spice.run(name, strobe_deck(vdd, count).replace("{name}", name), directory)
+    waves = spice.read_raw(run.raw)
+    t = waves["time"]
+    buffered = strobe_rise(t, waves["v(buffered)"], vdd)
+    trials = [strobe_rise(t, waves[f"v(trial{index})"], vdd, STROBE + TRIAL_DELAY)
+              for index in range(len(STROBE_TRIAL_EDGES))]
+    return strobe_fit(buffered, trials)
+
+
+def strobe_error(t, strobe, vdd, source):
+    """Difference of a deck's strobe rise at vdd/2 from the buffers', in seconds; fails beyond STROBE_TOLERANCE."""
+    delay, _ = strobe_rise(t, strobe, vdd)
+    error = delay - source["buffered_delay"]
+    if abs(error) > STROBE_TOLERANCE:
+        raise ZqError(f"the strobe rises {error * 1e12:.2f} ps from the buffers' rise")
+    return error
+
+
+def _offset_deck(vdd, probes, strobe, swapped):
+    """Every draw at its own probe on ideal sources, one strobe, straight or swapped."""
+    vcm = vdd / 2
+    deck = spice.deck_head("zq_comp offset search step")
+    deck += ("Vdd vdd 0 {vdd}\n" + _strobe_source(strobe) + "Cstrobe strobe 0 {2f*cscale*wscale}\n"
+             f"Vswap swap 0 {vdd if swapped else 0.0:.4g}\n")
+    for index, probe in enumerate(probes):
+        deck += (f"Vinp{index} inp{index} 0 {vcm + probe / 2:.6g}\n"
+                 f"Vinn{index} inn{index} 0 {vcm - probe / 2:.6g}\n"
+                 f"Xcmp{index} inp{index} inn{index} swap strobe out{index} vdd 0 zq_comp\n"
+                 f"Cload{index} out{index} 0 {{0.6f*cscale}}\n")
+    return deck + _comparator_run(vdd, _pairs(len(probes)), swapped)
+
+
+def _comparator_guess(vdd, pairs, swapped):
+    """A first guess of the operating point: every comparator precharged, its inputs at vdd/2.
+
+    Without it the operating point of a deck of many comparators starts from a singular matrix
+    and takes gmin stepping, about 150 Newton iterations.
+    """
+    guesses = []
+    for instance, output in pairs:
+        guesses += [f"v({instance}.{node})={vdd / 2:.4g}" for node in ("ip", "in")]
+        guesses += [f"v({instance}.{node})={vdd:.4g}" for node in ("outp", "outn", "dn", "dp", "ob")]
+        guesses += [f"v({instance}.swapb)={0.0 if swapped else vdd:.4g}", f"v({output})=0"]
+    return ".nodeset " + " ".join(guesses) + "\n"
+
+
+def _comparator_run(vdd, pairs, swapped, saved=()):
+    """The latches' initial states, the transient from the operating point and the vectors to keep.
+
+    PAIRS are (instance, output) of each comparator. A bench monitor, decided, is the least over
+    the comparators of the output's distance from vdd/2 times the latch's split, which exceeds
+    DECIDED only once every latch has split and every output lies at the rail that its split
+    gives. The run stops there, or else just past the read at STROBE_READ_AFTER. Nothing pauses
+    the run before that, so its time steps are those of a run to the read.
+    """
+    terms = [f"(v({output})-{vdd / 2:.6g})*(v({instance}.outp)-v({instance}.outn))" for instance, output in pairs]
+    monitor = terms[-1]
+    for term in reversed(terms[:-1]):
+        monitor = f"min({term}, {monitor})"
+    kept = ["v(strobe)"] + [f"v({output}) v({instance}.outp) v({instance}.outn)" for instance, output in pairs]
+    return (f"Bdecided decided 0 V = {monitor}\n"
+            + _comparator_ic([instance for instance, _ in pairs], vdd) + _comparator_guess(vdd, pairs, swapped)
+            + ".control\n"
+            f"stop when v(decided) > {DECIDED * vdd * vdd:.6g}\n"
+            f"tran 1p {STROBE + STROBE_READ_AFTER + 10e-12:.5e} 0 {COMPARATOR_MAX_STEP}\n"
+            f"write {{name}}.raw {' '.join(kept + list(saved))}\n"
+            ".endc\n.end\n")
+
+
+def read_decisions(waves, pairs, vdd, swapped):
+    """Each comparator's decision, read at STROBE_READ_AFTER or where the run stopped once all had decided.
+
+    An output read before the read time must agree with its latch's split: a high output
+    goes with outp above outn, since outn falls when ip is the higher input.
+    """
+    t = waves["time"]
+    read = min(STROBE + STROBE_READ_AFTER, float(t[-1]))
+    if read < STROBE:
+        raise ZqError("the run stops before the strobe")
+    decided = []
+    for instance, output in pairs:
+        level = _read_at(t, waves[f"v({output})"], read)
+        above = decision(level, vdd, swapped)
+        split = _read_at(t, waves[f"v({instance}.outp)"], read) - _read_at(t, waves[f"v({instance}.outn)"], read)
+        if read < STROBE + STROBE_READ_AFTER and (level >= vdd / 2) != (split > 0):
+            raise ZqError(f"{instance} was read at {read * 1e12:.1f} ps before its output followed its latch")
+        decided.append(above)
+    return decided
+
+
+def _pairs(count):
+    return [(f"xcmp{index}", f"out{index}") for index in range(count)]
+
+
+def _source_offset_deck(vdd, probes, source, strobe, swapped):
+    """Every draw on zq_replica's output network, one strobe.
 
     The probe moves the sense side alone, as in the replica, and vmid stays
     at vdd/2 behind its divider. The divider's capacitor recovers from a
@@ -443,48 +607,17 @@ def _source_offset_deck(vdd, probes, source, swapped):
     first one's kick and the swap's feedthrough, which the logic's settle
     cycles let die away. Straight and swapped therefore run as separate
     decks of the same draws.
-
-    The run starts from initial conditions, and the first precharge of the
-    comparators' inner nodes kicks their inputs by about 15 mV. A bench
-    switch holds each divider and reference node at its source until 50 ps
-    before the strobe, by which time the kick has drained through the
-    comparator's pass gates, so the strobe sees settled nodes, as after the
-    logic's settle cycles.
     """
     vcm = vdd / 2
     deck = spice.deck_head("zq_comp offset search step on the replica's source impedance")
-    deck += _strobe_source(vdd, (SOURCE_STROBE,)) + f"Vswap swap 0 {vdd if swapped else 0.0:.4g}\n"
-    deck += (f"Vvmid vmid_src 0 {vcm:.6g}\n"
-             f"Vhold hold 0 pwl(0 {vdd:.4g} {SOURCE_RELEASE:.5e} {vdd:.4g} "
-             f"{SOURCE_RELEASE + SOURCE_EDGE:.5e} 0)\n"
-             f".model hold sw vt={vcm:.4g} vh=0 ron=1 roff=1e12\n")
-    initial = []
+    deck += ("Vdd vdd 0 {vdd}\n" + _strobe_source(strobe) + "Cstrobe strobe 0 {2f*cscale*wscale}\n"
+             f"Vswap swap 0 {vdd if swapped else 0.0:.4g}\n"
+             f"Vvmid vmid_src 0 {vcm:.6g}\n")
     for index, probe in enumerate(probes):
-        sense = vcm + probe
-        deck += (_source_network(index, source, f"{sense:.6g}")
-                 + f"Sholdrzq{index} rzq{index} sense_src{index} hold 0 hold\n"
-                 f"Sholdmid{index} mid{index} vmid_src hold 0 hold\n"
-                 f"Xcmp{index} inp{index} inn{index} swap strobe out{index} vdd 0 zq_comp\n"
+        deck += (_source_network(index, source, f"{vcm + probe:.6g}")
+                 + f"Xcmp{index} inp{index} inn{index} swap strobe out{index} vdd 0 zq_comp\n"
                  f"Cload{index} out{index} 0 {{0.6f*cscale}}\n")
-        initial += [f"v(rzq{index})={sense:.6g}", f"v(inp{index})={sense:.6g}",
-                    f"v(mid{index})={vcm:.6g}", f"v(inn{index})={vcm:.6g}",
-                    f"v(xcmp{index}.ip)={(vcm if swapped else sense):.6g}",
-                    f"v(xcmp{index}.in)={(sense if swapped else vcm):.6g}",
-                    f"v(xcmp{index}.q)=0", f"v(xcmp{index}.qb)={vdd:.4g}"]
-    return deck + _comparator_run(initial, SOURCE_STROBE + STROBE_READ_AFTER, len(probes))
-
-
-def _strobe_source(vdd, rises=STROBES):
-    return ("Vdd vdd 0 {vdd}\n"
-            "Vbench bench 0 {vdd}\n"
-            f"Vstrobe strobe_pwl 0 pwl({_strobe_pwl(vdd, rises)})\n"
-            # The kit buffer's input gate stalls the time step when a source drives it directly.
-            "Rstrobe strobe_pwl strobe_src 1k\n"
-            "Cstrobe_src strobe_src 0 1f\n"
-            "Xstrobe_in 0 bench strobe_src strobe_mid BUFx2_ASAP7_75t_R\n"
-            "Cstrobe_mid strobe_mid 0 {0.15f*cscale*wscale}\n"
-            "Xstrobe_out 0 bench strobe_mid strobe BUFx4_ASAP7_75t_R\n"
-            "Cstrobe strobe 0 {2f*cscale*wscale}\n")
+    return deck + _comparator_run(vdd, _pairs(len(probes)), swapped)
 
 
 def _source_network(index, source, sense_level):
@@ -541,62 +674,62 @@ def decision_delays(t, strobe, out, vdd):
     return delays
 
 
-def comparator_offset(directory=None, source=None):
+def comparator_offset(directory=None, source=None, strobe=None):
     """Input-referred offset of zq_comp at vdd/2 common mode, by bisection over SEARCH_STEPS steps.
 
     Each step strobes every draw twice, straight and swapped, at the middle
-    of its current interval. The first draw is the deck's own comparator;
-    sigma is over all COMPARATORS draws of the fixed seed. SOURCE holds the
-    source resistances of source_networks. With it, each step runs a
-    straight and a swapped deck on the replica's output network, and without
-    it one deck with ideal sources strobes both.
+    of its current interval, in two decks of the same draws. The first draw
+    is the deck's own comparator; sigma is over all COMPARATORS draws of the
+    fixed seed. SOURCE holds the source resistances of source_networks, and
+    without it the inputs are ideal sources. STROBE is the strobe_source of
+    COMPARATORS comparators, which this run takes when none is given.
     """
     corner = spice.corner()
     vdd = corner.vdd
+    strobe = strobe_source(COMPARATORS, directory) if strobe is None else strobe
     intervals = [[(-SEARCH_RANGE, SEARCH_RANGE), (-SEARCH_RANGE, SEARCH_RANGE)] for _ in range(COMPARATORS)]
     delays = []
+    strobe_errors = []
     for step in range(SEARCH_STEPS):
         probes = [tuple((low + high) / 2 for low, high in pair) for pair in intervals]
-        if source is None:
-            name = f"zq_comp_offset_{step}"
-            runs = [(name, _offset_deck(vdd, probes), ((0, STROBES[0] + READ_AFTER, False),
-                                                       (1, STROBES[1] + READ_AFTER, True)))]
-        else:
-            runs = [(f"zq_comp_offset_{step}_{int(swapped)}",
-                     _source_offset_deck(vdd, [pair[side] for pair in probes], source, swapped),
-                     ((side, SOURCE_STROBE + STROBE_READ_AFTER, swapped),))
-                    for side, swapped in ((0, False), (1, True))]
-        for name, deck, reads in runs:
+        for side, swapped in ((0, False), (1, True)):
+            sides = [pair[side] for pair in probes]
+            if source is None:
+                deck = _offset_deck(vdd, sides, strobe, swapped)
+            else:
+                deck = _source_offset_deck(vdd, sides, source, strobe, swapped)
+            name = f"zq_comp_offset_{step}_{int(swapped)}"
             run = spice.run(name, deck.replace("{name}", name), directory)
             waves = spice.read_raw(run.raw)
             t = waves["time"]
+            strobe_errors.append(strobe_error(t, waves["v(strobe)"], vdd, strobe))
+            decided = read_decisions(waves, _pairs(COMPARATORS), vdd, swapped)
             for index, pair in enumerate(intervals):
-                out = waves[f"v(out{index})"]
-                for side, read, swapped in reads:
-                    above = decision(_read_at(t, out, read), vdd, swapped)
-                    low, high = pair[side]
-                    pair[side] = bisect(low, high, probes[index][side], above)
+                low, high = pair[side]
+                pair[side] = bisect(low, high, probes[index][side], decided[index])
                 if step == SEARCH_STEPS - 1:
-                    delays += decision_delays(t, waves["v(strobe)"], out, vdd)
+                    delays += decision_delays(t, waves["v(strobe)"], waves[f"v(out{index})"], vdd)
     straight = [trip_point(*pair[0]) for pair in intervals]
     swapped = [trip_point(*pair[1]) for pair in intervals]
     result = offset_statistics(straight, swapped)
     result["resolution_mv"] = 2 * SEARCH_RANGE / 2 ** SEARCH_STEPS * 1e3
-    result["runs"] = SEARCH_STEPS * (1 if source is None else 2)
+    result["runs"] = 2 * SEARCH_STEPS
     if not delays:
         raise ZqError("no comparator output moved in the last search step")
     result["decision_ps"] = max(delays) * 1e12
+    result["strobe_error_ps"] = max(strobe_errors, key=abs) * 1e12
     result["corner"] = corner.name
     return result
 
 
 # IN-SYSTEM OFFSET
-def _system_deck(vdd, pu_code, pd_code, knob, swapped):
+def _system_deck(vdd, pu_code, pd_code, knob, swapped, strobe):
     """zq_replica into zq_comp, one strobe from the operating point.
 
     Without PD_CODE the pull-up copy at PU_CODE meets a bench reference of
     KNOB ohm. With it, sel is high and the pull-down copy at PD_CODE meets
-    the node copy at PU_CODE, with KNOB amperes into node.
+    the node copy at PU_CODE, with KNOB amperes into node. STROBE is the
+    strobe_source of one comparator.
     """
     pull_up = " ".join("vdd" if bit else "0" for bit in impedance.code_bits(pu_code))
     pull_down = pull_up if pd_code is None else " ".join(
@@ -605,8 +738,8 @@ def _system_deck(vdd, pu_code, pd_code, knob, swapped):
         title, sel, reference = "pull-up against the reference", 0.0, f"{knob:.6g}"
     else:
         title, sel, reference = "pull-down against the pull-up", vdd, "{200*(1+rref_err)}"
-    deck = spice.deck_head(f"zq_replica and zq_comp, {title}")
-    deck += _strobe_source(vdd)
+    deck = spice.deck_head(f"zq_replica and zq_comp, {title}") + SOURCE_STEPPING
+    deck += "Vdd vdd 0 {vdd}\n" + _strobe_source(strobe) + "Cstrobe strobe 0 {2f*cscale*wscale}\n"
     deck += (f"Vswap swap 0 {vdd if swapped else 0.0:.4g}\n"
              f"Vsel sel 0 {sel:.4g}\n"
              f"Xrep {pull_up} {pull_down} vdd sel rzq node sense vmid vdd 0 zq_replica\n"
@@ -617,13 +750,7 @@ def _system_deck(vdd, pu_code, pd_code, knob, swapped):
     if pd_code is not None:
         # An ideal current source leaves the node's own source impedance as it is.
         deck += f"Inode 0 node {knob:.6g}\n"
-    deck += _comparator_ic(["xcmp"], vdd)
-    stop = STROBES[0] + STROBE_READ_AFTER + 50e-12
-    deck += (".control\n"
-             f"tran 1p {stop:.5e} 0 {COMPARATOR_MAX_STEP}\n"
-             "write {name}.raw v(strobe) v(out) v(sense) v(vmid)\n"
-             ".endc\n.end\n")
-    return deck
+    return deck + _comparator_run(vdd, [("xcmp", "out")], swapped, ["v(sense)", "v(vmid)"])
 
 
 def interval_trip(low, high, readings):
@@ -656,7 +783,7 @@ def knob_search(knob_range, probe, steps=SYSTEM_STEPS):
     return interval_trip(low, high, readings)
 
 
-def system_offset(pu_code, pd_code=None, directory=None):
+def system_offset(pu_code, pd_code=None, directory=None, strobe=None):
     """Trip point of node minus vmid with zq_comp on zq_replica's own outputs, straight and swapped.
 
     Without PD_CODE the bench reference resistor is bisected so the reference
@@ -665,23 +792,26 @@ def system_offset(pu_code, pd_code=None, directory=None):
     at PU_CODE. Each run starts from the operating point and strobes once,
     as a decision after the logic's settle time does. What is left of the
     mean of the two is the error that the swapped repeat cannot cancel, such
-    as kickback that reaches the two inputs unequally.
+    as kickback that reaches the two inputs unequally. STROBE is the
+    strobe_source of one comparator, which this run takes when none is given.
     """
     corner = spice.corner()
     vdd = corner.vdd
+    strobe = strobe_source(1, directory) if strobe is None else strobe
     knob_range = SYSTEM_RANGE if pd_code is None else SYSTEM_CURRENT
     prefix = "zq_system" if pd_code is None else "zq_system_pd"
-    before = STROBES[0] - 50e-12
+    before = STROBE / 2
     trips = []
     for swapped in (False, True):
         def probe(step, value):
             name = f"{prefix}_{int(swapped)}_{step}"
-            deck = _system_deck(vdd, pu_code, pd_code, value, swapped).replace("{name}", name)
+            deck = _system_deck(vdd, pu_code, pd_code, value, swapped, strobe).replace("{name}", name)
             run = spice.run(name, deck, directory)
             waves = spice.read_raw(run.raw)
             t = waves["time"]
+            strobe_error(t, waves["v(strobe)"], vdd, strobe)
             reading = _read_at(t, waves["v(sense)"], before) - _read_at(t, waves["v(vmid)"], before)
-            above = decision(_read_at(t, waves["v(out)"], STROBES[0] + STROBE_READ_AFTER), vdd, swapped)
+            [above] = read_decisions(waves, [("xcmp", "out")], vdd, swapped)
             return reading, above
         trips.append(knob_search(knob_range, probe))
     return {"offset_mv": trips[0] * 1e3, "offset_swapped_mv": trips[1] * 1e3,

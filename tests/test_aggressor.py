@@ -145,54 +145,101 @@ def test_garbled_input_fails(change):
 
 
 # DECK
-def source_points(line):
-    text = re.search(r"pwl\((.*)\)", line).group(1).split()
-    return [(float(a[:-1]) * 1e-12, float(b)) for a, b in zip(text[::2], text[1::2])]
+def ramps(line):
+    """(start, level) points of a data source's pwl(time, ...)."""
+    text = re.search(r"pwl\(time, (.*)\)", line).group(1)
+    numbers = [float(x) for x in text.replace("{vdd}", "1").split(", ")]
+    return list(zip(numbers[::2], numbers[1::2]))
 
 
 def test_deck_keeps_the_nodes_and_launch_times():
     pattern = [0, 1, 1, 0, 1]
-    lines = aggressor.deck_lines("agga", pattern, 1.2e-9, VDD, 32, 32)
-    text = "\n".join(lines)
-    assert lines[0].startswith("Vagga agga_s 0 pwl(")
-    rises = [t for (t, v), (_, w) in zip(source_points(lines[0]), source_points(lines[0])[1:]) if w > v]
-    assert rises == pytest.approx([1.2e-9 + UI, 1.2e-9 + 4 * UI], rel=1e-6)
-    assert re.search(r"^Xaggax( \S+){14} agga_near vdd_agg 0 tx_driver$", text, re.M)
+    lines = aggressor.deck_lines("agga", pattern, 1.2e-9, 48.5, 14e-12)
+    assert lines[0].startswith("Bagga agga_s 0 V = pwl(time, ")
+    points = ramps(lines[0])
+    middles = [(a + b) / 2 for (a, v), (b, w) in zip(points, points[1:]) if w > v]
+    widths = [b - a for (a, v), (b, w) in zip(points, points[1:]) if w != v]
+    assert middles == pytest.approx([1.2e-9 + UI, 1.2e-9 + 4 * UI], rel=1e-6)
+    assert widths == pytest.approx([14e-12] * 3, rel=1e-4)
+    assert "Ragga agga_s agga_near 48.5" in lines
     assert "Caggan agga_near 0 {150f*cscale}" in lines
     assert "Xaggat agga_far agga_vref vdd_agg 0 rx_term" in lines
     assert "Caggaf agga_far 0 {150f*cscale}" in lines
+    assert not any("_ASAP7_75t_" in line or "tx_driver" in line for line in lines)
 
 
-@pytest.mark.parametrize("zpu, zpd", [(32, 32), (55, 52), (17, 18), (0, 63)])
-def test_each_enabled_leg_gets_its_own_inverters(zpu, zpd):
-    lines = aggressor.deck_lines("aggb", [0, 1] * 4, 0.0, VDD, zpu, zpd)
-    driver = next(line for line in lines if line.startswith("Xaggbx ")).split()
-    up, down = driver[1:8], driver[8:15]
-    for gates, code, off, name in ((up, zpu, "vdd_agg", "up"), (down, zpd, "0", "down")):
-        enabled = [1] + [(code >> bit) & 1 for bit in reversed(range(6))]
-        for leg, (gate, on) in enumerate(zip(gates, enabled)):
-            assert gate == (f"aggb_{name}{leg}" if on else off)
-            inverters = [line for line in lines if "_ASAP7_75t_" in line and line.split()[4] == f"aggb_{name}{leg}"]
-            cells = aggressor.PULL_UP_CELLS if name == "up" else aggressor.PULL_DOWN_CELLS
-            assert len(inverters) == (len(cells[leg]) if on else 0)
-            assert all(line.split()[1:4] == ["0", "vdd_agg", "aggb_s"] for line in inverters)
-
-
-def test_deck_uses_only_the_listed_kit_cells():
-    lines = aggressor.deck_lines("agga", [1, 0], 0.0, VDD, 63, 63)
-    used = {line.split()[-1] for line in lines if "_ASAP7_75t_" in line}
-    assert used == set(aggressor.KIT_CELLS)
+def test_deck_starts_at_the_first_bit():
+    high = aggressor.deck_lines("aggb", [1, 1, 0], 0.5e-9, 50.0, 10e-12)
+    low = aggressor.deck_lines("aggb", [0, 0, 1], 0.5e-9, 50.0, 10e-12)
+    assert ramps(high[0])[0] == (0.0, 1.0)
+    assert ramps(low[0])[0] == (0.0, 0.0)
 
 
 @pytest.mark.parametrize("args", [
-    ("agga", [], 0.0, VDD, 32, 32),
-    ("agga", [0, 2], 0.0, VDD, 32, 32),
-    ("agga", [0, 1], 0.0, VDD, 64, 32),
-    ("agga", [0, 1], 0.0, VDD, 32, -1),
-    ("agga", [0, 1], 0.0, VDD, 32.0, 32),
-    ("agg a", [0, 1], 0.0, VDD, 32, 32),
-    ("agga", [0, 1], 0.0, 0.0, 32, 32),
+    ("agga", [], 0.0, 50.0, 10e-12),
+    ("agga", [0, 2], 0.0, 50.0, 10e-12),
+    ("agga", [0, True], 0.0, 50.0, 10e-12),
+    ("agg a", [0, 1], 0.0, 50.0, 10e-12),
+    ("agga", [0, 1], float("nan"), 50.0, 10e-12),
+    ("agga", [0, 1], 0.0, 0.0, 10e-12),
+    ("agga", [0, 1], 0.0, -50.0, 10e-12),
+    ("agga", [0, 1], 0.0, 50.0, 0.0),
+    ("agga", [0, 1], 0.0, 50.0, UI),
 ])
 def test_deck_rejects_bad_arguments(args):
     with pytest.raises(ValueError):
         aggressor.deck_lines(*args)
+
+
+# DRIVER IMPEDANCE
+LINE_OHMS = 19.8
+
+
+def pad_levels(up, down, rscale=1.0):
+    """Settled near and far levels of a driver with pull-up UP and pull-down DOWN on a terminated line."""
+    termination = 50.0 * rscale
+    high = VDD / 2 / (up + LINE_OHMS + termination)
+    low = VDD / 2 / (down + LINE_OHMS + termination)
+    near = (low * down, VDD - high * up)
+    far = (VDD / 2 - low * termination, VDD / 2 + high * termination)
+    return near, far
+
+
+@pytest.mark.parametrize("up, down", [(45.0, 55.0), (55.0, 45.0)])
+def test_driver_ohms_from_settled_levels(up, down):
+    assert aggressor.driver_ohms(*pad_levels(up, down), VDD) == pytest.approx((up, down), rel=1e-9)
+
+
+def test_driver_ohms_take_the_corner_resistance_of_the_termination():
+    near, far = pad_levels(50.0, 50.0, rscale=1.2)
+    assert aggressor.driver_ohms(near, far, VDD, rscale=1.2) == pytest.approx((50.0, 50.0), rel=1e-9)
+    # the same levels read against a nominal termination put a sixth less current through the driver
+    assert aggressor.driver_ohms(near, far, VDD) == pytest.approx((50.0 / 1.2, 50.0 / 1.2), rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["swapped", "far_outside", "nan", "short", "vdd"])
+def test_driver_ohms_refuse_garbled_levels(change):
+    near, far = pad_levels(50.0, 50.0)
+    vdd = VDD
+    if change == "swapped":
+        near = near[::-1]
+    elif change == "far_outside":
+        near, far = far, near
+    elif change == "nan":
+        far = (float("nan"), far[1])
+    elif change == "short":
+        near = near[:1]
+    elif change == "vdd":
+        vdd = 0.0
+    with pytest.raises(ValueError):
+        aggressor.driver_ohms(near, far, vdd)
+
+
+def test_a_single_step_counts_when_asked_for():
+    t, v = pad_wave([0] * 4 + [1] * 6 + [0] * 6, rise=10e-12, fall=14e-12)
+    with pytest.raises(clocking.WaveformError):
+        aggressor.edge_times(t, v, VDD)
+    result = aggressor.edge_times(t, v, VDD, least=1)
+    assert (result["rises"], result["falls"]) == (1, 1)
+    assert result["rise_s"] == near(6e-12)
+    assert result["fall_s"] == near(8.4e-12)

@@ -291,3 +291,77 @@ def test_cut_level_rejects_what_it_cannot_find():
         handoff.cut_level(LEVEL, "other", {"Xone": {"a": "sa"}})
     with pytest.raises(HandoffError):
         handoff.cut_level(LEVEL, "top", {"Xone": {"n1": "b"}})
+
+
+# BENCH SOURCES
+PERIOD = 125 * PS
+FIRST = 155 * PS
+
+
+def clock_wave(rise_delay, fall_delay, edge, vdd=0.7, cycles=8, step=0.1 * PS):
+    """Clock with linear EDGE-long ramps, rising RISE_DELAY after FIRST + k PERIOD and falling FALL_DELAY after each half period."""
+    changes = sorted([(FIRST + k * PERIOD + rise_delay, 1.0) for k in range(cycles)]
+                     + [(FIRST + (k + 0.5) * PERIOD + fall_delay, 0.0) for k in range(cycles)])
+    points = [(0.0, 0.0)]
+    for instant, level in changes:
+        points += [(instant - edge / 2, points[-1][1]), (instant + edge / 2, level)]
+    time = np.arange(0.0, FIRST + cycles * PERIOD, step)
+    return time, vdd * np.interp(time, *zip(*points))
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(20 * PS, 31 * PS), (31 * PS, 20 * PS), (90 * PS, 80 * PS)])
+def test_clock_timing_of_known_delays_and_edge(rise_delay, fall_delay):
+    time, wave = clock_wave(rise_delay, fall_delay, 10 * PS)
+    timing = handoff.clock_timing(time, wave, 0.35, 0.0, 0.7, FIRST, PERIOD, 2, 3)
+    assert timing["rise_delay"] == pytest.approx(rise_delay, abs=0.01 * PS)
+    assert timing["fall_delay"] == pytest.approx(fall_delay, abs=0.01 * PS)
+    assert timing["edge"] == pytest.approx(6 * PS, abs=0.05 * PS)
+
+
+def test_clock_timing_of_a_run_too_short_or_a_dead_clock_fails():
+    time, wave = clock_wave(20 * PS, 20 * PS, 10 * PS, cycles=4)
+    with pytest.raises(HandoffError, match="ends before"):
+        handoff.clock_timing(time, wave, 0.35, 0.0, 0.7, FIRST, PERIOD, 2, 3)
+    time, wave = clock_wave(20 * PS, 20 * PS, 10 * PS)
+    with pytest.raises(HandoffError, match="no rise"):
+        handoff.clock_timing(time, np.zeros_like(wave), 0.35, 0.0, 0.7, FIRST, PERIOD, 2, 3)
+    wave[100] = np.nan
+    with pytest.raises(HandoffError):
+        handoff.clock_timing(time, wave, 0.35, 0.0, 0.7, FIRST, PERIOD, 2, 3)
+
+
+def trial(knob, rise_per_knob=0.5, fall_per_knob=0.25, key="edge", slope=0.6):
+    return {"rise_delay": 5 * PS + rise_per_knob * knob, "fall_delay": 7 * PS + fall_per_knob * knob, key: slope * knob}
+
+
+def test_fit_source_finds_the_knob_and_the_delays_to_add():
+    knobs = np.array([4, 8, 12, 16]) * PS
+    kit = {"rise_delay": 30 * PS, "fall_delay": 40 * PS, "edge": 6 * PS}
+    fit = handoff.fit_source(kit, [trial(knob) for knob in knobs], knobs, "edge")
+    assert fit["knob"] == pytest.approx(10 * PS)
+    assert fit["rise_delay"] == pytest.approx(30 * PS - 10 * PS)
+    assert fit["fall_delay"] == pytest.approx(40 * PS - 9.5 * PS)
+
+
+def test_fit_source_on_a_key_that_falls_with_the_knob():
+    ohms = np.array([20.0, 40.0, 80.0, 160.0])
+    trials = [{"rise_delay": 1e-13 * r, "fall_delay": 2e-13 * r, "swing": 10.0 / r} for r in ohms]
+    kit = {"rise_delay": 30 * PS, "fall_delay": 30 * PS, "swing": 0.1875}
+    fit = handoff.fit_source(kit, trials, ohms, "swing")
+    assert fit["knob"] == pytest.approx(60.0)
+    assert fit["rise_delay"] == pytest.approx(30 * PS - 6 * PS)
+    assert fit["fall_delay"] == pytest.approx(30 * PS - 12 * PS)
+
+
+def test_fit_source_refuses_a_kit_outside_the_trials_or_a_bad_set():
+    knobs = np.array([4, 8, 12, 16]) * PS
+    trials = [trial(knob) for knob in knobs]
+    with pytest.raises(HandoffError, match="outside"):
+        handoff.fit_source({"rise_delay": 0.0, "fall_delay": 0.0, "edge": 20 * PS}, trials, knobs, "edge")
+    kit = {"rise_delay": 0.0, "fall_delay": 0.0, "edge": 6 * PS}
+    with pytest.raises(HandoffError, match="steadily"):
+        handoff.fit_source(kit, [trials[0], trials[2], trials[1], trials[3]], knobs, "edge")
+    with pytest.raises(HandoffError, match="trial sources"):
+        handoff.fit_source(kit, trials[:3], knobs, "edge")
+    with pytest.raises(HandoffError, match="trial sources"):
+        handoff.fit_source(kit, trials, knobs[::-1], "edge")

@@ -62,8 +62,7 @@ def bench(flops, data_shift=0.0):
     def run(name, vdd, sources, pulses):
         assert vdd == VDD
         runs.append(name)
-        _, stop = hwlaunch.deck_body(vdd, sources, pulses)
-        time = np.arange(0.0, stop + hwlaunch.READ, GRID)
+        time = np.arange(0.0, hwlaunch.stop_time(pulses) + hwlaunch.READ, GRID)
         edges = hwlaunch.source_edges(pulses) + CLOCK_DELAY
         clock = [(edge, 1) for edge in edges] + [(edge + hwlaunch.PERIOD / 2, 0) for edge in edges]
         waves = {"time": time, "ck2q": ramps(time, 0, clock)}
@@ -246,3 +245,27 @@ def test_figure_takes_the_flop_nearest_the_window(order):
     assert hwlaunch.figure("hold", hold[::order]) == pytest.approx(7.5 * PS, rel=1e-9)
     with pytest.raises(LaunchError):
         hwlaunch.figure("hold", [])
+
+
+# BENCH SOURCES
+
+def test_stated_sources_take_the_table_and_the_kit_cells_resistance():
+    bench = hwlaunch.corner_sources("ss", 0.665)
+    assert bench["clock"]["edge"] == hwlaunch.SOURCES["ss"]["clock"][0]
+    assert bench["data"]["fall_delay"] == hwlaunch.SOURCES["ss"]["data"][2]
+    assert (bench["clock"]["ohms"], bench["data"]["ohms"]) == (hwlaunch.CLOCK_OHMS, hwlaunch.DATA_OHMS)
+
+
+def test_stated_sources_reach_ck2q_later_than_hw_next():
+    for corner, fits in hwlaunch.SOURCES.items():
+        skew = fits["clock"][1] - fits["data"][1]
+        assert abs(skew - hwlaunch.SKEW_GUESS) < 15e-12, corner
+        assert 0 < fits["data"][0] < fits["clock"][0] < 40e-12, corner
+
+
+def test_a_corner_without_stated_sources_runs_the_deck(monkeypatch):
+    monkeypatch.setattr(hwlaunch, "bench_sources",
+                        lambda vdd: {"clock": (20e-12, 50e-12, 60e-12), "data": (9e-12, 18e-12, 21e-12)})
+    bench = hwlaunch.corner_sources("sf", 0.7)
+    assert (bench["clock"]["rise_delay"], bench["data"]["fall_delay"]) == (50e-12, 21e-12)
+    assert bench["data"]["ohms"] == hwlaunch.DATA_OHMS

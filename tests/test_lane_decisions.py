@@ -44,9 +44,9 @@ def lane_waves(spurious):
              "v(dec_o)": held(t, odd_edges, odd_bits, 20e-12)}
     expected = []
     for k, edge in enumerate(even_edges):
-        if edge > lane.START and edge + 2 * UI < t[-1]:
+        if edge > lane.RX_SETTLED and edge + 2 * UI < t[-1]:
             expected.append((edge, int(even_bits[k]), 0))
-        if odd_edges[k] > lane.START and odd_edges[k] + 2 * UI < t[-1]:
+        if odd_edges[k] > lane.RX_SETTLED and odd_edges[k] + 2 * UI < t[-1]:
             expected.append((odd_edges[k], int(odd_bits[k]), 1))
     return waves, expected
 

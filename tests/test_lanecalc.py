@@ -282,3 +282,34 @@ def test_clock_shift_refuses_garbled_phases():
         lanecalc.clock_shift(float("nan"), 5e-12, 40e-12, UI)
     with pytest.raises(lanecalc.LaneError):
         lanecalc.clock_shift(50e-12, 5e-12, 40e-12, 0.0)
+
+
+# BENCH SOURCES
+EDGES = np.arange(4, 22, 2) * 1e-12
+
+
+def test_matching_edge_inverts_the_table():
+    measured = 0.6 * EDGES + 2e-12
+    assert lanecalc.matching_edge(EDGES, measured, 0.6 * 9e-12 + 2e-12) == pytest.approx(9e-12, rel=1e-9)
+    assert lanecalc.matching_edge(EDGES, measured, measured[0]) == pytest.approx(EDGES[0], rel=1e-9)
+
+
+def test_matching_edge_of_a_slower_load_is_shorter():
+    fast = lanecalc.matching_edge(EDGES, 0.6 * EDGES + 1e-12, 8e-12)
+    slow = lanecalc.matching_edge(EDGES, 0.6 * EDGES + 3e-12, 8e-12)
+    assert fast == pytest.approx(35e-12 / 3, rel=1e-9)
+    assert slow == pytest.approx(25e-12 / 3, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges, measured, target", [
+    (EDGES, 0.6 * EDGES, 1e-12),                  # below the table
+    (EDGES, 0.6 * EDGES, 20e-12),                 # above it
+    (EDGES[::-1], 0.6 * EDGES[::-1], 6e-12),      # candidates in falling order
+    (EDGES, np.sort(0.6 * EDGES)[::-1], 6e-12),   # measured edges that fall
+    (EDGES, 0.6 * EDGES[:-1], 6e-12),             # one measured edge missing
+    (EDGES[:1], 0.6 * EDGES[:1], 2.4e-12),        # a single candidate
+    (EDGES, np.where(EDGES > 1e-11, np.nan, 0.6 * EDGES), 6e-12),
+])
+def test_matching_edge_refuses_a_table_it_cannot_invert(edges, measured, target):
+    with pytest.raises(lanecalc.LaneError):
+        lanecalc.matching_edge(edges, measured, target)

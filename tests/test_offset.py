@@ -370,3 +370,74 @@ def test_held_bits_of_a_garbled_latch_fail():
     latch[150] = np.nan
     with pytest.raises(offset.OffsetError):
         offset.held_bits(t, latch, VDD, [150e-12])
+
+
+# CLOCK SOURCE
+def clock_wave(t, rise_delay, fall_delay, edge):
+    """A clock whose rises lag the source's by RISE_DELAY and falls by FALL_DELAY, with 20-80 % edges of EDGE."""
+    ramp = edge / 0.6
+    wave = np.zeros_like(t)
+    for k in range(offset.CLOCK_CYCLES + 1):
+        rise = offset.FIRST_EDGE + k * offset.PERIOD + rise_delay
+        fall = offset.FIRST_EDGE + (k + 0.5) * offset.PERIOD + fall_delay
+        wave += VDD * (np.clip((t - rise) / ramp + 0.5, 0, 1) - np.clip((t - fall) / ramp + 0.5, 0, 1))
+    return wave
+
+
+CLOCK_TIMES = np.arange(0, offset.FIRST_EDGE + (offset.CLOCK_CYCLES + 0.5) * offset.PERIOD, 0.1e-12)
+
+
+def test_clock_edges_of_a_known_clock():
+    edges = offset.clock_edges(CLOCK_TIMES, clock_wave(CLOCK_TIMES, 27e-12, 30e-12, 10e-12), VDD)
+    assert edges["rise_delay"] == pytest.approx(27e-12, abs=0.05e-12)
+    assert edges["fall_delay"] == pytest.approx(30e-12, abs=0.05e-12)
+    assert edges["rise_edge"] == pytest.approx(10e-12, abs=0.05e-12)
+    assert edges["fall_edge"] == pytest.approx(10e-12, abs=0.05e-12)
+
+
+def test_clock_edges_of_a_clock_that_stops_fails():
+    wave = clock_wave(CLOCK_TIMES, 27e-12, 30e-12, 10e-12)
+    wave[CLOCK_TIMES > offset.FIRST_EDGE + 2 * offset.PERIOD] = 0.0
+    with pytest.raises(offset.OffsetError):
+        offset.clock_edges(CLOCK_TIMES, wave, VDD)
+
+
+def trial(edge, rise_lag=2e-12, fall_lag=2.5e-12):
+    """Clock edges of a source of EDGE behind a resistor: 20-80 % at 0.6 EDGE plus 1 ps, lags that grow with it."""
+    return {"rise_delay": rise_lag + 0.01 * edge, "fall_delay": fall_lag + 0.01 * edge,
+            "rise_edge": 0.6 * edge + 1e-12, "fall_edge": 0.6 * edge + 1e-12}
+
+
+def test_clock_source_copies_the_buffer_edges_and_delays():
+    edges = (6e-12, 10e-12, 14e-12, 18e-12)
+    buffer = {"rise_delay": 27e-12, "fall_delay": 30e-12, "rise_edge": 8.5e-12, "fall_edge": 8.1e-12}
+    source = offset.clock_source(buffer, [trial(edge) for edge in edges], edges)
+    assert source["edge"] == pytest.approx(12e-12, rel=1e-9)
+    assert source["delay"] == pytest.approx(27e-12 - 2.12e-12, rel=1e-9)
+    assert source["high"] == pytest.approx(offset.PERIOD / 2 + (30e-12 - 2.62e-12) - (27e-12 - 2.12e-12), rel=1e-9)
+    assert source["rise_delay"] == 27e-12 and source["fall_delay"] == 30e-12
+
+
+@pytest.mark.parametrize("edge", [3e-12, 12e-12])
+def test_clock_source_for_a_buffer_edge_outside_the_trials_fails(edge):
+    edges = (6e-12, 10e-12, 14e-12, 18e-12)
+    buffer = {"rise_delay": 27e-12, "fall_delay": 30e-12, "rise_edge": edge, "fall_edge": edge}
+    with pytest.raises(offset.OffsetError):
+        offset.clock_source(buffer, [trial(edge) for edge in edges], edges)
+
+
+def test_clock_source_of_trials_that_do_not_grow_or_are_missing_fails():
+    edges = (6e-12, 10e-12)
+    buffer = {"rise_delay": 27e-12, "fall_delay": 30e-12, "rise_edge": 5e-12, "fall_edge": 5e-12}
+    with pytest.raises(offset.OffsetError):
+        offset.clock_source(buffer, [trial(10e-12), trial(6e-12)], edges)
+    with pytest.raises(offset.OffsetError):
+        offset.clock_source(buffer, [trial(6e-12)], edges)
+
+
+@pytest.mark.parametrize("shift", [0.3e-12, -0.3e-12])
+def test_clock_error_is_the_largest_crossing_difference(shift):
+    source = {"rise_delay": 27e-12, "fall_delay": 30e-12}
+    wave = clock_wave(CLOCK_TIMES, 27e-12, 30e-12 + shift, 10e-12)
+    assert offset.clock_error(CLOCK_TIMES, wave, VDD, source, offset.CLOCK_CYCLES) == pytest.approx(
+        abs(shift), abs=0.05e-12)

@@ -119,41 +119,71 @@ def deck_env(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
 
 
+# A buffer that passes a rise 20 ps and a fall 23 ps after its input, as the bench-source deck gives it.
+DRIVE = clkpath.Drive(20e-12, 23e-12, 6e-12, 1050.0)
+
+
 @pytest.mark.parametrize("make_deck, prefix, count, first", [
-    (lambda: train.clock_delay_deck(VDD), "Bph", train.PHASES, 62.5e-12),
-    (lambda: clkpath._deck(clkpath.schedule(), VDD), "Bsrc", clkpath.PHASES, 125e-12),
+    (lambda: train.clock_delay_deck(VDD, DRIVE), "Bph", train.PHASES, 62.5e-12),
+    (lambda: clkpath._deck(clkpath.schedule(), VDD, DRIVE), "Bpad", clkpath.PHASES, 125e-12),
 ], ids=["clock_delay", "clock_path"])
-def test_bench_phases_rise_as_the_pulses_they_replaced(deck_env, make_deck, prefix, count, first):
+def test_bench_phases_reach_the_receivers_as_through_the_buffers_they_replaced(deck_env, make_deck, prefix, count,
+                                                                                first):
     deck = make_deck()
     lines = source_lines(deck, prefix)
     assert len(lines) == count
-    assert "pulse" not in deck
+    assert "pulse" not in deck and "BUFx4" not in deck
     for phase, line in enumerate(lines):
         rise, high = first_rise_and_high(line)
-        assert rise == pytest.approx(first + phase * 15.625e-12 + 5e-12, rel=1e-4)
-        assert high == pytest.approx(62.5e-12, rel=1e-3)
+        assert rise == pytest.approx(first + phase * 15.625e-12 + 5e-12 + 20e-12, rel=1e-4)
+        assert high == pytest.approx(62.5e-12 + 3e-12, rel=1e-3)
+        node = line.split()[1].removesuffix("_src")
+        assert f"R{node} {node}_src {node} 1050" in deck
 
 
-def test_slicer_clock_rises_as_the_pulse_it_replaced(deck_env):
+def test_slicer_clock_reaches_the_pre_driver_as_through_the_buffer_it_replaced(deck_env):
     corner = spice.Corner("tt", VDD, 25.0, 1.0, 1.0, 1.0, 0.0)
-    deck = train.slicer_deck("slicer_offset", corner, 8, [(0.0, 0.35), (1e-9, 0.35)], [(400e-12, 1)])
+    deck = train.slicer_deck("slicer_offset", corner, 8, [(0.0, 0.35), (1e-9, 0.35)], [(400e-12, 1)], DRIVE)
     [line] = source_lines(deck, "Bck_in")
     assert "pulse" not in deck
-    assert "Xbuf_ck_in 0 vbench ck_in_src ck_in" in deck
+    assert "Xbuf_ck_in" not in deck and "Rck_in ck_in_src ck_in 1050" in deck
     rise, high = first_rise_and_high(line)
-    assert rise == pytest.approx(67.5e-12, rel=1e-4)
-    assert high == pytest.approx(62.5e-12, rel=1e-3)
+    assert rise == pytest.approx(67.5e-12 + 20e-12, rel=1e-4)
+    assert high == pytest.approx(62.5e-12 + 3e-12, rel=1e-3)
 
 
-def test_offset_clock_rises_at_each_cycle_as_the_ramps_it_replaced(deck_env):
+def test_offset_clock_rises_each_cycle_after_the_buffer_delay_behind_its_resistor(deck_env):
     corner = spice.Corner("tt", VDD, 25.0, 1.0, 1.0, 1.0, 0.0)
-    deck = offset.deck(1001, corner)
+    source = {"edge": 13.3e-12, "delay": 24.9e-12, "high": 65.5e-12}
+    deck = offset.deck(1001, corner, source)
     [line] = source_lines(deck, "Bck ")
-    values = wave(line, TIMES)
+    values = data_wave(line, TIMES)
+    assert values.max() == VDD and values.min() == 0.0
     rises, falls = crossings(TIMES, values, +1), crossings(TIMES, values, -1)
     assert rises.size >= 5
-    assert rises == pytest.approx(offset.FIRST_EDGE + offset.PERIOD * np.arange(rises.size), rel=1e-4)
-    assert falls == pytest.approx(rises[:falls.size] + offset.PERIOD / 2, rel=1e-4)
+    assert rises == pytest.approx(offset.FIRST_EDGE + 24.9e-12 + offset.PERIOD * np.arange(rises.size), rel=1e-4)
+    assert falls == pytest.approx(rises[:falls.size] + 65.5e-12, rel=1e-4)
+    assert f"Rck ck_src ck {offset.CLOCK_SOURCE_OHM:g}\n" in deck
+    assert "BUFx" not in deck
+
+
+def test_offset_clock_stays_low_after_its_last_cycle(deck_env):
+    line = offset.clock_ramps("ck", "ck_src", 24.9e-12, 65.5e-12, 13.3e-12, 3)
+    values = [float(value) for value in DATA.fullmatch(line).group(3).replace("{vdd}", str(VDD)).split(",")]
+    times, levels = values[0::2], values[1::2]
+    # ngspice carries a pwl on along its last segment, so the last two points must both be low
+    assert levels[-2:] == [0.0, 0.0]
+    assert times[-1] >= 1.0
+
+
+def test_offset_clock_deck_puts_the_buffer_and_each_trial_on_its_own_slicer(deck_env):
+    corner = spice.Corner("tt", VDD, 25.0, 1.0, 1.0, 1.0, 0.0)
+    deck = offset.clock_deck(corner)
+    assert f"Xbuffer 0 vbench buffer_in ck_buffer {offset.CLOCK_BUFFER}\n" in deck
+    assert deck.count(" slicer\n") == 1 + len(offset.CLOCK_TRIAL_EDGES)
+    for index in range(len(offset.CLOCK_TRIAL_EDGES)):
+        assert f"Xslice_trial{index} pad_trial{index} vref_trial{index} ck_trial{index} " in deck
+        assert f"Rtrial{index} trial{index}_src ck_trial{index} {offset.CLOCK_SOURCE_OHM:g}\n" in deck
 
 
 # DATA SOURCES
@@ -206,3 +236,11 @@ def test_source_resistor_refuses_no_resistance():
     assert sources.through("ph0", "phs0", "ph0", 1500.0) == "Rph0 phs0 ph0 1500"
     with pytest.raises(ValueError):
         sources.through("ph0", "phs0", "ph0", 0.0)
+
+
+def test_data_holds_its_last_level_to_the_end_of_any_run():
+    line = sources.data("d0", "ds0", [(100e-12, 1), (200e-12, 0), (300e-12, 1)], EDGE)
+    values = [float(VDD if v.strip() == "{vdd}" else v) for v in DATA.fullmatch(line).group(3).split(",")]
+    times, levels = values[0::2], values[1::2]
+    assert levels[-2:] == [VDD, VDD]
+    assert times[-1] - times[-2] > 0.99

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from rocpet import pe, spice
-from rocpet.benches import serpe, train
+from rocpet.benches import clkpath, serpe, train
 
 PS = 1e-12
 
@@ -100,7 +100,7 @@ def test_clock_delay_refuses_a_broken_run(damage):
 def test_clock_delay_deck_powers_up(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    deck = train.clock_delay_deck(0.7)
+    deck = train.clock_delay_deck(0.7, clkpath.Drive(20e-12, 23e-12, 6e-12, 1050.0))
     assert " uic" in deck.split("tran ")[1].splitlines()[0]
     assert ".ic v(vref)={vdd/2}" in deck
     assert "gminsteps" not in deck

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -396,15 +397,18 @@ def deck_env(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
 
 
+STROBE_SOURCE = {"edge": 17e-12, "delay": 41e-12, "buffered_delay": 43e-12, "buffered_rise": 10.6e-12}
+
+
 def test_pull_down_deck_drives_sel_high_with_both_codes(deck_env):
-    deck = zq._system_deck(VDD, 0b101010, 0b000111, 25e-6, False)
+    deck = zq._system_deck(VDD, 0b101010, 0b000111, 25e-6, False, STROBE_SOURCE)
     assert "Vsel sel 0 0.7\n" in deck
     assert "Xrep vdd 0 vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd sel" in deck
     assert "Inode 0 node 2.5e-05\n" in deck
 
 
 def test_pull_up_deck_bisects_the_reference(deck_env):
-    deck = zq._system_deck(VDD, 0b000011, None, 197.5, True)
+    deck = zq._system_deck(VDD, 0b000011, None, 197.5, True, STROBE_SOURCE)
     assert "Vsel sel 0 0\n" in deck
     assert "Rext rzq 0 197.5\n" in deck
     assert "Vswap swap 0 0.7\n" in deck
@@ -413,13 +417,202 @@ def test_pull_up_deck_bisects_the_reference(deck_env):
 
 def test_source_offset_deck_moves_the_sense_side_alone(deck_env):
     source = {"sense_ohm": 100.0, "vmid_ohm": 2625.0}
-    straight = zq._source_offset_deck(VDD, [2e-3, -1e-3], source, False)
+    straight = zq._source_offset_deck(VDD, [2e-3, -1e-3], source, STROBE_SOURCE, False)
     assert "Vvmid vmid_src 0 0.35\n" in straight
     assert "Vsense0 sense_src0 0 0.352\n" in straight
     assert "Vsense1 sense_src1 0 0.349\n" in straight
     assert "Vswap swap 0 0\n" in straight
-    assert "Sholdmid1 mid1 vmid_src hold 0 hold\n" in straight
-    assert "v(xcmp1.ip)=0.349 v(xcmp1.in)=0.35" in straight
-    swapped = zq._source_offset_deck(VDD, [2e-3, -1e-3], source, True)
+    assert "v(xcmp1.swapb)=0.7" in straight
+    swapped = zq._source_offset_deck(VDD, [2e-3, -1e-3], source, STROBE_SOURCE, True)
     assert "Vswap swap 0 0.7\n" in swapped
-    assert "v(xcmp1.ip)=0.35 v(xcmp1.in)=0.349" in swapped
+    assert "v(xcmp1.swapb)=0 " in swapped
+
+
+@pytest.mark.parametrize("make_deck", [
+    lambda: zq._offset_deck(VDD, [1e-3, -1e-3], STROBE_SOURCE, False),
+    lambda: zq._source_offset_deck(VDD, [1e-3], {"sense_ohm": 100.0, "vmid_ohm": 2625.0}, STROBE_SOURCE, True),
+    lambda: zq._system_deck(VDD, 32, None, 200.0, False, STROBE_SOURCE),
+], ids=["ideal", "replica_source", "system"])
+def test_comparator_decks_strobe_from_a_source_behind_the_resistor(deck_env, make_deck):
+    deck = make_deck()
+    assert "BUFx" not in deck and "pwl(0" not in deck
+    assert f"Rstrobe strobe_src strobe {zq.STROBE_OHM:g}\n" in deck
+    [line] = [line for line in deck.splitlines() if line.startswith("Bstrobe ")]
+    values = [float(value) for value in line.split("pwl(time, ")[1].rstrip(")").replace("{vdd}", "0.7").split(",")]
+    times, levels = values[0::2], values[1::2]
+    middle, edge = zq.STROBE + STROBE_SOURCE["delay"], STROBE_SOURCE["edge"]
+    assert times[1:] == pytest.approx([middle - edge / 2, middle + edge / 2, middle + edge / 2 + 1.0], rel=1e-6)
+    assert levels == [0.0, 0.0, VDD, VDD]
+    assert "uic" not in deck and ".nodeset" in deck
+
+
+def ngspice_pwl(line, times):
+    """A B source's pwl(time, ...) at TIMES as ngspice takes it, carried on along its last segment."""
+    values = [float(value) for value in line.split("pwl(time, ")[1].rstrip(")").replace("{vdd}", "0.7").split(",")]
+    xs, ys = np.array(values[0::2]), np.array(values[1::2])
+    slope = (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+    return np.where(times > xs[-1], ys[-1] + slope * (times - xs[-1]), np.interp(times, xs, ys))
+
+
+def test_strobe_source_holds_vdd_after_its_ramp():
+    [line] = [line for line in zq._strobe_source(STROBE_SOURCE).splitlines() if line.startswith("Bstrobe ")]
+    times = np.array([zq.STROBE, zq.STROBE + 100e-12, zq.STROBE + zq.STROBE_READ_AFTER, 1e-6])
+    assert ngspice_pwl(line, times) == pytest.approx([0.0, VDD, VDD, VDD])
+
+
+@pytest.mark.parametrize("strobe", [None, {}, {"edge": 17e-12}, {"edge": -1e-12, "delay": 40e-12},
+                                    {"edge": 17e-12, "delay": math.nan}])
+def test_strobe_source_without_a_positive_edge_and_delay_fails(strobe):
+    with pytest.raises(zq.ZqError):
+        zq._strobe_source(strobe)
+
+
+def test_strobe_edge_that_would_start_before_time_zero_fails():
+    with pytest.raises(zq.ZqError):
+        zq._strobe_source({"edge": 100e-12, "delay": 30e-12})
+
+
+def test_strobe_deck_puts_the_buffers_on_every_comparator_and_each_trial_on_one(deck_env):
+    deck = zq.strobe_deck(VDD, 16)
+    assert deck.count("zq_comp\n") == 16 + len(zq.STROBE_TRIAL_EDGES)
+    assert "Xbuffered_out 0 vdd buffered_mid buffered BUFx4_ASAP7_75t_R\n" in deck
+    assert f"Rtrial0 trial0_src trial0 {16 * zq.STROBE_OHM:g}\n" in deck
+    assert "Ctrial0 trial0 0 {0.125f*cscale*wscale}\n" in deck
+    assert "Cbuffered buffered 0 {2f*cscale*wscale}\n" in deck
+
+
+# STROBE SOURCE
+def ramp(t, middle, rise):
+    """A linear ramp from 0 to VDD whose 20-80 % time is RISE."""
+    return VDD * np.clip((t - middle) / (rise / 0.6) + 0.5, 0.0, 1.0)
+
+
+def test_strobe_rise_of_a_known_ramp():
+    t = np.arange(0, 300e-12, 0.1e-12)
+    delay, rise = zq.strobe_rise(t, ramp(t, zq.STROBE + 43e-12, 10.6e-12), VDD)
+    assert delay == pytest.approx(43e-12, abs=0.05e-12)
+    assert rise == pytest.approx(10.6e-12, abs=0.05e-12)
+
+
+def test_strobe_that_rises_twice_or_never_fails():
+    t = np.arange(0, 300e-12, 0.1e-12)
+    twice = ramp(t, 100e-12, 10e-12) - ramp(t, 150e-12, 10e-12) + ramp(t, 200e-12, 10e-12)
+    for strobe in (twice, np.zeros_like(t)):
+        with pytest.raises(zq.ZqError):
+            zq.strobe_rise(t, strobe, VDD)
+
+
+def test_strobe_fit_of_trials_on_a_line():
+    edges = (10e-12, 20e-12, 40e-12)
+    trials = [(2e-12 + 0.1 * edge, 0.6 * edge + 1e-12) for edge in edges]
+    fit = zq.strobe_fit((45e-12, 0.6 * 30e-12 + 1e-12), trials, edges)
+    assert fit["edge"] == pytest.approx(30e-12, rel=1e-9)
+    assert fit["delay"] == pytest.approx(45e-12 - 5e-12, rel=1e-9)
+    assert fit["buffered_delay"] == 45e-12
+
+
+@pytest.mark.parametrize("buffered_rise", [5e-12, 30e-12])
+def test_strobe_fit_outside_the_trials_fails(buffered_rise):
+    edges = (10e-12, 40e-12)
+    with pytest.raises(zq.ZqError):
+        zq.strobe_fit((45e-12, buffered_rise), [(2e-12, 7e-12), (4e-12, 25e-12)], edges)
+
+
+@pytest.mark.parametrize("trials", [[(2e-12, 25e-12), (4e-12, 7e-12)], [(2e-12, 7e-12)]])
+def test_strobe_fit_of_trials_that_fall_or_are_missing_fails(trials):
+    with pytest.raises(zq.ZqError):
+        zq.strobe_fit((45e-12, 10e-12), trials, (10e-12, 40e-12))
+
+
+@pytest.mark.parametrize("shift", [0.3e-12, -0.3e-12])
+def test_strobe_error_within_the_tolerance_has_its_sign(shift):
+    t = np.arange(0, 300e-12, 0.1e-12)
+    strobe = ramp(t, zq.STROBE + 43e-12 + shift, 10e-12)
+    assert zq.strobe_error(t, strobe, VDD, STROBE_SOURCE) == pytest.approx(shift, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("shift", [1e-12, -1e-12])
+def test_strobe_error_beyond_the_tolerance_fails(shift):
+    t = np.arange(0, 300e-12, 0.1e-12)
+    with pytest.raises(zq.ZqError):
+        zq.strobe_error(t, ramp(t, zq.STROBE + 43e-12 + shift, 10e-12), VDD, STROBE_SOURCE)
+
+
+# EARLY DECISION READ
+def decided_waves(stop, high_output, split_sign):
+    """One comparator whose latch splits at 150 ps and whose output follows 20 ps later, run to STOP."""
+    t = np.arange(0, stop, 1e-12)
+    split = np.where(t >= 150e-12, split_sign * VDD, 0.0)
+    out = np.where(t >= 170e-12, VDD if high_output else 0.0, 0.0)
+    return {"time": t, "v(out)": out, "v(xcmp.outp)": VDD / 2 + split / 2, "v(xcmp.outn)": VDD / 2 - split / 2}
+
+
+@pytest.mark.parametrize("high, swapped, expected", [(True, False, 1), (False, False, 0), (True, True, 0)])
+def test_decision_of_a_run_stopped_once_decided(high, swapped, expected):
+    waves = decided_waves(200e-12, high, 1 if high else -1)
+    assert zq.read_decisions(waves, [("xcmp", "out")], VDD, swapped) == [expected]
+
+
+def test_decision_read_before_the_output_follows_its_latch_fails():
+    waves = decided_waves(200e-12, False, 1)
+    with pytest.raises(zq.ZqError):
+        zq.read_decisions(waves, [("xcmp", "out")], VDD, False)
+
+
+def test_decision_of_a_full_run_is_read_at_the_read_time():
+    waves = decided_waves(zq.STROBE + zq.STROBE_READ_AFTER + 10e-12, True, 1)
+    waves["v(out)"][waves["time"] > zq.STROBE + zq.STROBE_READ_AFTER + 5e-12] = 0.0
+    assert zq.read_decisions(waves, [("xcmp", "out")], VDD, False) == [1]
+
+
+def test_decision_of_a_run_that_stops_before_the_strobe_fails():
+    with pytest.raises(zq.ZqError):
+        zq.read_decisions(decided_waves(zq.STROBE - 5e-12, True, 1), [("xcmp", "out")], VDD, False)
+
+
+def monitor(run, levels):
+    """The value of the deck's decided monitor with node voltages LEVELS."""
+    [line] = [line for line in run.splitlines() if line.startswith("Bdecided decided 0 V = ")]
+    expression = re.sub(r"v\(([^)]+)\)", lambda match: repr(levels[match.group(1)]), line.split(" V = ")[1])
+    return eval(expression, {"min": min})
+
+
+def latch_levels(out0, split0, out1, split1):
+    return {"out0": out0, "xcmp0.outp": VDD / 2 + split0 / 2, "xcmp0.outn": VDD / 2 - split0 / 2,
+            "out1": out1, "xcmp1.outp": VDD / 2 + split1 / 2, "xcmp1.outn": VDD / 2 - split1 / 2}
+
+
+def test_comparator_run_stops_once_every_output_follows_its_latch():
+    run = zq._comparator_run(VDD, zq._pairs(2), False)
+    limit = float(re.search(r"stop when v\(decided\) > (\S+)", run).group(1))
+    assert limit == pytest.approx(0.4 * VDD ** 2)
+    assert monitor(run, latch_levels(VDD, VDD, 0.0, -VDD)) > limit
+    assert monitor(run, latch_levels(0.0, -VDD, 0.0, -0.98 * VDD)) > limit
+
+
+@pytest.mark.parametrize("levels", [
+    (VDD, VDD, 0.0, 0.0),              # second latch not split
+    (VDD, VDD, 0.0, VDD),              # second output not yet at the rail of its split
+    (0.0, -VDD, 0.5 * VDD, -VDD),      # second output on its way
+    (0.75 * VDD, 0.85 * VDD, VDD, VDD),
+], ids=["unsplit", "unfollowed", "moving", "first_slow"])
+def test_comparator_run_goes_on_while_a_comparator_has_not_decided(levels):
+    run = zq._comparator_run(VDD, zq._pairs(2), False)
+    limit = float(re.search(r"stop when v\(decided\) > (\S+)", run).group(1))
+    assert monitor(run, latch_levels(*levels)) < limit
+    assert f"tran 1p {zq.STROBE + zq.STROBE_READ_AFTER + 10e-12:.5e} 0 {zq.COMPARATOR_MAX_STEP}\n" in run
+
+
+def test_strobe_fit_takes_the_bracket_above_the_flat_rise_of_the_shortest_ramps():
+    edges = (4e-12, 8e-12, 16e-12, 32e-12)
+    trials = [(12e-12, 27.8e-12), (12e-12, 27.7e-12), (13e-12, 28.6e-12), (15e-12, 32.7e-12)]
+    fit = zq.strobe_fit((54e-12, 30.65e-12), trials, edges)
+    assert fit["edge"] == pytest.approx(24e-12, rel=1e-9)
+    assert fit["delay"] == pytest.approx(54e-12 - 14e-12, rel=1e-9)
+
+
+def test_strobe_fit_with_a_falling_rise_above_the_bracket_fails():
+    edges = (4e-12, 8e-12, 16e-12, 32e-12)
+    trials = [(12e-12, 10e-12), (12e-12, 20e-12), (13e-12, 40e-12), (15e-12, 35e-12)]
+    with pytest.raises(zq.ZqError):
+        zq.strobe_fit((54e-12, 15e-12), trials, edges)

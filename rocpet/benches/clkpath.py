@@ -1,6 +1,7 @@
 """Forwarded-clock phase mux and fine delay: delay against select and fine code."""
 
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -86,6 +87,117 @@ def tx_pe_load(label, spine, kind, supply="vdd"):
     return text.replace("vdd_load", supply)
 
 
+# BENCH SOURCES
+# A kit buffer that only drives a bench input becomes a source behind a resistor of about the buffer's
+# output resistance (at tt, mid-swing, the pull-up and pull-down mean). A short deck at the corner times
+# the buffer into a copy of the input's load and two trial sources through the resistor into two more,
+# and the source takes the edge and delays that give the input the buffer's mid-level crossings and
+# its 30-70 % edge time.
+BUFFER_OHMS = {"BUFx4_ASAP7_75t_R": 1050.0, "BUFx2_ASAP7_75t_R": 2300.0}
+TRIAL_EDGES = (6e-12, 12e-12)
+DRIVE_FIRST = 2 * PERIOD
+EDGE_FRACTIONS = (0.3, 0.7)
+# The buffer passes the first rise after a long low about 0.25 ps sooner than the rises of a running
+# clock, so clocks and data are timed on a second rise and fall, and steps, which stand alone, on the first.
+DRIVE_PATTERNS = {
+    "clock": (None, (1, 1)),
+    "data": ([(DRIVE_FIRST + k * PERIOD / 2, (k + 1) % 2) for k in range(4)], (2, 3)),
+    "step": ([(DRIVE_FIRST, 1), (DRIVE_FIRST + PERIOD, 0)], (0, 1)),
+}
+
+
+@dataclass
+class Drive:
+    """How a source behind OHMS stands in for a kit buffer: EDGE for the source, and how much later than
+    the buffer's own input source it crosses mid-level, rising and falling."""
+    rise_delay: float
+    fall_delay: float
+    edge: float
+    ohms: float
+
+    def clock(self, name, node, first, high, period, inverted=False):
+        """Source and resistor onto NODE for a buffer fed a clock that first crosses at FIRST and stays
+        past mid-level for HIGH; INVERTED starts it high."""
+        lead, trail = (self.fall_delay, self.rise_delay) if inverted else (self.rise_delay, self.fall_delay)
+        levels = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+        return (sources.clock(name, f"{name}_src", first + lead, high + trail - lead, period, self.edge, *levels)
+                + "\n" + sources.through(name, f"{name}_src", node, self.ohms) + "\n")
+
+    def data(self, name, node, changes, initial=0):
+        """Source and resistor onto NODE for a buffer fed CHANGES, (time, bit) pairs at mid-level."""
+        moved = [(at + (self.rise_delay if bit else self.fall_delay), bit) for at, bit in changes]
+        return (sources.data(name, f"{name}_src", moved, self.edge, initial=initial) + "\n"
+                + sources.through(name, f"{name}_src", node, self.ohms) + "\n")
+
+
+def _edge_figures(t, v, vdd, times):
+    """The load's next mid-level crossing after each source crossing of TIMES, (time, direction) pairs
+    for a rise and a fall, and the mean 30-70 % time of the two edges."""
+    figures = []
+    for at, direction in times:
+        label = "rise" if direction > 0 else "fall"
+        mid = clocking.crossings(t, v, vdd / 2, direction)
+        ends = [clocking.crossings(t, v, fraction * vdd, direction) for fraction in EDGE_FRACTIONS]
+        mid = mid[mid > at]
+        ends = [crossings[crossings > at - PERIOD / 8] for crossings in ends]
+        if mid.size == 0 or any(crossings.size == 0 for crossings in ends) or mid[0] > at + PERIOD / 2:
+            raise spice.SimulationError(f"the bench-source deck shows no {label} within half a period "
+                                        f"of {at * 1e12:.1f} ps")
+        figures.append((mid[0], abs(ends[1][0] - ends[0][0])))
+    (rise, rise_edge), (fall, fall_edge) = figures
+    return rise, fall, (rise_edge + fall_edge) / 2
+
+
+def buffer_drive(cell, load, vdd, kind="clock", directory=None, name="bench_source"):
+    """The Drive that stands in for kit buffer CELL into LOAD(node, label), the deck lines of one copy of
+    the load. KIND is clock for a tanh clock into the buffer, data for a ramp of a running pattern and
+    step for a ramp after a long still time."""
+    if cell not in BUFFER_OHMS:
+        raise spice.SimulationError(f"no source resistance is known for {cell}")
+    if kind not in DRIVE_PATTERNS:
+        raise ValueError(f"bench source kind {kind!r}")
+    ohms = BUFFER_OHMS[cell]
+    pattern, (rise_index, fall_index) = DRIVE_PATTERNS[kind]
+    stop = DRIVE_FIRST + 2.5 * PERIOD
+    if kind == "clock":
+        timed = [(DRIVE_FIRST + rise_index * PERIOD, 1), (DRIVE_FIRST + (fall_index + 0.5) * PERIOD, -1)]
+    else:
+        timed = [(pattern[rise_index][0], 1), (pattern[fall_index][0], -1)]
+
+    def source(label, edge, node):
+        if kind == "clock":
+            return sources.clock(label, node, DRIVE_FIRST, PERIOD / 2, PERIOD, edge) + "\n"
+        return sources.data(label, node, pattern, edge) + "\n"
+
+    deck = spice.deck_head(f"{cell} as a bench source") + SOLVER_OPTIONS
+    deck += "Vdd vdd 0 {vdd}\nVbench bench 0 {vdd}\n"
+    deck += source("in", SOURCE_EDGE, "in") + f"Xbuffer 0 bench in buffered {cell}\n" + load("buffered", "buffered")
+    nodes = ["buffered"]
+    for k, edge in enumerate(TRIAL_EDGES):
+        deck += (source(f"trial{k}", edge, f"trial{k}_src")
+                 + sources.through(f"trial{k}", f"trial{k}_src", f"trial{k}", ohms) + "\n"
+                 + load(f"trial{k}", f"trial{k}"))
+        nodes.append(f"trial{k}")
+    deck += (".control\n"
+             f"tran 0.25p {stop:.4e} 0 0.5p\n"
+             f"write {name}.raw {' '.join(f'v({node})' for node in nodes)}\n"
+             ".endc\n.end\n")
+    waves = spice.read_raw(spice.run(name, deck, directory).raw)
+    t = waves["time"]
+    rise, fall, edge = _edge_figures(t, waves["v(buffered)"], vdd, timed)
+    trials = [_edge_figures(t, waves[f"v({node})"], vdd, timed) for node in nodes[1:]]
+    trial_edges = [trial[2] for trial in trials]
+    if not trial_edges[1] > trial_edges[0]:
+        raise spice.SimulationError("a slower source did not give a slower edge in the bench-source deck")
+    weight = (edge - trial_edges[0]) / (trial_edges[1] - trial_edges[0])
+    chosen = TRIAL_EDGES[0] + weight * (TRIAL_EDGES[1] - TRIAL_EDGES[0])
+    if chosen <= 0:
+        raise spice.SimulationError(f"{cell} edges faster than a source through {ohms:g} ohm can give")
+    through_rise = trials[0][0] + weight * (trials[1][0] - trials[0][0])
+    through_fall = trials[0][1] + weight * (trials[1][1] - trials[0][1])
+    return Drive(float(rise - through_rise), float(fall - through_fall), float(chosen), ohms)
+
+
 def schedule():
     """(phsel, fine) of each window: start-up, every fine code at select 0, every select at fine 0.
 
@@ -110,19 +222,24 @@ def _code_pwl(values, vdd, window):
     return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
 
 
-def _deck(rows, vdd):
+def phase_load(node, label):
+    """A bench phase's load here: the mux side's and the serialiser side's clock receivers, and the wire."""
+    return (f"X{label}_mux {node} {label}_mux_spine vdd 0 tx_clkin\n"
+            f"X{label}_serialiser {node} {label}_serialiser_spine vdd 0 tx_clkin\n"
+            f"C{label} {node} 0 {{0.15f*cscale*wscale}}\n")
+
+
+def _deck(rows, vdd, drive):
     window = WINDOW_PERIODS * PERIOD
     deck = spice.deck_head("forwarded clock phase mux and fine delay") + SOLVER_OPTIONS + SOURCE_STEPPING
     deck += ("Vdd vdd 0 {vdd}\n"
-             "Vclock vdd_clock 0 {vdd}\n"
-             "Vbench bench 0 {vdd}\n")
+             "Vclock vdd_clock 0 {vdd}\n")
 
     # bench phases
     for phase in range(PHASES):
         rise = PERIOD + phase * PHASE_STEP + SOURCE_EDGE / 2
-        deck += (sources.clock(f"src{phase}", f"src{phase}", rise, PERIOD / 2, PERIOD, SOURCE_EDGE) + "\n"
-                 f"Xbuf{phase} 0 bench src{phase} pad{phase} {PHASE_BUFFER}\n"
-                 f"Cpad{phase} pad{phase} 0 {{0.15f*cscale*wscale}}\n"
+        deck += (drive.clock(f"pad{phase}", f"pad{phase}", rise, PERIOD / 2, PERIOD)
+                 + f"Cpad{phase} pad{phase} 0 {{0.15f*cscale*wscale}}\n"
                  f"Xrx{phase} pad{phase} ph{phase} vdd 0 tx_clkin\n")
 
     # codes, one setting a window
@@ -181,7 +298,8 @@ def delay_table(directory=None):
     for each fine code at select 0, in ps; the fine range is the last code's delay over code 0."""
     corner = spice.corner()
     rows = schedule()
-    run = spice.run("clkpath", _deck(rows, corner.vdd), directory)
+    drive = buffer_drive(PHASE_BUFFER, phase_load, corner.vdd, "clock", directory, "bench_phase")
+    run = spice.run("clkpath", _deck(rows, corner.vdd, drive), directory)
     waves = spice.read_raw(run.raw)
     t = waves["time"]
     level = corner.vdd / 2

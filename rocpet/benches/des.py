@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rocpet import handoff, lanecalc, measure, rxtiming, spice
+from rocpet import cpu, handoff, lanecalc, measure, rxtiming, sources, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 LEVEL = ROOT / "spice" / "rx_lane.sp"
@@ -18,15 +18,29 @@ DATA_EDGE = 20e-12
 CLOCK_DRIVERS = 12         # BUFx8 cells in parallel, enough for about 350 mV into the split termination
 CLOCK_SERIES = 5           # ohm between the clock drivers and the pad
 LINE_ROUNDING = 350e-15    # farad on the clock pad, rounds the edges as the 3 dB line does
+PAD_CAPACITANCE = "{150f*cscale}"   # the clock pad inside rx_lane, for the drivers' deck
+DRIVER_TRIAL_OHMS = (20, 40, 60, 80, 100, 130, 170, 220)   # clock sources that bracket the drivers' swing
+DRIVER_TRIM = 12e-12       # shortening of the second kit drivers' pulse, to find the 50 % duty cycle
+DRIVER_SKIP = 2            # cycles of the drivers' deck left to settle
+DRIVER_CYCLES = 3
+# The clock source at each corner, as clock_source() finds it: ohm, and the first rise through the
+# mid level. Stated here because the drivers' deck costs about a quarter of the bench; a corner
+# without an entry runs the deck.
+CLOCK_SOURCES = {
+    "tt": (41.83, 73.03e-12),
+    "ss": (74.42, 82.32e-12),
+    "ff": (31.15, 64.59e-12),
+}
 DATA_SOURCE = 50           # ohm
 TERMINATION = 50           # ohm, the split termination seen from the line
 PAD_DELAY = 4e-12          # source to pad, only to aim the data at the clock
 SLICER_APERTURE = 3e-12    # slicer sampling instant after the rck crossing, only to aim the data
-SETTLE = 2e-9              # coupling networks, dividers and the first words
+SETTLE = 1e-9              # coupling networks and dividers; rck holds its phase within 0.03 ps from 1 ns on
 FLUSH = 0.6e-9             # bits of the first amplitude still in the deserialiser after the switch
 PREVIEW_STOP = 2e-9
 SHORT_PREVIEW_STOP = 1.5e-9    # the edges it reads after 0.75 ns still hold within the 2 ps wander check
-LEAD_BITS = 32             # bits sent before SETTLE
+LEAD_BITS = 16             # bits sent before SETTLE
+PRBS_START = 16            # PRBS7 bits left out, so the run is that of a 32-bit lead 16 UI later
 SEGMENT_BITS = (72, 72)        # bits sent at each amplitude in the long run
 SHORT_SEGMENT_BITS = (32, 44)  # the last 12 bits of a run are still in the deserialiser when it stops
 AMPLITUDES = (0.020, 0.250)
@@ -49,19 +63,104 @@ class BenchError(RuntimeError):
 
 # DECK
 
-def _clock(trim):
-    width = CK_PERIOD / 2 - SOURCE_EDGE - trim
-    deck = (f"Vck ckin 0 pulse(0 {{vdd}} {CLOCK_START} {SOURCE_EDGE} {SOURCE_EDGE} {width} {CK_PERIOD})\n"
-            "Xckpre 0 vbench ckin ckpre BUFx8_ASAP7_75t_R\n")
-    for index in range(CLOCK_DRIVERS):
-        deck += f"Xckdrv{index} 0 vbench ckpre ckdrv BUFx8_ASAP7_75t_R\n"
-    deck += (f"Rck ckdrv pad_ck {CLOCK_SERIES}\n"
-             f"Cline pad_ck 0 {LINE_ROUNDING}\n")
-    return deck
+def _pad_load(node, name):
+    """The clock pad's load outside rx_clkbuf: line rounding, pad capacitance and termination."""
+    return (f"Cline{name} {node} 0 {LINE_ROUNDING}\n"
+            f"Cpad{name} {node} 0 {PAD_CAPACITANCE}\n"
+            f"Xterm{name} {node} vref{name} vdd 0 rx_term\n")
 
 
-def _data_pwl(bits, amplitudes, first_centre, vdd):
-    """Source levels for BITS, bit k centred at the pad at FIRST_CENTRE + k UI."""
+def driver_deck():
+    """Two sets of kit clock drivers on the pad's load, the second on a pulse DRIVER_TRIM shorter,
+    beside a source behind each of DRIVER_TRIAL_OHMS on its own load."""
+    stop = CLOCK_START + (DRIVER_SKIP + DRIVER_CYCLES + 2) * CK_PERIOD
+    text = spice.deck_head("des clock drivers and sources")
+    text += ("Vrx vdd 0 {vdd}\n"
+             "Vbench vbench 0 {vdd}\n")
+    saved = []
+    for kit, trim in enumerate((0.0, DRIVER_TRIM)):
+        text += (f"Vck{kit} ckin{kit} 0 pulse(0 {{vdd}} {CLOCK_START} {SOURCE_EDGE} {SOURCE_EDGE} "
+                 f"{CK_PERIOD / 2 - SOURCE_EDGE - trim} {CK_PERIOD})\n"
+                 f"Xckpre{kit} 0 vbench ckin{kit} ckpre{kit} BUFx8_ASAP7_75t_R\n")
+        for index in range(CLOCK_DRIVERS):
+            text += f"Xckdrv{kit}_{index} 0 vbench ckpre{kit} ckdrv{kit} BUFx8_ASAP7_75t_R\n"
+        text += f"Rck{kit} ckdrv{kit} pad_kit{kit} {CLOCK_SERIES}\n" + _pad_load(f"pad_kit{kit}", f"_kit{kit}")
+        saved.append(f"v(pad_kit{kit})")
+    for index, ohms in enumerate(DRIVER_TRIAL_OHMS):
+        text += (sources.clock(f"trial{index}", f"trial{index}", CLOCK_START + SOURCE_EDGE / 2 + CK_PERIOD,
+                               CK_PERIOD / 2, CK_PERIOD, SOURCE_EDGE) + "\n"
+                 + sources.through(f"trial{index}", f"trial{index}", f"pad_trial{index}", ohms) + "\n"
+                 + _pad_load(f"pad_trial{index}", f"_trial{index}"))
+        saved.append(f"v(pad_trial{index})")
+    text += (".control\n"
+             f"tran {TIME_STEP} {stop:.5e} 0 {MAX_STEP}\n"
+             f"write {{name}}.raw {' '.join(saved)}\n"
+             ".endc\n.end\n")
+    return text
+
+
+def pad_timing(t, pad, first):
+    """Delays of the pad's crossings of its mean from a source rising at FIRST, its 20-80 % edge and swing."""
+    start = first + DRIVER_SKIP * CK_PERIOD
+    keep = (t > start) & (t < start + DRIVER_CYCLES * CK_PERIOD)
+    if np.count_nonzero(keep) < 2:
+        raise BenchError("the drivers' deck ends before its counted cycles")
+    low, high = pad[keep].min(), pad[keep].max()
+    timing = handoff.clock_timing(t, pad, pad[keep].mean(), low, high, first, CK_PERIOD, DRIVER_SKIP, DRIVER_CYCLES)
+    timing["swing"] = float(high - low)
+    return timing
+
+
+def trimmed(kits, trims=(0.0, DRIVER_TRIM)):
+    """The pad of the kit drivers on the pulse that gives it a 50 % duty cycle at its mean.
+
+    KITS are pad_timing results at TRIMS; the high time less half a period of each pad is
+    taken as linear in the trim, and so are the delays and the swing.
+    """
+    errors = [kit["fall_delay"] - kit["rise_delay"] for kit in kits]
+    if abs(errors[0] - errors[1]) < 0.1e-12:
+        raise BenchError("the pad's duty cycle does not follow the drivers' pulse width")
+    share = errors[0] / (errors[0] - errors[1])
+    return {key: kits[0][key] + share * (kits[1][key] - kits[0][key]) for key in kits[0]}
+
+
+def clock_source():
+    """Resistance and first rise of the clock source that gives the pad the kit drivers' swing and delay.
+
+    The drivers pull up and down with unequal strength, so their pulse was shortened until the
+    pad had a 50 % duty cycle at its mean; the source copies the pad of that trimmed pulse. It
+    is symmetrical, so it gives the 50 % duty cycle with no trim of its own, and it keeps the
+    edge of the pulse that fed the drivers, because the pad's capacitance sets most of its edge.
+    """
+    name = "des_drivers"
+    run = spice.run(name, driver_deck().replace("{name}", name))
+    waves = spice.read_raw(run.raw)
+    t = waves["time"]
+    kit = trimmed([pad_timing(t, waves[f"v(pad_kit{index})"], CLOCK_START + SOURCE_EDGE / 2) for index in range(2)])
+    trials = [pad_timing(t, waves[f"v(pad_trial{index})"], CLOCK_START + SOURCE_EDGE / 2 + CK_PERIOD)
+              for index in range(len(DRIVER_TRIAL_OHMS))]
+    fit = handoff.fit_source(kit, trials, DRIVER_TRIAL_OHMS, "swing")
+    return {"ohms": fit["knob"], "first": CLOCK_START + SOURCE_EDGE / 2 + fit["rise_delay"]}
+
+
+def corner_clock_source(corner):
+    if corner in CLOCK_SOURCES:
+        ohms, first = CLOCK_SOURCES[corner]
+        return {"ohms": ohms, "first": first}
+    return clock_source()
+
+
+def _clock(source):
+    return (sources.clock("ck", "cksrc", source["first"], CK_PERIOD / 2, CK_PERIOD, SOURCE_EDGE) + "\n"
+            + sources.through("ck", "cksrc", "pad_ck", source["ohms"]) + "\n"
+            + f"Cline pad_ck 0 {LINE_ROUNDING}\n")
+
+
+def _data(bits, amplitudes, first_centre, vdd):
+    """The data source for BITS, bit k centred at the pad at FIRST_CENTRE + k UI.
+
+    A B source with pwl(time, ...) takes the place of a PWL source, because it sets no breakpoints.
+    """
     levels = []
     for bit, amplitude in zip(bits, amplitudes):
         swing = amplitude * (DATA_SOURCE + TERMINATION) / TERMINATION
@@ -71,10 +170,11 @@ def _data_pwl(bits, amplitudes, first_centre, vdd):
         edge = first_centre + (k - 0.5) * UI - PAD_DELAY
         if edge - DATA_EDGE / 2 <= 0:
             points = [(0.0, levels[k])]
-            continue
-        points.append((edge - DATA_EDGE / 2, levels[k - 1]))
-        points.append((edge + DATA_EDGE / 2, levels[k]))
-    return " ".join(f"{t:.5e} {value:.5f}" for t, value in points)
+        elif levels[k] != levels[k - 1]:
+            points += [(edge - DATA_EDGE / 2, levels[k - 1]), (edge + DATA_EDGE / 2, levels[k])]
+    # pwl() carries its last segment on past its last point, so a flat one ends the list
+    points.append((points[-1][0] + UI, points[-1][1]))
+    return "Bdata datasrc 0 V = pwl(time, " + ", ".join(f"{t:.5e}, {value:.5f}" for t, value in points) + ")\n"
 
 
 def _initial(vdd):
@@ -89,12 +189,12 @@ def _initial(vdd):
     return ".ic " + " ".join(f"v({node})={vdd / 2:.5f}" for node in nodes) + "\n"
 
 
-def deck(title, stop, data, vdd, trim=0.0):
+def deck(title, stop, data, vdd, source):
     text = spice.deck_head(title, [LEVEL])
     text += ("Vrx vdd 0 {vdd}\n"
              "Vbench vbench 0 {vdd}\n")
-    text += _clock(trim)
-    text += f"Vdata datasrc 0 {data}\n"
+    text += _clock(source)
+    text += data
     text += f"Rdata datasrc pad_d {DATA_SOURCE}\n"
     text += f"Xrx {PORTS} vdd 0 rx_lane\n"
 
@@ -121,9 +221,9 @@ def simulate(name, text):
 
 # CLOCK PREVIEW
 
-def clock_preview(vdd, name, trim, stop=PREVIEW_STOP):
-    """Phase of the rck rising edges after CLOCK_START, and the pad clock's mean duty error."""
-    waves = simulate(name, deck("des clock preview", stop, f"{vdd / 2:.5f}", vdd, trim))
+def clock_preview(vdd, source, stop=PREVIEW_STOP):
+    """Phase of the rck rising edges after CLOCK_START, with the data line idle."""
+    waves = simulate("des_clock", deck("des clock preview", stop, f"Vdata datasrc 0 {vdd / 2:.5f}\n", vdd, source))
     t = waves["time"]
     start = stop / 2
     rises = _edges(t, waves["v(rck)"], vdd, start, 1)
@@ -132,22 +232,7 @@ def clock_preview(vdd, name, trim, stop=PREVIEW_STOP):
     phases = lanecalc.phases(rises, CLOCK_START, CK_PERIOD)
     if np.ptp(phases) > 2e-12:
         raise BenchError(f"rck edges wander by {np.ptp(phases) * 1e12:.1f} ps after {start * 1e9} ns")
-    return float(np.median(phases)), float(np.mean(pad_duty_errors(waves, start)))
-
-
-def source_trim(vdd, stop=PREVIEW_STOP):
-    """Source pulse shortening that gives the pad clock a 50 % duty cycle at its mean.
-
-    The kit buffers pull up and down with different strengths, and the mean level moves with
-    the duty cycle, so a shorter pulse corrects only about half its own length. Two preview
-    runs with the data line idle fix the slope.
-    """
-    _, first = clock_preview(vdd, "des_clock0", 0.0, stop)
-    trial = 2 * first + np.copysign(2e-12, first)
-    phase, second = clock_preview(vdd, "des_clock1", trial, stop)
-    if abs(first - second) < 0.1e-12:
-        raise BenchError("the pad duty cycle does not follow the source pulse width")
-    return phase, trial * first / (first - second)
+    return float(np.median(phases))
 
 
 # MEASUREMENTS
@@ -303,21 +388,21 @@ def main():
     vdd = corner.vdd
     sweeps = sweeps_requested()
     segments = SEGMENT_BITS if sweeps else SHORT_SEGMENT_BITS
-    phase, trim = source_trim(vdd, PREVIEW_STOP if sweeps else SHORT_PREVIEW_STOP)
+    source = corner_clock_source(corner.name)
+    phase = clock_preview(vdd, source, PREVIEW_STOP if sweeps else SHORT_PREVIEW_STOP)
     print(f"rck_phase_ps = {phase * 1e12:.2f}")
-    print(f"clock_source_trim_ps = {trim * 1e12:.2f}")
+    print(f"clock_source_ohm = {source['ohms']:.2f}")
 
     # Bit 0 is centred on an rck edge within the first clock period, so rd0 must carry even bits.
     # The first amplitude runs through the settling time and its own segment, the second follows.
     first_centre = np.mod(CLOCK_START + phase + SLICER_APERTURE, CK_PERIOD)
     switch_bit = LEAD_BITS + segments[0]
     count = switch_bit + segments[1]
-    bits = measure.prbs7(count)
+    bits = measure.prbs7(PRBS_START + count)[PRBS_START:]
     amplitudes = [AMPLITUDES[0]] * switch_bit + [AMPLITUDES[1]] * segments[1]
     stop = first_centre + (count - 1) * UI
     switch = first_centre + (switch_bit - 0.5) * UI
-    data = f"pwl({_data_pwl(bits, amplitudes, first_centre, vdd)})"
-    waves = simulate("des", deck("des", stop, data, vdd, trim))
+    waves = simulate("des", deck("des", stop, _data(bits, amplitudes, first_centre, vdd), vdd, source))
 
     figures = clock_figures(waves, vdd)
     figures.update(port_timing(waves, vdd))
@@ -343,6 +428,7 @@ def main():
             print(f"{name} = {value}")
         else:
             print(f"{name} = {value:.3f}")
+    print(cpu.figure())
 
 
 if __name__ == "__main__":
@@ -351,4 +437,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasureError, rxtiming.TimingError,
             lanecalc.LaneError, handoff.HandoffError, BenchError) as error:
         print(f"des: {error}", file=sys.stderr)
+        print(cpu.figure())
         sys.exit(1)

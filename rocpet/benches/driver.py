@@ -4,7 +4,8 @@ import sys
 
 import numpy as np
 
-from rocpet import clocking, impedance, spice
+from rocpet import clocking, impedance, sources, spice
+from rocpet.benches import clkpath
 
 UI = 62.5e-12
 INPUT_BUFFER = "BUFx4_ASAP7_75t_R"
@@ -64,11 +65,11 @@ def impedance_table(directory=None):
     vdd = corner.vdd
     code_pins = _pins("code")
     deck = spice.deck_head("driver impedance against code") + SOLVER_OPTIONS
+    # The inputs hold still, so a resistor from each rail stands in for the kit buffer that held them.
     deck += ("Vdd vdd 0 {vdd}\n"
-             "Vbench bench 0 {vdd}\n"
-             f"Xbuf_up 0 bench bench d_up {INPUT_BUFFER}\n"
-             f"Xbuf_down 0 bench 0 d_down {INPUT_BUFFER}\n"
-             "Vpad_up pad_up 0 {vdd/2}\n"
+             + sources.through("d_up", "vdd", "d_up", clkpath.BUFFER_OHMS[INPUT_BUFFER]) + "\n"
+             + sources.through("d_down", "0", "d_down", clkpath.BUFFER_OHMS[INPUT_BUFFER]) + "\n"
+             + "Vpad_up pad_up 0 {vdd/2}\n"
              "Vpad_down pad_down 0 {vdd/2}\n")
     # Codes step once a window and each is read at the end of its window. An
     # operating point for each code would need gmin stepping every time.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rocpet import handoff, spice
+from rocpet import cpu, handoff, sources, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 LEVEL = ROOT / "spice" / "tx_ser.sp"
@@ -17,6 +17,11 @@ SOURCE_EDGE = 10e-12
 SUPPLY_RAMP = 100e-12
 CLOCK_START = 150e-12
 BUFFER_DELAY = 20e-12   # rough BUFx2 delay, only to aim the sweep sources
+CLOCK_OHMS = 600        # BUFx4's output resistance at its rails, 731 ohm high and 536 ohm low at tt
+DATA_OHMS = 1200        # BUFx2, half the output fins of BUFx4
+TRIAL_EDGES = (4e-12, 10e-12, 18e-12, 28e-12)   # bracket the kit cells' edges at every corner
+TRIAL_SKIP = 2          # cycles of the bench cells' deck left to settle
+TRIAL_CYCLES = 3
 TIME_STEP = "0.5p"
 MAX_STEP = "1p"
 LATENCY = 1.3e-9        # longest launch-to-pad delay that the checks look for
@@ -38,7 +43,7 @@ FINE_STEP_84 = 2e-12
 FINE_STEP_42 = 1e-12
 FINE_STEP_21 = 1e-12
 FIRST_PAIR = 400e-12   # first CK rise of the 2:1 sweep
-PROBE_STOP = 1e-9      # the sweep sources stay still until the probe run ends
+PROBE_STOP = 0.75e-9   # the sweep sources stay still until the probe run ends; ck2 keeps its phase from 0.52 ns at ss
 
 # The stand-in loads de and do with one kit flop input each. The short capture sweeps use it,
 # because nothing after de and do moves an earlier capture; the long sweeps take tx_pe itself.
@@ -56,19 +61,79 @@ def full_chain():
     return True
 
 
-# DECKS
-def _clocks():
+# BENCH SOURCES
+# Each bench clock and data net is driven by a source behind the kit cell's output resistance,
+# with the edge and delays that the kit cell had at the same load. A deck with the kit cells
+# and trial sources side by side sets them in every run of the bench.
+def source_deck():
+    """The kit clock and data buffers on their loads, beside sources of TRIAL_EDGES on copies of them."""
+    first = CLOCK_START + SOURCE_EDGE / 2
+    stop = first + (TRIAL_SKIP + TRIAL_CYCLES + 1) * CK_PERIOD
     width = CK_PERIOD / 2 - SOURCE_EDGE
-    pulse = f"{SOURCE_EDGE} {SOURCE_EDGE} {width} {CK_PERIOD}"
     ramp = f"pwl(0 0 {SUPPLY_RAMP} {{vdd}})"
-    return (
-        f"Vtx vdd_tx 0 {ramp}\n"
-        f"Vclk vdd_clk 0 {ramp}\n"
-        f"Vbench vbench 0 {ramp}\n"
-        f"Vph0 ph0 0 pulse(0 {{vdd}} {CLOCK_START} {pulse})\n"
-        f"Vph4 ph4 0 pulse(0 {{vdd}} {CLOCK_START + CK_PERIOD / 2} {pulse})\n"
-        "Xbuf0 0 vbench ph0 ph0b BUFx4_ASAP7_75t_R\n"
-        "Xbuf4 0 vbench ph4 ph4b BUFx4_ASAP7_75t_R\n"
+    text = spice.deck_head("tx_ser hand-off, bench cells and sources")
+    text += (f"Vclk vdd_clk 0 {ramp}\n"
+             f"Vbench vbench 0 {ramp}\n"
+             f"Vph ph 0 pulse(0 {{vdd}} {CLOCK_START} {SOURCE_EDGE} {SOURCE_EDGE} {width} {CK_PERIOD})\n"
+             "Xclock_kit 0 vbench ph clock_kit BUFx4_ASAP7_75t_R\n"
+             "Xin_kit clock_kit ck_kit vdd_clk 0 tx_clkin\n"
+             "Xdata_kit 0 vbench ph data_kit BUFx2_ASAP7_75t_R\n"
+             "Xff_kit 0 vbench 0 data_kit q_kit DFFHQNx1_ASAP7_75t_R\n")
+    saved = ["v(clock_kit)", "v(data_kit)"]
+    for index, edge in enumerate(TRIAL_EDGES):
+        changes = [(first + k * CK_PERIOD / 2, 1 - k % 2) for k in range(2 * (TRIAL_SKIP + TRIAL_CYCLES + 1))]
+        text += (sources.clock(f"clock{index}", f"clock{index}_src", first, CK_PERIOD / 2, CK_PERIOD, edge) + "\n"
+                 + sources.through(f"clock{index}", f"clock{index}_src", f"clock{index}", CLOCK_OHMS) + "\n"
+                 + f"Xin{index} clock{index} ck{index} vdd_clk 0 tx_clkin\n"
+                 + sources.data(f"data{index}", f"data{index}_src", changes, edge) + "\n"
+                 + sources.through(f"data{index}", f"data{index}_src", f"data{index}", DATA_OHMS) + "\n"
+                 + f"Xff{index} 0 vbench 0 data{index} q{index} DFFHQNx1_ASAP7_75t_R\n")
+        saved += [f"v(clock{index})", f"v(data{index})"]
+    text += (".control\n"
+             f"tran {TIME_STEP} {stop:.4e} 0 {MAX_STEP} uic\n"
+             f"write handoff_sources.raw {' '.join(saved)}\n"
+             ".endc\n.end\n")
+    return text
+
+
+def bench_sources(vdd):
+    """Edge, delays and resistance of the clock and data sources at this corner.
+
+    The clock sources copy the BUFx4 on the tx_clkin input and the data sources the BUFx2 on a
+    flop's D input. The delays count from the pulse that drove the kit cell, so the phase sources
+    rise where the kit cells' outputs did and the source latencies keep their origin.
+    """
+    run = spice.run("handoff_sources", source_deck())
+    waves = spice.read_raw(run.raw)
+    t = waves["time"]
+    first = CLOCK_START + SOURCE_EDGE / 2
+
+    def timing(name):
+        return handoff.clock_timing(t, waves[f"v({name})"], vdd / 2, 0.0, vdd, first, CK_PERIOD,
+                                    TRIAL_SKIP, TRIAL_CYCLES)
+
+    fits = {}
+    for kind, ohms in (("clock", CLOCK_OHMS), ("data", DATA_OHMS)):
+        trials = [timing(f"{kind}{index}") for index in range(len(TRIAL_EDGES))]
+        fit = handoff.fit_source(timing(f"{kind}_kit"), trials, TRIAL_EDGES, "edge")
+        fits[kind] = {"edge": fit["knob"], "rise_delay": fit["rise_delay"], "fall_delay": fit["fall_delay"],
+                      "ohms": ohms}
+    return fits
+
+
+# DECKS
+def _clocks(bench):
+    clock = bench["clock"]
+    first = CLOCK_START + SOURCE_EDGE / 2 + clock["rise_delay"]
+    high = CK_PERIOD / 2 + clock["fall_delay"] - clock["rise_delay"]
+    ramp = f"pwl(0 0 {SUPPLY_RAMP} {{vdd}})"
+    deck = (f"Vtx vdd_tx 0 {ramp}\n"
+            f"Vclk vdd_clk 0 {ramp}\n"
+            f"Vbench vbench 0 {ramp}\n")
+    for phase, rise in (("ph0", first), ("ph4", first + CK_PERIOD / 2)):
+        deck += (sources.clock(phase, f"{phase}_src", rise, high, CK_PERIOD, clock["edge"]) + "\n"
+                 + sources.through(phase, f"{phase}_src", f"{phase}b", clock["ohms"]) + "\n")
+    return deck + (
         "Xin0 ph0b ck vdd_clk 0 tx_clkin\n"
         "Xin4 ph4b ckb vdd_clk 0 tx_clkin\n"
         # ck1 goes to the word logic, which a kit buffer input stands for
@@ -76,32 +141,27 @@ def _clocks():
     )
 
 
-def _pwl(levels, times, vdd):
-    """LEVELS[0] from zero time, then LEVELS[k] from TIMES[k - 1] on, with SOURCE_EDGE ramps."""
-    if len(times) != len(levels) - 1 or np.any(np.diff(times) <= SOURCE_EDGE):
+def _sources(nets, levels, times, bench):
+    """Data sources that take LEVELS[k] of each net from TIMES[k - 1] on, as the kit buffers did after a step there."""
+    if np.any(np.diff(times) <= SOURCE_EDGE):
         raise handoff.HandoffError("source steps overlap")
-    if not times:
-        return f"0 {levels[0] * vdd:.4f} 1 {levels[0] * vdd:.4f}"
-    points = [(0.0, levels[0])]
-    for level, time in zip(levels[1:], times):
-        points.append((time, points[-1][1]))
-        points.append((time + SOURCE_EDGE, level))
-    return " ".join(f"{t:.4e} {value * vdd:.4f}" for t, value in points)
-
-
-def _sources(nets, levels, times, vdd):
+    data = bench["data"]
     deck = ""
     for net, net_levels in zip(nets, levels):
-        deck += (f"Vs_{net} src_{net} 0 pwl({_pwl(net_levels, times, vdd)})\n"
-                 f"Xsb_{net} 0 vbench src_{net} {net} BUFx2_ASAP7_75t_R\n")
+        if len(net_levels) != len(times) + 1:
+            raise handoff.HandoffError(f"{len(net_levels)} levels of {net} for {len(times)} steps")
+        changes = [(time + SOURCE_EDGE / 2 + data["rise_delay" if level else "fall_delay"], level)
+                   for time, level in zip(times, net_levels[1:])]
+        deck += (sources.data(f"s_{net}", f"src_{net}", changes, data["edge"], initial=net_levels[0]) + "\n"
+                 + sources.through(f"s_{net}", f"src_{net}", net, data["ohms"]) + "\n")
     return deck
 
 
-def _launch_flops(words, vdd):
+def _launch_flops(words, bench):
     """Kit flops on ck2q; their QN outputs drive hw, so D takes the complement."""
     times = [CLOCK_START + 4 * k * CK_PERIOD + 5e-12 for k in range(1, len(words))]
     levels = [[1 - ((word >> bit) & 1) for word in words] for bit in range(8)]
-    deck = _sources([f"dl{bit}" for bit in range(8)], levels, times, vdd)
+    deck = _sources([f"dl{bit}" for bit in range(8)], levels, times, bench)
     for bit in range(8):
         deck += f"Xlf{bit} 0 vbench ck2q dl{bit} hw{bit} DFFHQNx1_ASAP7_75t_R\n"
     return deck
@@ -159,12 +219,12 @@ def _simulate(name, title, body, stop, vectors, level_text=None, stand_in=False)
 
 
 # PATTERN RUN
-def pattern_run(vdd, pattern=PATTERN):
+def pattern_run(bench, pattern=PATTERN):
     # Two half-words more than the pattern, because the word at the power-up edge and any word
     # launched less than a whole ck2q period after it are fill, and the last compared word needs
     # its eight bits inside the run as well as the latency.
     stop = CLOCK_START + (len(pattern) + 2) * HALF_WORD + LATENCY
-    body = _clocks() + _launch_flops(pattern, vdd) + _tx_ser() + _output_load()
+    body = _clocks(bench) + _launch_flops(pattern, bench) + _tx_ser() + _output_load()
     vectors = (["ck", "ck2q", "ck1", "xser.de", "xser.do", "xser.ck2", "xser.ck4"]
                + [f"xser.x{i}" for i in range(4)] + HW + [f"dl{bit}" for bit in range(8)]
                + (["q", "pad"] if full_chain() else []))
@@ -176,7 +236,7 @@ def _alternate(count, first, second):
     return [first if k % 2 == 0 else second for k in range(count + 1)]
 
 
-def _capture_deck(vdd, captures_84, offsets_84, captures_42, offsets_42):
+def _capture_deck(bench, captures_84, offsets_84, captures_42, offsets_42):
     """Level with the 4:2 inputs cut out, its new ports, and the bench around it with the sweep sources."""
     level, ports = handoff.cut_level(LEVEL.read_text(), "tx_ser",
                                      {"Xs42e": {"x0": "sx0", "x2": "sx2"}, "Xs42o": {"x1": "sx1", "x3": "sx3"}})
@@ -186,9 +246,9 @@ def _capture_deck(vdd, captures_84, offsets_84, captures_42, offsets_42):
     aim_42 = [capture + offset - BUFFER_DELAY for capture, offset in zip(captures_42, offsets_42)]
     if min(aim_84 + aim_42, default=PROBE_STOP) < PROBE_STOP:
         raise handoff.HandoffError("a sweep source moves before the probe run ends")
-    body = (_clocks()
-            + _sources(HW, [[(word >> bit) & 1 for word in words] for bit in range(8)], aim_84, vdd)
-            + _sources(SX, [[(value >> i) & 1 for value in values] for i in range(4)], aim_42, vdd)
+    body = (_clocks(bench)
+            + _sources(HW, [[(word >> bit) & 1 for word in words] for bit in range(8)], aim_84, bench)
+            + _sources(SX, [[(value >> i) & 1 for value in values] for i in range(4)], aim_42, bench)
             + _tx_ser("tx_ser_cut", ports))
     return level, body, words, values, aim_84, aim_42
 
@@ -201,14 +261,14 @@ def sweeps_requested():
     return value == "1"
 
 
-def probe_captures(vdd, stand_in=True):
+def probe_captures(vdd, bench, stand_in=True):
     """First 8:4 and 4:2 capture edges after the probe window, from the sweep deck with still sources.
 
     The dividers start in whatever state the power-up leaves them, which can differ from the
     pattern run, because the sweep deck loads the CK spine differently. The sweeps are the same
     deck until their first source step, so they start in the state that this run finds.
     """
-    level, body, *_ = _capture_deck(vdd, [], [], [], [])
+    level, body, *_ = _capture_deck(bench, [], [], [], [])
     waves = _simulate("handoff_sweep_probe", "tx_ser hand-off, divider phases", body, PROBE_STOP,
                       ["xser.ck2", "xser.ck4"], level, stand_in)
     t = waves["time"]
@@ -220,7 +280,7 @@ def probe_captures(vdd, stand_in=True):
     return first_84, first_42
 
 
-def capture_sweep(vdd, first_84, offsets_84, first_42, offsets_42, name, stand_in=True):
+def capture_sweep(vdd, bench, first_84, offsets_84, first_42, offsets_42, name, stand_in=True):
     """Bench sources on hw and on the 4:2 inputs change at OFFSETS from successive capture edges.
 
     The clocks are periodic, so the capture edges are aimed from the first one of each stage
@@ -229,7 +289,7 @@ def capture_sweep(vdd, first_84, offsets_84, first_42, offsets_42, name, stand_i
     """
     captures_84 = first_84 + HALF_WORD * np.arange(len(offsets_84))
     captures_42 = first_42 + 2 * CK_PERIOD * np.arange(len(offsets_42))
-    level, body, words, values, aim_84, aim_42 = _capture_deck(vdd, captures_84, offsets_84,
+    level, body, words, values, aim_84, aim_42 = _capture_deck(bench, captures_84, offsets_84,
                                                                captures_42, offsets_42)
     # the second bit of a capture is read in the output slot that starts one period after it
     stop = max(captures_84[-1] + HALF_WORD + 2 * CK_PERIOD, captures_42[-1] + 3 * CK_PERIOD)
@@ -280,7 +340,7 @@ def _judge(t, waves, vdd, aimed, aims, captures, rise, fall, nets, stage, values
     return np.array(late), np.array(early), np.array(caught), np.array(kept)
 
 
-def sweep_21(vdd, first_rise, offsets, slot_delay, name, load=None):
+def sweep_21(vdd, bench, first_rise, offsets, slot_delay, name, load=None):
     """de and do from bench sources into tx_pe, changing OFFSETS after successive CK spine rises.
 
     SLOT_DELAY is the time from a CK rise to the start of the q bit that carries the de bit
@@ -290,7 +350,8 @@ def sweep_21(vdd, first_rise, offsets, slot_delay, name, load=None):
     pairs = _alternate(len(offsets), 0b01, 0b10)
     rises = first_rise + CK_PERIOD * np.arange(len(offsets))
     aims = [rise + offset - BUFFER_DELAY for rise, offset in zip(rises, offsets)]
-    body = (_clocks() + _sources(["de", "do"], [[(pair >> i) & 1 for pair in pairs] for i in range(2)], aims, vdd)
+    body = (_clocks(bench)
+            + _sources(["de", "do"], [[(pair >> i) & 1 for pair in pairs] for i in range(2)], aims, bench)
             + "Cde de 0 {0.15f*cscale*wscale}\nCdo do 0 {0.15f*cscale*wscale}\n"
             + "Xpe de do ck ckb " + " ".join("0" for _ in PE_CODES) + " q vdd_tx 0 tx_pe\n"
             + (_output_load() if load is None else load))
@@ -313,17 +374,17 @@ def sweep_21(vdd, first_rise, offsets, slot_delay, name, load=None):
     return np.array(late), np.array(early), np.array(caught), np.array(kept)
 
 
-def limits_21(vdd, ck_rise, arrival, slot_delay, fine=True):
+def limits_21(vdd, bench, ck_rise, arrival, slot_delay, fine=True):
     """Coarse and fine 2:1 sweeps around the real arrival; setup and hold limits after a CK rise.
 
     Without the fine sweep the limits are the coarse points next to the edge of capture, so each
     slack is short of the true one by less than a coarse step.
     """
     first_rise = handoff.edge_after(ck_rise, FIRST_PAIR)
-    result = sweep_21(vdd, first_rise, arrival + COARSE_21, slot_delay, "handoff_sweep21_coarse",
+    result = sweep_21(vdd, bench, first_rise, arrival + COARSE_21, slot_delay, "handoff_sweep21_coarse",
                       None if fine else PREDRIVER_INPUT)
     if fine:
-        result = _merge(result, sweep_21(vdd, first_rise, _fine(result, arrival + COARSE_21, FINE_STEP_21),
+        result = _merge(result, sweep_21(vdd, bench, first_rise, _fine(result, arrival + COARSE_21, FINE_STEP_21),
                                          slot_delay, "handoff_sweep21_fine"))
     late, early, caught, kept = result
     return handoff.setup_limit(late, caught)[0], handoff.hold_limit(early, kept)[0]
@@ -349,18 +410,18 @@ def _fine(result, aimed, step):
     return points - np.median(late - np.asarray(aimed))
 
 
-def capture_limits(vdd, fine=True):
+def capture_limits(vdd, bench, fine=True):
     """Probe run, coarse sweep, then a fine one across the edge of capture of each stage.
 
     The fine sweeps load de and do with tx_pe, the short coarse-only run with the stand-in.
     """
     stand_in = not fine
-    first_84, first_42 = probe_captures(vdd, stand_in)
-    coarse = capture_sweep(vdd, first_84, COARSE_84, first_42, COARSE_42, "handoff_sweep_coarse", stand_in)
+    first_84, first_42 = probe_captures(vdd, bench, stand_in)
+    coarse = capture_sweep(vdd, bench, first_84, COARSE_84, first_42, COARSE_42, "handoff_sweep_coarse", stand_in)
     if fine:
         fine_84 = _fine(coarse[0], COARSE_84, FINE_STEP_84)
         fine_42 = _fine(coarse[1], COARSE_42, FINE_STEP_42)
-        sweeps = capture_sweep(vdd, first_84, fine_84, first_42, fine_42, "handoff_sweep_fine", stand_in)
+        sweeps = capture_sweep(vdd, bench, first_84, fine_84, first_42, fine_42, "handoff_sweep_fine", stand_in)
     result = []
     for stage in range(2):
         late, early, caught, kept = _merge(coarse[stage], sweeps[stage]) if fine else coarse[stage]
@@ -400,10 +461,12 @@ def main():
     vdd = spice.corner().vdd
     fine = sweeps_requested()
     pattern = PATTERN if fine else SHORT_PATTERN
-    evaluate(vdd, pattern_run(vdd, pattern), fine, pattern)
+    bench = bench_sources(vdd)
+    evaluate(vdd, bench, pattern_run(bench, pattern), fine, pattern)
+    print(cpu.figure())
 
 
-def evaluate(vdd, waves, fine=False, pattern=PATTERN):
+def evaluate(vdd, bench, waves, fine=False, pattern=PATTERN):
     """Figures from the pattern run of PATTERN, and the capture sweeps that it aims, fine ones too if FINE."""
     full = full_chain()
     t = waves["time"]
@@ -455,7 +518,7 @@ def evaluate(vdd, waves, fine=False, pattern=PATTERN):
         print(f"{name} = {latency * 1e12:.1f}")
 
     # 8:4 and 4:2 capture sweeps on the real clocks
-    (setup_84, hold_84), (setup_42, hold_42) = capture_limits(vdd, fine)
+    (setup_84, hold_84), (setup_42, hold_42) = capture_limits(vdd, bench, fine)
     print(f"setup_slack_ps = {(setup_84 - late_84) * 1e12:.1f}")
     print(f"hold_slack_ps = {(next_84 - hold_84) * 1e12:.1f}")
     print(f"setup_slack_42_ps = {(setup_42 - late_42) * 1e12:.1f}")
@@ -468,7 +531,7 @@ def evaluate(vdd, waves, fine=False, pattern=PATTERN):
         after = handoff.delays_after(pair_moves[pair_moves > edges[first]], ck_rise, CK_PERIOD)
         de_change = edges[first] + delays["hw_to_de_ps"]
         slot_delay = edges[first] + delays["hw_to_q_ps"] - handoff.edge_before(ck_rise, de_change)
-        setup_21, hold_21 = limits_21(vdd, ck_rise, after.max(), slot_delay, fine)
+        setup_21, hold_21 = limits_21(vdd, bench, ck_rise, after.max(), slot_delay, fine)
         print(f"ck_to_de_ps = {after.max() * 1e12:.1f}")
         print(f"setup_slack_21_ps = {(setup_21 - after.max()) * 1e12:.1f}")
         print(f"hold_slack_21_ps = {(CK_PERIOD + after.min() - hold_21) * 1e12:.1f}")
@@ -478,4 +541,5 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, handoff.HandoffError) as exc:
+        print(cpu.figure())
         sys.exit(f"handoff: {exc}")

@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from rocpet import handoff, spice
+from rocpet import cpu, handoff, sources, spice
 
 PERIOD = 500e-12          # ck2q
 SOURCE_EDGE = 10e-12
@@ -11,6 +11,19 @@ CLOCK_START = 250e-12     # first rising step of the clock source
 SKEW_GUESS = 33e-12       # clock buffers minus data buffer, 40 ps at ss and 26 ps at ff, only to aim
 READ = 200e-12            # q is read this long after each edge
 PUSHOUT = 1.1             # a capture counts when its clock-to-output stays within 10% of the settled one
+CLOCK_OHMS = 600          # BUFx4's output resistance at its rails, 731 ohm high and 536 ohm low at tt
+DATA_OHMS = 1200          # BUFx2, half the output fins of BUFx4
+TRIAL_EDGES = (4e-12, 10e-12, 18e-12, 28e-12)   # bracket the kit cells' edges at every corner
+TRIAL_SKIP = 1
+TRIAL_CYCLES = 2
+# The sources at each corner, as bench_sources() finds them: (edge, rise delay, fall delay) of the
+# clock and of the data. Stated here because the deck costs about a quarter of the bench; a corner
+# without an entry runs the deck.
+SOURCES = {
+    "tt": {"clock": (14.84e-12, 40.64e-12, 44.26e-12), "data": (6.33e-12, 14.39e-12, 15.67e-12)},
+    "ss": {"clock": (22.98e-12, 55.41e-12, 63.47e-12), "data": (9.17e-12, 18.47e-12, 21.49e-12)},
+    "ff": {"clock": (10.31e-12, 31.14e-12, 32.85e-12), "data": (4.84e-12, 11.56e-12, 12.12e-12)},
+}
 TIME_STEP = "0.5p"
 MAX_STEP = "1p"
 BITS = 8
@@ -181,38 +194,104 @@ def source_steps(pulses, first, changes, tests):
 
 def pattern_sources():
     edges = source_edges(len(PATTERN))
-    sources = []
+    drives = []
     for bit in range(BITS):
         levels = _levels(bit)
         changes = [(edges[k] - PERIOD / 2, levels[k]) for k in range(1, len(PATTERN)) if levels[k] != levels[k - 1]]
-        sources.append((levels[0], changes))
-    return sources
+        drives.append((levels[0], changes))
+    return drives
+
+
+# BENCH SOURCES
+# The clock spine and each hw_next are driven by a source behind the kit cell's output resistance,
+# with the edge and delays that the kit cells had at the same load, from a deck of kit cells and
+# trial sources side by side on copies of hw_launch. The deck runs at the bench's period, because
+# the kit cells' delay depends on how long they sat still: at a 125 ps period ck2q came 4.7 ps
+# earlier at ss.
+def source_deck():
+    first = CLOCK_START + SOURCE_EDGE / 2
+    stop = first + (TRIAL_SKIP + TRIAL_CYCLES + 1) * PERIOD
+    width = PERIOD / 2 - SOURCE_EDGE
+    held = " ".join(["0"] * (BITS - 1))
+    outs = " ".join(f"q{bit}" for bit in reversed(range(BITS)))
+    ramp = f"pwl(0 0 {SUPPLY_RAMP} {{vdd}})"
+    text = spice.deck_head("hw_launch, bench cells and sources")
+    text += (f"Vtx vdd_tx 0 {ramp}\n"
+             f"Vbench vbench 0 {ramp}\n"
+             f"Vpulse pulse 0 pulse(0 {{vdd}} {CLOCK_START} {SOURCE_EDGE} {SOURCE_EDGE} {width} {PERIOD})\n"
+             "Xck1 0 vbench pulse ck_mid BUFx2_ASAP7_75t_R\n"
+             "Xck2 0 vbench ck_mid clock_kit BUFx4_ASAP7_75t_R\n"
+             "Xd 0 vbench pulse data_kit BUFx2_ASAP7_75t_R\n"
+             f"Xlaunch_kit {held} data_kit clock_kit {outs.replace('q', 'q_kit')} vdd_tx 0 hw_launch\n")
+    saved = ["v(clock_kit)", "v(data_kit)"]
+    for index, edge in enumerate(TRIAL_EDGES):
+        changes = [(first + k * PERIOD / 2, 1 - k % 2) for k in range(2 * (TRIAL_SKIP + TRIAL_CYCLES + 1))]
+        text += (sources.clock(f"clock{index}", f"clock{index}_src", first, PERIOD / 2, PERIOD, edge) + "\n"
+                 + sources.through(f"clock{index}", f"clock{index}_src", f"clock{index}", CLOCK_OHMS) + "\n"
+                 + sources.data(f"data{index}", f"data{index}_src", changes, edge) + "\n"
+                 + sources.through(f"data{index}", f"data{index}_src", f"data{index}", DATA_OHMS) + "\n"
+                 + f"Xlaunch{index} {held} data{index} clock{index} {outs.replace('q', f'q{index}_')} "
+                 "vdd_tx 0 hw_launch\n")
+        saved += [f"v(clock{index})", f"v(data{index})"]
+    text += (".control\n"
+             f"tran {TIME_STEP} {stop:.4e} 0 {MAX_STEP} uic\n"
+             f"write hwlaunch_sources.raw {' '.join(saved)}\n"
+             ".endc\n.end\n")
+    return text
+
+
+def bench_sources(vdd):
+    """Edge, rise delay and fall delay of the clock and of the data sources, from the kit cells' deck.
+
+    The delays count from the pulse that drove the kit cells, so the sources reach ck2q and
+    hw_next when the kit cells did and SKEW_GUESS still aims the data.
+    """
+    run = spice.run("hwlaunch_sources", source_deck())
+    waves = spice.read_raw(run.raw)
+    time = waves["time"]
+
+    def timing(name):
+        return handoff.clock_timing(time, waves[f"v({name})"], vdd / 2, 0.0, vdd, CLOCK_START + SOURCE_EDGE / 2,
+                                    PERIOD, TRIAL_SKIP, TRIAL_CYCLES)
+
+    fits = {}
+    for kind in ("clock", "data"):
+        trials = [timing(f"{kind}{index}") for index in range(len(TRIAL_EDGES))]
+        fit = handoff.fit_source(timing(f"{kind}_kit"), trials, TRIAL_EDGES, "edge")
+        fits[kind] = (fit["knob"], fit["rise_delay"], fit["fall_delay"])
+    return fits
+
+
+def corner_sources(corner, vdd):
+    """Edge, delays and resistance of the clock and data sources at CORNER."""
+    fits = SOURCES[corner] if corner in SOURCES else bench_sources(vdd)
+    return {kind: {"edge": fits[kind][0], "rise_delay": fits[kind][1], "fall_delay": fits[kind][2], "ohms": ohms}
+            for kind, ohms in (("clock", CLOCK_OHMS), ("data", DATA_OHMS))}
 
 
 # DECK
-def _pwl(first, steps, vdd):
-    points = [(0.0, first)]
-    for time, new in steps:
-        points += [(time, points[-1][1]), (time + SOURCE_EDGE, new)]
-    return " ".join(f"{time:.4e} {value * vdd:.4f}" for time, value in points)
+def stop_time(pulses):
+    return CLOCK_START + (pulses - 0.5) * PERIOD
 
 
-def deck_body(vdd, sources, pulses):
+def deck_body(bench, drives, pulses):
     ramp = f"pwl(0 0 {SUPPLY_RAMP} {{vdd}})"
-    width = PERIOD / 2 - SOURCE_EDGE
-    stop = CLOCK_START + (pulses - 0.5) * PERIOD
     body = (f"Vtx vdd_tx 0 {ramp}\n"
             f"Vbench vbench 0 {ramp}\n")
 
     # clock spine
-    body += (f"Vck ck_src 0 pulse(0 {{vdd}} {CLOCK_START} {SOURCE_EDGE} {SOURCE_EDGE} {width} {PERIOD})\n"
-             "Xck1 0 vbench ck_src ck_mid BUFx2_ASAP7_75t_R\n"
-             "Xck2 0 vbench ck_mid ck2q BUFx4_ASAP7_75t_R\n")
+    clock = bench["clock"]
+    rise = CLOCK_START + SOURCE_EDGE / 2 + clock["rise_delay"]
+    body += (sources.clock("ck", "ck_src", rise, PERIOD / 2 + clock["fall_delay"] - clock["rise_delay"], PERIOD,
+                           clock["edge"]) + "\n"
+             + sources.through("ck", "ck_src", "ck2q", clock["ohms"]) + "\n")
 
     # half-word sources
-    for bit, (first, steps) in enumerate(sources):
-        body += (f"Vd{bit} d_src{bit} 0 pwl({_pwl(first, steps, vdd)})\n"
-                 f"Xd{bit} 0 vbench d_src{bit} hw_next{bit} BUFx2_ASAP7_75t_R\n")
+    data = bench["data"]
+    for bit, (first, steps) in enumerate(drives):
+        changes = [(time + SOURCE_EDGE / 2 + data["rise_delay" if new else "fall_delay"], new) for time, new in steps]
+        body += (sources.data(f"d{bit}", f"d_src{bit}", changes, data["edge"], initial=first) + "\n"
+                 + sources.through(f"d{bit}", f"d_src{bit}", f"hw_next{bit}", data["ohms"]) + "\n")
 
     ports = " ".join(f"hw_next{bit}" for bit in reversed(range(BITS)))
     outs = " ".join(f"hw{bit}" for bit in reversed(range(BITS)))
@@ -221,11 +300,12 @@ def deck_body(vdd, sources, pulses):
     # 8:4 stage inputs, held open as at the launch edge (ck2 high)
     for name, (first, second) in {"a": (0, 4), "b": (2, 6), "c": (1, 5), "d": (3, 7)}.items():
         body += f"Xs84{name} hw{first} hw{second} 0 vbench x{name} vdd_tx 0 ser2_5latch\n"
-    return body, stop
+    return body
 
 
-def simulate(name, vdd, sources, pulses):
-    body, stop = deck_body(vdd, sources, pulses)
+def simulate(name, bench, drives, pulses):
+    body = deck_body(bench, drives, pulses)
+    stop = stop_time(pulses)
     vectors = ["ck2q"] + [f"hw_next{bit}" for bit in range(BITS)] + [f"hw{bit}" for bit in range(BITS)]
     deck = spice.deck_head(f"hw_launch, {name}") + body
     # Power-up from zero, like the other transmit benches.
@@ -279,8 +359,8 @@ def check_limits(vdd, run, points, skews, nominal):
 
     plans = [check_tests({check: aims[check] - skews[bit][check] for check in CHECK_ORDER}, check_order(bit))
              for bit in range(BITS)]
-    sources = [(1 - plan[0][2], source_steps(pulses, 1 - plan[0][2], [], plan)) for plan in plans]
-    waves = run("hwlaunch_check", vdd, sources, pulses)
+    drives = [(1 - plan[0][2], source_steps(pulses, 1 - plan[0][2], [], plan)) for plan in plans]
+    waves = run("hwlaunch_check", vdd, drives, pulses)
     edges = _edges(waves, vdd, pulses)
 
     results = {check: [] for check in CHECK_ORDER}
@@ -299,13 +379,16 @@ def check_limits(vdd, run, points, skews, nominal):
     return figures, fallbacks
 
 
-def measure(vdd, run=simulate):
-    """Figures of the bench; RUN(name, vdd, sources, pulses) returns the waveforms of one deck."""
+def measure(vdd, run):
+    """Figures of the bench; RUN(name, vdd, drives, pulses) returns the waveforms of one deck.
+
+    DRIVES holds, for each hw_next, its first level and its steps as (time, level).
+    """
     pulses = len(PATTERN) + COARSE_CYCLES
     tests = [coarse_tests(bit) for bit in range(BITS)]
-    sources = [(first, source_steps(pulses, first, changes, tests[bit]))
-               for bit, (first, changes) in enumerate(pattern_sources())]
-    waves = run("hwlaunch_sweep", vdd, sources, pulses)
+    drives = [(first, source_steps(pulses, first, changes, tests[bit]))
+              for bit, (first, changes) in enumerate(pattern_sources())]
+    waves = run("hwlaunch_sweep", vdd, drives, pulses)
     edges = _edges(waves, vdd, pulses)
 
     # pattern
@@ -346,13 +429,22 @@ def measure(vdd, run=simulate):
 
 
 def main():
-    figures = measure(spice.corner().vdd)
+    corner = spice.corner()
+    vdd = corner.vdd
+    bench = corner_sources(corner.name, vdd)
+
+    def run(name, vdd, drives, pulses):
+        return simulate(name, bench, drives, pulses)
+
+    figures = measure(vdd, run)
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.1f}")
+    print(cpu.figure())
 
 
 if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, handoff.HandoffError, LaunchError) as exc:
+        print(cpu.figure())
         sys.exit(f"hwlaunch: {exc}")

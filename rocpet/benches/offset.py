@@ -1,11 +1,10 @@
-import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from rocpet import clocking, spice, stepresp
+from rocpet import clocking, cpu, sources, spice, stepresp
 from rocpet.benches import train
 
 PERIOD = train.PERIOD                     # RCK, 8 GHz
@@ -24,7 +23,9 @@ SEARCH_CYCLES = FIRST_TRIAL + 24   # the run's length; a search stops when both 
 # bracket, widened by GUARD, which must exceed the gap between the two trip points.
 GUARD = 0.75e-3
 FORCE = 2 * RESOLUTION         # step past a closed bracket that forces the other history
-FIRST_EDGE = PERIOD            # first rising edge of the clock source; the run starts from an operating point
+# First rise of the clock at the buffer's input. The run starts from an operating point, so nothing
+# before the first edge needs time to settle.
+FIRST_EDGE = 40e-12
 # The latch settles up to 20 ps after the clock falls at ss, and the pad then has 24 ps at ff to
 # settle before the next edge, so the read sits this late in the cycle.
 READ = 0.97 * PERIOD           # decision read and next level set, after each rising edge of the clock source
@@ -36,6 +37,16 @@ TIME_STEP = "0.5p"
 # which agrees with 0.5 ps, trip points moved by 0.07 mV at most, inside the search's 0.125 mV
 # bracket, but at ff the gap between a draw's two trip points moved by up to 0.12 mV.
 MAX_STEP = "2p"
+
+# CLOCK SOURCE
+# The clock is a source behind a resistor with the edges and delays of the kit buffer that drove it,
+# taken at the corner from a deck of the same run with the buffer on the same load. Its edges are
+# linear ramps, because a tanh clock with 20 ps edges stays about 2 % of vdd short of each rail at 8 GHz.
+CLOCK_BUFFER = train.INPUT_BUFFER
+CLOCK_SOURCE_OHM = 600.0       # BUFx4's output resistance at its rails, 731 ohm high and 536 ohm low at tt
+CLOCK_TRIAL_EDGES = (6e-12, 10e-12, 14e-12, 18e-12, 22e-12, 26e-12, 30e-12)   # ramps mapped onto slicer edges
+CLOCK_CYCLES = 4
+CLOCK_TOLERANCE = 0.5e-12      # a draw's clock edges against the buffer's, a sixth of INPUT_READ
 
 # MEMORY RAMP
 MEMORY_SEED = SEEDS[0]
@@ -283,11 +294,128 @@ def _ramp(corner, levels):
     return lines
 
 
-def deck(seed, corner, levels=None):
+def _load(suffix, clock):
+    """The clock's load, pad and reference: slicer, latch and the des_1to2 input inverter."""
+    return (f"Cspine{suffix} {clock} 0 {{2f*cscale*wscale}}\n"
+            f"Rsource{suffix} bias pad{suffix} {SOURCE_OHM:g}\n"
+            f"Cpad{suffix} pad{suffix} 0 {{150f*cscale}}\n"
+            f"Xterm{suffix} pad{suffix} vref{suffix} vdd_rx 0 rx_term\n"
+            f"Xslice{suffix} pad{suffix} vref{suffix} {clock} outp{suffix} outn{suffix} vdd_rx 0 slicer\n"
+            f"Xlatch{suffix} outn{suffix} outp{suffix} dec{suffix} decb{suffix} vdd_rx 0 srlatch\n"
+            "* copy of the des_1to2 input inverter on the latch output\n"
+            f"Nloadn{suffix} decload{suffix} dec{suffix} 0 0 nmos_lvt l=20n nfin=2 "
+            "delvtrand={agauss(0, sigvt/sqrt(2), 1)}\n"
+            f"Nloadp{suffix} decload{suffix} dec{suffix} vdd_rx vdd_rx pmos_lvt l=20n nfin=2 "
+            "delvtrand={agauss(0, sigvt/sqrt(2), 1)}\n"
+            f"Cdecload{suffix} decload{suffix} 0 {{0.15f*cscale*wscale}}\n"
+            f".ic v(vref{suffix})={{vdd/2}} v(dec{suffix})=0 v(decb{suffix})={{vdd}}\n")
+
+
+def clock_ramps(name, node, delay, high, edge, cycles):
+    """A clock of linear EDGE-long ramps, rising DELAY after each rise of the bench clock and high for HIGH."""
+    changes = []
+    for cycle in range(cycles):
+        rise = FIRST_EDGE + cycle * PERIOD + delay
+        changes += [(rise, 1), (rise + high, 0)]
+    return sources.data(name, node, changes, edge)
+
+
+def clock_deck(corner):
+    """The kit buffer, and a source behind CLOCK_SOURCE_OHM for each of CLOCK_TRIAL_EDGES, each on its own load."""
+    stop = FIRST_EDGE + (CLOCK_CYCLES + 0.5) * PERIOD
+    text = spice.deck_head("slicer clock, kit buffer and sources") + train.SOLVER_OPTIONS
+    text += ("Vrx vdd_rx 0 {vdd}\n"
+             "Vbench vbench 0 {vdd}\n"
+             f"Vbias bias 0 dc {bias(0.0, corner):.6g}\n")
+    text += (sources.clock("buffer", "buffer_in", FIRST_EDGE, PERIOD / 2, PERIOD, train.SOURCE_EDGE) + "\n"
+             f"Xbuffer 0 vbench buffer_in ck_buffer {CLOCK_BUFFER}\n"
+             "Cck_buffer ck_buffer 0 {0.15f*cscale*wscale}\n" + _load("_buffer", "ck_buffer"))
+    saved = ["v(ck_buffer)"]
+    for index, edge in enumerate(CLOCK_TRIAL_EDGES):
+        node = f"ck_trial{index}"
+        text += (clock_ramps(f"trial{index}", f"trial{index}_src", 0.0, PERIOD / 2, edge, CLOCK_CYCLES + 1) + "\n"
+                 + sources.through(f"trial{index}", f"trial{index}_src", node, CLOCK_SOURCE_OHM) + "\n"
+                 + f"Cck_trial{index} ck_trial{index} 0 {{0.15f*cscale*wscale}}\n"
+                 + _load(f"_trial{index}", f"ck_trial{index}"))
+        saved.append(f"v(ck_trial{index})")
+    text += (".control\n"
+             f"tran {TIME_STEP} {stop:.6e} 0 {MAX_STEP}\n"
+             f"write {{name}}.raw {' '.join(saved)}\n"
+             ".endc\n.end\n")
+    return text
+
+
+def clock_edges(t, clock, vdd, cycles=CLOCK_CYCLES):
+    """Delays of a clock's rises and falls at vdd/2 from those of the source, and its 20-80 % edges.
+
+    The source rises at FIRST_EDGE and each PERIOD after it, and falls half a period after
+    each rise. Medians over CYCLES cycles; every cycle must show its rise and fall.
+    """
+    rises = clocking.crossings(t, clock, vdd / 2, 1)
+    falls = clocking.crossings(t, clock, vdd / 2, -1)
+    ups = clocking.transition_times(t, clock, 0.0, vdd, 1)
+    downs = clocking.transition_times(t, clock, 0.0, vdd, -1)
+    if min(rises.size, falls.size, len(ups), len(downs)) < cycles:
+        raise OffsetError(f"the clock shows fewer than {cycles} whole cycles")
+    sent = FIRST_EDGE + PERIOD * np.arange(cycles)
+    return {"rise_delay": float(np.median(rises[:cycles] - sent)),
+            "fall_delay": float(np.median(falls[:cycles] - sent - PERIOD / 2)),
+            "rise_edge": float(np.median(ups[:cycles])), "fall_edge": float(np.median(downs[:cycles]))}
+
+
+def clock_source(buffer, trials, edges=CLOCK_TRIAL_EDGES):
+    """Source edge, first rise and high time of the clock source that copies the BUFFER's clock.
+
+    TRIALS are the clock_edges of the sources of EDGES behind the resistor. The source edge is
+    the one that gives the mean of the buffer's rise and fall edge, and the source moves by the
+    delays of the buffer less those of the resistor and load at that edge.
+    """
+    if len(trials) != len(edges) or len(edges) < 2:
+        raise OffsetError(f"{len(trials)} trial clocks for {len(edges)} source edges")
+    mean = np.array([(trial["rise_edge"] + trial["fall_edge"]) / 2 for trial in trials])
+    if np.any(np.diff(mean) <= 0):
+        raise OffsetError("the clock edge at the slicer does not grow with the source's edge")
+    wanted = (buffer["rise_edge"] + buffer["fall_edge"]) / 2
+    if not mean[0] <= wanted <= mean[-1]:
+        raise OffsetError(f"the buffer's {wanted * 1e12:.2f} ps edge lies outside the sources' "
+                          f"{mean[0] * 1e12:.2f} to {mean[-1] * 1e12:.2f} ps")
+    edge = float(np.interp(wanted, mean, edges))
+    rise = buffer["rise_delay"] - float(np.interp(edge, edges, [trial["rise_delay"] for trial in trials]))
+    fall = buffer["fall_delay"] - float(np.interp(edge, edges, [trial["fall_delay"] for trial in trials]))
+    return {"edge": edge, "delay": rise, "high": PERIOD / 2 + fall - rise,
+            "rise_delay": buffer["rise_delay"], "fall_delay": buffer["fall_delay"]}
+
+
+def calibrate_clock(folder):
+    """The clock source of every draw at this corner, from the kit buffer's deck."""
+    corner = spice.corner()
+    name = "clock_source"
+    run = spice.run(name, clock_deck(corner).replace("{name}", name), folder / name)
+    waves = spice.read_raw(run.raw)
+    t = waves["time"]
+    buffer = clock_edges(t, waves["v(ck_buffer)"], corner.vdd)
+    trials = [clock_edges(t, waves[f"v(ck_trial{index})"], corner.vdd) for index in range(len(CLOCK_TRIAL_EDGES))]
+    result = clock_source(buffer, trials, CLOCK_TRIAL_EDGES)
+    result.update({"rise_edge": buffer["rise_edge"], "fall_edge": buffer["fall_edge"]})
+    return result
+
+
+def clock_error(t, clock, vdd, source, cycles):
+    """Largest difference of a draw's clock crossings from the buffer's, over its first CYCLES cycles."""
+    edges = clocking.crossings(t, clock, vdd / 2, 1)[:cycles], clocking.crossings(t, clock, vdd / 2, -1)[:cycles]
+    if min(edges[0].size, edges[1].size) < cycles:
+        raise OffsetError(f"the clock shows fewer than {cycles} whole cycles")
+    sent = FIRST_EDGE + PERIOD * np.arange(cycles)
+    return float(max(np.max(np.abs(edges[0] - sent - source["rise_delay"])),
+                     np.max(np.abs(edges[1] - sent - PERIOD / 2 - source["fall_delay"]))))
+
+
+def deck(seed, corner, source, levels=None):
     """One draw of the slicer with its latch on the RX pad and vref, one level a clock cycle.
 
     Without LEVELS the run starts at the middle of the search range and the control loop
-    searches. With LEVELS the cycles take those levels in turn.
+    searches. With LEVELS the cycles take those levels in turn. SOURCE is the clock source
+    of calibrate_clock.
     """
     cycles = SEARCH_CYCLES if levels is None else len(levels)
     first = 0.0 if levels is None else levels[0]
@@ -297,27 +425,15 @@ def deck(seed, corner, levels=None):
     # draw's own seed goes above the header.
     title, head = spice.deck_head(f"slicer offset, seed {seed}").split("\n", 1)
     text = f"{title}\n.option seed={seed}\n{head}" + train.SOLVER_OPTIONS
-    text += ("Vrx vdd_rx 0 {vdd}\n"
-             "Vbench vbench 0 {vdd}\n")
+    text += "Vrx vdd_rx 0 {vdd}\n"
 
     # CLOCK
-    text += train.bench_clock("ck", FIRST_EDGE)
-    text += "Cspine ck 0 {2f*cscale*wscale}\n"
+    text += (clock_ramps("ck", "ck_src", source["delay"], source["high"], source["edge"], cycles)
+             + "\n" + sources.through("ck", "ck_src", "ck", CLOCK_SOURCE_OHM) + "\n"
+             "Cck ck 0 {0.15f*cscale*wscale}\n")
 
-    # PAD AND REFERENCE
-    text += (f"Vbias bias 0 dc {bias(first, corner):.6g}\n"
-             f"Rsource bias pad {SOURCE_OHM:g}\n"
-             "Cpad pad 0 {150f*cscale}\n"
-             "Xterm pad vref vdd_rx 0 rx_term\n")
-
-    # SLICER AND LATCH
-    text += ("Xslice pad vref ck outp outn vdd_rx 0 slicer\n"
-             "Xlatch outn outp dec decb vdd_rx 0 srlatch\n"
-             "* copy of the des_1to2 input inverter on the latch output\n"
-             "Nloadn decload dec 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}\n"
-             "Nloadp decload dec vdd_rx vdd_rx pmos_lvt l=20n nfin=2 delvtrand={agauss(0, sigvt/sqrt(2), 1)}\n"
-             "Cdecload decload 0 {0.15f*cscale*wscale}\n"
-             ".ic v(vref)={vdd/2} v(dec)=0 v(decb)={vdd}\n")
+    # PAD, REFERENCE, SLICER AND LATCH
+    text += f"Vbias bias 0 dc {bias(first, corner):.6g}\n" + _load("", "ck")
 
     # CONTROL
     # Each stop is set just before the stretch that it ends and deleted after it, because a fixed
@@ -334,23 +450,27 @@ def deck(seed, corner, levels=None):
 
 
 # RUNS
-def _run(name, seed, corner, folder, levels=None):
-    run = spice.run(name, deck(seed, corner, levels).replace("{name}", name), folder)
+def _run(name, seed, corner, folder, source, levels=None):
+    run = spice.run(name, deck(seed, corner, source, levels).replace("{name}", name), folder)
     waves = spice.read_raw(run.raw)
     reads = read_times(SEARCH_CYCLES if levels is None else len(levels))
     if levels is None:
         reads = [read for read in reads if read < waves["time"][-1]]
-    inputs, decided = decisions(waves["time"], waves["v(ck)"], waves["v(pad)"], waves["v(vref)"], waves["v(dec)"],
+    t = waves["time"]
+    inputs, decided = decisions(t, waves["v(ck)"], waves["v(pad)"], waves["v(vref)"], waves["v(dec)"],
                                 waves["v(outp)"], waves["v(outn)"], corner.vdd, reads)
-    return inputs, decided, held_bits(waves["time"], waves["v(dec)"], corner.vdd, reads)
+    error = clock_error(t, waves["v(ck)"], corner.vdd, source, len(reads))
+    if error > CLOCK_TOLERANCE:
+        raise OffsetError(f"the clock at the slicer lies {error * 1e12:.2f} ps from the buffer's")
+    return inputs, decided, held_bits(t, waves["v(dec)"], corner.vdd, reads), error
 
 
-def draw(seed, folder, name="seed"):
+def draw(seed, folder, source, name="seed"):
     """Trip point of one seed's draw, its hysteresis and the wider gap of its two brackets, in volts,
     or the reason for none."""
     corner = spice.corner()
     try:
-        inputs, decided, held = _run(f"offset_{seed}", seed, corner, folder / f"{name}_{seed}")
+        inputs, decided, held, clock = _run(f"offset_{seed}", seed, corner, folder / f"{name}_{seed}", source)
         trip, after_zero, after_one = search_trip(inputs, decided, held)
         for before, (_, gap, balanced) in enumerate((after_zero, after_one)):
             if gap > 1.5 * RESOLUTION and not balanced:
@@ -363,55 +483,60 @@ def draw(seed, folder, name="seed"):
         return {"seed": seed, "error": str(error)}
     gaps = [gap for _, gap, balanced in (after_zero, after_one) if not balanced]
     return {"seed": seed, "trip": trip, "hysteresis": hysteresis, "gap": max(gaps, default=0.0),
-            "balanced": after_zero[2] or after_one[2], "cycles": len(inputs)}
+            "balanced": after_zero[2] or after_one[2], "cycles": len(inputs), "clock": clock}
 
 
-def memory(seed, trip, folder):
+def memory(seed, trip, folder, source):
     """Band and middle of the decisions that depend on the one before, from a ramp about TRIP."""
     corner = spice.corner()
     levels = list(trip + np.linspace(-MEMORY_SPAN / 2, MEMORY_SPAN / 2, MEMORY_CYCLES))
-    inputs, decided, _ = _run(f"memory_{seed}", seed, corner, folder / "memory", levels)
+    inputs, decided, _, _ = _run(f"memory_{seed}", seed, corner, folder / "memory", source, levels)
     return memory_band(inputs, decided)
+
+
+def _failed(message):
+    print(message, file=sys.stderr)
+    print(cpu.figure())
+    return 1
 
 
 def main():
     start = time.monotonic()
     folder = spice.workdir()
+    try:
+        source = calibrate_clock(folder)
+    except (spice.SimulationError, clocking.WaveformError, OffsetError) as error:
+        return _failed(f"offset: clock source: {error}")
     with ProcessPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(draw, SEEDS, [folder] * len(SEEDS)))
+        results = list(pool.map(draw, SEEDS, [folder] * len(SEEDS), [source] * len(SEEDS)))
     failed = [result for result in results if "error" in result]
     trips = {result["seed"]: result["trip"] for result in results if "error" not in result}
     print(f"samples = {len(trips)}")
     for result in failed:
         print(f"offset: seed {result['seed']}: {result['error']}", file=sys.stderr)
     if failed:
-        print(f"offset: {len(failed)} of {len(results)} draws gave no trip point", file=sys.stderr)
-        return 1
+        return _failed(f"offset: {len(failed)} of {len(results)} draws gave no trip point")
 
     # SEED CHECK
     # Should the seed stop reaching the draws, every run would give one trip point and a sigma of
     # zero, so the bench repeats one seed and counts the distinct trip points.
     figures = statistics(list(trips.values()))
     distinct = len(set(trips.values()))
-    repeat = draw(MEMORY_SEED, folder, "repeat")
+    repeat = draw(MEMORY_SEED, folder, source, "repeat")
     if "error" in repeat:
-        print(f"offset: repeat of seed {MEMORY_SEED}: {repeat['error']}", file=sys.stderr)
-        return 1
+        return _failed(f"offset: repeat of seed {MEMORY_SEED}: {repeat['error']}")
     repeat_shift = repeat["trip"] - trips[MEMORY_SEED]
     if repeat_shift != 0 or distinct < len(trips) // 2:
-        print(f"offset: the draws do not follow their seeds: seed {MEMORY_SEED} moved by "
-              f"{repeat_shift * 1e3:.4f} mV when repeated, {distinct} distinct trip points "
-              f"of {len(trips)}", file=sys.stderr)
-        return 1
+        return _failed(f"offset: the draws do not follow their seeds: seed {MEMORY_SEED} moved by "
+                       f"{repeat_shift * 1e3:.4f} mV when repeated, {distinct} distinct trip points "
+                       f"of {len(trips)}")
 
     # MEMORY
     worst_seed = max(trips, key=lambda seed: abs(trips[seed]))
     try:
-        band, middle = memory(MEMORY_SEED, trips[MEMORY_SEED], folder)
+        band, middle = memory(MEMORY_SEED, trips[MEMORY_SEED], folder, source)
     except (spice.SimulationError, clocking.WaveformError, OffsetError) as error:
-        print(f"offset: memory ramp of seed {MEMORY_SEED}: {error}", file=sys.stderr)
-        return 1
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return _failed(f"offset: memory ramp of seed {MEMORY_SEED}: {error}")
     print(f"sigma_mv = {figures['sigma'] * 1e3:.4g}")
     print(f"mean_mv = {figures['mean'] * 1e3:.4g}")
     print(f"worst_mv = {figures['worst'] * 1e3:.4g}")
@@ -429,13 +554,19 @@ def main():
     print(f"cycles_max = {max(result['cycles'] for result in results)}")
     print(f"memory_band_mv = {band * 1e3:.4g}")
     print(f"memory_shift_mv = {(middle - trips[MEMORY_SEED]) * 1e3:.4g}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"clock_delay_ps = {source['rise_delay'] * 1e12:.4g}")
+    print(f"clock_edge_ps = {(source['rise_edge'] + source['fall_edge']) / 2 * 1e12:.4g}")
+    print(f"clock_source_edge_ps = {source['edge'] * 1e12:.4g}")
+    print(f"clock_error_ps = {max(result['clock'] for result in results) * 1e12:.3g}")
     print(f"wall_s = {time.monotonic() - start:.1f}")
     print(f"note: sigma_mv is the sample standard deviation (n - 1) of {len(trips)} trip points, "
           f"seeds {SEEDS[0]} to {SEEDS[-1]}; each trip point is the mean of the draw's trip points after a 0 "
           f"and after a 1 decision, each bracketed to {RESOLUTION * 1e3:.3f} mV; hysteresis_mv is the first "
           f"less the second for seed {MEMORY_SEED}; memory_band_mv is the band where seed {MEMORY_SEED} "
-          f"decides by its previous decision, from a ramp of {MEMORY_CYCLES} cycles", file=sys.stderr)
+          f"decides by its previous decision, from a ramp of {MEMORY_CYCLES} cycles; the clock is a source "
+          f"behind {CLOCK_SOURCE_OHM:g} ohm with the rise and fall delays and the mean 20-80 % edge of "
+          f"{CLOCK_BUFFER} on the same load at this corner", file=sys.stderr)
+    print(cpu.figure())
     return 0
 
 

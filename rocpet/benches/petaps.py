@@ -1,8 +1,7 @@
-import resource
 import sys
 import time
 
-from rocpet import pe, spice
+from rocpet import cpu, pe, spice
 from rocpet.benches import serpe, train
 
 ROW_FIGURES = ("tap1_shift_ps", "tap1_monotonic", "tap1_step_ps")
@@ -30,9 +29,8 @@ def main():
         print(line)
 
     # COST
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"wall_total_s = {time.monotonic() - start:.1f}")
-    print(f"cpu_total_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(cpu.figure())
     return 0
 
 
@@ -41,4 +39,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.SimulationError, pe.MeasureError) as error:
         print(f"petaps: {error}", file=sys.stderr)
+        print(cpu.figure())
         sys.exit(1)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rocpet import pe, spice
+from rocpet import cpu, pe, spice
 from rocpet.benches import clkpath
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -17,6 +17,8 @@ UI = 62.5e-12
 PERIOD = 2 * UI
 FIRST_EDGE = 100e-12        # 50 % point of the first CK source rise
 SOURCE_EDGE = 10e-12
+CLOCK_BUFFER = "BUFx4_ASAP7_75t_R"
+DATA_BUFFER = "BUFx2_ASAP7_75t_R"
 # de and do leave the 4:2 stage shortly after each ck4 edge, which follows a CK spine rise by the
 # divider and mux delays. The sources switch 50 ps after the CK source, so the bench buffers put the
 # data about 40 ps behind the spine.
@@ -33,10 +35,9 @@ SWEEP = "0111010011101001"
 # pairs keep every block at the same phase of the first divider, whose load on ck moves the even
 # path's edges by up to 0.3 ps from one pair to the next.
 TAPS = "101101000101"
-# The tap table's deck runs at a 2 ps maximum step, which moved every tap-1 shift by less than 0.05 ps
-# against a 1 ps step at ss and saved a quarter of the run. At ff the 2 ps run stopped on a singular
-# matrix during the power-up, so a failed run is repeated at 1 ps.
-TAP_TABLE_STEP = 2e-12
+# The tap table's deck runs at the 1 ps maximum step from the start. With the bench sources a 2 ps step
+# stopped on a singular matrix at tt (at 13.05 of 13.35 ns) and at ff (at 0.32 ns), under KLU and SPARSE
+# alike, as it stopped at ff with the kit buffers (at 0.52 ns), and the run was then repeated at 1 ps.
 HISTORIES = 2 * "000000100011001010011101011011111" + "0000"
 PREAMBLE = "01100101"
 CODE_LAG = 2                # pairs from a block start to its code change
@@ -104,27 +105,46 @@ def code_bits(codes):
             + [(pe3 >> b) & 1 for b in (2, 1, 0)])
 
 
-def deck(name, bits, blocks, vdd, max_step=MAX_STEP):
+def data_load(node, label):
+    """What de or do drives in tx_pe: the transition detector's first inverter, the serialiser's input pair
+    and the wire."""
+    return (f"N{label}_detect_n {label}_detect {node} 0 0 nmos_lvt l=20n nfin=1\n"
+            f"N{label}_detect_p {label}_detect {node} vdd vdd pmos_lvt l=20n nfin=1\n"
+            f"N{label}_pair_n {label}_pair {node} 0 0 nmos_lvt l=20n nfin=2\n"
+            f"N{label}_pair_p {label}_pair {node} vdd vdd pmos_lvt l=20n nfin=2\n"
+            f"C{label} {node} 0 {{0.15f*cscale*wscale}}\n")
+
+
+def clock_load(node, label):
+    return f"X{label}_clkin {node} {label}_spine vdd 0 tx_clkin\n"
+
+
+def bench_drives(vdd, directory=None):
+    """Sources that stand in for the bench's kit buffers: the clock buffers into tx_clkin and the data
+    buffers into tx_pe."""
+    return (clkpath.buffer_drive(CLOCK_BUFFER, clock_load, vdd, "clock", directory, "bench_clock"),
+            clkpath.buffer_drive(DATA_BUFFER, data_load, vdd, "data", directory, "bench_data"))
+
+
+def deck(name, bits, blocks, vdd, drives):
+    clock_drive, data_drive = drives
     pairs = len(bits) // 2
     change = [pair_time(n) + DATA_DELAY for n in range(pairs)]
     stop = pair_time(pairs + 4)
     lines = [spice.deck_head(f"serpe {name}", [LEVEL])]
-    lines.append("Vdd vdd 0 {vdd}\nVbench vbench 0 {vdd}\n")
+    lines.append("Vdd vdd 0 {vdd}\n")
 
     # CLOCKS
-    # CKB starts high so that one sampling clock drives the output node at the operating point.
-    start = FIRST_EDGE - SOURCE_EDGE / 2
-    for net, levels in (("ck", "0 {vdd}"), ("ckb", "{vdd} 0")):
-        lines.append(f"V{net} {net}_source 0 pulse({levels} {start:.4e} {SOURCE_EDGE:.1e} {SOURCE_EDGE:.1e} "
-                     f"{UI - SOURCE_EDGE:.4e} {PERIOD:.4e})\n")
-        lines.append(f"Xbuffer_{net} 0 vbench {net}_source {net}_in BUFx4_ASAP7_75t_R\n")
+    # CKB starts high so that one sampling clock drives the output node at the start.
+    for net, inverted in (("ck", False), ("ckb", True)):
+        lines.append(clock_drive.clock(f"{net}_in", f"{net}_in", FIRST_EDGE, UI, PERIOD, inverted))
         lines.append(f"Xclkin_{net} {net}_in {net} vdd 0 tx_clkin\n")
 
     # DATA
     for net, offset in (("de", 0), ("do", 1)):
         levels = [bits[2 * n + offset] for n in range(pairs)]
-        lines.append(f"V{net} {net}_source 0 pwl({_pwl(levels, change, vdd)})\n")
-        lines.append(f"Xbuffer_{net} 0 vbench {net}_source {net} BUFx2_ASAP7_75t_R\n")
+        changes = [(at, level) for at, level in zip(change[1:], levels[1:])]
+        lines.append(data_drive.data(net, net, changes, levels[0]))
         lines.append(f"C{net} {net} 0 {{0.15f*cscale*wscale}}\n")
 
     # CODES
@@ -152,17 +172,16 @@ def deck(name, bits, blocks, vdd, max_step=MAX_STEP):
 
     # The run starts from zero on every node instead of an operating point, which the MOS capacitors
     # with tied source and drain leave near-singular. The preamble bits cover the power-up.
-    lines.append(".option klu\n")
     lines.append(".control\n")
-    lines.append(f"tran {TIME_STEP:.2e} {stop:.5e} 0 {max_step:.2e} uic\n")
+    lines.append(f"tran {TIME_STEP:.2e} {stop:.5e} 0 {MAX_STEP:.2e} uic\n")
     lines.append(f"write {name}.raw " + " ".join(f"v({net})" for net in PROBES) + "\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
 
 
-def simulate(name, blocks, vdd, directory=None, max_step=MAX_STEP):
+def simulate(name, blocks, vdd, directory=None):
     bits, blocks = layout(blocks)
-    result = spice.run(name, deck(name, bits, blocks, vdd, max_step), directory)
+    result = spice.run(name, deck(name, bits, blocks, vdd, bench_drives(vdd, directory)), directory)
     waves = spice.read_raw(result.raw)
     for key in ["time"] + [f"v({net})" for net in PROBES]:
         if key not in waves:
@@ -289,10 +308,7 @@ def tap_table(directory=None):
     and 8 codes). The row figures take the worst example edge.
     """
     vdd = spice.corner().vdd
-    try:
-        bits, blocks, waves = simulate("serpe_taps", tap_blocks(), vdd, directory, TAP_TABLE_STEP)
-    except spice.SimulationError:
-        bits, blocks, waves = simulate("serpe_taps", tap_blocks(), vdd, directory, MAX_STEP)
+    bits, blocks, waves = simulate("serpe_taps", tap_blocks(), vdd, directory)
     decoded = decode(bits, waves, vdd)
     if decoded.errors:
         raise pe.MeasureError(f"{decoded.errors} bit errors in the code sweep")
@@ -490,6 +506,7 @@ def main():
     else:
         bits, blocks, waves = simulate("serpe", short_blocks(), vdd)
         report(short_figures(bits, blocks, waves, vdd))
+    print(cpu.figure())
     return 0
 
 

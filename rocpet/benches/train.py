@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rocpet import channel, clocking, impedance, margin, params, pe, sources, spice, stepresp, zq
+from rocpet import channel, clocking, cpu, impedance, margin, params, pe, spice, stepresp, zq
 from rocpet.benches import channel as channel_bench
 from rocpet.benches import clkpath, driver, serpe
 
@@ -115,17 +115,35 @@ def bench_source(name, edges, vdd, initial=0):
             f"C{name} {name} 0 {{0.15f*cscale*wscale}}\n")
 
 
-def bench_clock(name, first, high=PERIOD / 2):
-    """Bench clock through a kit buffer onto NAME, its source rising through vdd/2 at FIRST and
-    staying above it for HIGH of each period."""
-    return (sources.clock(name, f"{name}_src", first, high, PERIOD, SOURCE_EDGE) + "\n"
-            f"Xbuf_{name} 0 vbench {name}_src {name} {INPUT_BUFFER}\n"
-            f"C{name} {name} 0 {{0.15f*cscale*wscale}}\n")
+def predrv_load(node, label):
+    """tx_predrv's first two data stages as they load its input, with the wire to it."""
+    return (f"N{label}_n1 {label}_db {node} 0 0 nmos_lvt l=20n nfin=3\n"
+            f"N{label}_p1 {label}_db {node} vdd vdd pmos_lvt l=20n nfin=5\n"
+            f"C{label}_db {label}_db 0 {{0.15f*cscale*wscale}}\n"
+            f"N{label}_n2 {label}_dt {label}_db 0 0 nmos_lvt l=20n nfin=10\n"
+            f"N{label}_p2 {label}_dt {label}_db vdd vdd pmos_lvt l=20n nfin=15\n"
+            f"C{label}_dt {label}_dt 0 {{0.15f*cscale*wscale}}\n"
+            f"C{label} {node} 0 {{0.15f*cscale*wscale}}\n")
+
+
+def phase_load(node, label):
+    """A bench phase's load in the lane: the clock receivers of the phase mux and of the serialiser side, and the wire."""
+    return (f"X{label}_mux {node} {label}_mux_spine vdd 0 tx_clkin\n"
+            f"X{label}_serialiser {node} {label}_serialiser_spine vdd 0 tx_clkin\n"
+            f"C{label} {node} 0 {{0.15f*cscale*wscale}}\n")
+
+
+def predrv_drive(vdd, kind):
+    return clkpath.buffer_drive(INPUT_BUFFER, predrv_load, vdd, kind, name=f"bench_{kind}")
+
+
+def phase_drive(vdd):
+    return clkpath.buffer_drive(INPUT_BUFFER, phase_load, vdd, "clock", name="bench_phase")
 
 
 # PAD STEP DECK
 
-def pad_step_deck(name, stepped, vdd, zpu=impedance.RESET_CODE, zpd=impedance.RESET_CODE):
+def pad_step_deck(name, stepped, vdd, drive, zpu=impedance.RESET_CODE, zpd=impedance.RESET_CODE):
     """Victim and both aggressors on the channel at codes ZPU and ZPD; STEPPED rises then falls, the others stay low.
 
     The quiet lines keep only their drivers, held low, because two more pre-drivers would
@@ -136,11 +154,11 @@ def pad_step_deck(name, stepped, vdd, zpu=impedance.RESET_CODE, zpd=impedance.RE
     deck = spice.deck_head(f"{name}: pad step responses", [CHANNEL_NETLIST]) + SOLVER_OPTIONS + SOURCE_STEPPING
     deck += ("Vtx vdd_tx 0 {vdd}\n"
              "Vrx vdd_rx 0 {vdd}\n"
-             "Vagg vdd_agg 0 {vdd}\n"
-             "Vbench vbench 0 {vdd}\n")
+             "Vagg vdd_agg 0 {vdd}\n")
     for line, supply in (("v", "vdd_tx"), ("a", "vdd_agg"), ("b", "vdd_agg")):
         if line == stepped:
-            deck += bench_source(f"d_{line}", edges, vdd)
+            deck += drive.data(f"d_{line}", f"d_{line}", edges)
+            deck += f"Cd_{line} d_{line} 0 {{0.15f*cscale*wscale}}\n"
             deck += transmitter(line, f"d_{line}", f"near_{line}", supply, zpu, zpd)
         else:
             deck += quiet_transmitter(line, f"near_{line}", supply, zpd)
@@ -172,7 +190,7 @@ def receiver_loads():
             "Xdiv2 rck4 rck2 rck2b vdd_rx 0 div2\n")
 
 
-def clock_delay_deck(vdd, name="clock_delay"):
+def clock_delay_deck(vdd, drive, name="clock_delay"):
     """Bench phases to RCK at select 0 and fine 0, through the forwarded-clock line, from power-up.
 
     The supplies ramp from zero as in the lane, and vref and the clock buffer's self-biased nodes
@@ -186,7 +204,9 @@ def clock_delay_deck(vdd, name="clock_delay"):
     # BENCH PHASES
     for phase in range(PHASES):
         rise = PERIOD / 2 + phase * PERIOD / PHASES + SOURCE_EDGE / 2
-        deck += bench_clock(f"ph{phase}", rise) + f"Xclkin{phase} ph{phase} sp{phase} vdd_clk 0 tx_clkin\n"
+        deck += (drive.clock(f"ph{phase}", f"ph{phase}", rise, PERIOD / 2, PERIOD)
+                 + f"Cph{phase} ph{phase} 0 {{0.15f*cscale*wscale}}\n"
+                 + f"Xclkin{phase} ph{phase} sp{phase} vdd_clk 0 tx_clkin\n")
 
     # DATA-PATH SPINES
     # In the lane ph0 and ph4 also feed the serialiser's own receivers, whose spines clock the
@@ -244,7 +264,7 @@ def pad_network(corner, step):
     return 1 / buffer, bias, source / total
 
 
-def slicer_deck(name, corner, cycles, bias_points, step_edges):
+def slicer_deck(name, corner, cycles, bias_points, step_edges, drive):
     """Even slicer on RCK from rx_clkbuf, its pad driven by a bias source and a stepping kit buffer."""
     buffer_ohm, _, _ = pad_network(corner, SLICER_STEP)
     stop = (cycles + 3) * PERIOD
@@ -258,7 +278,8 @@ def slicer_deck(name, corner, cycles, bias_points, step_edges):
     # The forwarded clock's own pre-driver and driver drive the clock pad, because a kit buffer
     # into the 50 ohm termination leaves rx_clkbuf too little swing at ss. The line is left out,
     # and both of its pads load the one node.
-    deck += bench_clock("ck_in", PERIOD / 2 + SOURCE_EDGE / 2)
+    deck += drive.clock("ck_in", "ck_in", PERIOD / 2 + SOURCE_EDGE / 2, PERIOD / 2, PERIOD)
+    deck += "Cck_in ck_in 0 {0.15f*cscale*wscale}\n"
     deck += transmitter("ck", "ck_in", "pad_ck", "vdd_clk")
     deck += ("Cfar_ck pad_ck 0 {150f*cscale}\n"
              "Xterm_ck pad_ck vref_ck vdd_rx 0 rx_term\n"
@@ -293,7 +314,7 @@ def slicer_cycles(waves, vdd, count):
     return edges[:-1], decisions
 
 
-def slicer_offset(corner, directory):
+def slicer_offset(corner, directory, drive):
     """Slicer offset from a slow ramp of the pad, and the step that the kit buffer makes at the pad."""
     _, bias, _ = pad_network(corner, SLICER_STEP)
     first = LEAD_CYCLES * PERIOD
@@ -301,7 +322,8 @@ def slicer_offset(corner, directory):
     start, end = -RAMP_SPAN / 2 + SLICER_STEP / 2, RAMP_SPAN / 2 + SLICER_STEP / 2
     bias_points = [(0.0, bias(start)), (first, bias(start)), ((cycles + 2) * PERIOD, bias(end))]
     marker = [(MARK_UP, 1), (MARK_DOWN, 0)]
-    run = spice.run("slicer_offset", slicer_deck("slicer_offset", corner, cycles, bias_points, marker), directory)
+    run = spice.run("slicer_offset", slicer_deck("slicer_offset", corner, cycles, bias_points, marker, drive),
+                    directory)
     waves = spice.read_raw(run.raw)
     t = waves["time"]
 
@@ -325,7 +347,7 @@ def slicer_offset(corner, directory):
             "step": high - low, "centre_shift": (low + high) / 2 - start, "rck_edges": edges}
 
 
-def slicer_aperture(corner, directory, found):
+def slicer_aperture(corner, directory, found, drive):
     """Sampling instant: alternating steps about vref plus the offset, placed across the RCK edge."""
     _, bias, gain = pad_network(corner, SLICER_STEP)
     offset = found["offset"]
@@ -337,7 +359,7 @@ def slicer_aperture(corner, directory, found):
     levels = [(k + 1) % 2 for k in range(APERTURE_CYCLES)]
     marks = [(edge + delay - found["step_delay"], level)
              for edge, delay, level in zip(edges_ahead, planned, levels)]
-    run = spice.run("slicer_aperture", slicer_deck("slicer_aperture", corner, cycles, bias_points, marks),
+    run = spice.run("slicer_aperture", slicer_deck("slicer_aperture", corner, cycles, bias_points, marks, drive),
                     directory)
     waves = spice.read_raw(run.raw)
     t = waves["time"]
@@ -365,7 +387,7 @@ def slicer_aperture(corner, directory, found):
 
 def _pad_run(name, stepped, zpu, zpd):
     corner = spice.corner()
-    deck, _ = pad_step_deck(name, stepped, corner.vdd, zpu, zpd)
+    deck, _ = pad_step_deck(name, stepped, corner.vdd, predrv_drive(corner.vdd, "step"), zpu, zpd)
     run = spice.run(name, deck)
     waves = spice.read_raw(run.raw)
     t = waves["time"]
@@ -454,7 +476,7 @@ def clock_delay():
     from power-up cost a second run there.
     """
     corner = spice.corner()
-    run = spice.run("clock_delay", clock_delay_deck(corner.vdd))
+    run = spice.run("clock_delay", clock_delay_deck(corner.vdd, phase_drive(corner.vdd)))
     return clock_delay_figures(spice.read_raw(run.raw), corner.vdd)
 
 
@@ -463,8 +485,9 @@ def clock_delay():
 def slicer_instant():
     corner = spice.corner()
     folder = spice.workdir()
-    found = slicer_offset(corner, folder)
-    aperture, rise, fall, resolution = slicer_aperture(corner, folder, found)
+    drive = predrv_drive(corner.vdd, "clock")
+    found = slicer_offset(corner, folder, drive)
+    aperture, rise, fall, resolution = slicer_aperture(corner, folder, found, drive)
     return {"offset_mv": found["offset"] * 1e3, "offset_resolution_mv": found["offset_resolution"] * 1e3,
             "step_mv": found["step"] * 1e3, "aperture_ps": aperture * 1e12, "aperture_rise_ps": rise * 1e12,
             "aperture_fall_ps": fall * 1e12, "aperture_resolution_ps": resolution * 1e12}
@@ -536,11 +559,7 @@ def tap_sweep(kind):
     vdd = spice.corner().vdd
     blocks = sweep_blocks(kind)
     name = f"emphasis_{kind}"
-    try:
-        bits, _, waves = serpe.simulate(name, blocks + [tail_block(blocks)], vdd, None, serpe.TAP_TABLE_STEP)
-    except spice.SimulationError as error:
-        print(f"note: {name} repeated at a {serpe.MAX_STEP * 1e12:.0f} ps step after: {error}", file=sys.stderr)
-        bits, _, waves = serpe.simulate(name, blocks + [tail_block(blocks)], vdd, None, serpe.MAX_STEP)
+    bits, _, waves = serpe.simulate(name, blocks + [tail_block(blocks)], vdd)
     decoded = serpe.decode(bits, waves, vdd)
     if decoded.errors:
         raise pe.MeasureError(f"{decoded.errors} bit errors in the {kind} sweep")
@@ -608,9 +627,9 @@ def run_job(job, folder):
     """
     os.environ["SIGNOFF_DIR"] = str(folder)
     Path(folder).mkdir(parents=True, exist_ok=True)
-    start, cpu = time.monotonic(), child_cpu_seconds()
+    start, spent = time.monotonic(), child_cpu_seconds()
     result = job()
-    return result, time.monotonic() - start, child_cpu_seconds() - cpu
+    return result, time.monotonic() - start, child_cpu_seconds() - spent
 
 
 def run_blocks(jobs):
@@ -805,7 +824,7 @@ def main():
     show("wall_blocks_s", blocks_done - start)
     show("wall_model_s", model_done - blocks_done)
     show("wall_total_s", time.monotonic() - start)
-    show("cpu_total_s", child_cpu_seconds())
+    print(cpu.figure())
     return 0
 
 
@@ -815,4 +834,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, stepresp.StepError, params.ParamsError, margin.EyeFileError,
             clocking.WaveformError, channel.MeasurementError, pe.MeasureError) as error:
         print(f"train: {error}", file=sys.stderr)
+        print(cpu.figure())
         sys.exit(1)

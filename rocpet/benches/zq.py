@@ -1,6 +1,6 @@
 import sys
 
-from rocpet import spice, zq
+from rocpet import cpu, spice, zq
 from rocpet.benches import driver, zqcal
 
 
@@ -15,14 +15,14 @@ def tracking(tables, driver_table, vdd):
             "tracking_pd_pct": down, "tracking_pd_code": down_code}
 
 
-def in_system(prefix, pu_code, pd_code=None):
-    """Straight and swapped trip points of zq_comp on the replica's own outputs.
+def in_system(prefix, strobe, pu_code, pd_code=None):
+    """Straight and swapped trip points of zq_comp on the replica's own outputs, with the strobe source STROBE.
 
     A replica that no longer tracks the driver can put the trip outside the search range. Its
     figures are then left out, so their rows fail for want of a value, and the bench goes on to
     print the rest (the calibrated impedance among them)."""
     try:
-        system = zq.system_offset(pu_code, pd_code)
+        system = zq.system_offset(pu_code, pd_code, strobe=strobe)
     except zq.ZqError as error:
         print(f"note: {prefix}: {error}; its figures are not printed")
         return {}
@@ -58,15 +58,17 @@ def main():
     })
 
     # COMPARATOR ON THE REPLICA
-    figures.update(in_system("sys", pu_code))
-    figures.update(in_system("sys_pd", pu_code, pd_code))
+    strobe = zq.strobe_source(1)
+    figures.update(in_system("sys", strobe, pu_code))
+    figures.update(in_system("sys_pd", strobe, pu_code, pd_code))
 
     # DISABLED
     figures["off_current_na"] = zq.off_current() * 1e9
 
     # COMPARATOR ON THE REPLICA'S SOURCE IMPEDANCE
     source = zq.source_networks(tables, vdd, pu_code, corner.rscale)
-    offset = zq.comparator_offset(source=source)
+    strobes = zq.strobe_source(zq.COMPARATORS)
+    offset = zq.comparator_offset(source=source, strobe=strobes)
     figures.update({
         "comp_sense_source_ohm": source["sense_ohm"],
         "comp_vmid_source_ohm": source["vmid_ohm"],
@@ -77,6 +79,13 @@ def main():
         "comp_draws": offset["draws"],
         "comp_resolution_mv": offset["resolution_mv"],
         "comp_decision_ps": offset["decision_ps"],
+        "strobe_delay_ps": strobe["buffered_delay"] * 1e12,
+        "strobe_rise_ps": strobe["buffered_rise"] * 1e12,
+        "strobe_source_edge_ps": strobe["edge"] * 1e12,
+        "comp_strobe_delay_ps": strobes["buffered_delay"] * 1e12,
+        "comp_strobe_rise_ps": strobes["buffered_rise"] * 1e12,
+        "comp_strobe_source_edge_ps": strobes["edge"] * 1e12,
+        "comp_strobe_error_ps": offset["strobe_error_ps"],
     })
 
     # MODEL'S CALIBRATION
@@ -91,6 +100,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(cpu.figure())
     return 0
 
 

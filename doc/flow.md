@@ -35,7 +35,7 @@ flow/constraint.sdc is in ps and fF. Every delay, cell and net, carries a 5 % de
 |---|---|---|---|---|
 | ck1 | 1000 ps | 161.1 / 99.2 ps | bench phase ph0 to the ck1 port | `signoff sim signoff/rocpet.toml handoff --corner ss` and `--corner ff`, figure ck1_source_latency_ps |
 | ck2q | 500 ps | 109.2 / 68.7 ps | bench phase ph0 to the ck2q port | the same runs, ck2q_source_latency_ps |
-| rck2 | 500 ps | 136.9 / 73.4 ps | RX clock pad to the rck2 port | `signoff sim signoff/rocpet.toml des --corner ss` and `--corner ff`, rck2_source_latency_ps |
+| rck2 | 500 ps | 138.5 / 73.4 ps | RX clock pad to the rck2 port | `signoff sim signoff/rocpet.toml des --corner ss` and `--corner ff`, rck2_source_latency_ps |
 
 All are transistor schematics in ngspice. The slow session takes the ss latencies and the fast one the ff latencies. The flow's own repair sees both corners in one session and takes the ss figures there. A latency adds equally to the launch and the capture of every path within one clock and to the port delays of that clock, and every crossing between the clocks is bounded as data delay, so no slack depends on it.
 
@@ -43,7 +43,7 @@ All are transistor schematics in ngspice. The slow session takes the ss latencie
 
 | Port | Clock | Max | Min | From | Run |
 |---|---|---|---|---|---|
-| hw_next[7:0] (output) | ck2q | 12.7 ps | −6.1 ps | hw_launch setup at ss, and the larger hold of ss (6.1 ps) and ff (5.1 ps) | `signoff sim signoff/rocpet.toml hwlaunch --corner ss` and `--corner ff`, setup_ps and hold_ps |
+| hw_next[7:0] (output) | ck2q | 13.5 ps | −6.9 ps | hw_launch setup at ss, and the larger hold of ss (6.9 ps) and ff (5.0 ps) | `signoff sim signoff/rocpet.toml hwlaunch --corner ss` and `--corner ff`, setup_ps and hold_ps |
 | rd[7:0] (input) | rck2 | 328.1 ps | 219.9 ps | rd settles after the rck2 rise at its port, latest at ss (251.4 to 328.1 ps) and earliest at ff (219.9 to 293.2 ps) | `signoff sim signoff/rocpet.toml des --corner ss` and `--corner ff`, rd_clock_to_output_min_ps and _max_ps |
 | psel, penable, pwrite, paddr, pwdata, tx_word (inputs) | ck1 | 300 ps | 50 ps | our budget: the bus master and the user logic take 30 % of the period and hold for 50 ps | |
 | prdata, pready, pslverr (outputs) | ck1 | 300 ps | −50 ps | the same budget | |

@@ -6,10 +6,11 @@ The lane bench (rocpet/lane.py) runs every block of the data path in transistors
 
 | Step | Runs side by side | Simulated | Folder |
 |---|---|---|---|
-| calibration | zq_replica tables and zq_comp offset, kit buffer delays; then the model program with `--calibrate-only` on those two tables | short decks | zq_replica, zq_comparator, bench_cells |
-| 32-bit run | lane deck with 4 half-words at the calibrated zpu and zpd and every other code at 0; beside it the other block decks of the model (tx_pe taps, clock path, clock delay, slicer instant, channel loss) and the pad step decks at the calibrated codes | 4.2 ns of lane deck | lane_short and one folder a deck |
+| calibration | zq_replica tables and zq_comp offset, the bench's kit buffers and the sources that stand for them; then the model program with `--calibrate-only` on those two tables | short decks | zq_replica, zq_comparator, bench_cells |
+| aggressor sources | the victim's pad step deck at the calibrated codes, then the candidate aggressor sources on the channel | short decks | pad_victim, aggressor_source |
+| 32-bit run | lane deck with 4 half-words at the calibrated zpu and zpd and every other code at 0; beside it the other block decks of the model (tx_pe taps, clock path, clock delay, slicer instant, channel loss) and the crosstalk step deck at the calibrated codes | 3.7 ns of lane deck | lane_short and one folder a deck |
 | training | the model program at code 0 (`--codes 0,0,0,0,0`) for its own clock-to-data offset, then link-up with `--clock-shift-ps` set to the lane's offset less the model's | model | params.txt, model_code0_eye.txt, model_eye.txt, training_trace.txt |
-| full run | two segments of the lane deck at the trained codes, 18 half-words each | 12.62 ns each at tt | lane_1, lane_2 |
+| full run | two segments of the lane deck at the trained codes, 18 half-words each | 12.12 ns each at tt | lane_1, lane_2 |
 | comparison | the model's eye at the trained codes against the lane's | model | |
 
 The model's block decks are the train bench's own (rocpet/benches/train.py), run again in the lane's folder, because benches share no results. The pad step decks run at the calibrated codes here, where the train bench takes them at the reset code, so the model's pad swing follows the driver that the lane really has.
@@ -33,31 +34,31 @@ The figures pool the segments as follows:
 
 The 32-bit run and the first segment both start at PRBS7 bit 0 with the same aggressor offsets, so over the same bits their RX pad waveforms differ by the emphasis codes alone. The bench keys each RX pad crossing by the bit that it begins, after aligning the pad bits with those sent, takes the bits that both runs carry (from bit 5, once the power-up state has left the history, to bit 31), and prints the peak-to-peak spread of those crossings at code 0 (`ddj_code0_ps`) and at the trained codes (`ddj_trained_ps`). `emphasis_pays` is 1 when the trained spread is the smaller, and also when training holds every tap at 0, which the run then says in a note. `ddj_full_run_ps` is the spread over every crossing of both segments.
 
-## Aggressor drivers
+## Aggressor sources
 
-Each aggressor's tx_driver is driven by kit inverters of the low-threshold library, one group on each enabled leg (rocpet/aggressor.py). The pull-up groups carry the p fins of the tx_predrv output stage and the pull-down groups its n fins, because a kit inverter has equal p and n fins while tx_predrv's output stage has 1.5 times as many p fins. This matches the victim's pad edges within 1 ps at tt, ss and ff with 74 to 114 devices an aggressor at the lane's codes, against 128 for a copy of tx_predrv. The single INVx8 per polarity that it replaces drove 390 to 618 fins of leg gates and gave edges 2.6 to 10.6 ps slower than the victim's, with 20 to 40 % less crosstalk at the victim's far end (design review case L5).
+Each aggressor is a data source behind a resistor (rocpet/aggressor.py), in place of the tx_driver copy that kit inverters drove leg by leg. The source is a B source with pwl(time, ...), whose changes are linear ramps centred on the victim's UI grid, so it sets no breakpoints. It drives the near pad through the victim driver's impedance with an edge that gives the victim's near-pad edge, and rx_term still terminates the far end.
 
-The edges were compared on hand decks at the lane's codes (tt 32/32, ss 55/52, ff 17/18), outside the repository. Each deck held the victim's tx_predrv and tx_driver behind a kit buffer, the new aggressor on one outer line and a tx_predrv copy on the other, all three carrying PRBS7 at offsets 0, 42 and 85 for 136 bits, on the 2 mm channel with 150 fF pads and rx_term at the far ends, at a 1 ps maximum step. The edge is the median 20-80 % time at the near pad, each edge timed against its own step (`aggressor.edge_times`). Transistors, schematic:
+Both values come from decks of the same bench run at the calibrated codes. Right after the calibration the bench runs the model's victim pad step deck (pad_victim) on its own, before the 32-bit run, instead of beside it. Its settled levels at the near and far pads give the driver's pull-up and pull-down resistance, because rx_term is the line's only DC path and the far level gives its current, and the aggressors take the mean of the two. The same deck gives the victim's near-pad 20-80 % rise and fall, each timed against its own step as the lane times it (`aggressor.edge_times`). A deck of six candidate sources with edges of 2 to 22 ps behind that resistance, each on an outer line of the channel with the other two lines held low through the same resistance and rx_term at every far end, gives each candidate's near-pad edge, and the bench interpolates the source edge that matches the victim's mean edge. The bench prints these values. The two decks cost about 40 s of CPU and about a minute of wall time ahead of the 32-bit run.
 
-| Corner | Victim rise / fall | New aggressor | tx_predrv copy | Single INVx8 (before) |
-|---|---|---|---|---|
-| tt | 9.38 / 9.62 ps | 9.35 / 10.09 ps | 9.45 / 9.56 ps | 11.98 / 15.05 ps |
-| ss | 10.69 / 11.37 ps | 10.46 / 12.06 ps | 10.74 / 11.53 ps | 15.41 / 21.99 ps |
-| ff | 8.23 / 8.27 ps | 8.12 / 8.44 ps | 8.29 / 8.14 ps | 9.44 / 11.76 ps |
+A source behind a resistor is linear, so its rise and fall are equal, while the victim's differ by up to 0.4 ps (the sign-off at commit 0e7103f, ss). The lane still prints the near-pad edge of the victim and both aggressors over its full run, and the row aggressor_edge holds their largest difference within 1 ps. The energy printed for the aggressors (`energy_agg_pj_per_bit`, not counted) is now the energy that the two sources deliver plus what their rx_term draws from vdd_agg.
 
-Crosstalk at the victim's far end on the same decks, victim held low and one aggressor toggling:
+The figures of the run `signoff sim signoff/rocpet.toml lane --corner tt --at wscale=1 --out build/work/lane/tt_1` (transistors, schematic) against the clean-clone sign-off at commit 0e7103f, where kit inverters drove a tx_driver copy:
 
-| Corner | New aggressor | tx_predrv copy | Single INVx8 |
-|---|---|---|---|
-| tt | +5.40 / −5.87 mV | +5.42 / −5.66 mV | +4.43 / −4.57 mV |
-| ss | +5.63 / −5.46 mV | +5.56 / −5.90 mV | +4.91 / −4.65 mV |
-| ff | +6.44 / −6.73 mV | +6.52 / −6.48 mV | +3.94 / −5.67 mV |
+| Figure | Kit inverters and tx_driver, sign-off at 0e7103f | Sources, tt_1 |
+|---|---|---|
+| victim driver's pull-up / pull-down from the pad step deck | | 48.65 / 47.90 Ω |
+| victim's near-pad edge on the pad step deck, mean of rise and fall | | 9.61 ps |
+| aggressor source resistance / edge | | 48.28 Ω / 9.96 ps |
+| near-pad 20-80 % edge over the full run, victim rise / fall | 9.57 / 9.59 ps | 9.54 / 9.53 ps |
+| aggressor a rise / fall, aggressor b rise / fall | worst 9.36 / 10.11 ps | 9.36 / 9.35 ps, 9.40 / 9.34 ps |
+| largest difference (row aggressor_edge, at most 1 ps) | 0.52 ps | 0.20 ps |
+| aggressor energy (not counted) | 0.482 pJ/bit | 0.453 pJ/bit |
 
-The lane prints the same edge measure for the victim and both aggressors over its full run, and the row aggressor_edge holds their largest difference within 1 ps.
+The source on the channel reaches its near pad with a shorter delay than the inverters and the driver did, so in the 32-bit run, where both aggressors start at the launch time, their pad edges fall about 13 ps earlier against the victim. The segments then move each aggressor onto the victim's grid as before, to the nearest grid line, which can now be one UI away from the one that the inverters gave, so an aggressor's bits can sit one UI earlier or later against the victim's than they did.
 
 ## Half-word launch
 
-The half-word now enters the lane deck as hw_next and is launched by hw_launch on ck2q, so ck2q carries its real load of eight flop clock pins. The bench drives hw_next from kit buffers and changes it half a ck2q period after each ck2q rise, which leaves the flops' setup and hold equally wide. The latency starts at the ck2q edge at hw_launch's clock pins, and `launch_clock_to_q_ps` is the largest delay from that edge to a change of hw at the flop outputs in the full run.
+The half-word now enters the lane deck as hw_next and is launched by hw_launch on ck2q, so ck2q carries its real load of eight flop clock pins. The bench drives hw_next from sources behind the data buffer's resistance with its edge and delay (Bench phases, below) and changes it half a ck2q period after each ck2q rise, which leaves the flops' setup and hold equally wide. The latency starts at the ck2q edge at hw_launch's clock pins, and `launch_clock_to_q_ps` is the largest delay from that edge to a change of hw at the flop outputs in the full run.
 
 The short run is made before ck2q's phase is known, so its hw_next changes on a fixed grid from the first launch time. Only the pad waveforms and the clocks are read from it.
 
@@ -102,9 +103,41 @@ Each phase is now a B source, vdd/2 · (1 + tanh(K · (sin(ω(t − t0)) − c))
 
 In the hand comparison every clock and pad crossing moved by a constant 0.12 to 0.26 ps, the kit buffer's delay with the new input shape, with a spread under 0.06 ps. The lane at tt trained to the same codes, and its eye moved from 0.9538 to 0.9530 UI and 255.88 to 255.74 mV, its latency from 0.8440 to 0.8441 ns and its crossing spreads from 1.930 / 1.460 ps to 1.973 / 1.492 ps at code 0 and trained codes. The runs of the two columns did not share the machine in the same way, so the CPU figures of the lane compare runs at different loads.
 
+### Sources behind a resistor
+
+The kit buffers behind the phase sources and behind hw_next are gone too, because their extracted netlists held about 3,000 of the deck's 5,070 nodes. Each phase is now the same breakpoint-free source, with the edge and delay of the BUFx4 that it replaces, behind that buffer's output resistance, and each hw_next bit a pwl(time, ...) source with the edge and delay of the BUFx2 behind that buffer's resistance. The bench-cell deck drives each buffer into its load in the lane, the BUFx4 into two tx_clkin (each phase feeds the mux's receiver and the serialiser's receiver or a dummy) and the BUFx2 into a data input of hw_launch. It measures the delays, the mean 20-80 % edge of rise and fall, and the pull-up and pull-down resistance at 20 µA drawn from a held output, of which the source takes the mean. A second deck drives the same loads from five candidate sources behind that resistance and gives the source edge that matches the buffer's edge and the lag from source to load at that edge, and each source is placed so that its load crosses vdd/2 where the buffer's output did. Both decks run beside the zq decks, about 30 s of CPU.
+
+The run `signoff sim signoff/rocpet.toml lane --corner tt --at wscale=1 --out build/work/lane/tt_1` (transistors, schematic) printed:
+
+| Buffer | Load | Buffer's 20-80 % edge | Source edge | Source resistance | Buffer delay | Lag through the resistor |
+|---|---|---|---|---|---|---|
+| BUFx4, bench phase | two tx_clkin | 6.63 ps | 9.28 ps | 634 Ω | 22.53 ps rising, 2.89 ps more falling | 0.49 ps |
+| BUFx2, hw_next | one hw_launch input | 3.76 ps | 6.21 ps | 1,230 Ω | 20.19 ps | 0.19 ps |
+
+An earlier version loaded the BUFx4 with one tx_clkin, as the bench-cell deck had it before. Against the kit buffers on the lane's 32-bit deck at tt every clock then came out 0.82 to 0.95 ps early, with a spread of 0.03 ps, because the buffer is slower into its real load.
+
+We compared the kit buffers and inverters with the sources on the start of a segment deck at tt, both made with `ngspice -b` on one thread in a work folder outside the repository. The old deck was the bench's deck as at commit 98717da (kit buffers and inverters, launch at 1.2 ns), the new one that of the present bench (sources, launch at 0.7 ns), both at the codes 32, 32, 0, 0, 0, 2, 2 with the same bits, 3.82 and 3.32 ns long. The new deck's aggressors were placed so that their pad edges fell where the old deck's did. The new waveforms were compared with the old ones 0.5 ns later, because the launch moved by one ck2q period (Launch time, below), by a script that is not kept in the repository. Transistors, schematic:
+
+| Signal, from the first launch plus 1.6 ns to the end | Crossings | Worst difference | Mean difference |
+|---|---|---|---|
+| RX pad voltage | | 2.63 mV (2.93 mV in the last 20 ps of the deck), rms 0.67 mV | |
+| RX pad crossings at vref | 5 | 0.199 ps | −0.137 ps |
+| TX pad crossings at vdd/2, TX pad voltage | 6 | 0.177 ps, 6.15 mV | −0.128 ps |
+| rck, rckb | 11, 11 | 0.013, 0.011 ps | under 0.003 ps |
+| dec_e, dec_o | 2, 3 | 0.030, 0.032 ps | |
+| rd0 to rd7 | 4 | 0.028 ps | |
+| ck2q, rck2 | 3, 3 | 0.149, 0.010 ps | −0.101, +0.004 ps |
+| time points | | old 4,373 in 3.82 ns, new 3,335 in 3.32 ns | |
+
+Before the first launch plus the 1.6 ns that the bench leaves for start-up, the waveforms differ by more (up to 7.5 mV at the RX pad and 0.34 ps at its crossings at 1.2 ns), because the old deck launched the first half-word once more before its launch time. The bench reads nothing there.
+
 ## Length of the 32-bit run
 
-The 32-bit run launches 4 half-words and stops 1.0 ns after the last launch, which is enough for its bits to reach the RX pad (4.2 ns of lane deck, against 4.7 ns when the run ended 1.5 ns after the last launch). It gives the model its clock-to-data offset and the crossings at code 0. Its tap fit of the data-dependent jitter (`ddj_tap1_code0_ps` and so on) rests on about 15 edges and is printed for reference only. On the earlier 1 ps waveforms of the first lane at tt, cutting the run from 10 to 4 half-words moved the sampling phase by 0.4 ps at most.
+The 32-bit run launches 4 half-words and stops 1.0 ns after the last launch, which is enough for its bits to reach the RX pad (3.7 ns of lane deck since the launch time moved to 0.7 ns, 4.2 ns before that, and 4.7 ns when the run ended 1.5 ns after the last launch). It gives the model its clock-to-data offset and the crossings at code 0. Its tap fit of the data-dependent jitter (`ddj_tap1_code0_ps` and so on) rests on about 15 edges and is printed for reference only. On the earlier 1 ps waveforms of the first lane at tt, cutting the run from 10 to 4 half-words moved the sampling phase by 0.4 ps at most.
+
+## Launch time
+
+The lane launches its first half-word at the first ck2q rise after 0.7 ns, one ck2q period earlier than before (1.2 ns), which takes 0.5 ns off every lane deck. At tt that rise comes at 1.019 ns. In the 32-bit run of `signoff sim signoff/rocpet.toml lane --corner tt --at wscale=1 --out build/work/lane/probe_1` (transistors, schematic, an earlier version of the sources) the ck2q rises at 0.518, 1.019 and 1.519 ns sat −0.26, +0.69 and +0.88 ps from the grid of the rises after 2.5 ns, within the 1 ps that the data moves ck2q anyway. The receive clock takes longer. rck's rises at 0.750, 0.874, 0.998, 1.123 and 1.248 ns sat +2.62, +1.19, +0.31, +0.14 and −0.04 ps from its later grid, and later ones within 0.06 ps. The reader of the latch decisions therefore takes its reference edge after 1.2 ns, as before, and every other window that the bench reads is set from the first launch, so it moved with it. The first bits reach the latches about 0.85 ns after the first launch, where rck is on its grid.
 
 ## Progress lines
 
