@@ -14,10 +14,7 @@ TERMINATION = 50.0       # rx_term's split 100/100 ohm seen from the line, befor
 
 def deck_lines(name, bits, first_edge, ohms, edge, ui=UI):
     """An aggressor: a data source behind the victim driver's impedance OHMS, its changes EDGE long
-    on the UI grid from FIRST_EDGE, into the near pad, and rx_term at the channel's far end.
-
-    The bits must run past the end of the deck, because a pwl source carries its last ramp on.
-    """
+    on the UI grid from FIRST_EDGE, into the near pad, and rx_term at the channel's far end."""
     if not re.fullmatch(r"[a-z][a-z0-9_]*", str(name)):
         raise ValueError(f"aggressor name {name!r} is not a plain lower-case net prefix")
     bits = list(bits)

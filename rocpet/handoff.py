@@ -137,23 +137,30 @@ def around_captures(changes, captures, before, after):
 
 
 def launched_words(time, edges, d_waves, threshold, window):
-    """Half-word that each launch edge takes from flops whose QN outputs drive hw.
+    """Half-word that each launch edge takes from hw_launch's inputs.
 
-    D_WAVES holds the D pin of hw0 first; the word is the complement of the D levels.
-    Every D must keep its level for WINDOW on either side of the edge.
+    D_WAVES holds hw_next0 first. Every input must keep its level for WINDOW on either side
+    of the edge.
     """
     if len(d_waves) != 8:
-        raise HandoffError(f"{len(d_waves)} launch flop inputs, 8 expected")
+        raise HandoffError(f"{len(d_waves)} launch inputs, 8 expected")
     words = []
     for edge in edges:
         word = 0
         for bit, wave in enumerate(d_waves):
             if not stable(time, wave, edge, window, threshold):
-                raise HandoffError(f"launch flop D{bit} moves within {window * 1e12:.0f} ps of the edge at "
+                raise HandoffError(f"hw_next{bit} moves within {window * 1e12:.0f} ps of the launch edge at "
                                    f"{edge * 1e12:.1f} ps")
-            word |= (1 - int(sample(time, wave, edge, threshold)[0])) << bit
+            word |= int(sample(time, wave, edge, threshold)[0]) << bit
         words.append(word)
     return words
+
+
+def check_pattern(words, first, pattern):
+    """The words launched from index FIRST on must start with PATTERN after its first word, which only fills."""
+    if list(words[first:first + len(pattern) - 1]) != list(pattern[1:]):
+        raise HandoffError("the settled launch edges took " + ", ".join(f"{word:#04x}" for word in words[first:])
+                           + " in place of " + ", ".join(f"{word:#04x}" for word in pattern[1:]))
 
 
 def settled_start(edges, period, tolerance):

@@ -86,7 +86,7 @@ def code_nets(codes, data_supply, clock_supply):
     return nets
 
 
-def launch_data(words, change_times, stop, bench):
+def launch_data(words, change_times, bench):
     """hw_next from sources behind the data buffer's resistance: word j appears where the kit buffer
     that the source stands for would pass it, bench["buffer_delay"] after change_times[j]."""
     lag = bench["buffer_delay"] - bench["data_lag"]
@@ -94,9 +94,6 @@ def launch_data(words, change_times, stop, bench):
     for bit in range(HALF_WORD):
         values = [word[bit] for word in words]
         changes = [(change_times[j] + lag, values[j]) for j in range(1, len(words))]
-        # A pwl source carries its last ramp on, so one more change after the stop holds the level.
-        end = max([stop] + [at for at, _ in changes])
-        changes.append((end + 2 * bench["data_edge"], 1 - (changes[-1][1] if changes else values[0])))
         lines.append(sources.data(f"d{bit}", f"ds{bit}", changes, bench["data_edge"], initial=values[0]))
         lines.append(sources.through(f"d{bit}", f"ds{bit}", f"hw_next{bit}", bench["data_ohm"]))
     return lines
@@ -209,7 +206,7 @@ def bench_sources(bench, directory=None):
                   f".meas tran pc{k}_rise trig v(pc{k}) val='0.2*vdd' rise=4 targ v(pc{k}) val='0.8*vdd' rise=4",
                   f".meas tran pc{k}_fall trig v(pc{k}) val='0.8*vdd' fall=4 targ v(pc{k}) val='0.2*vdd' fall=4"]
     for k, edge in enumerate(DATA_EDGES):
-        changes = [(450e-12, 1), (700e-12, 0), (stop + edge, 1)]
+        changes = [(450e-12, 1), (700e-12, 0)]
         lines += [sources.data(f"dc{k}", f"dcs{k}", changes, edge),
                   sources.through(f"dc{k}", f"dcs{k}", f"dc{k}", bench["data_ohm"])]
         lines += [f".meas tran dc{k}_lag trig v(dcs{k}) val='vdd/2' rise=1 targ v(dc{k}) val='vdd/2' rise=1",
@@ -253,7 +250,7 @@ def lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
         lines += bench_phase(k, bench)
 
     lines.append("* NEXT HALF-WORD")
-    lines += launch_data(words, change_times, stop, bench)
+    lines += launch_data(words, change_times, bench)
 
     lines.append("* LANE")
     phases = " ".join(f"ph{k}" for k in reversed(range(8)))
@@ -455,7 +452,7 @@ def lane_job(step, name, codes, words, change_times, stop, netlist, aggressor_ed
     for bits, first in zip(aggressor_bits, aggressor_edges):
         last = max(n for n in range(1, len(bits)) if bits[n] != bits[n - 1])
         if first + last * UI < stop:
-            raise lanecalc.LaneError(f"an aggressor's last change comes before the end of {name}")
+            raise lanecalc.LaneError(f"an aggressor's bits stop changing before the end of {name}, so it would go quiet")
     deck = lane_deck(name, codes, words, change_times, aggressor_bits, aggressor_edges,
                      stop, netlist, behavioural, bench, drive, supplies)
     return Job(step, name, deck, spice.workdir() / name, stop)

@@ -153,3 +153,16 @@ def test_tap_decks_start_at_the_step_they_finish_at(deck_env):
     deck = serpe.deck("emphasis_tap1", bits, blocks, VDD, (DRIVE, DRIVE))
     [line] = [line for line in deck.splitlines() if line.startswith("tran ")]
     assert line.split()[4] == "1.00e-12" and line.endswith(" uic")
+
+
+def test_tap_sweep_deck_takes_the_clocks_through_the_kit_buffer_at_its_step(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    drive = clkpath.Drive(rise_delay=20e-12, fall_delay=22e-12, edge=8e-12, ohms=1050.0)
+    bits, blocks = serpe.layout([serpe.Block(serpe.TAPS, (3, 2, 1))])
+    kit = serpe.deck("taps", bits, blocks, 0.7, (drive, drive), 2e-12, kit_clock=True)
+    assert "Xbuffer_ck 0 vbench ck_src ck_in BUFx4_ASAP7_75t_R" in kit
+    assert "Xbuffer_ckb 0 vbench ckb_src ckb_in BUFx4_ASAP7_75t_R" in kit
+    assert " 0 2.00e-12 uic" in kit and "Vck_src ck_src 0 pulse(0 {vdd} " in kit
+    sourced = serpe.deck("taps", bits, blocks, 0.7, (drive, drive))
+    assert "BUFx4" not in sourced and " 0 1.00e-12 uic" in sourced

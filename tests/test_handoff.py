@@ -124,18 +124,32 @@ def test_delays_after_the_last_edge():
         handoff.delays_after(np.array([-5.0]) * PS, edges, 100 * PS)
 
 
-def test_launched_words_are_the_complement_of_d():
+def test_launched_words_are_the_levels_of_hw_next():
     time = np.arange(0.0, 400.0, 1.0) * PS
     edges = np.array([100.0, 300.0]) * PS
     d_waves = []
     for bit in range(8):
-        first, second = 1 - ((0x0F >> bit) & 1), 1 - ((0xA1 >> bit) & 1)
+        first, second = (0x0F >> bit) & 1, (0xA1 >> bit) & 1
         d_waves.append(np.where(time < 200 * PS, first, second) * 0.7)
     assert handoff.launched_words(time, edges, d_waves, 0.35, 20 * PS) == [0x0F, 0xA1]
+    assert handoff.launched_words(time, edges[::-1], d_waves, 0.35, 20 * PS) == [0xA1, 0x0F]
+    with pytest.raises(HandoffError, match="hw_next1 moves"):
+        handoff.launched_words(time, np.array([150.0]) * PS, d_waves, 0.35, 60 * PS)
     with pytest.raises(HandoffError):
         handoff.launched_words(time, np.array([195.0]) * PS, d_waves, 0.35, 20 * PS)
     with pytest.raises(HandoffError):
         handoff.launched_words(time, edges, d_waves[:7], 0.35, 20 * PS)
+
+
+def test_check_pattern_from_the_first_settled_edge():
+    handoff.check_pattern([0x96, 0x96, 0x69, 0x96, 0x96], 1, [0x96, 0x96, 0x69])
+    handoff.check_pattern([0x69, 0x96, 0x69], 0, [0x00, 0x69, 0x96])
+    with pytest.raises(HandoffError, match="0x69, 0x96"):
+        handoff.check_pattern([0x96, 0x96, 0x69], 0, [0x00, 0x69, 0x96])
+    with pytest.raises(HandoffError):
+        handoff.check_pattern([0x96, 0x96, 0x96, 0x96], 1, [0x96, 0x69, 0x96])
+    with pytest.raises(HandoffError):
+        handoff.check_pattern([0x00, 0x69], 1, [0x00, 0x69, 0x96])
 
 
 def test_serial_check_counts_errors_and_delay():

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -269,3 +270,28 @@ def test_a_corner_without_stated_sources_runs_the_deck(monkeypatch):
     bench = hwlaunch.corner_sources("sf", 0.7)
     assert (bench["clock"]["rise_delay"], bench["data"]["fall_delay"]) == (50e-12, 21e-12)
     assert bench["data"]["ohms"] == hwlaunch.DATA_OHMS
+
+
+# LOAD
+
+def test_input_stage_keeps_the_d0_master_of_the_latch():
+    stage = hwlaunch.input_stage(hwlaunch.LATCH.read_text()).splitlines()
+    assert stage[0].split() == [".subckt", "ser2_5latch_input", "d0", "ck", "ckb", "vdd", "vss"]
+    assert stage[-1] == ".ends"
+    devices = [line.split() for line in stage[1:-1]]
+    transistors = [words for words in devices if words[0].startswith("N")]
+    assert len(transistors) == 10
+    gates = {words[0]: int(re.search(r"nfin=(\d+)", " ".join(words)).group(1))
+             for words in transistors if words[2] == "d0"}
+    assert gates == {"Np11": 3, "Nn11": 2}
+    assert sorted(words[1] for words in devices if words[0].startswith("C")) == ["e0", "m1"]
+
+
+def test_input_stage_of_a_latch_without_it_fails():
+    text = hwlaunch.LATCH.read_text()
+    with pytest.raises(LaunchError, match="Np12"):
+        hwlaunch.input_stage("\n".join(line for line in text.splitlines() if not line.startswith("Np12 ")))
+    with pytest.raises(LaunchError, match="subcircuit"):
+        hwlaunch.input_stage(text.replace(".subckt ser2_5latch d0 d1", ".subckt ser2_5latch a0 a1"))
+    with pytest.raises(LaunchError, match="twice"):
+        hwlaunch.input_stage(text.replace("* D0 SLAVE", "Cm1 m1 vss 1f\n* D0 SLAVE"))

@@ -23,7 +23,7 @@ def level_at(line, at):
 def test_hw_next_changes_where_the_kit_buffer_passed_it():
     words = [[0] * 8, [1, 0, 1, 0, 1, 0, 1, 0], [1] * 8]
     times = [0.0, 1.2e-9, 1.7e-9]
-    lines = lane.launch_data(words, times, 3.0e-9, BENCH)
+    lines = lane.launch_data(words, times, BENCH)
     bit0 = next(line for line in lines if line.startswith("Bd0 ds0 "))
     assert "Rd0 ds0 hw_next0 1230" in lines
     pairs = points(bit0)
@@ -35,16 +35,14 @@ def test_hw_next_changes_where_the_kit_buffer_passed_it():
 def test_hw_next_holds_its_last_word_to_the_stop():
     words = [[0] * 8, [1] * 8, [0] * 8, [1] * 8]
     times = [0.0, 1.0e-9, 1.5e-9, 2.0e-9]
-    stop = 3.7e-9
-    bit = next(line for line in lane.launch_data(words, times, stop, BENCH) if line.startswith("Bd3 "))
+    bit = next(line for line in lane.launch_data(words, times, BENCH) if line.startswith("Bd3 "))
     assert level_at(bit, 2.1e-9) == 1.0
-    assert level_at(bit, stop) == 1.0
-    assert points(bit)[-2][0] > stop
+    assert level_at(bit, 3.7e-9) == 1.0
 
 
 def test_a_bit_that_never_changes_is_held_too():
     words = [[1] * 8, [1] * 8]
-    bit = lane.launch_data(words, [0.0, 1.0e-9], 2.0e-9, BENCH)[0]
+    bit = lane.launch_data(words, [0.0, 1.0e-9], BENCH)[0]
     assert level_at(bit, 2.0e-9) == 1.0
 
 

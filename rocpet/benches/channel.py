@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rocpet import channel, spice
+from rocpet import channel, cpu, spice
 
 CHANNEL_NETLIST = Path(__file__).resolve().parents[2] / "bench" / "channel.sp"
 NYQUIST_HZ = 8e9
@@ -132,6 +132,7 @@ def main():
     print(f"next_db = {channel.worst_coupling_db(next_):.2f}")
     print(f"pulse_peak_mv = {np.max(tran_far) * 1e3:.1f}")
     print(f"pulse_err_pct = {error:.2f}")
+    print(cpu.figure())
 
 
 if __name__ == "__main__":

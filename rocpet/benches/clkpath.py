@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rocpet import clocking, impedance, sources, spice
+from rocpet import clocking, cpu, impedance, sources, spice
 
 PERIOD = 125e-12
 PHASES = 8
@@ -97,7 +97,7 @@ BUFFER_OHMS = {"BUFx4_ASAP7_75t_R": 1050.0, "BUFx2_ASAP7_75t_R": 2300.0}
 TRIAL_EDGES = (6e-12, 12e-12)
 DRIVE_FIRST = 2 * PERIOD
 EDGE_FRACTIONS = (0.3, 0.7)
-# The buffer passes the first rise after a long low about 0.25 ps sooner than the rises of a running
+# The buffer passes the first rise after a long low about 0.25 ps later than the rises of a running
 # clock, so clocks and data are timed on a second rise and fall, and steps, which stand alone, on the first.
 DRIVE_PATTERNS = {
     "clock": (None, (1, 1)),
@@ -370,6 +370,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(cpu.figure())
     return 0
 
 

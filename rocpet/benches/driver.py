@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from rocpet import clocking, impedance, sources, spice
+from rocpet import clocking, cpu, impedance, sources, spice
 from rocpet.benches import clkpath
 
 UI = 62.5e-12
@@ -224,6 +224,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(cpu.figure())
     return 0
 
 

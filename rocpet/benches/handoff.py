@@ -25,16 +25,20 @@ TRIAL_CYCLES = 3
 TIME_STEP = "0.5p"
 MAX_STEP = "1p"
 LATENCY = 1.3e-9        # longest launch-to-pad delay that the checks look for
+LAUNCH_WINDOW = HALF_WORD / 4  # hw_next keeps still this long on either side of a launch edge
+LAUNCH_SEARCH = (0.5e-9, 2e-9)   # the pattern run looks for its launch edge from the first to the second
+LAUNCH_LOOK = 100e-12            # apart
+LAUNCH_GUARD = 20e-12            # first hw_next ramp starts at least this long after the launch edge is found
 # hw0 to hw7 each go both ways after the first word, which only fills the pipeline
 PATTERN = [0x00, 0xFF, 0x01, 0x80, 0x96, 0x69]
 SHORT_PATTERN = [0x96, 0x69, 0x96]
 ZQ_CODE = [1, 0, 0, 0, 0, 0]   # mid code 32, zpu5 to zpu0 and the same on zpd
 PE_CODES = ["pe1_3", "pe1_2", "pe1_1", "pe1_0", "pe2_2", "pe2_1", "pe2_0", "pe3_2", "pe3_1", "pe3_0"]
 HW = [f"hw{bit}" for bit in range(8)]
+HW_NEXT = [f"hw_next{bit}" for bit in range(8)]
 SX = ["sx0", "sx1", "sx2", "sx3"]
 STAGE84 = {"x0": (0, 4), "x2": (2, 6), "x1": (1, 5), "x3": (3, 7)}   # output: bits sent first and second
 STAGE42 = {"de": (0, 2), "do": (1, 3)}                               # output: sx indices sent first and second
-SETTLE_WINDOW = 30e-12
 SETTLED_PERIOD = 15e-12   # largest error of a ck2q period once the dividers have settled
 COARSE_84 = np.arange(-80e-12, 26e-12, 15e-12)   # data change against the capture edge
 COARSE_42 = np.arange(-80e-12, 26e-12, 7e-12)
@@ -157,14 +161,52 @@ def _sources(nets, levels, times, bench):
     return deck
 
 
-def _launch_flops(words, bench):
-    """Kit flops on ck2q; their QN outputs drive hw, so D takes the complement."""
-    times = [CLOCK_START + 4 * k * CK_PERIOD + 5e-12 for k in range(1, len(words))]
-    levels = [[1 - ((word >> bit) & 1) for word in words] for bit in range(8)]
-    deck = _sources([f"dl{bit}" for bit in range(8)], levels, times, bench)
-    for bit in range(8):
-        deck += f"Xlf{bit} 0 vbench ck2q dl{bit} hw{bit} DFFHQNx1_ASAP7_75t_R\n"
-    return deck
+def _launch(words, bench):
+    """hw_launch on ck2q, as in the lane, with hw_next changing half a ck2q period before each launch edge.
+
+    Word k of WORDS reaches hw_next half a period after the k-th ck2q rise from the launch edge,
+    which the pattern run finds while it runs (_launch_control) and holds in the source vlaunch.
+    Until then vlaunch holds one second and hw_next the first word.
+    """
+    times = [(k - 0.5) * HALF_WORD - SOURCE_EDGE / 2 - BUFFER_DELAY for k in range(1, len(words))]
+    levels = [[(word >> bit) & 1 for word in words] for bit in range(8)]
+    deck = _sources(HW_NEXT, levels, times, bench).replace("pwl(time,", "pwl(time-v(launch),")
+    return ("Vlaunch launch 0 dc 1\n" + deck
+            + f"Xlaunch {' '.join(reversed(HW_NEXT))} ck2q {' '.join(reversed(HW))} vdd_tx 0 hw_launch\n")
+
+
+def _launch_control(vdd, after, vectors, name):
+    """Control lines of the pattern run: the launch edge, then the run to AFTER past it.
+
+    The dividers power up in a state that depends on the whole deck, so ck2q's phase is known
+    only once it runs. The run stops every LAUNCH_LOOK from LAUNCH_SEARCH[0] on until the last
+    rise of ck2q lies close enough that hw_next can still change half a period after it, sets
+    vlaunch to that rise and runs on.
+    """
+    first, last = LAUNCH_SEARCH
+    late = HALF_WORD / 2 - SOURCE_EDGE / 2 - BUFFER_DELAY - LAUNCH_GUARD
+    stop = last + after + HALF_WORD
+    return (".control\n"
+            "stop when time > 1p\n"
+            f"tran {TIME_STEP} {stop:.4e} 0 {MAX_STEP} uic\n"
+            "let launch = 0\n"
+            f"let now = {first - LAUNCH_LOOK:.4e}\n"
+            f"while launch lt now - {late:.4e} and now lt {last:.4e}\n"
+            f"  let now = now + {LAUNCH_LOOK:.4e}\n"
+            "  delete all\n"
+            "  stop when time > $&now\n"
+            "  resume\n"
+            "  let n = length(time) - 1\n"
+            f"  let rise = (v(ck2q)[0,n-1] le {vdd / 2:.4f}) * (v(ck2q)[1,n] gt {vdd / 2:.4f})\n"
+            "  let launch = vecmax(time[1,n] * rise)\n"
+            "end\n"
+            "alter vlaunch dc = $&launch\n"
+            f"let finish = launch + {after:.4e}\n"
+            "delete all\n"
+            "stop when time > $&finish\n"
+            "resume\n"
+            f"write {name}.raw {' '.join(f'v({vector})' for vector in vectors)}\n"
+            ".endc\n")
 
 
 def _output_load():
@@ -193,7 +235,7 @@ def _tx_ser(level="tx_ser", extra_ports=()):
     return f"Xser {hw} ck ckb {codes} q ck2q ck1 vdd_tx vdd_clk 0 {' '.join(extra_ports)} {level}\n"
 
 
-def _simulate(name, title, body, stop, vectors, level_text=None, stand_in=False):
+def _simulate(name, title, body, stop, vectors, level_text=None, stand_in=False, control=None):
     directory = spice.workdir()
     stand_in = stand_in or not full_chain()
     includes = [LEVEL] + ([] if stand_in else [TX_PE])
@@ -207,10 +249,10 @@ def _simulate(name, title, body, stop, vectors, level_text=None, stand_in=False)
     deck += body
     # Every run powers up from zero instead of an operating point, because the operating
     # point of tx_pe fails at ss at the MOS capacitors of its delay lines and banks.
-    deck += (".control\n"
-             f"tran {TIME_STEP} {stop:.4e} 0 {MAX_STEP} uic\n"
-             f"write {name}.raw {' '.join(f'v({vector})' for vector in vectors)}\n"
-             ".endc\n.end\n")
+    deck += (control or (".control\n"
+                         f"tran {TIME_STEP} {stop:.4e} 0 {MAX_STEP} uic\n"
+                         f"write {name}.raw {' '.join(f'v({vector})' for vector in vectors)}\n"
+                         ".endc\n")) + ".end\n"
     run = spice.run(name, deck)
     vectors = spice.read_raw(run.raw)
     if "time" not in vectors:
@@ -219,16 +261,16 @@ def _simulate(name, title, body, stop, vectors, level_text=None, stand_in=False)
 
 
 # PATTERN RUN
-def pattern_run(bench, pattern=PATTERN):
-    # Two half-words more than the pattern, because the word at the power-up edge and any word
-    # launched less than a whole ck2q period after it are fill, and the last compared word needs
-    # its eight bits inside the run as well as the latency.
-    stop = CLOCK_START + (len(pattern) + 2) * HALF_WORD + LATENCY
-    body = _clocks(bench) + _launch_flops(pattern, bench) + _tx_ser() + _output_load()
+def pattern_run(vdd, bench, pattern=PATTERN):
+    # The run ends so that the pattern's words after the first and one word more, launched from
+    # the launch edge on, have all their bits inside the run at the latency bound.
+    after = (len(pattern) + 1) * HALF_WORD + LATENCY + UI
+    body = _clocks(bench) + _launch(pattern, bench) + _tx_ser() + _output_load()
     vectors = (["ck", "ck2q", "ck1", "xser.de", "xser.do", "xser.ck2", "xser.ck4"]
-               + [f"xser.x{i}" for i in range(4)] + HW + [f"dl{bit}" for bit in range(8)]
+               + [f"xser.x{i}" for i in range(4)] + HW + HW_NEXT
                + (["q", "pad"] if full_chain() else []))
-    return _simulate("handoff_pattern", "tx_ser hand-off, pattern", body, stop, vectors)
+    return _simulate("handoff_pattern", "tx_ser hand-off, pattern", body, None, vectors,
+                     control=_launch_control(vdd, after, vectors, "handoff_pattern"))
 
 
 # CAPTURE SWEEPS
@@ -462,7 +504,7 @@ def main():
     fine = sweeps_requested()
     pattern = PATTERN if fine else SHORT_PATTERN
     bench = bench_sources(vdd)
-    evaluate(vdd, bench, pattern_run(bench, pattern), fine, pattern)
+    evaluate(vdd, bench, pattern_run(vdd, bench, pattern), fine, pattern)
     print(cpu.figure())
 
 
@@ -471,13 +513,14 @@ def evaluate(vdd, bench, waves, fine=False, pattern=PATTERN):
     full = full_chain()
     t = waves["time"]
     edges = handoff.crossings(t, waves["ck2q"], vdd / 2, 1)
-    edges = edges[edges + SETTLE_WINDOW < t[-1]]
-    # The power-up edge launches fill only, so its flop inputs, which may still be rising, are not checked.
+    edges = edges[edges + LAUNCH_WINDOW < t[-1]]
+    # The power-up edge launches fill only, so hw_next around it, which may still be rising, is not checked.
     first = handoff.settled_start(edges, HALF_WORD, SETTLED_PERIOD) - 1
     edges = edges[1:]
-    words = handoff.launched_words(t, edges, [waves[f"dl{bit}"] for bit in range(8)], vdd / 2, SETTLE_WINDOW)
+    words = handoff.launched_words(t, edges, [waves[net] for net in HW_NEXT], vdd / 2, LAUNCH_WINDOW)
     if len(words) < len(pattern):
         raise handoff.HandoffError(f"only {len(words)} half-words were launched")
+    handoff.check_pattern(words, first, pattern)
 
     # serial outputs
     errors_e, bits_e, delay_e = handoff.serial_check(t, waves["xser.de"], edges, words, CK_PERIOD,

@@ -1,8 +1,12 @@
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from rocpet import cpu, handoff, sources, spice
+
+ROOT = Path(__file__).resolve().parents[2]
+LATCH = ROOT / "spice" / "ser2_5latch.sp"
 
 PERIOD = 500e-12          # ck2q
 SOURCE_EDGE = 10e-12
@@ -27,6 +31,10 @@ SOURCES = {
 TIME_STEP = "0.5p"
 MAX_STEP = "1p"
 BITS = 8
+# What an input of ser2_5latch loads hw with: the d0 master, whose clocked inverter d drives and
+# whose output m1 follows d while the latch is open, and the wires of m1 and e0.
+INPUT_STAGE = ("Np11", "Np12", "Nn12", "Nn11", "Np13", "Nn13", "Np14", "Np15", "Nn15", "Nn14", "Cm1", "Ce0")
+INPUT_PORTS = ("d0", "ck", "ckb", "vdd", "vss")
 
 # Every bit rises, falls and holds in both levels; the last word sets the sweep's directions.
 PATTERN = [0x00, 0xFF, 0xFF, 0x00, 0x00, 0x55]
@@ -270,6 +278,28 @@ def corner_sources(corner, vdd):
 
 
 # DECK
+def input_stage(text):
+    """Subcircuit ser2_5latch_input from the ser2_5latch netlist TEXT, with the devices of INPUT_STAGE."""
+    ports, inside, found = None, False, {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "ser2_5latch"]:
+            ports, inside = words[2:], True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0] in INPUT_STAGE:
+            if words[0] in found:
+                raise LaunchError(f"ser2_5latch holds {words[0]} twice")
+            found[words[0]] = line
+    if ports is None or not set(INPUT_PORTS) <= set(ports):
+        raise LaunchError("no ser2_5latch subcircuit with ports " + ", ".join(INPUT_PORTS))
+    missing = [name for name in INPUT_STAGE if name not in found]
+    if missing:
+        raise LaunchError(f"ser2_5latch has no {', '.join(missing)}")
+    return "\n".join([f".subckt ser2_5latch_input {' '.join(INPUT_PORTS)}"]
+                     + [found[name] for name in INPUT_STAGE] + [".ends"]) + "\n"
+
+
 def stop_time(pulses):
     return CLOCK_START + (pulses - 0.5) * PERIOD
 
@@ -298,8 +328,9 @@ def deck_body(bench, drives, pulses):
     body += f"Xlaunch {ports} ck2q {outs} vdd_tx 0 hw_launch\n"
 
     # 8:4 stage inputs, held open as at the launch edge (ck2 high)
-    for name, (first, second) in {"a": (0, 4), "b": (2, 6), "c": (1, 5), "d": (3, 7)}.items():
-        body += f"Xs84{name} hw{first} hw{second} 0 vbench x{name} vdd_tx 0 ser2_5latch\n"
+    body += input_stage(LATCH.read_text())
+    for bit in range(BITS):
+        body += f"Xs84_{bit} hw{bit} 0 vbench vdd_tx 0 ser2_5latch_input\n"
     return body
 
 

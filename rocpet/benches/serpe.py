@@ -35,9 +35,6 @@ SWEEP = "0111010011101001"
 # pairs keep every block at the same phase of the first divider, whose load on ck moves the even
 # path's edges by up to 0.3 ps from one pair to the next.
 TAPS = "101101000101"
-# The tap table's deck runs at the 1 ps maximum step from the start. With the bench sources a 2 ps step
-# stopped on a singular matrix at tt (at 13.05 of 13.35 ns) and at ff (at 0.32 ns), under KLU and SPARSE
-# alike, as it stopped at ff with the kit buffers (at 0.52 ns), and the run was then repeated at 1 ps.
 HISTORIES = 2 * "000000100011001010011101011011111" + "0000"
 PREAMBLE = "01100101"
 CODE_LAG = 2                # pairs from a block start to its code change
@@ -126,7 +123,9 @@ def bench_drives(vdd, directory=None):
             clkpath.buffer_drive(DATA_BUFFER, data_load, vdd, "data", directory, "bench_data"))
 
 
-def deck(name, bits, blocks, vdd, drives):
+def deck(name, bits, blocks, vdd, drives, max_step=MAX_STEP, kit_clock=False):
+    """KIT_CLOCK drives ck and ckb through the kit buffer itself from pulse sources, whose breakpoints let
+    the tap sweeps run at a 2 ps step."""
     clock_drive, data_drive = drives
     pairs = len(bits) // 2
     change = [pair_time(n) + DATA_DELAY for n in range(pairs)]
@@ -136,8 +135,17 @@ def deck(name, bits, blocks, vdd, drives):
 
     # CLOCKS
     # CKB starts high so that one sampling clock drives the output node at the start.
+    if kit_clock:
+        lines.append("Vbench vbench 0 {vdd}\n")
     for net, inverted in (("ck", False), ("ckb", True)):
-        lines.append(clock_drive.clock(f"{net}_in", f"{net}_in", FIRST_EDGE, UI, PERIOD, inverted))
+        if kit_clock:
+            levels = "{vdd} 0" if inverted else "0 {vdd}"
+            start = FIRST_EDGE - SOURCE_EDGE / 2
+            lines.append(f"V{net}_src {net}_src 0 pulse({levels} {start:.4e} {SOURCE_EDGE:.1e} {SOURCE_EDGE:.1e} "
+                         f"{UI - SOURCE_EDGE:.4e} {PERIOD:.4e})\n"
+                         f"Xbuffer_{net} 0 vbench {net}_src {net}_in {CLOCK_BUFFER}\n")
+        else:
+            lines.append(clock_drive.clock(f"{net}_in", f"{net}_in", FIRST_EDGE, UI, PERIOD, inverted))
         lines.append(f"Xclkin_{net} {net}_in {net} vdd 0 tx_clkin\n")
 
     # DATA
@@ -173,15 +181,16 @@ def deck(name, bits, blocks, vdd, drives):
     # The run starts from zero on every node instead of an operating point, which the MOS capacitors
     # with tied source and drain leave near-singular. The preamble bits cover the power-up.
     lines.append(".control\n")
-    lines.append(f"tran {TIME_STEP:.2e} {stop:.5e} 0 {MAX_STEP:.2e} uic\n")
+    lines.append(f"tran {TIME_STEP:.2e} {stop:.5e} 0 {max_step:.2e} uic\n")
     lines.append(f"write {name}.raw " + " ".join(f"v({net})" for net in PROBES) + "\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
 
 
-def simulate(name, blocks, vdd, directory=None):
+def simulate(name, blocks, vdd, directory=None, max_step=MAX_STEP, kit_clock=False):
     bits, blocks = layout(blocks)
-    result = spice.run(name, deck(name, bits, blocks, vdd, bench_drives(vdd, directory)), directory)
+    result = spice.run(name, deck(name, bits, blocks, vdd, bench_drives(vdd, directory), max_step, kit_clock),
+                       directory)
     waves = spice.read_raw(result.raw)
     for key in ["time"] + [f"v({net})" for net in PROBES]:
         if key not in waves:

@@ -42,6 +42,12 @@ STEP_TAIL = 100e-12            # settling is judged over the last 100 ps of a ta
 SETTLE_FRACTION = 0.01
 
 # EMPHASIS
+# The tap sweeps take ck and ckb from pulse sources through the kit buffer and run at a 2 ps step. With
+# breakpoint-free sources, behind a resistor or into the kit buffer, a 2 ps step stopped on a singular
+# matrix at tt and ff, and the 1 ps step that they need costs about 60 % more time points. At ff the
+# 2 ps step stops in the power-up in every run we have, so ff takes the sources at 1 ps from the start.
+TAP_SWEEP_STEP = 2e-12
+TAP_SWEEP_FINE_CORNERS = ("ff",)
 TAP1_CODES = 16
 BANK_CODES = 8                 # taps 2 and 3
 TAIL_BITS = 4                  # two pairs, one period of the lane's divider on ck
@@ -559,7 +565,16 @@ def tap_sweep(kind):
     vdd = spice.corner().vdd
     blocks = sweep_blocks(kind)
     name = f"emphasis_{kind}"
-    bits, _, waves = serpe.simulate(name, blocks + [tail_block(blocks)], vdd)
+    pattern = blocks + [tail_block(blocks)]
+    if spice.corner().name in TAP_SWEEP_FINE_CORNERS:
+        bits, _, waves = serpe.simulate(name, pattern, vdd)
+    else:
+        try:
+            bits, _, waves = serpe.simulate(name, pattern, vdd, None, TAP_SWEEP_STEP, kit_clock=True)
+        except spice.SimulationError as error:
+            print(f"note: {name} repeated with source clocks at a {serpe.MAX_STEP * 1e12:.0f} ps step after: "
+                  f"{error}", file=sys.stderr)
+            bits, _, waves = serpe.simulate(name, pattern, vdd)
     decoded = serpe.decode(bits, waves, vdd)
     if decoded.errors:
         raise pe.MeasureError(f"{decoded.errors} bit errors in the {kind} sweep")

@@ -1,6 +1,6 @@
 # Lane bench
 
-The lane bench (rocpet/lane.py) runs every block of the data path in transistors at the codes that the logic finds on the model, so each of its corners is the longest run of the sign-off. We aim to keep one corner within about 40 minutes of wall time and 65 minutes of CPU time on an idle 8-core machine. The bench runs its decks side by side for this, each ngspice on one thread in its own folder under the run folder.
+The lane bench (rocpet/lane.py) runs every block of the data path in transistors at the codes that the logic finds on the model, so each of its corners is the longest run of the sign-off. We aim to keep one corner within about 40 minutes of wall time on an idle 8-core machine and, so that the whole sign-off fits 240 CPU-min, within 40 minutes of CPU time. The bench runs its decks side by side for this, each ngspice on one thread in its own folder under the run folder.
 
 ## Steps of one corner
 
@@ -38,23 +38,23 @@ The 32-bit run and the first segment both start at PRBS7 bit 0 with the same agg
 
 Each aggressor is a data source behind a resistor (rocpet/aggressor.py), in place of the tx_driver copy that kit inverters drove leg by leg. The source is a B source with pwl(time, ...), whose changes are linear ramps centred on the victim's UI grid, so it sets no breakpoints. It drives the near pad through the victim driver's impedance with an edge that gives the victim's near-pad edge, and rx_term still terminates the far end.
 
-Both values come from decks of the same bench run at the calibrated codes. Right after the calibration the bench runs the model's victim pad step deck (pad_victim) on its own, before the 32-bit run, instead of beside it. Its settled levels at the near and far pads give the driver's pull-up and pull-down resistance, because rx_term is the line's only DC path and the far level gives its current, and the aggressors take the mean of the two. The same deck gives the victim's near-pad 20-80 % rise and fall, each timed against its own step as the lane times it (`aggressor.edge_times`). A deck of six candidate sources with edges of 2 to 22 ps behind that resistance, each on an outer line of the channel with the other two lines held low through the same resistance and rx_term at every far end, gives each candidate's near-pad edge, and the bench interpolates the source edge that matches the victim's mean edge. The bench prints these values. The two decks cost about 40 s of CPU and about a minute of wall time ahead of the 32-bit run.
+Both values come from decks of the same bench run at the calibrated codes. Right after the calibration the bench runs the model's victim pad step deck (pad_victim) on its own, before the 32-bit run, instead of beside it. Its settled levels at the near and far pads give the driver's pull-up and pull-down resistance, because rx_term is the line's only DC path and the far level gives its current, and the aggressors take the mean of the two. The same deck gives the victim's near-pad 20-80 % rise and fall, each timed against its own step as the lane times it (`aggressor.edge_times`). A deck of six candidate sources with edges of 2 to 22 ps behind that resistance, each on an outer line of the channel with the other two lines held low through the same resistance and rx_term at every far end, gives each candidate's near-pad edge, and the bench interpolates the source edge that matches the victim's mean edge. The bench prints these values. The two decks took 36 s of wall time ahead of the 32-bit run at tt (tt_1, below), and the candidate deck about 13 s of CPU.
 
 A source behind a resistor is linear, so its rise and fall are equal, while the victim's differ by up to 0.4 ps (the sign-off at commit 0e7103f, ss). The lane still prints the near-pad edge of the victim and both aggressors over its full run, and the row aggressor_edge holds their largest difference within 1 ps. The energy printed for the aggressors (`energy_agg_pj_per_bit`, not counted) is now the energy that the two sources deliver plus what their rx_term draws from vdd_agg.
 
-The figures of the run `signoff sim signoff/rocpet.toml lane --corner tt --at wscale=1 --out build/work/lane/tt_1` (transistors, schematic) against the clean-clone sign-off at commit 0e7103f, where kit inverters drove a tx_driver copy:
+The figures of the runs `signoff sim signoff/rocpet.toml lane --corner C --at wscale=1 --out build/work/lane/C_1` at tt and ss (transistors, schematic) against the clean-clone sign-off at commit 0e7103f, where kit inverters drove a tx_driver copy:
 
-| Figure | Kit inverters and tx_driver, sign-off at 0e7103f | Sources, tt_1 |
-|---|---|---|
-| victim driver's pull-up / pull-down from the pad step deck | | 48.65 / 47.90 Ω |
-| victim's near-pad edge on the pad step deck, mean of rise and fall | | 9.61 ps |
-| aggressor source resistance / edge | | 48.28 Ω / 9.96 ps |
-| near-pad 20-80 % edge over the full run, victim rise / fall | 9.57 / 9.59 ps | 9.54 / 9.53 ps |
-| aggressor a rise / fall, aggressor b rise / fall | worst 9.36 / 10.11 ps | 9.36 / 9.35 ps, 9.40 / 9.34 ps |
-| largest difference (row aggressor_edge, at most 1 ps) | 0.52 ps | 0.20 ps |
-| aggressor energy (not counted) | 0.482 pJ/bit | 0.453 pJ/bit |
+| Figure | tt, sign-off at 0e7103f | tt_1 | ss, sign-off at 0e7103f | ss_1 |
+|---|---|---|---|---|
+| victim driver's pull-up / pull-down from the pad step deck | | 48.65 / 47.90 Ω | | 48.77 / 48.15 Ω |
+| victim's near-pad edge on the pad step deck, mean of rise and fall | | 9.61 ps | | 11.65 ps |
+| aggressor source resistance / edge | | 48.28 Ω / 9.96 ps | | 48.46 Ω / 12.99 ps |
+| near-pad 20-80 % edge over the full run, victim rise / fall | 9.57 / 9.59 ps | 9.54 / 9.53 ps | 11.22 / 11.58 ps | 11.31 / 11.50 ps |
+| aggressor a rise / fall; aggressor b rise / fall | worst 9.36 / 10.11 ps | 9.36 / 9.35; 9.40 / 9.34 ps | worst 10.71 / 12.00 ps | 11.08 / 11.24; 11.17 / 11.25 ps |
+| largest difference (row aggressor_edge, at most 1 ps) | 0.52 ps | 0.20 ps | 0.51 ps | 0.26 ps |
+| aggressor energy (not counted) | 0.482 pJ/bit | 0.453 pJ/bit | 0.399 pJ/bit | 0.369 pJ/bit |
 
-The source on the channel reaches its near pad with a shorter delay than the inverters and the driver did, so in the 32-bit run, where both aggressors start at the launch time, their pad edges fall about 13 ps earlier against the victim. The segments then move each aggressor onto the victim's grid as before, to the nearest grid line, which can now be one UI away from the one that the inverters gave, so an aggressor's bits can sit one UI earlier or later against the victim's than they did.
+The source reaches its near pad sooner than the inverters and the driver did, and on the 32-bit deck at tt, where both aggressors start at the launch time, their pad edges came about 13 ps earlier than the inverters' (the comparison of the 32-bit decks in Bench phases). The segments then move each aggressor onto the victim's grid as before, to the nearest grid line, and at tt that is now the line one UI earlier than the one that the inverters gave (tt_1), so other aggressor bits coincide with each victim bit than before.
 
 ## Half-word launch
 
@@ -105,7 +105,7 @@ In the hand comparison every clock and pad crossing moved by a constant 0.12 to 
 
 ### Sources behind a resistor
 
-The kit buffers behind the phase sources and behind hw_next are gone too, because their extracted netlists held about 3,000 of the deck's 5,070 nodes. Each phase is now the same breakpoint-free source, with the edge and delay of the BUFx4 that it replaces, behind that buffer's output resistance, and each hw_next bit a pwl(time, ...) source with the edge and delay of the BUFx2 behind that buffer's resistance. The bench-cell deck drives each buffer into its load in the lane, the BUFx4 into two tx_clkin (each phase feeds the mux's receiver and the serialiser's receiver or a dummy) and the BUFx2 into a data input of hw_launch. It measures the delays, the mean 20-80 % edge of rise and fall, and the pull-up and pull-down resistance at 20 µA drawn from a held output, of which the source takes the mean. A second deck drives the same loads from five candidate sources behind that resistance and gives the source edge that matches the buffer's edge and the lag from source to load at that edge, and each source is placed so that its load crosses vdd/2 where the buffer's output did. Both decks run beside the zq decks, about 30 s of CPU.
+The kit buffers behind the phase sources and behind hw_next are gone too, because their extracted netlists held about 3,000 of the deck's 5,070 nodes. Each phase is now the same breakpoint-free source, with the edge and delay of the BUFx4 that it replaces, behind that buffer's output resistance, and each hw_next bit a pwl(time, ...) source with the edge and delay of the BUFx2 behind that buffer's resistance. The bench-cell deck drives each buffer into its load in the lane, the BUFx4 into two tx_clkin (each phase feeds the mux's receiver and the serialiser's receiver or a dummy) and the BUFx2 into a data input of hw_launch. It measures the delays, the mean 20-80 % edge of rise and fall, and the pull-up and pull-down resistance at 20 µA drawn from a held output, of which the source takes the mean. A second deck drives the same loads from five candidate sources behind that resistance and gives the source edge that matches the buffer's edge and the lag from source to load at that edge, and each source is placed so that its load crosses vdd/2 where the buffer's output did. Both decks run beside the zq decks and took 17 s at tt.
 
 The run `signoff sim signoff/rocpet.toml lane --corner tt --at wscale=1 --out build/work/lane/tt_1` (transistors, schematic) printed:
 
@@ -114,7 +114,7 @@ The run `signoff sim signoff/rocpet.toml lane --corner tt --at wscale=1 --out bu
 | BUFx4, bench phase | two tx_clkin | 6.63 ps | 9.28 ps | 634 Ω | 22.53 ps rising, 2.89 ps more falling | 0.49 ps |
 | BUFx2, hw_next | one hw_launch input | 3.76 ps | 6.21 ps | 1,230 Ω | 20.19 ps | 0.19 ps |
 
-An earlier version loaded the BUFx4 with one tx_clkin, as the bench-cell deck had it before. Against the kit buffers on the lane's 32-bit deck at tt every clock then came out 0.82 to 0.95 ps early, with a spread of 0.03 ps, because the buffer is slower into its real load.
+An earlier version loaded the BUFx4 with one tx_clkin, as the bench-cell deck had it before. We compared the 32-bit run of that version (`signoff sim signoff/rocpet.toml lane --corner tt --at wscale=1 --out build/work/lane/probe_1`, stopped after its 32-bit run) with the bench's 32-bit deck as at commit 98717da at the same codes, run with `ngspice -b`. Every clock came out 0.82 to 0.95 ps early, with a spread of 0.03 ps, because the buffer is slower into its real load.
 
 We compared the kit buffers and inverters with the sources on the start of a segment deck at tt, both made with `ngspice -b` on one thread in a work folder outside the repository. The old deck was the bench's deck as at commit 98717da (kit buffers and inverters, launch at 1.2 ns), the new one that of the present bench (sources, launch at 0.7 ns), both at the codes 32, 32, 0, 0, 0, 2, 2 with the same bits, 3.82 and 3.32 ns long. The new deck's aggressors were placed so that their pad edges fell where the old deck's did. The new waveforms were compared with the old ones 0.5 ns later, because the launch moved by one ck2q period (Launch time, below), by a script that is not kept in the repository. Transistors, schematic:
 
@@ -127,9 +127,9 @@ We compared the kit buffers and inverters with the sources on the start of a seg
 | dec_e, dec_o | 2, 3 | 0.030, 0.032 ps | |
 | rd0 to rd7 | 4 | 0.028 ps | |
 | ck2q, rck2 | 3, 3 | 0.149, 0.010 ps | −0.101, +0.004 ps |
-| time points | | old 4,373 in 3.82 ns, new 3,335 in 3.32 ns | |
+| time points | | old 4,375 in 3.82 ns, new 3,336 in 3.32 ns | |
 
-Before the first launch plus the 1.6 ns that the bench leaves for start-up, the waveforms differ by more (up to 7.5 mV at the RX pad and 0.34 ps at its crossings at 1.2 ns), because the old deck launched the first half-word once more before its launch time. The bench reads nothing there.
+Before the first launch plus the 1.6 ns that the bench leaves for start-up, the waveforms differ by more (up to 7.5 mV at the RX pad and 0.34 ps at its crossings at 1.2 ns). There the decks differ in more than the stimulus: the first half-word sits on hw_next from power-up, so the old deck launched it three times and the new one twice. The bench reads nothing there.
 
 ## Length of the 32-bit run
 
@@ -137,7 +137,7 @@ The 32-bit run launches 4 half-words and stops 1.0 ns after the last launch, whi
 
 ## Launch time
 
-The lane launches its first half-word at the first ck2q rise after 0.7 ns, one ck2q period earlier than before (1.2 ns), which takes 0.5 ns off every lane deck. At tt that rise comes at 1.019 ns. In the 32-bit run of `signoff sim signoff/rocpet.toml lane --corner tt --at wscale=1 --out build/work/lane/probe_1` (transistors, schematic, an earlier version of the sources) the ck2q rises at 0.518, 1.019 and 1.519 ns sat −0.26, +0.69 and +0.88 ps from the grid of the rises after 2.5 ns, within the 1 ps that the data moves ck2q anyway. The receive clock takes longer. rck's rises at 0.750, 0.874, 0.998, 1.123 and 1.248 ns sat +2.62, +1.19, +0.31, +0.14 and −0.04 ps from its later grid, and later ones within 0.06 ps. The reader of the latch decisions therefore takes its reference edge after 1.2 ns, as before, and every other window that the bench reads is set from the first launch, so it moved with it. The first bits reach the latches about 0.85 ns after the first launch, where rck is on its grid.
+The lane launches its first half-word at the first ck2q rise after 0.7 ns, one ck2q period earlier than before (1.2 ns), which takes 0.5 ns off every lane deck. At tt that rise comes at 1.019 ns. In the 32-bit run of `signoff sim signoff/rocpet.toml lane --corner tt --at wscale=1 --out build/work/lane/probe_1` (transistors, schematic, an earlier version of the sources) the ck2q rises at 0.518, 1.019 and 1.519 ns sat −0.26, +0.69 and +0.88 ps from the grid of the rises after 2.5 ns, within the 1 ps that the data moves ck2q anyway. The receive clock takes longer. rck's rises at 0.750, 0.874, 0.998, 1.123 and 1.248 ns sat +2.62, +1.19, +0.31, +0.14 and −0.04 ps from its later grid, and later ones within 0.06 ps. The reader of the latch decisions therefore takes its reference edge after 1.2 ns, as before, and every other window that the bench reads is set from the first launch, so it moved with it. The first bits reach the latches about 0.85 ns after the first launch, where rck is on its grid. In tt_1 and ss_1 (Measured cost, below) the bench compared 266 and 280 bits at rd and 262 latch decisions, as before, and the latency came out 0.8443 and 0.8580 ns against 0.844 and 0.858 ns in the sign-off at commit 0e7103f.
 
 ## Progress lines
 
@@ -172,9 +172,30 @@ The segments advanced about 7.5 ps of simulated time per CPU second. On an idle 
 
 In the clean-clone sign-off at commit 0e7103f, with breakpoint-free bench phases and four lane runs beside the other benches, the 32-bit run took 13.5 to 15.3 min of wall time (7.3 to 7.6 min of CPU), each segment 27.8 to 29.7 min (22.9 to 24.6 min of CPU), and a whole lane run 46.5 to 49.8 min and 63.4 to 70.1 CPU-min. In the clean-clone sign-off (.ci/run at commit a8665bf), with four lane runs and the other benches sharing the 8 cores, the 32-bit run took 10.4 to 13.2 min of wall time (8.0 to 8.7 min of CPU), each segment 31.0 to 32.5 min (29.9 to 31.1 min of CPU), and a whole lane run 46.7 to 49.6 min and 77.0 to 81.7 CPU-min. The README gives the figures of these runs and of the sign-off.
 
+### With sources for the bench stimulus
+
+The lane with aggressors, bench phases and hw_next as sources behind a resistor and the launch at 0.7 ns ran once at tt and once at ss, one after the other, with `signoff sim signoff/rocpet.toml lane --corner C --at wscale=1 --out build/work/lane/C_1` (transistors, schematic). Other runs shared the 8 cores during tt_1 (load average 6 to 8) and fewer during ss_1 (3 to 6). The model's block decks were those of the working tree at the time, in which both tx_pe tap sweeps stopped at a 2 ps step at tt and ran again at 1 ps.
+
+| Step | tt_1 wall / CPU | ss_1 wall / CPU | Sign-off at 0e7103f, CPU |
+|---|---|---|---|
+| pad step deck and aggressor sources, ahead of the 32-bit run | about 0.6 min | about 0.6 min | |
+| 32-bit run (3.7 ns, 4.2 ns before) | 5.8 min / 5.8 min | 6.6 min / 5.2 min | 7.3 to 7.6 min |
+| each segment (12.12 ns at tt, 12.15 ns at ss, 12.62 ns before) | 19.5 min / 19.2 and 19.1 min | 20.3 min / 17.5 and 18.2 min | 22.9 to 24.6 min |
+| the model's block decks and the rest | 19.4 CPU-min | 13.2 CPU-min | about 11 CPU-min |
+| the whole bench (`cpu_total_s`) | 32.4 min / 63.5 min (3,810.9 s) | 29.6 min / 54.1 min (3,244.7 s) | 63.4 to 70.1 min |
+
+The same segment-start decks as in Bench phases, run again side by side with `ngspice -b` on one thread and `rusage all`, give a like comparison:
+
+| Deck | Simulated | CPU | Time points | Newton iterations |
+|---|---|---|---|---|
+| kit buffers and inverters, launch at 1.2 ns (commit 98717da) | 3.82 ns | 462.9 s | 4,375 | 16,636 |
+| sources, launch at 0.7 ns | 3.32 ns | 269.9 s | 3,336 | 13,358 |
+
+This is 42 % less CPU for the deck and 33 % less for each ns simulated, with 12 % fewer time points and 27 % less CPU for each Newton iteration. The lane decks of a run now take 41 to 44 CPU-min on this machine, so the bench stays above its budget of 40 CPU-min a run with the model's block decks on top. Each segment still simulates its own power-up and 1.6 ns of latency before its first word is read (about 2.6 ns of its 12.1 ns), and the model's block decks run in the train bench as well.
+
 ## Train bench
 
-The train bench runs the model's block decks three at a time and then the model program. The decks start longest first: the tap-1 sweep of tx_pe, the clock path, the slicer's sampling instant, the sweep of taps 2 and 3, the zq_comp offset, the clock delay, the driver table, the zq_replica tables, the two pad step decks and the channel. It prints the wall and CPU time of each deck (`wall_NAME_s`, `cpu_NAME_s`) and of the whole run (`wall_total_s`, `cpu_total_s`). The lane runs the same decks beside its 32-bit run, with both tap sweeps in one job one after the other.
+The train bench runs the model's block decks three at a time and then the model program. The decks start longest first: the tap-1 sweep of tx_pe, the clock path, the slicer's sampling instant, the sweep of taps 2 and 3, the zq_comp offset, the clock delay, the driver table, the zq_replica tables, the two pad step decks and the channel. It prints the wall and CPU time of each deck (`wall_NAME_s`, `cpu_NAME_s`) and of the whole run (`wall_total_s`, `cpu_total_s`). The lane runs the same decks beside its 32-bit run, with both tap sweeps in one job one after the other, except the victim's pad step deck, which it runs before the 32-bit run for the aggressor sources.
 
 The clock-delay deck now powers up from zero at every corner. Its operating point failed at ss and ff in every run we have, after 27 to 49 s of wall time in the clean-clone sign-off, and the deck was then run again from power-up. At tt the power-up run gives the delay of the operating-point run to within 0.001 ps (172.687 ps), and at ss and ff it is the same run as before (234.193 and 132.746 ps).
 

@@ -8,7 +8,7 @@ Every figure below comes from ngspice on the transistor schematics with the fixe
 
 | Bench | Corners | What the short deck runs | Rows |
 |---|---|---|---|
-| handoff | ss, ff | a pattern run of three half-words (0x96, 0x69, 0x96) and two half-words more, from the launch flops through tx_ser, tx_pe, pre-driver, driver and pad, compared from the first half-word launched a whole ck2q period after the power-up edge (24 bits at ss and ff); one coarse capture sweep of the 8:4 and 4:2 stages, with a kit flop on each of de and do; one coarse 2:1 sweep into tx_pe, whose q drives a copy of the pre-driver's input pair | handoff_setup_84, _42, _21 at ss, handoff_hold_84, _42, _21 at ff, handoff_bit_errors at both |
+| handoff | ss, ff | a pattern run of three half-words (0x96, 0x69, 0x96) and two half-words more, from hw_launch on ck2q through tx_ser, tx_pe, pre-driver, driver and pad, compared from the first half-word launched a whole ck2q period after the power-up edge (24 bits at ss and ff); one coarse capture sweep of the 8:4 and 4:2 stages, with a kit flop on each of de and do; one coarse 2:1 sweep into tx_pe, whose q drives a copy of the pre-driver's input pair | handoff_setup_84, _42, _21 at ss, handoff_hold_84, _42, _21 at ff, handoff_bit_errors at both |
 | serpe | ss, ff | all 32 five-bit histories on both half-rate paths at code 0 and at full code (140 bits compared), with the lane's loads on ck and ckb | pe_min_gap, pe_runts, pe_bit_errors, pe_run_shift, pe_tap1_code0 |
 | des | ss, ff | two 1.5 ns clock previews for the source trim, then 32 bits at 20 mV and 44 at 250 mV after the 2 ns settling time (44 and 28 bits compared at ss, 46 and 34 at ff) | des_errors_20mv, des_errors_250mv |
 
@@ -20,6 +20,8 @@ Without its fine sweeps the hand-off deck takes as its limit the coarse point ne
 | long sweeps | 49.1 / 46.9 / 61.0 ps | 409.3 / 163.1 / 26.2 ps |
 
 The short deck's figures come from `signoff sim signoff/rocpet.toml handoff --corner ss` and `--corner ff` on the bench as it now compares (transistors, schematic). The words launched before the first whole ck2q period only fill the pipeline, because the dividers may still be settling there (doc/crossed_corners.md, "What failed"), and a word counts only when its last bit would lie inside the run at the 1.3 ns latency bound. The clean-clone sign-off, which compared from the word after the power-up edge, printed 37.8 ps for the 8:4 setup at ss and 410.4 ps for the 8:4 hold at ff, and every other slack the same. The pad delay moved from 800.2 to 799.4 ps at ss and from 779.4 to 778.5 ps at ff, since the first compared word no longer counts toward it.
+
+The hand-off bench launches the half-word from hw_launch on ck2q, as the lane does, and its hw_next inputs come from sources behind the data buffer's resistance that change half a ck2q period before each launch edge. The dividers power up in a state that depends on the whole deck, so the pattern run finds the launch edge while it runs: ngspice stops every 100 ps from 0.5 ns on until the last rise of ck2q leaves time for hw_next to change half a period after it, and then sets the sources from that rise and runs on for the pattern, one word more and the latency bound. With hw_launch in place of the eight kit flops that launched the half-word before, hw reaches the 8:4 stage about 50 ps earlier at ss and ff, which lengthens the 8:4 setup slack and shortens the 8:4 hold slack by about that much, and the heavier clock load of hw_launch puts ck2q's source latency 2 to 4 ps later. The long sweeps below ran with the kit flops and have not been run again.
 
 The serpe rows moved from every corner to ss and ff. The sampling clocks come closest at ss, and the select reset is fastest against the clock at ff, where the runt of the design review's case R7 would appear. The tap rows of the specification are held by the train bench through the tap table below, at every corner.
 
