@@ -17,7 +17,7 @@ Every leaf block is one hand-written subcircuit in spice/, named after its file.
 
 ## Benches
 
-Benches feed clocks and data through kit cells (BUFx2_ASAP7_75t_R and larger) on a bench supply, so every input has a real source impedance and real edges. Data come from PWL sources. Clocks come from B sources whose edges have the shape of a tanh and the mid-level slope of a 10 ps ramp (rocpet/sources.py), because a pulse source sets four breakpoints a period and ngspice cuts its time step after each one. The lane, train, clock-path and offset benches use them. The hand-off, deserialiser, launch, serialiser and zq benches keep their pulse clocks: on the hand-off and deserialiser decks the B source saved only 3 to 9 % of the CPU, and the kit buffer's delay grows by 0.8 to 1.0 ps with the new input shape, which moves the source latencies that the flow's constraints carry. Each block is loaded by its next stage or by a copy of that stage's input. Decks start with a title line, include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, define `sigvt`, and run ngspice in batch mode with one thread (rocpet/spice.py does this). A run that fails, aborts or leaves a measurement empty stops the bench with a non-zero exit.
+Benches feed clocks and data from sources behind a resistor, so every input has a real source impedance and real edges. The resistor is the output resistance of the kit buffer that the source stands for, and the source's edge and delays are those that give the input the kit buffer's edge and timing on a copy of the same load, from a short deck of the same run or a measurement stated in the bench (doc/bench_cost.md). Clocks are B sources whose edges have the shape of a tanh, and data are B sources with pwl(time, ...), because a pulse or PWL source sets breakpoints and ngspice cuts its time step after each one (rocpet/sources.py). A tanh edge slower than about 15 ps stops short of the rails at 8 GHz, so the slicer-offset clock and the zq strobe are linear ramps of pwl(time, ...). The tx_pe tap sweeps of the train bench keep pulse clocks through the kit buffer at tt and ss, where their breakpoints let the deck run at a 2 ps step, and the lane's aggressors are sources behind the victim driver's calibrated impedance with its edge (doc/lane_cost.md). Every deck runs with KLU, except a deck with a .noise analysis, which KLU breaks. Each block is loaded by its next stage or by a copy of that stage's input. Decks start with a title line, include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, define `sigvt`, and run ngspice in batch mode with one thread (rocpet/spice.py does this). A run that fails, aborts or leaves a measurement empty stops the bench with a non-zero exit.
 
 ## Port table
 
