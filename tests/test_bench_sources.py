@@ -166,3 +166,12 @@ def test_tap_sweep_deck_takes_the_clocks_through_the_kit_buffer_at_its_step(monk
     assert " 0 2.00e-12 uic" in kit and "Vck_src ck_src 0 pulse(0 {vdd} " in kit
     sourced = serpe.deck("taps", bits, blocks, 0.7, (drive, drive))
     assert "BUFx4" not in sourced and " 0 1.00e-12 uic" in sourced
+
+
+def test_driver_bench_data_changes_sit_half_an_edge_into_each_changing_ui():
+    from rocpet.benches import driver
+    changes = driver.data_changes([0, 0, 1, 1, 0, 1])
+    ui, half = driver.UI, driver.SOURCE_EDGE / 2
+    assert changes == [(pytest.approx(2 * ui + half), 1), (pytest.approx(4 * ui + half), 0),
+                       (pytest.approx(5 * ui + half), 1)]
+    assert driver.data_changes([1, 1, 1]) == []

@@ -110,16 +110,20 @@ def calibrated_codes(table):
 
 
 # TRANSIENT
-def _pwl(bits, vdd):
-    points = [(0.0, 0.0)]
-    level = 0
-    for n, bit in enumerate(bits):
-        if bit != level:
-            start = n * UI
-            points.append((start, vdd * level))
-            points.append((start + SOURCE_EDGE, vdd * bit))
-            level = bit
-    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+def predrv_load(node, label):
+    """tx_predrv's first two data stages as they load its input, with the wire to it."""
+    return (f"N{label}_n1 {label}_db {node} 0 0 nmos_lvt l=20n nfin=3\n"
+            f"N{label}_p1 {label}_db {node} vdd vdd pmos_lvt l=20n nfin=5\n"
+            f"C{label}_db {label}_db 0 {{0.15f*cscale*wscale}}\n"
+            f"N{label}_n2 {label}_dt {label}_db 0 0 nmos_lvt l=20n nfin=10\n"
+            f"N{label}_p2 {label}_dt {label}_db vdd vdd pmos_lvt l=20n nfin=15\n"
+            f"C{label}_dt {label}_dt 0 {{0.15f*cscale*wscale}}\n"
+            f"C{label} {node} 0 {{0.15f*cscale*wscale}}\n")
+
+
+def data_changes(bits):
+    """(time, bit) changes at mid-level of the bench data, each bit's edge centred SOURCE_EDGE / 2 into its UI."""
+    return [(n * UI + SOURCE_EDGE / 2, bit) for n, bit in enumerate(bits) if n and bit != bits[n - 1]]
 
 
 def transient(zpu_code, zpd_code, name, directory=None):
@@ -129,11 +133,10 @@ def transient(zpu_code, zpd_code, name, directory=None):
     bits = [0] * LEAD_BITS + prbs7(PATTERN_BITS)
     stop = len(bits) * UI
     deck = spice.deck_head("driver transient at 16 Gb/s") + SOLVER_OPTIONS
+    drive = clkpath.buffer_drive(INPUT_BUFFER, predrv_load, vdd, "data", directory, f"{name}_source")
     deck += ("Vdd vdd 0 {vdd}\n"
              "Vpredrv vdd_predrv 0 {vdd}\n"
-             "Vbench bench 0 {vdd}\n"
-             f"Vdata data 0 pwl({_pwl(bits, vdd)})\n"
-             f"Xbuf 0 bench data d {INPUT_BUFFER}\n"
+             + drive.data("d", "d", data_changes(bits), bits[0]) +
              "Cd d 0 {0.15f*cscale*wscale}\n"
              "Cpad pad 0 {150f*cscale}\n"
              "Rterm_up pad vdd {100*rscale}\n"

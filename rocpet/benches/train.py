@@ -121,17 +121,6 @@ def bench_source(name, edges, vdd, initial=0):
             f"C{name} {name} 0 {{0.15f*cscale*wscale}}\n")
 
 
-def predrv_load(node, label):
-    """tx_predrv's first two data stages as they load its input, with the wire to it."""
-    return (f"N{label}_n1 {label}_db {node} 0 0 nmos_lvt l=20n nfin=3\n"
-            f"N{label}_p1 {label}_db {node} vdd vdd pmos_lvt l=20n nfin=5\n"
-            f"C{label}_db {label}_db 0 {{0.15f*cscale*wscale}}\n"
-            f"N{label}_n2 {label}_dt {label}_db 0 0 nmos_lvt l=20n nfin=10\n"
-            f"N{label}_p2 {label}_dt {label}_db vdd vdd pmos_lvt l=20n nfin=15\n"
-            f"C{label}_dt {label}_dt 0 {{0.15f*cscale*wscale}}\n"
-            f"C{label} {node} 0 {{0.15f*cscale*wscale}}\n")
-
-
 def phase_load(node, label):
     """A bench phase's load in the lane: the clock receivers of the phase mux and of the serialiser side, and the wire."""
     return (f"X{label}_mux {node} {label}_mux_spine vdd 0 tx_clkin\n"
@@ -140,7 +129,7 @@ def phase_load(node, label):
 
 
 def predrv_drive(vdd, kind):
-    return clkpath.buffer_drive(INPUT_BUFFER, predrv_load, vdd, kind, name=f"bench_{kind}")
+    return clkpath.buffer_drive(INPUT_BUFFER, driver.predrv_load, vdd, kind, name=f"bench_{kind}")
 
 
 def phase_drive(vdd):
