@@ -172,3 +172,58 @@ The specification, the limits and the revised plan were read again with the lane
      - CI (faults check)
      - The logic fault carries ``build = "make build"``.
      - Not built yet: the faults come with the flow (signoff/pending, ``fault_logic``).
+
+Review of the built design
+--------------------------
+
+The built tree was read as a circuit designer, a verification engineer and a new user would read it, and the sign-off's CPU was measured bench by bench. B6 and B7 are mended. The others wait for their own work and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B1
+     - A time-out compares the units counted with the programmed value for equality, so a time-out lowered below the units already counted waits for the counter to wrap (about 16.8 ms).
+     - binding (a sequence that never ends)
+     - Fire when the units reach or pass the value, in zq_cal and train_seq.
+     - Not mended yet (signoff/pending, ``review_b1``).
+   * - B2
+     - CAL_START is taken during training, and the search codes drive the live driver; a recalibration that times out puts the live driver back to code 32.
+     - binding (a running link disturbed)
+     - CAL_START ignored while training runs; on a live link the replicas search on their own code bus and the codes apply at a word boundary.
+     - Not mended yet (signoff/pending, ``review_b2``).
+   * - B3
+     - Training centres on part of the band when the band is wider than one phase's fine scan (eyes of 0.65 and 0.5 UI).
+     - margin (training on a smaller eye)
+     - The band's far end from the scan of phase p+1 or p+2, centring in the middle phase.
+     - Not mended yet (signoff/pending, ``review_b3``).
+   * - B4
+     - ck carries 11 more gate fins than ckb, so the even and odd UIs at the TX pad differ, and RCK leads RCKB by 64.87 ps instead of 62.5 ps at ss.
+     - margin (duty error at both ends)
+     - A matching dummy on ckb or a receiver of its own for div2; rx_clkbuf and the forwarded clock's duty mended at their causes.
+     - Not mended yet (signoff/pending, ``review_b4``).
+   * - B5
+     - zq_comp's offset sigma comes from 16 draws (2.18 mV), below what its input pair predicts (2.65 mV), so the calibration's offset budget may be tight.
+     - margin (calibration)
+     - 100 draws, and the budget from that figure.
+     - Not mended yet (signoff/pending, ``review_b5``).
+   * - B6
+     - On a fresh clone ``make test`` failed 25 cases and ``make lane CORNER=ss`` stopped after 7 minutes, both for want of the model program. Bad CORNER and CASE values were caught late, and the lane's progress and figures went only to a log that the README did not name.
+     - binding (the README's set-up commands)
+     - Every target that needs the model program depends on it as a file, CORNER and CASE are checked when the makefile is read, and ``make lane`` prints its log, its progress lines and every figure, in a run folder for each corner.
+     - B6_RUN
+   * - B7
+     - The sign-off cost about 400 CPU-min by the benches' own figures, and a clean-clone .ci/run took 529 CPU-min, far beyond what a 2-core machine can carry in CI's 120 minutes.
+     - CI (a later machine may have 2 cores)
+     - Bench stimulus as sources behind a resistor, the lane's aggressors as sources behind the victim driver's impedance with its edge, an earlier launch, KLU in every deck, shorter start-up, and CPU printed by every bench and by .ci/run for each step.
+     - B7_RUN
+   * - B8
+     - pe_tap1_code0 misses by −0.72 ps at ss, about −0.39 ps of it systematic.
+     - margin (own row, out of reach by sizing)
+     - The pe_delay pair on its own receiver with balanced branch gate loads, a fourth recorded attempt.
+     - Not mended yet (signoff/pending, ``rocpet:spec:pe_tap1_code0``).

@@ -15,8 +15,8 @@ if {$rocpet_corner ni {slow fast}} {
 # Source latencies come from the transistor benches at ss (slow) and ff (fast): ck1 and ck2q from the
 # bench phase ph0 to the logic's ports (handoff), rck2 from the RX clock pad to its port (des).
 set source_latency {
-  slow {ck1 161.1 ck2q 109.2 rck2 138.5}
-  fast {ck1 99.2 ck2q 68.7 rck2 73.4}
+  slow {ck1 160.0 ck2q 113.5 rck2 138.5}
+  fast {ck1 98.7 ck2q 70.6 rck2 73.4}
 }
 
 create_clock -name ck1 -period 1000 [get_ports ck1]

@@ -122,6 +122,71 @@ The deserialiser's bits and checked bits are unchanged at every corner. At ff an
 
 We did not run the long sweeps (`ROCPET_SWEEPS=1`, `make sweeps`), the wire-load runs at wscale 2 (`make wireload`) or the faults on these benches. The stated sources of the launch and deserialiser benches hold for wscale 1; at wscale 2 the loads grow by their wire capacitance, as they did under the kit cells.
 
+## Hand-off and launch benches, second round
+
+The hand-off bench launched the half-word with eight kit flops (DFFHQNx1) on ck2q, and the launch bench loaded hw with the four 8:4 latches (ser2_5latch), 240 of its 328 devices. Both benches now stand closer to the lane and cost less. No limit, checked bit, sweep point, capture or checked cycle changed, and every deck runs with KLU.
+
+### Hand-off bench launched by hw_launch
+
+The lane launches the half-word with hw_launch, eight transistor flops on the ck2q spine, and the 8:4 capture of hw from hw_launch is held by the hand-off bench. The bench's pattern run now holds hw_launch on ck2q in place of the kit flops, on the transmit supply as in the lane. Its hw_next inputs come from the bench's data sources behind the BUFx2 resistance (1200 ohm), and they change half a ck2q period before each launch edge, as the lane drives them.
+
+The dividers power up in a state that depends on the whole deck. With the kit flops, ck2q rose one CK period after the first ph0 rise plus its source latency at ss, tt and ff. With hw_launch on ck2q, the ck2 divider starts the other way at ss, so that ck2q rises 250 ps later in its period. The pattern run therefore finds its launch edge while it runs. ngspice stops every 100 ps from 0.5 ns on, takes the last rise of ck2q, and goes on until that rise leaves hw_next time to change half a period after it. It then sets the source `vlaunch`, which shifts every hw_next source to that rise, and runs on for the pattern, one word more and the 1.3 ns latency bound. In these runs it found the edge at its first stop at tt and ff (366.7 and 348.4 ps) and at its third at ss (643.7 ps). The bench checks that no hw_next moves within a quarter period of any launch edge and that the settled edges launched the pattern in order, so a misplaced source stops the bench.
+
+The pattern run ends 3.36 ns after its launch edge, which keeps the 24 compared bits, and so it is 0.2 ns shorter than before at tt and ff and 0.06 ns longer at ss. Each time point costs less, because each kit flop's extracted netlist holds 24 transistors, 386 resistors and 400 capacitors, where hw_launch holds 88 transistors and 33 capacitors for all eight bits. The pattern run took 24 to 27 % less wall time at ss, ff and tt, and the bench 11 % less CPU at ss, 15 % less at ff and 17 % less at tt.
+
+Kit flops stay in two places where they do not launch anything: as the load of the trial sources in the deck that fits the data sources, and as the stand-in load of de and do in the short capture sweeps. hw_launch could take neither place without moving the fitted sources and the sweep figures, so it does not.
+
+### Launch bench loaded by copies of the 8:4 input
+
+Each hw output now drives a copy of the input stage of ser2_5latch that it drives in the lane, taken from the ser2_5latch netlist at run time: the master of d0, whose clocked inverter hw drives (3 and 2 fins) and whose output follows hw while the latch is open, with the wires of its two nodes. The inputs of d0 and d1 have the same master. The slave, the mux and the second master of each latch are gone, which leaves 168 devices. The time points did not change (9,215 in the sweep run and 2,715 in the check run), and every hw crossing after the power-up moved by at most 0.10 ps at ss (the first crossings at power-up by up to 0.29 ps), which is within the 0.5 ps step of the bench's sweep. Every printed figure is the same at ss, ff and tt.
+
+### Runs and figures
+
+We ran `signoff sim signoff/rocpet.toml hwlaunch --corner C --out build/work/short2/hwlaunch_C_before` and `_after`, and for the hand-off bench `signoff sim build/work/short2/rocpet.toml handoff --corner C --out build/work/short2/handoff_C_after2` (a copy of the configuration with hw_launch in the bench's cell list; `handoff_tt_after` at tt). The before runs ran the benches of commit ae31c4c, the launch bench at ss and ff in the checkout before the change and the other before runs from a copy of that commit. All are transistors, schematic. The machine ran other benches beside these (load average 2 to 7 on 8 cores). CPU is the bench's own `cpu_total_s`.
+
+| Bench | Corner | CPU before | CPU after | Wall before / after | Pattern run, wall before / after |
+|---|---|---|---|---|---|
+| handoff | ss | 447.4 s | 396.5 s | 7:55 / 6:46 | 282 s / 212 s |
+| handoff | ff | 489.9 s | 414.0 s | 8:48 / 7:40 | 309 s / 236 s |
+| handoff | tt | 470.8 s | 390.2 s | 7:56 / 6:43 | 275 s / 200 s |
+| hwlaunch | ss | 100.6 s | 47.3 s | 2:14 / 0:53 | |
+| hwlaunch | ff | 102.5 s | 47.4 s | 2:13 / 0:53 | |
+| hwlaunch | tt | 102.3 s | 50.1 s | 1:45 / 0:52 | |
+
+| Hand-off figure | ss before / after | ff before / after | tt before / after |
+|---|---|---|---|
+| bits / bit_errors | 24 / 0, 24 / 0 | 24 / 0, 24 / 0 | 24 / 0, 24 / 0 |
+| hw_to_de_ps | 607.9 / 603.5 | 613.2 / 611.1 | 611.1 / 608.3 |
+| hw_to_q_ps | 752.6 / 749.3 | 749.5 / 748.0 | 750.8 / 748.7 |
+| hw_to_pad_ps | 799.4 / 796.1 | 778.5 / 777.0 | 786.2 / 784.1 |
+| launch_to_hw_ps | 69.3 / 18.5 | 36.7 / 10.2 | 49.2 / 13.4 |
+| ck1_source_latency_ps | 161.2 / 160.0 | 99.2 / 98.7 | 122.6 / 121.9 |
+| ck2q_source_latency_ps | 109.2 / 113.5 | 68.6 / 70.6 | 84.5 / 87.3 |
+| setup_slack_ps (8:4) | 38.6 / 77.9 | 72.3 / 93.3 | 63.6 / 91.7 |
+| hold_slack_ps (8:4) | 433.6 / 389.9 | 397.7 / 374.5 | 421.8 / 390.4 |
+| setup_slack_42_ps | 44.3 / 47.0 | 78.1 / 79.7 | 66.7 / 68.7 |
+| hold_slack_42_ps | 188.2 / 185.9 | 160.5 / 159.3 | 172.7 / 171.1 |
+| ck_to_de_ps | 55.9 / 56.6 | 34.7 / 35.2 | 42.4 / 42.9 |
+| setup_slack_21_ps | 58.9 / 58.7 | 78.5 / 78.5 | 72.4 / 72.4 |
+| hold_slack_21_ps | 40.6 / 41.5 | 22.1 / 21.8 | 27.8 / 28.3 |
+
+The 8:4 slacks moved most, because hw now follows ck2q by hw_launch's clock-to-output in place of the kit flop's, 51 ps earlier at ss and 27 ps at ff. The capture sweeps are the same decks as before, so their capture limits did not move, and the slacks moved with the arrivals that the pattern run measures. hw_launch loads ck2q more than the eight kit flop clock pins did, so ck2q's source latency grew by 4.3, 2.0 and 2.8 ps at ss, ff and tt, and the delays counted from ck2q shrank by about as much. ck1's source latency moved by −1.2, −0.5 and −0.7 ps. The flow's constraints carry both latencies, so they should take the new values (ck1 160.0 and ck2q 113.5 ps slow, ck1 98.7 and ck2q 70.6 ps fast).
+
+| Launch figure | ss before / after | ff before / after | tt before / after |
+|---|---|---|---|
+| bits / bit_errors | 40 / 0, 40 / 0 | 40 / 0, 40 / 0 | 40 / 0, 40 / 0 |
+| setup_ps | 13.5 / 13.5 | 7.5 / 7.5 | 11.1 / 11.1 |
+| hold_ps | 6.9 / 6.9 | 5.0 / 5.0 | 4.7 / 4.7 |
+| window_ps | 20.4 / 20.4 | 12.5 / 12.5 | 15.8 / 15.8 |
+| clock_to_q_rise_ps | 24.2 / 24.2 | 13.8 / 13.8 | 17.7 / 17.7 |
+| clock_to_q_fall_ps | 19.3 / 19.3 | 10.8 / 10.8 | 14.0 / 14.0 |
+| clock_to_q_ps | 24.2 / 24.2 | 13.8 / 13.8 | 17.7 / 17.7 |
+| check_fallbacks | 1 / 1 | 1 / 1 | 1 / 14.0BACKS |
+
+### Not run
+
+We did not run the long sweeps (`ROCPET_SWEEPS=1`), the wire-load runs at wscale 2 or the faults on these benches, and we did not run the hand-off bench at any corner but ss, ff and tt. The launch edge search has been seen to find the edge in both divider states that these runs met, and its checks stop the bench in any other case rather than let it compare a misplaced pattern.
+
 ## Calibration and slicer offset benches
 
 We cut the zq and offset benches with the cuts of the plan. The kit buffers that only drove the bench became sources behind a resistor with the buffers' edges and delays, start-up time that no check reads went, and the decks whose operating point starts from a singular matrix now take source stepping to it. No draw, seed, search step or case was removed, and every deck runs under KLU. All figures below are from transistors, schematic, on a machine shared with other runs.

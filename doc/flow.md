@@ -33,8 +33,8 @@ flow/constraint.sdc is in ps and fF. Every delay, cell and net, carries a 5 % de
 
 | Clock | Period | Source latency at ss / ff | From | Run |
 |---|---|---|---|---|
-| ck1 | 1000 ps | 161.1 / 99.2 ps | bench phase ph0 to the ck1 port | `signoff sim signoff/rocpet.toml handoff --corner ss` and `--corner ff`, figure ck1_source_latency_ps |
-| ck2q | 500 ps | 109.2 / 68.7 ps | bench phase ph0 to the ck2q port | the same runs, ck2q_source_latency_ps |
+| ck1 | 1000 ps | 160.0 / 98.7 ps | bench phase ph0 to the ck1 port | `signoff sim signoff/rocpet.toml handoff --corner ss` and `--corner ff`, figure ck1_source_latency_ps |
+| ck2q | 500 ps | 113.5 / 70.6 ps | bench phase ph0 to the ck2q port | the same runs, ck2q_source_latency_ps |
 | rck2 | 500 ps | 138.5 / 73.4 ps | RX clock pad to the rck2 port | `signoff sim signoff/rocpet.toml des --corner ss` and `--corner ff`, rck2_source_latency_ps |
 
 All are transistor schematics in ngspice. The slow session takes the ss latencies and the fast one the ff latencies. The flow's own repair sees both corners in one session and takes the ss figures there. A latency adds equally to the launch and the capture of every path within one clock and to the port delays of that clock, and every crossing between the clocks is bounded as data delay, so no slack depends on it.

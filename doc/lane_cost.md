@@ -56,6 +56,8 @@ The figures of the runs `signoff sim signoff/rocpet.toml lane --corner C --at ws
 
 The source reaches its near pad sooner than the inverters and the driver did, and on the 32-bit deck at tt, where both aggressors start at the launch time, their pad edges came about 13 ps earlier than the inverters' (the comparison of the 32-bit decks in Bench phases). The segments then move each aggressor onto the victim's grid as before, to the nearest grid line, and at tt that is now the line one UI earlier than the one that the inverters gave (tt_1), so other aggressor bits coincide with each victim bit than before.
 
+The eye at tt came out about 4 mV lower than in the sign-off at commit 0e7103f (255.7 mV), 251.62 mV in tt_1 at its trained codes (pe1 = 0) and 251.89 mV at the sign-off's codes 32, 32, 2, 0, 0, 2, 2 (`python -m rocpet.lane --codes zpu=32,zpd=32,pe1=2,phsel=2,fine=2` in the corner's environment of tt_1, folder build/work/lane/tt_fixed_1, transistors, schematic), with eye widths of 0.9544 and 0.9588 UI against 0.953 UI. On the segment-start decks, with the aggressors at the old pad times, the RX pad moved by 2.9 mV at most (Bench phases), so we take most of the 4 mV to come from the aggressors' new bit alignment, but we have not run the lane with the old alignment.
+
 ## Half-word launch
 
 The half-word now enters the lane deck as hw_next and is launched by hw_launch on ck2q, so ck2q carries its real load of eight flop clock pins. The bench drives hw_next from sources behind the data buffer's resistance with its edge and delay (Bench phases, below) and changes it half a ck2q period after each ck2q rise, which leaves the flops' setup and hold equally wide. The latency starts at the ck2q edge at hw_launch's clock pins, and `launch_clock_to_q_ps` is the largest delay from that edge to a change of hw at the flop outputs in the full run.

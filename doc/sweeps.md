@@ -21,7 +21,7 @@ Without its fine sweeps the hand-off deck takes as its limit the coarse point ne
 
 The short deck's figures come from `signoff sim signoff/rocpet.toml handoff --corner ss` and `--corner ff` on the bench as it now compares (transistors, schematic). The words launched before the first whole ck2q period only fill the pipeline, because the dividers may still be settling there (doc/crossed_corners.md, "What failed"), and a word counts only when its last bit would lie inside the run at the 1.3 ns latency bound. The clean-clone sign-off, which compared from the word after the power-up edge, printed 37.8 ps for the 8:4 setup at ss and 410.4 ps for the 8:4 hold at ff, and every other slack the same. The pad delay moved from 800.2 to 799.4 ps at ss and from 779.4 to 778.5 ps at ff, since the first compared word no longer counts toward it.
 
-The hand-off bench launches the half-word from hw_launch on ck2q, as the lane does, and its hw_next inputs come from sources behind the data buffer's resistance that change half a ck2q period before each launch edge. The dividers power up in a state that depends on the whole deck, so the pattern run finds the launch edge while it runs: ngspice stops every 100 ps from 0.5 ns on until the last rise of ck2q leaves time for hw_next to change half a period after it, and then sets the sources from that rise and runs on for the pattern, one word more and the latency bound. With hw_launch in place of the eight kit flops that launched the half-word before, hw reaches the 8:4 stage about 50 ps earlier at ss and ff, which lengthens the 8:4 setup slack and shortens the 8:4 hold slack by about that much, and the heavier clock load of hw_launch puts ck2q's source latency 2 to 4 ps later. The long sweeps below ran with the kit flops and have not been run again.
+The hand-off bench launches the half-word from hw_launch on ck2q, as the lane does, and its hw_next inputs come from sources behind the data buffer's resistance that change half a ck2q period before each launch edge. The dividers power up in a state that depends on the whole deck, so the pattern run finds the launch edge while it runs: ngspice stops every 100 ps from 0.5 ns on until the last rise of ck2q leaves time for hw_next to change half a period after it, and then sets the sources from that rise and runs on for the pattern, one word more and the latency bound. With hw_launch in place of the eight kit flops that launched the half-word before, hw follows ck2q 18.5 ps after its edge at ss and 10.2 ps at ff, against 69.3 and 36.7 ps from the kit flops. The 8:4 setup slack at ss grew from 38.6 to 77.9 ps and the 8:4 hold slack at ff shrank from 397.7 to 374.5 ps, and the heavier clock load of hw_launch put ck2q's source latency 4.3 ps later at ss and 2.0 ps later at ff (`signoff sim` of the hand-off bench at ss and ff before and after the change, transistors, schematic). The long sweeps below ran with the kit flops and have not been run again.
 
 The serpe rows moved from every corner to ss and ff. The sampling clocks come closest at ss, and the select reset is fastest against the clock at ff, where the runt of the design review's case R7 would appear. The tap rows of the specification are held by the train bench through the tap table below, at every corner.
 
