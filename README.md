@@ -68,7 +68,7 @@ make test                  # pytest cases and the quick channel and driver decks
 make lane CORNER=ss        # the transistor lane once at ss
 ```
 
-QUICKSTART_FIGURES
+MAKE_TEST_FIGURE `make lane CORNER=ss` in a fresh clone of commit 5a37682 took 24.9 min of wall time and 53.5 CPU-min on this 8-core machine with nothing else running, with up to four ngspice runs at once (the model's block decks beside the 32-bit run) and then two (the segments). It ended with 0 errors in 280 bits, an eye of 0.910 UI and 236.8 mV and a latency of 0.858 ns (transistors, schematic).
 
 Every target that needs the model program builds it when a source is newer, and CORNER and CASE are checked against the sign-off's corners and the program's cases before anything runs. `make lane` prints the path of its log when it starts, the bench's progress lines while it runs (every two minutes, one line for each deck), and every figure that it measured at the end. Each corner has its own run folder (build/lane/CORNER), so two corners can run at once from one clone.
 
@@ -103,6 +103,7 @@ COST_TABLE
 - doc/registers.md: logic ports, register map and training sequence
 - doc/model.md: the model's equations and parameter file
 - doc/lane_cost.md: the lane bench's steps, stimulus and cost
+- doc/bench_cost.md: the bench sources of the other benches and what they cost
 - doc/datasheet.md: every figure at every corner, from the last sign-off
 - doc/flow.md, doc/bundle.md, doc/sweeps.md, doc/wireload.md, doc/crossed_corners.md: the flow of the logic, the sixteen-lane bundle on the model, the long sweeps, doubled wire loads and split supplies
 - doc/bringup.md: the lane's bring-up and the results of earlier sign-offs
