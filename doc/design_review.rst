@@ -216,12 +216,12 @@ The built tree was read as a circuit designer, a verification engineer and a new
      - On a fresh clone ``make test`` failed 25 cases and ``make lane CORNER=ss`` stopped after 7 minutes, both for want of the model program. Bad CORNER and CASE values were caught late, and the lane's progress and figures went only to a log that the README did not name.
      - binding (the README's set-up commands)
      - Every target that needs the model program depends on it as a file, CORNER and CASE are checked when the makefile is read, and ``make lane`` prints its log, its progress lines and every figure, in a run folder for each corner.
-     - B6_RUN
+     - ``make test`` and ``make lane CORNER=ss`` in a fresh clone of commit 5a37682 with an empty HOME: the lane printed its log path, its progress lines and every figure, and ended with 0 errors in 280 bits after 24.9 min of wall time and 53.5 CPU-min. ``make test`` there stopped on the driver's quick deck, whose kit buffer failed its operating point under KLU (doc/failures.md); with a bench source in its place ``make test`` passed in the clean clone of .ci/run (1058 cases, 3 listed misses, 181 s). pytest cases in tests/test_makefile.py run make's input checks and the lane's run folders as dry runs.
    * - B7
      - The sign-off cost about 400 CPU-min by the benches' own figures, and a clean-clone .ci/run took 529 CPU-min, far beyond what a 2-core machine can carry in CI's 120 minutes.
      - CI (a later machine may have 2 cores)
      - Bench stimulus as sources behind a resistor, the lane's aggressors as sources behind the victim driver's impedance with its edge, an earlier launch, KLU in every deck, shorter start-up, and CPU printed by every bench and by .ci/run for each step.
-     - B7_RUN
+     - .ci/run on a clean clone of commit 55858b2: 363.6 CPU-min to the end of the sign-off and 55 min of wall time, against 529 CPU-min before; the lane runs 52 to 60 CPU-min, the train runs 11 to 14 and the flow 47.7. Not within 240 CPU-min, and signoff/pending holds the figure and its breakdown (ci_cpu, lane_cpu, train_cpu, short_rows_cpu).
    * - B8
      - pe_tap1_code0 misses by −0.72 ps at ss, about −0.39 ps of it systematic.
      - margin (own row, out of reach by sizing)

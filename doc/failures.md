@@ -58,6 +58,12 @@ Each entry gives what failed, the cause, the fix and the run that showed it.
 - **Bench phases that cut the time step.** The lane's eight bench phases were pulse sources, and ngspice sets four breakpoints a period on each and cuts its time step after every one, so at 8 GHz they made about a third of the lane deck's time points. On the first 1.6 ns of the 32-bit deck at tt (hand copy of the bench's deck from the sign-off run at commit 5f9a37f, `ngspice -b`, one thread) the deck took 164 s of CPU and 2,659 time points; with each phase a B source of a tanh-shaped edge with the same mid-level slope and crossing times (rocpet/sources.py) it took 111 s and 1,642 points, and every clock and pad crossing moved by a constant 0.12 to 0.26 ps, the kit buffer's delay with the new input shape, with a spread under 0.06 ps.
 
 - **Slow aggressor edges.** The aggressors' legs were driven by one INVx8 per polarity, which drives 390 to 618 fins of leg gates, so their pad edges were 2.6 / 5.4 ps (rise / fall) slower than the victim's at tt, 4.7 / 10.6 ps at ss and 1.2 / 3.5 ps at ff, and their crosstalk at the victim's far end 20 to 40 % low. Each enabled leg now has its own group of low-threshold kit inverters. Sized to the n fins of tx_predrv's output stage they still fell 0.8 / 1.1 / 0.6 ps slower than the victim at tt / ss / ff, because a kit inverter has equal p and n fins where the pre-driver has 1.5 times as many p fins; the pull-up groups now carry the p fins. Shown by hand decks of victim, aggressor and a tx_predrv copy on the channel at the lane's codes (doc/lane_cost.md).
+- **Data sources ran past the rails.** The first B sources with pwl(time, ...) ended on their last ramp, and ngspice carries such a source on along its last segment, so a strobe rose past vdd and a deserialiser data pad reached 4 V after its last change. `sources.data` now ends every source with a point one second after its last change, which holds the last level. Shown by a two-point test deck (`pwl(time,0,0,1n,1)` gave 2 V at 2 ns) and by the zq and des benches' first runs on the sources.
+- **Kit buffers under KLU.** With KLU in every deck, the operating point of decks that drive a kit buffer from a source failed ("Transient op failed, timestep too small" at the buffer's internal node): the zq bench's in-system deck at ss and the driver bench's transient at tt. Both now take a source behind the buffer's resistance, and the zq decks with kit buffers take source stepping. Shown by `signoff sim signoff/rocpet.toml zq --corner ss` and `make test` in a fresh clone of commit 5a37682 (its driver quick deck).
+- **Tap sweeps at 2 ps.** With breakpoint-free clocks, behind a resistor or into the kit buffer, the tx_pe tap sweeps stopped on a singular matrix at a 2 ps step (at tt at 13.05 of 13.35 ns, at ff at 0.32 ns). A pulse source's breakpoints cut the step at every edge, which is what let the sweeps run at 2 ps before. The sweeps take pulse clocks through the kit buffer at 2 ps at tt and ss, and the sources at 1 ps at ff. Shown by `signoff sim signoff/rocpet.toml petaps --corner tt` (a note that the sweep was repeated at 1 ps).
+- **Phase sources on too light a load.** The first phase sources of the lane were fitted to a kit buffer driving one tx_clkin, where the lane's phase drives two, and every clock came out 0.82 to 0.95 ps early against the lane with kit buffers. The bench-cell deck now loads each buffer as the lane does. Shown by the 32-bit run of a lane run at tt, stopped after it.
+- **Hand-off launch with hw_launch.** With hw_launch in place of the kit flops on ck2q, the ck2 divider of the hand-off bench powers up the other way at ss, so ck2q rose 250 ps later in its period and hw_next changed within 125 ps of a launch edge. The pattern run now finds its launch edge while it runs and moves every hw_next source to it. Shown by `signoff sim ... handoff --corner ss` on the first version.
+- **Emphasis that did not pay at tt, again.** In the clean-clone sign-off of commit 55858b2 training on the model picked pe2 = 1 at tt, and the crossing spread at the RX pad over the same 10 edges grew from 1.806 ps at code 0 to 2.121 ps (`emphasis_pays = 0`, lane bench, transistors); ss (pe1 = 4) and ff (pe1 = 1) paid. Cause: the model decks moved to bench sources in this work, which shifted the tap, pad-step and clock-path tables by 0.2 to 0.45 ps, and each of these alone flips the tap choice at tt on the model (train bench, parameter tables swapped one at a time). Training at tt sat at pe1 = 2 before (0e7103f), took no tap in a lane run of this work and took pe2 = 1 here, so the search's choice at tt rests on differences that the model's data-dependent jitter does not resolve. No fix yet: it belongs to the emphasis search's floor rule and the model's pad edges, and signoff/pending lists the row.
 
 ## Calibration blocks
 
