@@ -14,9 +14,6 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$1"
 work=$(cd "$1" && pwd)
 export TMPDIR=/tmp
-# The tools' OpenMP threads sleep while they wait. Spinning, they burned CPU on a machine that the rest of
-# the sign-off keeps busy: the flow took 47.7 CPU-min beside the lane runs against 27.8 before.
-export OMP_WAIT_POLICY=PASSIVE
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 
 # FLOW
