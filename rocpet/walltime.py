@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 START_FILES = ("command.log.cmd", "header.spice")
-CPU_LINE = re.compile(r"^cpu_total_s = ([0-9]+(?:\.[0-9]*)?)\s*$", re.MULTILINE)
+CPU_LINE = re.compile(r"^cpu_total_s = ([0-9]+(?:\.[0-9]*)?)\s*$")
 
 
 class WallTimeError(RuntimeError):
@@ -27,8 +27,15 @@ def run_cpu_seconds(folder):
     log = Path(folder) / "command.log"
     if not log.is_file():
         raise WallTimeError(f"{folder}: no command.log")
-    found = CPU_LINE.findall(log.read_text(errors="replace"))
-    return float(found[-1]) if found else None
+    found = []
+    for line in log.read_text(errors="replace").splitlines():
+        if not line.startswith("cpu_total_s"):
+            continue
+        match = CPU_LINE.match(line)
+        if not match:
+            raise WallTimeError(f"{log}: unreadable CPU figure {line!r}")
+        found.append(float(match.group(1)))
+    return found[-1] if found else None
 
 
 def bench_runs(report):

@@ -5,11 +5,18 @@ import sys
 from rocpet import cpu
 
 
-def test_cpu_counts_a_waited_child_and_this_process():
+CHILD = ("import resource; sum(i * i for i in range(6_000_000)); "
+         "u = resource.getrusage(resource.RUSAGE_SELF); print(u.ru_utime + u.ru_stime)")
+
+
+def test_cpu_counts_a_waited_child_once():
     before = cpu.seconds()
-    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    result = subprocess.run([sys.executable, "-c", CHILD], check=True, capture_output=True, text=True)
     spent = cpu.seconds() - before
-    assert 0.05 < spent < 20
+    own = float(result.stdout)
+    assert own > 0.2
+    # the child's own CPU, plus a little of this process's while it waited, never twice the child's
+    assert own * 0.95 <= spent <= own * 1.3 + 0.05
 
 
 def test_cpu_figure_is_a_name_and_a_number_in_seconds():

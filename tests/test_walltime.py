@@ -59,8 +59,15 @@ def test_cpu_of_each_run_is_its_own_in_either_order(tmp_path):
     assert runs == {("lane", "ss"): pytest.approx(2400.0), ("offset", "ss"): pytest.approx(110.0)}
 
 
-def test_cpu_figure_that_is_garbled_or_missing_gives_none(tmp_path):
-    folder = make_run(tmp_path, "lane", "tt", 1000.0, 1600.0, log="cpu_total_s = fast\ncpu_total_s=\n")
+def test_cpu_figure_that_is_garbled_fails(tmp_path):
+    for text in ("cpu_total_s = fast\n", "cpu_total_s=\n", "cpu_total_s = 12.5 s\n"):
+        folder = make_run(tmp_path / text.strip().replace(" ", "_"), "lane", "tt", 1000.0, 1600.0, log=text)
+        with pytest.raises(walltime.WallTimeError):
+            walltime.run_cpu_seconds(folder)
+
+
+def test_run_that_printed_no_cpu_figure_gives_none(tmp_path):
+    folder = make_run(tmp_path, "lane", "tt", 1000.0, 1600.0, log="lane: failed before the end\n")
     assert walltime.run_cpu_seconds(folder) is None
 
 
