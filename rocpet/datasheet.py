@@ -708,7 +708,10 @@ def write_document(run_name, report, commit, run, configuration, corners, rows, 
         f"The lane runs from {min(vdds):g} to {max(vdds):g} V and from {min(temps):g} to {max(temps):g} °C. The "
         "sign-off holds it at the corners below. rscale and cscale spread every ideal resistor and capacitor (the "
         "kit has none), pads and channel included, wscale multiplies the estimated wire loads, and rref_err is the "
-        "error of the external reference resistor.",
+        "error of the external reference resistor. The impedance rows are measured at codes calibrated at the "
+        "same corner. The codes hold from one calibration to the next and do not follow temperature or supply, so "
+        "these rows hold only at the supply and temperature of the last calibration, which is repeated after "
+        "either has moved (Registers and logic ports, section Calibration).",
         "",
         *corner_table(configuration),
         "",

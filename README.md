@@ -47,7 +47,7 @@ Each figure comes from ngspice on the transistor schematics, with every device's
 | crossing spread at the RX pad over the same bits, code 0 / trained codes | lower where a tap is trained | 1.81 / 2.12 ps (missed) | 2.93 / 2.19 ps | 1.86 / 0.76 ps | lane |
 | tap-1 shift at full code, largest step, monotonic | ≥ 5 ps, ≤ 1 ps | 7.08 / 0.53 ps, yes | 6.27 / 0.54 ps, yes | 7.38 / 0.52 ps, yes | train |
 | tap-2 / tap-3 shift at full code | ≥ 3 ps each | 4.80 / 4.94 ps | 5.80 / 6.17 ps | 4.21 / 4.39 ps | train |
-| pull-up / pull-down impedance at the calibrated codes | 50 ohm ±10% | 49.95 / 50.01 ohm | 50.87 / 51.15 ohm | 49.79 / 50.57 ohm | train |
+| pull-up / pull-down impedance at the codes calibrated at the same corner | 50 ohm ±10% | 49.95 / 50.01 ohm | 50.87 / 51.15 ohm | 49.79 / 50.57 ohm | train |
 | the same at the reset code 32 (untrimmed) | reported | 49.95 / 50.01 ohm | 64.24 / 62.66 ohm | 40.47 / 41.08 ohm | train |
 | slicer input-referred offset sigma, 100 draws | ≤ 9 mV | 5.946 mV | 5.975 mV | 5.951 mV | offset |
 | reset to link-up, C training (model) | ≤ 200 µs | 24.6 µs | 26.5 µs | 26.9 µs | train |
@@ -56,7 +56,7 @@ Each figure comes from ngspice on the transistor schematics, with every device's
 | worst setup / hold slack of the routed logic, 5% derate | ≥ 0 | | 8.76 / 26.79 ps (slow library) | 143.04 / 21.87 ps (fast library) | flow |
 | planted faults caught | 4 of 4 | 4 of 4 | | | faults check |
 
-The horizontal margin is the model's estimate from one PRBS7 period of its eye with 0.3 ps rms random jitter on data and on the clock, added in quadrature, and no voltage noise. ngspice's devices are silent in transient, so the bit counts of the lane prove no low error rate. Two rows are not met. At tt training on the model picked tap 2 at code 1, which widened the crossing spread on the transistors (emphasis_pays, an own row), and at code 0 the tap-1 example edge sits −0.72 ps from an edge after a run at ss against ±0.5 ps (pe_tap1_code0, with its three recorded attempts). Both are in signoff/pending with their causes. The datasheet (doc/datasheet.md, written by `make datasheet` from the last sign-off) gives every figure at every corner.
+The horizontal margin is the model's estimate from one PRBS7 period of its eye with 0.3 ps rms random jitter on data and on the clock, added in quadrature, and no voltage noise. ngspice's devices are silent in transient, so the bit counts of the lane prove no low error rate. Two rows are not met. At tt training on the model picked tap 2 at code 1, which widened the crossing spread on the transistors (emphasis_pays, an own row), and at code 0 the tap-1 example edge sits −0.72 ps from an edge after a run at ss against ±0.5 ps (pe_tap1_code0, with its three recorded attempts). Both are in signoff/pending with their causes. The impedance codes hold from one calibration to the next and do not follow temperature or supply, so the calibrated impedance holds only at the supply and temperature of the last calibration, which is repeated after either has moved (Registers and logic ports, section Calibration). The datasheet (doc/datasheet.md, written by `make datasheet` from the last sign-off) gives every figure at every corner.
 
 ## Quick start
 

@@ -30,7 +30,7 @@ The logic holds the APB-style registers, a PRBS7 generator and checker, the impe
 
 ## Operating conditions
 
-The lane runs from 0.665 to 0.735 V and from 0 to 105 °C. The sign-off holds it at the corners below. rscale and cscale spread every ideal resistor and capacitor (the kit has none), pads and channel included, wscale multiplies the estimated wire loads, and rref_err is the error of the external reference resistor.
+The lane runs from 0.665 to 0.735 V and from 0 to 105 °C. The sign-off holds it at the corners below. rscale and cscale spread every ideal resistor and capacitor (the kit has none), pads and channel included, wscale multiplies the estimated wire loads, and rref_err is the error of the external reference resistor. The impedance rows are measured at codes calibrated at the same corner. The codes hold from one calibration to the next and do not follow temperature or supply, so these rows hold only at the supply and temperature of the last calibration, which is repeated after either has moved (Registers and logic ports, section Calibration).
 
 | Corner | Process | vdd (V) | Temperature (°C) | rscale | cscale | wscale | rref_err |
 |---|---|---|---|---|---|---|---|

@@ -121,6 +121,8 @@ Each replica is searched four times: a search, its swapped repeat, and the same 
 
 On success both codes are loaded at once, CAL_DONE is set and CAL_BUSY cleared. A successful calibration at the reset values takes 2 × 4 × 6 decisions of 21 ns plus a few cycles, about 1.0 µs by count of cycles. The time-out is TIMEOUT.CAL × 256 cycles from the start, 51.2 µs at the reset value. It sets CAL_TIMEOUT, clears CAL_BUSY, leaves CAL_DONE clear and returns the result codes to 32. An open rzq leaves the pull-up node at the rail, both searches of every pair end at 0 and the attempt fails, so an open reference always ends in the time-out.
 
+The codes hold until the next calibration and do not follow temperature or supply. The driver impedance of 50 ohm ±10% holds at the temperature and supply of the last calibration. Codes found on slow devices at 0.735 V and 0 °C fail it when the die then runs at 0.665 V and 105 °C. Calibration is therefore repeated after the die temperature or the supply has moved, with the link idle, because the search codes drive the live driver (design review B2).
+
 ## PRBS7 and the checker
 
 The generator sends x^7 + x^6 + 1 from the all-ones state, bit 0 of each word first, as the lane bench's PRBS7 does. The first PRBS7 word after reset holds bits 0 to 15 of the sequence. INJECT inverts bit 0 of the next word sent.
