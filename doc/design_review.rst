@@ -176,7 +176,7 @@ The specification, the limits and the revised plan were read again with the lane
 Review of the built design
 --------------------------
 
-The built tree was read as a circuit designer, a verification engineer and a new user would read it, and the sign-off's CPU was measured bench by bench. B6, B7 and B9 are mended. The others wait for their own work and stand in signoff/pending until then.
+The built tree was read as a circuit designer, a verification engineer and a new user would read it, and the sign-off's CPU was measured bench by bench. B6 and B7 are mended, and B9 is answered by a rule of use in the register document. The others wait for their own work and stand in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +228,7 @@ The built tree was read as a circuit designer, a verification engineer and a new
      - The pe_delay pair on its own receiver with balanced branch gate loads, a fourth recorded attempt.
      - Not mended yet (signoff/pending, ``rocpet:spec:pe_tap1_code0``).
    * - B9
-     - Codes calibrated on slow devices at 0.735 V and 0 °C give 56.47 / 55.08 ohm held at ss.
+     - Codes calibrated at ss, 0.735 V, 0 °C give 56.47 / 55.08 ohm at ss.
      - binding
-     - Recalibrate after temperature or supply moves (Registers and logic ports, Calibration).
-     - zq bench at ss, with and without ``--at vdd=0.735 --at temp=0``, schematic.
+     - Recalibrate after temperature or supply moves.
+     - zq bench, ss at 0.735 V and 0 °C (code 43), then ss, driver table at 43.

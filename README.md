@@ -111,7 +111,7 @@ The sign-off must fit 240 CPU-min, so that CI ends within its 120 minutes on a 2
 | set-up, build, make test | | 0.6, 0.8, 3.0 min | 38, 38, 181 s | 6 min |
 | whole of .ci/run | | 363.6 CPU-min to the end of the sign-off (383.8 with the datasheet in the run of commit 3f38dc8) | 55 min (58.8) | 240 min |
 
-Against the clean-clone run of commit 0e7103f (about 400 CPU-min by the benches' figures, 529 CPU-min of user and system time), the lane runs fell from 63 to 70 to 52 to 60 CPU-min and from 46 to 50 to 42 to 48 min of wall time, and the short benches by a third to a half, while the flow's CPU rose by 20 to 25 min beside the lane runs, for a routed result with the same slacks. OpenMP threads set to wait passively did not change that (52.8 CPU-min in the clean-clone run of commit 3f38dc8), so the setting was taken out again, and the cause is not known yet. Each lane run is 5 to 6 CPU-min of 32-bit run, two 12.1 ns segments of 17 to 19 CPU-min and about 13 CPU-min of the model's block decks: at the 1 ps maximum step each time point of the lane deck costs about 94 ms of CPU for its 1,900 BSIM-CMG devices, and each segment spends about 2.6 of its 12.1 ns on its own power-up and latency. That is the rest of the gap to 240 CPU-min.
+Against the clean-clone run of commit 0e7103f (about 400 CPU-min by the benches' figures, 529 CPU-min of user and system time), the lane runs fell from 63 to 70 to 52 to 60 CPU-min and from 46 to 50 to 42 to 48 min of wall time, and the short benches by a third to a half, while the flow's CPU rose by 20 to 25 min beside the lane runs, for a routed result with the same slacks. OpenMP threads set to wait passively did not change that (52.8 CPU-min in the clean-clone run of commit 3f38dc8), so the setting was taken out again, and the cause is not known yet. Each lane run is 5 to 6 CPU-min of 32-bit run, two 12.1 ns segments of 17 to 19 CPU-min and about 13 CPU-min of the model's block decks: at the 1 ps maximum step each time point of the lane deck costs about 94 ms of CPU for its 1,900 BSIM-CMG devices, and each segment spends about 2.6 of its 12.1 ns on its own power-up and latency. That is the rest of the gap to 240 CPU-min. The clean-clone run of commit 1b8a853, with no bench changed since 3f38dc8, took 189.1 CPU-min and 27.5 min of wall time on the same machine, about half of the figures above, for reasons not known yet.
 
 ## Documents
 
